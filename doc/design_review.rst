@@ -1,0 +1,87 @@
+Design review findings
+======================
+
+The plan (igrc architecture) was examined before any code was written, and the eleven findings R1 to R11 are recorded in the Design review of the igrc plan. The plan now carries the fix of each finding. This table gives, for each finding, the case that failed, its severity, the fix and the test or run that covers it in the project.
+
+Only R3 and R4 are covered now. Every other finding belongs to a part that is not built yet, and its entry names the step of the order of work (igrc architecture, Order of work) that will build it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - R1
+     - Doubling the length of the GCLK pull-down devices in dlclkp_2 slows the CLK to GCLK arcs enough to be caught, but the plan had no fault entry for it.
+     - high
+     - A fourth fault entry doubles l of the two pull-down fingers in the netlist that igrc prepares, recharacterises dlclkp_2 at tt and must fail signoff's arcs check on the CLK to GCLK fall arc. signoff keeps simulating the kit's own netlist.
+     - Not built yet. The dlclkp_2 fault, with the remaining cells (step 4).
+   * - R2
+     - With the reduced and the detailed form of a net in one SPEF file, OpenSTA 3.1 keeps only the form read last and gives no warning. A net could then be timed on its pin capacitance alone, or the written pi could never reach timing.
+     - high
+     - Each net is written to two files (NAME.rnet.spef and NAME.dnet.spef), and each is timed in its own OpenSTA session. The ``*R_NET`` session confirms with report_dcalc that the written pi is used, gates rising arcs only and lists the falling arcs as not timed by OpenSTA 3.1.
+     - Not built yet. Use case 1 (step 3).
+   * - R3
+     - At ss, ngspice on the plain netlists cannot come within the 25% median bound of the kit's tables, because the kit's ss tables are 2.0 to 2.7 times its tt tables while the combined models give 1.6 to 1.7. At tt and ff the median error lies close to the bound.
+     - high
+     - The specification marks ss ``unlike_kit`` with the measured ratio as its reason. At ss the Liberty and the driver models are not compared with the kit, and they are still held to ngspice. The median pools the delays and slews of a corner.
+     - signoff's reference check at tt and ff, and the ``unlike_kit`` mark on ss in the specification's locked file (signoff/igrc.limits.toml).
+   * - R4
+     - All eleven cells at three corners with constraint searches, the studies run twice and the fault copies need about 335 CPU-minutes, far beyond the 60 minutes that CI is allowed.
+     - high
+     - CI rebuilds a fixed sample of the Liberty, and signoff's rebuilt check holds the committed Liberty to it. The studies run only as signoff's benches, each table or search table is one deck, and the budget is 60 CPU-minutes, recorded per step.
+     - The benchmark in reports/benchmark.md (CPU time per CI step), and CI's rebuilding of the Liberty.
+   * - R5
+     - The wire check measured delay from the cell's input. The 5% bound on a flop's clock-to-Q delay is larger than the whole delay of a short wire, so a reduction that lost the wire would still pass.
+     - high
+     - The reduction is judged on its own part: the delay from the driving point's 50% crossing to the far end's 50% crossing and the far-end 20 to 80% slew, each within 5% or 2 ps of the ladder run. The delay from the cell's input is reported, and gates the driver-plus-wire check.
+     - Not built yet. Use case 1 (step 3).
+   * - R6
+     - Bakoglu's repeater count with clkbuf_1's resistance and capacitance predicts far more repeaters on a long met2 line than the transistor-level sweep puts at its minimum. The clkbufs are two-stage buffers with a delay of their own, and their input capacitance does not scale with size.
+     - high
+     - Bakoglu's closed form with each size's own t_h, R_h and C_h from igrc's fits, and the size with the lowest predicted delay chosen. The textbook form is reported beside it.
+     - Not built yet. Repeater planning (use case 4, step 5).
+   * - R7
+     - A two-pole far end built with XSPICE s_xfer stopped ngspice with "Timestep too small" on the short unseen wires, whatever the integration settings.
+     - high
+     - Each pole is a first-order section in the deck (a VCCS into a capacitor with a conductance in parallel), and a B source sums the sections. igrc's exact response of the poles is a second method at one point.
+     - Not built yet. Use case 1 (step 3).
+   * - R8
+     - Every wire needs its own netlist, so one deck per table did not apply, and the wire check would have loaded the models in hundreds of ngspice processes per pass.
+     - medium
+     - One fixed-topology deck for the wire check whose element values are parameters, so that every wire and load of one cell and corner runs in one process. Each via stack is merged into one resistance, and a test checks that the totals still equal Magic's.
+     - Not built yet. Use case 1 (step 3).
+   * - R9
+     - signoff runs bench commands side by side. Two benches would overwrite each other's run folders, and each would start one worker per core.
+     - medium
+     - A bench command passes ``--run-dir $SIGNOFF_DIR --jobs 1``, and igrc keeps its run folders under that directory.
+     - Not built yet. The benches (``igrc bench``).
+   * - R10
+     - Magic writes the .ext files of placed kit cells into the kit's own folder. Parallel layouts then race on the same files, and a read-only kit fails.
+     - medium
+     - The Magic template sets ``extract path`` to the worker's run folder, so nothing is written under the kit.
+     - Not built yet. Use case 1 (step 3).
+   * - R11
+     - SPEF written in kohm would hide the fault that reads Ohm as kOhm. That fault scales only R1 of the pi, which makes the model faster rather than slower, and the swapped-pi fault stays below the bound on the wires first planned.
+     - medium
+     - SPEF is written in OHM, FF and PS whatever the Liberty's units. The reader is tested on OHM and KOHM files and on a garbled unit line. The unseen set holds long thin wires, where c_far is several times c_near, and each fault entry names the item it fails.
+     - Not built yet. Use case 1 (step 3).
+
+Review of the plan, second round
+--------------------------------
+
+.. list-table::
+   :header-rows: 1
+   :widths: 22 10 43 25
+
+   * - case
+     - status
+     - rule that the constraint searches must follow
+     - covered by
+   * - 1: the one constraint pass rule is wrong for removal and for clock gates, and accepts outputs that fall back
+     - not built yet
+     - The expected outcome is defined for each constraint. Where the output must stay, its glitch is bounded and its final state is checked. Where it must change, the 10% delay limit holds and the new value must be held to the end of the cycle. Removal on dfrtp_4 must keep Q at 0, and a disabled clock gate must keep GCLK low.
+     - The row plan:constraints on signoff/pending, until the constraint searches are built.

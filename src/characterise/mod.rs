@@ -1,0 +1,428 @@
+pub mod bench;
+pub mod cells;
+pub mod grid;
+pub mod stimulus;
+
+use crate::config::Config;
+use crate::kit;
+use crate::model::{CellResult, Corner, Header, KitCell, Pin, Table, Timing};
+use crate::spice::measure::{parse_points, Point};
+use crate::spice::runner::{run_deck, Usage};
+use crate::spice::template::{render_file, Params};
+use anyhow::{bail, Context, Result};
+use cells::{ArcPlan, Kind};
+use rayon::prelude::*;
+use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
+use std::path::{Path, PathBuf};
+use stimulus::{Ramp, Wave};
+
+const START: f64 = 1e-9;
+const TSTEP: &str = "50p";
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct StepUsage {
+    pub cell: String,
+    pub corner: String,
+    pub step: String,
+    pub usage: Usage,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize)]
+pub struct Characterised {
+    pub result: CellResult,
+    pub search: Vec<(f64, f64, f64)>,
+    pub end_load: f64,
+    pub clear_states: BTreeMap<String, Vec<Vec<f64>>>,
+    pub usage: Vec<StepUsage>,
+}
+
+pub struct Job<'a> {
+    pub config: &'a Config,
+    pub corner: Corner,
+    pub header: Header,
+    pub cell: KitCell,
+    pub kind: Kind,
+    pub models: String,
+    pub folder: PathBuf,
+    pub decks: PathBuf,
+}
+
+impl<'a> Job<'a> {
+    pub fn new(config: &'a Config, cell: &str, corner: &str, run_root: &Path) -> Result<Job<'a>> {
+        let build = config.build_dir();
+        let corner = config.corner(corner)?.clone();
+        let header = kit::load_header(&build, &corner.name)?;
+        let kit_cell = kit::load_cell(&build, cell)?;
+        let models_file = build.join("kit").join(&corner.name).join("models.spice");
+        let models = std::fs::read_to_string(&models_file)
+            .with_context(|| format!("{}: missing, run igrc kit first", models_file.display()))?;
+        let kind = cells::kind_of(&kit_cell)?;
+        Ok(Job {
+            config,
+            folder: run_root.join(&corner.name).join(cell),
+            corner,
+            header,
+            cell: kit_cell,
+            kind,
+            models: models.trim().to_string(),
+            decks: PathBuf::from("decks"),
+        })
+    }
+
+    fn ramp_factor(&self, rising: bool) -> f64 {
+        ramp_factor(&self.header, rising)
+    }
+
+    fn slot(&self, slew: f64, settle: f64) -> f64 {
+        slew * self.ramp_factor(true).max(self.ramp_factor(false)) + settle
+    }
+
+    fn instance(&self) -> String {
+        format!("xdut {} {}", self.cell.ports.join(" "), self.cell.name)
+    }
+
+    fn common_params(&self) -> Params {
+        let mut params = threshold_params(&self.header, self.corner.vdd);
+        params.insert("models".into(), self.models.clone());
+        params.insert("netlist".into(), absolute(&self.cell.netlist));
+        params.insert("temp".into(), format!("{}", self.corner.temp));
+        params.insert("vdd".into(), format!("{}", self.corner.vdd));
+        params.insert("ramp_rise".into(), format!("{:.9}", self.ramp_factor(true)));
+        params.insert("ramp_fall".into(), format!("{:.9}", self.ramp_factor(false)));
+        params.insert("instance".into(), self.instance());
+        params.insert("tstep".into(), TSTEP.into());
+        params
+    }
+
+    fn sources(&self, waves: &[Wave]) -> String {
+        let side = self.config.grid.side_slew_ns * 1e-9;
+        let mut lines: Vec<String> =
+            waves.iter().map(|wave| wave.source(side * self.ramp_factor(true), side * self.ramp_factor(false))).collect();
+        for port in cells::signal_ports(&self.cell) {
+            let driven = waves.iter().any(|wave| wave.node == port);
+            let output = self.outputs().contains(&port);
+            if !driven && !output {
+                lines.push(format!("v{port} {port} 0 0"));
+            }
+        }
+        lines.join("\n")
+    }
+
+    fn outputs(&self) -> Vec<String> {
+        match &self.kind {
+            Kind::Buffer { output, .. } | Kind::FlopClear { output, .. } => vec![output.clone()],
+        }
+    }
+
+    pub fn arc_deck(&self, plan: &ArcPlan, slews: &[f64], loads: &[f64]) -> Result<String> {
+        let mut params = self.common_params();
+        let slot = self.slot(slews.iter().copied().fold(0.0, f64::max), self.config.grid.settle_ns * 1e-9);
+        let plans = cells::arcs(&self.kind, START, slot);
+        let plan = plans.iter().find(|candidate| candidate.name == plan.name).context("arc plan lost")?;
+        params.insert("sources".into(), self.sources(&plan.waves));
+        params.insert("related".into(), plan.related.clone());
+        params.insert("output".into(), plan.output.clone());
+        params.insert("slews".into(), list(slews));
+        params.insert("loads".into(), list(loads));
+        params.insert("tstop".into(), format!("{:.6e}", START + plan.slots * slot));
+        render_file(&self.decks.join(plan.template), &params)
+    }
+
+    fn run_arc(&self, plan: &ArcPlan, slews: &[f64], loads: &[f64], step: &str) -> Result<(Vec<Point>, Usage)> {
+        let deck = self.arc_deck(plan, slews, loads)?;
+        let name = format!("{}_{}", step, plan.name);
+        let run = run_deck(&self.folder.join(&name), &name, &deck)?;
+        let shown = run.deck.display().to_string();
+        let points = parse_points(&run.log, &shown, &plan.measures, slews.len() * loads.len())?;
+        for (index, point) in points.iter().enumerate() {
+            for (measure, value) in point {
+                if measure.contains("transition") && *value <= 0.0 {
+                    bail!("{shown}: point {index}: {measure} is {value:e}, not a transition");
+                }
+            }
+        }
+        Ok((points, run.usage))
+    }
+
+    pub fn search_end_load(&self) -> Result<(f64, Vec<(f64, f64, f64)>, Usage)> {
+        let grid = &self.config.grid;
+        let plan = cells::arcs(&self.kind, START, 1.0).remove(0);
+        let loads = grid::geometric(grid.load_min_ff * 1e-15, grid.search_load_max_ff * 1e-15, grid.search_steps)?;
+        let slew = grid.slew_max_ns * 1e-9;
+        let limit = grid.max_output_slew_ns * 1e-9;
+        let derate = self.header.slew_derate_from_library;
+
+        // far past the end load the output edge is long, so the search waits longer per slot
+        let mut params = self.common_params();
+        let slot = self.slot(slew, 8.0 * limit + grid.settle_ns * 1e-9);
+        let plans = cells::arcs(&self.kind, START, slot);
+        params.insert("sources".into(), self.sources(&plans[0].waves));
+        params.insert("related".into(), plan.related.clone());
+        params.insert("output".into(), plan.output.clone());
+        params.insert("slews".into(), list(&[slew]));
+        params.insert("loads".into(), list(&loads));
+        params.insert("tstop".into(), format!("{:.6e}", START + plan.slots * slot));
+        let deck = render_file(&self.decks.join(plan.template), &params)?;
+        let name = format!("search_{}", plan.name);
+        let run = run_deck(&self.folder.join(&name), &name, &deck)?;
+        let shown = run.deck.display().to_string();
+        let points = parse_points(&run.log, &shown, &plan.measures, loads.len())?;
+
+        let rise: Vec<(f64, f64)> = loads.iter().zip(&points).map(|(l, p)| (*l, p["rise_transition"] * derate)).collect();
+        let fall: Vec<(f64, f64)> = loads.iter().zip(&points).map(|(l, p)| (*l, p["fall_transition"] * derate)).collect();
+        let ends = [
+            grid::end_load(&rise, limit).with_context(|| format!("{shown}: rising output"))?,
+            grid::end_load(&fall, limit).with_context(|| format!("{shown}: falling output"))?,
+        ];
+        let end = grid::round_significant(grid::grid_end(&ends)?, 4);
+        let table = loads.iter().zip(rise.iter().zip(&fall)).map(|(l, (r, f))| (*l, r.1, f.1)).collect();
+        Ok((end, table, run.usage))
+    }
+
+    pub fn pin_capacitance(&self) -> Result<(BTreeMap<String, (f64, f64)>, Usage)> {
+        let grid = &self.config.grid;
+        let slew = grid.capacitance_slew_ns * 1e-9;
+        let slot = self.slot(slew, grid.settle_ns * 1e-9);
+        let states = cells::capacitance_states(&self.kind);
+        let pins: Vec<String> = states.iter().map(|(pin, _)| pin.clone()).collect();
+        let mut waves: BTreeMap<String, Wave> = pins.iter().map(|pin| (pin.clone(), Wave::new(pin, false))).collect();
+        let mut measures = Vec::new();
+        let mut names = Vec::new();
+        for (index, (pin, side)) in states.iter().enumerate() {
+            let window = START + 3.0 * index as f64 * slot;
+            for (other, high) in side {
+                let wave = waves.get_mut(other).context("side pin is no input")?;
+                *wave = wave.clone().to(window, *high, Ramp::Side);
+            }
+            let wave = waves.get_mut(pin).unwrap();
+            *wave = wave
+                .clone()
+                .to(window, false, Ramp::Side)
+                .to(window + slot, true, Ramp::Measured)
+                .to(window + 2.0 * slot, false, Ramp::Measured);
+            for (edge, from) in [("rise", 1.0), ("fall", 2.0)] {
+                let name = format!("{edge}_charge_{pin}");
+                measures.push(format!(
+                    "meas tran {name} integ i(v{pin}) from={:.6e} to={:.6e}",
+                    window + from * slot,
+                    window + (from + 1.0) * slot
+                ));
+                names.push(name);
+            }
+        }
+        let waves: Vec<Wave> = waves.into_values().collect();
+        let mut params = self.common_params();
+        params.insert("sources".into(), self.sources(&waves));
+        params.insert("slew".into(), format!("{slew:e}"));
+        params.insert("measures".into(), measures.join("\n"));
+        params.insert("tstop".into(), format!("{:.6e}", START + 3.0 * pins.len() as f64 * slot));
+        let deck = render_file(&self.decks.join("pin_capacitance.sp"), &params)?;
+        let run = run_deck(&self.folder.join("pin_capacitance"), "pin_capacitance", &deck)?;
+        let shown = run.deck.display().to_string();
+        let name_refs: Vec<&str> = names.iter().map(String::as_str).collect();
+        let point = parse_points(&run.log, &shown, &name_refs, 1)?.remove(0);
+        let vdd = self.corner.vdd;
+        let mut capacitance = BTreeMap::new();
+        for pin in pins {
+            // the source takes current out of the pin while it charges, so ngspice's branch current is negative on a rise
+            let rise = -point[&format!("rise_charge_{pin}")] / vdd;
+            let fall = point[&format!("fall_charge_{pin}")] / vdd;
+            if !(rise > 0.0 && fall > 0.0) {
+                bail!("{shown}: pin {pin} took charge {rise:e} F rising and {fall:e} F falling, not a capacitance");
+            }
+            capacitance.insert(pin, (rise, fall));
+        }
+        Ok((capacitance, run.usage))
+    }
+}
+
+// 0 to 100% time of the input ramp per unit of Liberty slew
+pub fn ramp_factor(header: &Header, rising: bool) -> f64 {
+    let (lower, upper) = if rising {
+        (header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise)
+    } else {
+        (header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall)
+    };
+    1.0 / (header.slew_derate_from_library * (upper - lower) / 100.0)
+}
+
+pub fn threshold_params(header: &Header, vdd: f64) -> Params {
+    let volts = |pct: f64| format!("{:.6}", vdd * pct / 100.0);
+    let mut params = Params::new();
+    params.insert("in_rise".into(), volts(header.input_threshold_pct_rise));
+    params.insert("in_fall".into(), volts(header.input_threshold_pct_fall));
+    params.insert("out_rise".into(), volts(header.output_threshold_pct_rise));
+    params.insert("out_fall".into(), volts(header.output_threshold_pct_fall));
+    params.insert("slew_lower_rise".into(), volts(header.slew_lower_threshold_pct_rise));
+    params.insert("slew_upper_rise".into(), volts(header.slew_upper_threshold_pct_rise));
+    params.insert("slew_lower_fall".into(), volts(header.slew_lower_threshold_pct_fall));
+    params.insert("slew_upper_fall".into(), volts(header.slew_upper_threshold_pct_fall));
+    params
+}
+
+fn list(values: &[f64]) -> String {
+    values.iter().map(|value| format!("{value:e}")).collect::<Vec<_>>().join(" ")
+}
+
+fn absolute(path: &str) -> String {
+    std::fs::canonicalize(path).map(|p| p.display().to_string()).unwrap_or_else(|_| path.to_string())
+}
+
+fn table(points: &[Point], measure: &str, slews: &[f64], loads: &[f64], scale: f64) -> Table {
+    let values = (0..slews.len())
+        .map(|i| (0..loads.len()).map(|j| points[i * loads.len() + j][measure] * scale).collect())
+        .collect();
+    Table { index_1: slews.to_vec(), index_2: loads.to_vec(), values }
+}
+
+pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &Path, run: &str, command: &str) -> Result<Characterised> {
+    let job = Job::new(config, cell, corner, run_root)?;
+    let grid = &config.grid;
+    let mut usage = Vec::new();
+    let record = |usage: &mut Vec<StepUsage>, step: &str, used: Usage| {
+        usage.push(StepUsage { cell: cell.into(), corner: corner.into(), step: step.into(), usage: used })
+    };
+
+    let (end, search, used) = job.search_end_load()?;
+    record(&mut usage, "load search", used);
+    let slews = grid::geometric(grid.slew_min_ns * 1e-9, grid.slew_max_ns * 1e-9, grid.slews)?;
+    let loads = grid::geometric(grid.load_min_ff * 1e-15, end, grid.loads)?;
+
+    let plans = cells::arcs(&job.kind, START, 1.0);
+    let (arc_runs, capacitance_run) = rayon::join(
+        || plans.par_iter().map(|plan| job.run_arc(plan, &slews, &loads, "table")).collect::<Vec<_>>(),
+        || job.pin_capacitance(),
+    );
+    let (capacitance, used) = capacitance_run?;
+    record(&mut usage, "pin capacitance", used);
+
+    let derate = job.header.slew_derate_from_library;
+    let mut timings = Vec::new();
+    let mut clear_states = BTreeMap::new();
+    for (plan, outcome) in plans.iter().zip(arc_runs) {
+        let (points, used) = outcome?;
+        record(&mut usage, &format!("table {}", plan.name), used);
+        let mut timing = Timing {
+            related_pin: plan.related.clone(),
+            timing_type: plan.timing_type.into(),
+            timing_sense: plan.timing_sense.into(),
+            cell_rise: None,
+            rise_transition: None,
+            cell_fall: None,
+            fall_transition: None,
+        };
+        if plan.timing_type == "clear" {
+            // the slowest side state sets each point, as no when condition narrows it
+            let worst = |prefix: &str, scale: f64| {
+                let mut merged = table(&points, &format!("{prefix}_{}", cells::CLEAR_STATES[0]), &slews, &loads, scale);
+                for state in &cells::CLEAR_STATES[1..] {
+                    let other = table(&points, &format!("{prefix}_{state}"), &slews, &loads, scale);
+                    for (row, other_row) in merged.values.iter_mut().zip(&other.values) {
+                        for (value, candidate) in row.iter_mut().zip(other_row) {
+                            *value = value.max(*candidate);
+                        }
+                    }
+                }
+                merged
+            };
+            for state in cells::CLEAR_STATES {
+                let name = format!("cell_fall_{state}");
+                clear_states.insert(name.clone(), table(&points, &name, &slews, &loads, 1.0).values);
+            }
+            timing.cell_fall = Some(worst("cell_fall", 1.0));
+            timing.fall_transition = Some(worst("fall_transition", derate));
+        } else {
+            timing.cell_rise = Some(table(&points, "cell_rise", &slews, &loads, 1.0));
+            timing.rise_transition = Some(table(&points, "rise_transition", &slews, &loads, derate));
+            timing.cell_fall = Some(table(&points, "cell_fall", &slews, &loads, 1.0));
+            timing.fall_transition = Some(table(&points, "fall_transition", &slews, &loads, derate));
+        }
+        timings.push((plan.output.clone(), timing));
+    }
+
+    let clocks = cells::clock_pins(&job.kind);
+    let mut pins = Vec::new();
+    for port in cells::signal_ports(&job.cell) {
+        if let Some((rise, fall)) = capacitance.get(&port) {
+            pins.push(Pin {
+                name: port.clone(),
+                direction: "input".into(),
+                clock: clocks.contains(&port),
+                function: None,
+                rise_capacitance: Some(*rise),
+                fall_capacitance: Some(*fall),
+                timing: Vec::new(),
+            });
+        } else {
+            pins.push(Pin {
+                name: port.clone(),
+                direction: "output".into(),
+                clock: false,
+                function: Some(cells::function(&job.kind)),
+                rise_capacitance: None,
+                fall_capacitance: None,
+                timing: timings.iter().filter(|(output, _)| *output == port).map(|(_, t)| t.clone()).collect(),
+            });
+        }
+    }
+
+    let result = CellResult {
+        name: cell.into(),
+        corner: job.corner.clone(),
+        area_um2: job.cell.area_um2,
+        pg_pins: cells::SUPPLIES.iter().map(|(name, kind)| (name.to_string(), kind.to_string())).collect(),
+        ff: cells::flop(&job.kind),
+        pins,
+        run: run.into(),
+        command: command.into(),
+    };
+    Ok(Characterised { result, search, end_load: end, clear_states, usage })
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::kit::header::parse_header;
+
+    fn header(file: &str) -> Header {
+        let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(file);
+        parse_header(&std::fs::read_to_string(&path).unwrap(), &path.display().to_string()).unwrap()
+    }
+
+    fn deck_with(header: &Header) -> String {
+        let mut params = threshold_params(header, 1.8);
+        for key in ["models", "netlist", "temp", "vdd", "ramp_rise", "ramp_fall", "sources", "instance", "output", "related", "slews", "loads", "tstep", "tstop"] {
+            params.insert(key.into(), "x".into());
+        }
+        render_file(&Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/combinational.sp"), &params).unwrap()
+    }
+
+    #[test]
+    fn decks_follow_the_header_thresholds() {
+        let kit = deck_with(&header("tests/fixtures/kit/tt_025C_1v80_header.lib"));
+        assert!(kit.contains("trig v(x) val=0.900000 rise=1 targ v(x) val=0.900000 rise=1"), "{kit}");
+        assert!(kit.contains("trig v(x) val=0.360000 rise=1 targ v(x) val=1.440000 rise=1"), "{kit}");
+
+        let other = header("tests/cases/kit/thresholds_header.lib");
+        let deck = deck_with(&other);
+        let volts = |pct: f64| format!("{:.6}", 1.8 * pct / 100.0);
+        let lower = volts(other.slew_lower_threshold_pct_rise);
+        let upper = volts(other.slew_upper_threshold_pct_rise);
+        assert_ne!(lower, "0.360000");
+        assert!(deck.contains(&format!("val={lower} rise=1 targ v(x) val={upper} rise=1")), "{deck}");
+        let input = volts(other.input_threshold_pct_fall);
+        let output = volts(other.output_threshold_pct_fall);
+        assert!(deck.contains(&format!("trig v(x) val={input} fall=1 targ v(x) val={output} fall=1")), "{deck}");
+    }
+
+    #[test]
+    fn ramp_follows_thresholds_and_derate() {
+        let mut other = header("tests/fixtures/kit/tt_025C_1v80_header.lib");
+        other.slew_lower_threshold_pct_rise = 30.0;
+        other.slew_upper_threshold_pct_rise = 70.0;
+        other.slew_derate_from_library = 0.5;
+        assert!((ramp_factor(&other, true) - 5.0).abs() < 1e-12);
+        assert!((ramp_factor(&other, false) - 1.0 / (0.5 * 0.6)).abs() < 1e-12);
+    }
+}

@@ -1,0 +1,232 @@
+use crate::model::Table;
+use anyhow::{bail, ensure, Result};
+
+pub fn check(table: &Table) -> Result<()> {
+    check_axis("index_1", &table.index_1)?;
+    check_axis("index_2", &table.index_2)?;
+
+    ensure!(
+        table.values.len() == table.index_1.len(),
+        "table has {} rows of values for {} points of index_1",
+        table.values.len(),
+        table.index_1.len()
+    );
+    for (row, values) in table.values.iter().enumerate() {
+        ensure!(
+            values.len() == table.index_2.len(),
+            "row {row} of the table has {} values for {} points of index_2",
+            values.len(),
+            table.index_2.len()
+        );
+        if let Some(column) = values.iter().position(|value| !value.is_finite()) {
+            bail!("table value [{row}][{column}] is {}", values[column]);
+        }
+    }
+    Ok(())
+}
+
+fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
+    ensure!(
+        axis.len() >= 2,
+        "{name} has {} points, at least 2 are needed",
+        axis.len()
+    );
+    if let Some(position) = axis.iter().position(|value| !value.is_finite()) {
+        bail!("{name}[{position}] is {}", axis[position]);
+    }
+    if let Some(position) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
+        bail!(
+            "{name} does not increase at point {}: {} after {}",
+            position + 1,
+            axis[position + 1],
+            axis[position]
+        );
+    }
+    Ok(())
+}
+
+/// Bilinear interpolation at input transition `x` (s) and output load `y` (F).
+/// Outside the grid the first or last interval of each axis is extended
+/// linearly, which is what OpenSTA does with NLDM tables.
+pub fn interpolate(table: &Table, x: f64, y: f64) -> Result<f64> {
+    check(table)?;
+    ensure!(
+        x.is_finite() && y.is_finite(),
+        "cannot interpolate at ({x}, {y})"
+    );
+
+    let row = interval(&table.index_1, x);
+    let column = interval(&table.index_2, y);
+    let dx = (x - table.index_1[row]) / (table.index_1[row + 1] - table.index_1[row]);
+    let dy = (y - table.index_2[column]) / (table.index_2[column + 1] - table.index_2[column]);
+
+    let low = &table.values[row];
+    let high = &table.values[row + 1];
+    Ok((1.0 - dx) * (1.0 - dy) * low[column]
+        + (1.0 - dx) * dy * low[column + 1]
+        + dx * (1.0 - dy) * high[column]
+        + dx * dy * high[column + 1])
+}
+
+fn interval(axis: &[f64], value: f64) -> usize {
+    let above = axis.partition_point(|point| *point <= value);
+    above.saturating_sub(1).min(axis.len() - 2)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn corners() -> Table {
+        Table {
+            index_1: vec![1.0e-10, 3.0e-10],
+            index_2: vec![1.0e-15, 5.0e-15],
+            values: vec![vec![10.0e-12, 30.0e-12], vec![20.0e-12, 70.0e-12]],
+        }
+    }
+
+    fn grid() -> Table {
+        let index_1 = vec![1.0e-11, 5.0e-11, 2.0e-10, 6.0e-10];
+        let index_2 = vec![1.0e-15, 4.0e-15, 1.6e-14];
+        let values = index_1
+            .iter()
+            .map(|slew| {
+                index_2
+                    .iter()
+                    .map(|load| 2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load)
+                    .collect()
+            })
+            .collect();
+        Table {
+            index_1,
+            index_2,
+            values,
+        }
+    }
+
+    fn close(actual: f64, expected: f64) {
+        assert!(
+            (actual - expected).abs() <= 1e-9 * expected.abs().max(1e-15),
+            "got {actual:e}, expected {expected:e}"
+        );
+    }
+
+    #[test]
+    fn on_grid_points() {
+        let table = grid();
+        for (i, slew) in table.index_1.iter().enumerate() {
+            for (j, load) in table.index_2.iter().enumerate() {
+                close(
+                    interpolate(&table, *slew, *load).unwrap(),
+                    table.values[i][j],
+                );
+            }
+        }
+    }
+
+    #[test]
+    fn inside_four_different_corners() {
+        // x a quarter of the way along index_1, y half way along index_2
+        // row 0 at y: 10 + 0.5 * 20 = 20 ps, row 1 at y: 20 + 0.5 * 50 = 45 ps
+        // at x: 20 + 0.25 * 25 = 26.25 ps
+        let value = interpolate(&corners(), 1.5e-10, 3.0e-15).unwrap();
+        close(value, 26.25e-12);
+
+        // along each axis alone (15 ps both), where swapped axes give 20 and 12.5 ps
+        let value = interpolate(&corners(), 2.0e-10, 1.0e-15).unwrap();
+        close(value, 15.0e-12);
+        let value = interpolate(&corners(), 1.0e-10, 2.0e-15).unwrap();
+        close(value, 15.0e-12);
+    }
+
+    #[test]
+    fn in_the_last_interval() {
+        // x between 2e-10 and 6e-10, y between 4e-15 and 1.6e-14, so the
+        // result is exact for a function bilinear in slew and load
+        let table = grid();
+        let (slew, load) = (5.0e-10, 1.0e-14);
+        close(
+            interpolate(&table, slew, load).unwrap(),
+            2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load,
+        );
+
+        // hand value on a grid whose cells are not bilinear: row 2 at y is
+        // 100 + 0.5 * (160 - 100) = 130, row 3 at y is 200 + 0.5 * (400 - 200) = 300,
+        // and 130 + 0.75 * (300 - 130) = 257.5
+        let table = Table {
+            index_1: vec![1.0, 2.0, 3.0, 7.0],
+            index_2: vec![1.0, 2.0, 4.0],
+            values: vec![
+                vec![1.0, 2.0, 3.0],
+                vec![5.0, 6.0, 9.0],
+                vec![40.0, 100.0, 160.0],
+                vec![50.0, 200.0, 400.0],
+            ],
+        };
+        close(interpolate(&table, 6.0, 3.0).unwrap(), 257.5);
+    }
+
+    #[test]
+    fn off_the_grid() {
+        // above both axes the last interval is extended, here by half an
+        // interval in x and a whole one in y
+        // row 0 at y = 9e-15: 10 + 2 * 20 = 50 ps, row 1: 20 + 2 * 50 = 120 ps
+        // at x = 4e-10: 50 + 1.5 * 70 = 155 ps
+        close(
+            interpolate(&corners(), 4.0e-10, 9.0e-15).unwrap(),
+            155.0e-12,
+        );
+
+        // below both axes the first interval is extended
+        // row 0 at y = 0: 10 - 0.25 * 20 = 5 ps, row 1: 20 - 0.25 * 50 = 7.5 ps
+        // at x = 0: 5 - 0.5 * 2.5 = 3.75 ps
+        close(interpolate(&corners(), 0.0, 0.0).unwrap(), 3.75e-12);
+
+        // one axis below and the other above
+        // at y = 9e-15 rows are 50 and 120 ps, at x = 0: 50 - 0.5 * 70 = 15 ps
+        close(interpolate(&corners(), 0.0, 9.0e-15).unwrap(), 15.0e-12);
+
+        let table = grid();
+        let (slew, load) = (1.0e-9, 3.0e-14);
+        close(
+            interpolate(&table, slew, load).unwrap(),
+            2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load,
+        );
+    }
+
+    #[test]
+    fn malformed_tables_fail() {
+        let mut table = corners();
+        table.index_1 = vec![1.0e-10];
+        table.values.truncate(1);
+        assert!(interpolate(&table, 1.0e-10, 1.0e-15).is_err());
+
+        let mut table = corners();
+        table.index_2 = vec![5.0e-15, 1.0e-15];
+        assert!(interpolate(&table, 1.0e-10, 1.0e-15).is_err());
+
+        let mut table = corners();
+        table.index_1 = vec![1.0e-10, 1.0e-10];
+        assert!(check(&table).is_err());
+
+        let mut table = corners();
+        table.values[1].pop();
+        let error = check(&table).unwrap_err().to_string();
+        assert!(error.contains("row 1"), "{error}");
+
+        let mut table = corners();
+        table.values.pop();
+        assert!(check(&table).is_err());
+
+        let mut table = corners();
+        table.values[0][1] = f64::NAN;
+        assert!(check(&table).is_err());
+
+        let mut table = corners();
+        table.index_2[0] = f64::INFINITY;
+        assert!(check(&table).is_err());
+
+        assert!(interpolate(&corners(), f64::NAN, 1.0e-15).is_err());
+        assert!(check(&corners()).is_ok());
+    }
+}

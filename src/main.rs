@@ -1,0 +1,167 @@
+mod characterise;
+mod config;
+mod kit;
+mod liberty;
+mod model;
+mod spice;
+
+use anyhow::{bail, Context, Result};
+use clap::{Parser, Subcommand};
+use config::Config;
+use rayon::prelude::*;
+use std::path::{Path, PathBuf};
+
+#[derive(Parser)]
+#[command(name = "igrc", about = "Characterise sky130_fd_sc_hd cells in ngspice and write Liberty")]
+struct Cli {
+    #[arg(long, global = true)]
+    config: Option<PathBuf>,
+    #[command(subcommand)]
+    command: Command,
+}
+
+#[derive(Subcommand)]
+enum Command {
+    /// read the kit's Liberty headers, models and cell netlists into build/kit
+    Kit,
+    /// characterise cells at corners into build/char and Liberty
+    Characterise(CharacteriseArgs),
+    /// ngspice processes, simulations and cpu time per step of a characterise run
+    BenchReport { file: PathBuf },
+    /// the whole flow on the built-in defaults (or --config)
+    Run {
+        #[arg(long, default_value = "local")]
+        run: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+    },
+}
+
+#[derive(clap::Args)]
+struct CharacteriseArgs {
+    #[arg(long = "cell")]
+    cells: Vec<String>,
+    #[arg(long = "corner")]
+    corners: Vec<String>,
+    #[arg(long)]
+    out: Option<PathBuf>,
+    #[arg(long)]
+    merge: bool,
+    #[arg(long, default_value = "local")]
+    run: String,
+    #[arg(long)]
+    jobs: Option<usize>,
+}
+
+fn main() {
+    let cli = Cli::parse();
+    if let Err(error) = dispatch(cli) {
+        eprintln!("igrc: {error:#}");
+        std::process::exit(1);
+    }
+}
+
+fn dispatch(cli: Cli) -> Result<()> {
+    let mut config = Config::load(cli.config.as_deref())?;
+    let command_line = std::env::args().collect::<Vec<_>>().join(" ");
+    match cli.command {
+        Command::Kit => kit::run(&config),
+        Command::Characterise(args) => {
+            if let Some(jobs) = args.jobs {
+                config.jobs = jobs;
+            }
+            characterise(&config, &args, &command_line)
+        }
+        Command::BenchReport { file } => {
+            print!("{}", characterise::bench::report(&file)?);
+            Ok(())
+        }
+        Command::Run { run, jobs } => {
+            if let Some(jobs) = jobs {
+                config.jobs = jobs;
+            }
+            kit::run(&config)?;
+            let args = CharacteriseArgs { cells: vec![], corners: vec![], out: None, merge: true, run, jobs };
+            characterise(&config, &args, &command_line)
+        }
+    }
+}
+
+fn characterise(config: &Config, args: &CharacteriseArgs, command_line: &str) -> Result<()> {
+    let cells = if args.cells.is_empty() { config.cells.clone() } else { args.cells.clone() };
+    let corners = if args.corners.is_empty() {
+        config.corners.iter().map(|corner| corner.name.clone()).collect()
+    } else {
+        args.corners.clone()
+    };
+    for cell in &cells {
+        if !config.cells.contains(cell) {
+            bail!("unknown cell {cell}");
+        }
+    }
+    for corner in &corners {
+        config.corner(corner)?;
+    }
+    let out = args.out.clone().unwrap_or_else(|| PathBuf::from(&config.lib_out));
+    let build = config.build_dir();
+    let run_root = build.join("run").join("characterise");
+
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(config.jobs()).build()?;
+    let pairs: Vec<(String, String)> =
+        corners.iter().flat_map(|corner| cells.iter().map(move |cell| (cell.clone(), corner.clone()))).collect();
+    let results: Vec<Result<characterise::Characterised>> = pool.install(|| {
+        pairs
+            .par_iter()
+            .map(|(cell, corner)| {
+                characterise::characterise_cell(config, cell, corner, &run_root, &args.run, command_line)
+                    .with_context(|| format!("{cell} at {corner}"))
+            })
+            .collect()
+    });
+
+    let mut done = Vec::new();
+    let mut failed = Vec::new();
+    for outcome in results {
+        match outcome {
+            Ok(found) => done.push(found),
+            Err(error) => failed.push(format!("{error:#}")),
+        }
+    }
+    for found in &done {
+        let result = &found.result;
+        let corner = &result.corner.name;
+        let header = kit::load_header(&build, corner)?;
+        write(&build.join("char").join(corner).join(format!("{}.json", result.name)), &serde_json::to_string_pretty(found)?)?;
+        let name = format!("{}_{}", result.name, liberty::writer::operating_conditions_name(&result.corner)?);
+        let text = liberty::writer::cell_library(result, &header, &name)?;
+        write(&out.join(corner).join(format!("{}.lib", result.name)), &text)?;
+        println!("{}", out.join(corner).join(format!("{}.lib", result.name)).display());
+    }
+    if args.merge {
+        for corner in &corners {
+            let members: Vec<_> = done.iter().filter(|found| &found.result.corner.name == corner).map(|found| found.result.clone()).collect();
+            if members.is_empty() {
+                continue;
+            }
+            let header = kit::load_header(&build, corner)?;
+            let name = format!("igrc_sky130_fd_sc_hd_{}", liberty::writer::operating_conditions_name(&members[0].corner)?);
+            let path = build.join("merged").join(format!("{name}.lib"));
+            write(&path, &liberty::writer::merged_library(&members, &header, &name)?)?;
+            println!("{}", path.display());
+        }
+    }
+
+    let usage: Vec<_> = done.iter().flat_map(|found| found.usage.clone()).collect();
+    write(&build.join("bench").join(format!("characterise-{}.json", args.run)), &serde_json::to_string_pretty(&usage)?)?;
+    if !failed.is_empty() {
+        bail!("{} of {} cell and corner pairs failed, and no Liberty was written for them:\n{}", failed.len(), pairs.len(), failed.join("\n"));
+    }
+    Ok(())
+}
+
+fn write(path: &Path, text: &str) -> Result<()> {
+    if let Some(folder) = path.parent() {
+        std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make folder", folder.display()))?;
+    }
+    std::fs::write(path, text).with_context(|| format!("{}: cannot write", path.display()))
+}

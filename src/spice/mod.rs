@@ -1,0 +1,3 @@
+pub mod measure;
+pub mod runner;
+pub mod template;

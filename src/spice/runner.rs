@@ -1,0 +1,120 @@
+use anyhow::{bail, Context, Result};
+use serde::{Deserialize, Serialize};
+use std::path::{Path, PathBuf};
+use std::process::{Command, Stdio};
+
+#[derive(Clone, Debug, Default, Serialize, Deserialize, PartialEq)]
+pub struct Usage {
+    pub processes: u64,
+    pub simulations: u64,
+    pub cpu_seconds: f64,
+    pub load_seconds: f64,
+}
+
+impl Usage {
+    pub fn add(&mut self, other: &Usage) {
+        self.processes += other.processes;
+        self.simulations += other.simulations;
+        self.cpu_seconds += other.cpu_seconds;
+        self.load_seconds += other.load_seconds;
+    }
+}
+
+pub struct Run {
+    pub deck: PathBuf,
+    pub log: String,
+    pub usage: Usage,
+}
+
+const SPICEINIT: &str = "set ngbehavior=hsa\nset ng_nomodcheck\nset num_threads=1\n";
+
+pub fn run_deck(folder: &Path, name: &str, deck_text: &str) -> Result<Run> {
+    std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make run folder", folder.display()))?;
+    std::fs::write(folder.join(".spiceinit"), SPICEINIT)?;
+    let deck = folder.join(format!("{name}.sp"));
+    let log_path = folder.join(format!("{name}.log"));
+    std::fs::write(&deck, deck_text)?;
+
+    // ngspice's own OpenMP loop would take every core, so each process is held to one thread
+    let child = Command::new("ngspice")
+        .args(["-b", &format!("{name}.sp"), "-o", &format!("{name}.log")])
+        .current_dir(folder)
+        .env("OMP_NUM_THREADS", "1")
+        .stdin(Stdio::null())
+        .stdout(Stdio::null())
+        .stderr(Stdio::from(std::fs::File::create(folder.join(format!("{name}.err")))?))
+        .spawn()
+        .with_context(|| format!("{}: cannot start ngspice", deck.display()))?;
+    let (status, cpu_seconds) = wait_with_usage(child.id() as i32)
+        .with_context(|| format!("{}: waiting for ngspice", deck.display()))?;
+    let mut log = std::fs::read_to_string(&log_path).with_context(|| format!("{}: ngspice wrote no log", deck.display()))?;
+    log.push_str(&std::fs::read_to_string(folder.join(format!("{name}.err"))).unwrap_or_default());
+    if status != 0 {
+        bail!("{}: ngspice exited with status {status}; see {}", deck.display(), log_path.display());
+    }
+
+    let simulations = log.lines().filter(|line| line.trim_start().starts_with("igrc_point")).count() as u64;
+    let load_seconds = log
+        .lines()
+        .find_map(|line| line.trim().strip_prefix("Netlist loading time ="))
+        .map(|value| value.trim().parse::<f64>())
+        .transpose()
+        .with_context(|| format!("{}: unreadable netlist loading time", log_path.display()))?
+        .unwrap_or(f64::NAN);
+    if !load_seconds.is_finite() {
+        bail!("{}: the log has no netlist loading time, so the deck lacks its rusage line", log_path.display());
+    }
+    Ok(Run { deck, log, usage: Usage { processes: 1, simulations, cpu_seconds, load_seconds } })
+}
+
+fn wait_with_usage(pid: i32) -> Result<(i32, f64)> {
+    let mut status: libc::c_int = 0;
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    let waited = unsafe { libc::wait4(pid, &mut status, 0, &mut usage) };
+    if waited != pid {
+        bail!("wait4 failed: {}", std::io::Error::last_os_error());
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
+    let cpu = seconds(usage.ru_utime) + seconds(usage.ru_stime);
+    let code = if libc::WIFEXITED(status) { libc::WEXITSTATUS(status) } else { 128 + libc::WTERMSIG(status) };
+    Ok((code, cpu))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn folder(name: &str) -> PathBuf {
+        let path = std::env::temp_dir().join(format!("igrc-runner-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&path);
+        path
+    }
+
+    const RC: &str = "rc step\nv1 a 0 pwl(0 0 1n 0 1.01n 1)\nr1 a b 1k\nc1 b 0 1p\n.control\nrusage everything\necho \"igrc_point 0\"\ntran 10p 5n\nmeas tran delay trig v(a) val=0.5 rise=1 targ v(b) val=0.5 rise=1\necho \"igrc_done\"\n.endc\n.end\n";
+
+    #[test]
+    fn runs_a_deck_and_counts_it() {
+        let run = run_deck(&folder("good"), "rc", RC).unwrap();
+        assert_eq!(run.usage.processes, 1);
+        assert_eq!(run.usage.simulations, 1);
+        assert!(run.usage.cpu_seconds > 0.0);
+        let points = crate::spice::measure::parse_points(&run.log, "rc.sp", &["delay"], 1).unwrap();
+        let expected = 1e3 * 1e-12 * std::f64::consts::LN_2;
+        assert!((points[0]["delay"] - expected).abs() < 0.02 * expected, "{}", points[0]["delay"]);
+    }
+
+    #[test]
+    fn an_error_in_the_deck_stops_the_step() {
+        let bad = RC.replace("r1 a b 1k", "r1 a b 1k\nq9 a b nomodel");
+        let outcome = run_deck(&folder("bad"), "rc", &bad)
+            .and_then(|run| crate::spice::measure::parse_points(&run.log, "rc.sp", &["delay"], 1).map(|_| ()));
+        assert!(outcome.is_err());
+    }
+
+    #[test]
+    fn a_non_zero_exit_stops_the_step() {
+        let quitting = RC.replace("echo \"igrc_done\"", "quit 3");
+        let error = run_deck(&folder("exit"), "rc", &quitting).err().expect("a non-zero exit must fail");
+        assert!(error.to_string().contains("exited with status"), "{error}");
+    }
+}

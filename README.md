@@ -1,0 +1,66 @@
+# igrc
+
+igrc characterises the sky130_fd_sc_hd flops and clock gates in ngspice and writes their Liberty. Driver models for the output pins, reduced wires and SPEF are planned to follow. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read only for its header.
+
+The characterisation of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at the tt, ss and ff corners is built. The clock gates, the other cells, constraints, leakage, power, driver models and wires are not built yet.
+
+## Requirements
+
+| tool | note |
+| --- | --- |
+| Rust | toolchain under RUSTUP_HOME=/root/.rustup, with a C compiler (`cc`) for linking |
+| ngspice 45 | built with KLU, on PATH as `ngspice` |
+| Yosys | on PATH as `yosys` |
+| OpenSTA | on PATH as `sta` |
+| sky130A PDK | installed as $PDK_ROOT/sky130A |
+| signoff | on PATH as `signoff`, the project's sign-off tool |
+
+`PDK_ROOT` must be set for both the flow and the tests. Every command is run from the project root, because the deck templates are read from decks/.
+
+## Running
+
+```
+export PDK_ROOT=/opt/pdk
+cargo run --release -- run
+cargo test --release
+```
+
+`igrc run` is the main job. On its built-in defaults it runs `igrc kit` and then `igrc characterise` of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at tt, ss and ff. It writes one library per cell and corner as lib/CORNER/CELL.lib and one merged library per corner in build/merged/. `cargo test --release` runs the tests.
+
+| command | purpose |
+| --- | --- |
+| `igrc kit` | reads the shipped Liberty headers, the model sections and the cell netlists into build/kit/ |
+| `igrc characterise` | characterises cells at corners (`--cell`, `--corner`, `--out DIR`, `--merge`, `--run NAME`, `--jobs N`) |
+| `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner (`--run NAME`, `--jobs N`) |
+| `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
+
+`--config FILE` replaces the built-in defaults with a TOML file. The method, the defaults and the configuration keys are described in the reference manual (Characterisation).
+
+## Results
+
+| path | contents |
+| --- | --- |
+| build/kit/ | header facts and model section per corner, and each cell's subcircuit and record |
+| build/char/ | CORNER/CELL.json with the tables, the load search and the usage of ngspice |
+| build/run/ | one run folder per deck, build/run/characterise/CORNER/CELL/DECK/ |
+| build/bench/ | characterise-RUN.json (ngspice usage per step) and CI's CPU time per step |
+| build/merged/ | one library per corner, igrc_sky130_fd_sc_hd_tt_025C_1v80.lib for example |
+| build/lib/ | the Liberty that CI rebuilds |
+| build/signoff/ | signoff's report, scripts and logs |
+| lib/ | committed Liberty, CORNER/CELL.lib |
+| reports/ | committed short reports, each naming the command and run that made it |
+| signoff/pending | everything that is not met yet, a row each with its reason |
+
+Nothing under build/ is committed.
+
+## Sign-off
+
+The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
+
+## CI
+
+CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests, runs `igrc kit` and `igrc characterise` into build/lib, and runs the sign-off. It prints signoff/pending and the CPU time of every step. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`, and when an accuracy row stands on signoff/pending.
+
+## Packages
+
+The plan names clap, nom, nalgebra, rayon, serde, toml, serde_json and plotters, all from crates.io. The crate also uses anyhow and libc. nalgebra is a dependency that the code does not use yet, and plotters is not used yet.
