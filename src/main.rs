@@ -3,6 +3,7 @@ mod config;
 mod kit;
 mod liberty;
 mod model;
+mod report;
 mod spice;
 
 use anyhow::{bail, Context, Result};
@@ -28,6 +29,19 @@ enum Command {
     Characterise(CharacteriseArgs),
     /// ngspice processes, simulations and cpu time per step of a characterise run
     BenchReport { file: PathBuf },
+    /// short reports of a CI run: kit median and CPU time per step
+    Report {
+        #[arg(long)]
+        run: String,
+        #[arg(long, default_value = "build/signoff/igrc/report.json")]
+        signoff: PathBuf,
+        #[arg(long, default_value = "build/bench/ci-steps.tsv")]
+        steps: PathBuf,
+        #[arg(long)]
+        characterise: PathBuf,
+        #[arg(long, default_value = "reports")]
+        out: PathBuf,
+    },
     /// the whole flow on the built-in defaults (or --config)
     Run {
         #[arg(long, default_value = "local")]
@@ -75,6 +89,10 @@ fn dispatch(cli: Cli) -> Result<()> {
         Command::BenchReport { file } => {
             print!("{}", characterise::bench::report(&file)?);
             Ok(())
+        }
+        Command::Report { run, signoff, steps, characterise, out } => {
+            write(&out.join("kit_median.md"), &report::kit_median(&signoff, &run, &["tt", "ff"])?)?;
+            write(&out.join("benchmark.md"), &report::benchmark(&steps, &characterise, &run)?)
         }
         Command::Run { run, jobs } => {
             if let Some(jobs) = jobs {
