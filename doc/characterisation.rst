@@ -229,6 +229,17 @@ The input slews are 8 points from 5 ps to 1.5 ns in geometric steps. The loads a
 
 The end load is found before the tables. One deck runs the cell's first arc (CLK to Q, or A to X) at the largest input slew over 14 loads from 0.5 fF to 4096 fF in geometric steps. For each output edge, the end load is interpolated linearly between the two loads where the output slew first passes 1.5 ns. The grid ends at the smaller of the two edges' end loads. The search fails if the output slew already exceeds 1.5 ns at the smallest load, or if it stays below 1.5 ns up to the largest. Its slots are longer by eight times the 1.5 ns limit, because the output edges near the largest loads are long.
 
+Between grid points
+-------------------
+
+Each table is held to fresh ngspice points between its grid points, with the same bound that signoff's arcs check applies (5% or 2 ps, whichever is larger, its arc_error_pct and arc_error_ps). A second deck per arc runs at the geometric midpoint of every slew interval and at the midpoints of the first, middle and last load intervals (``between_loads``), in parallel with the table. Each fresh point is compared with the table's bilinear interpolation, and the worst share of the bound per table is kept in build/char/CORNER/CELL.json.
+
+A slew interval whose midpoint misses the bound on any table gains that midpoint as a grid row. The new row is simulated at every load, the two new intervals are checked at their own midpoints, and the step repeats up to ``refinements`` times. An arc that still misses stops the step, and no Liberty is written for the cell and corner. Each table of the arc keeps its own index_1, so arcs of one cell can have different slew grids.
+
+The end load is checked against the tables too. At the largest input slew and the end load the larger of the two transition tables must lie within 5% of 1.5 ns. This is a second simulation of the load search's result, because the table point is a fresh transient at the interpolated load.
+
+Pin capacitance is compared at one point with a second method in the tests. For clkbuf_8's A pin at tt, the small-signal capacitance from an AC analysis (decks/pin_capacitance_ac.sp) at 13 bias points from 0 to vdd is integrated over the swing and divided by it. The charge over swing must agree with it within 25%.
+
 Run folders and outputs
 -----------------------
 
@@ -364,6 +375,18 @@ The ``[grid]`` table sets the grids and the stimulus.
    * - settle_ns
      - 6
      - time added to the ramp in every slot
+   * - between_pct
+     - 5
+     - bound between grid points, in percent of ngspice
+   * - between_ps
+     - 2
+     - bound between grid points in ps, where larger than the percentage
+   * - between_loads
+     - 3
+     - load midpoints checked in every slew interval
+   * - refinements
+     - 2
+     - rounds of added slew rows before an arc is given up
 
 Not built yet
 -------------

@@ -84,4 +84,4 @@ Review of the plan, second round
    * - 1: the one constraint pass rule is wrong for removal and for clock gates, and accepts outputs that fall back
      - not built yet
      - The expected outcome is defined for each constraint. Where the output must stay, its glitch is bounded and its final state is checked. Where it must change, the 10% delay limit holds and the new value must be held to the end of the cycle. Removal on dfrtp_4 must keep Q at 0, and a disabled clock gate must keep GCLK low.
-     - The row plan:constraints on signoff/pending, until the constraint searches are built.
+     - The rows plan:constraints and plan:constraint-outcome on signoff/pending, until the constraint searches are built with a case for each outcome.

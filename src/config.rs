@@ -33,6 +33,10 @@ pub struct Grid {
     pub capacitance_slew_ns: f64,
     pub side_slew_ns: f64,
     pub settle_ns: f64,
+    pub between_pct: f64,
+    pub between_ps: f64,
+    pub between_loads: usize,
+    pub refinements: usize,
 }
 
 impl Default for Config {
@@ -66,6 +70,10 @@ impl Default for Config {
                 capacitance_slew_ns: 0.1,
                 side_slew_ns: 0.05,
                 settle_ns: 6.0,
+                between_pct: 5.0,
+                between_ps: 2.0,
+                between_loads: 3,
+                refinements: 2,
             },
         }
     }

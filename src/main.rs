@@ -92,7 +92,8 @@ fn dispatch(cli: Cli) -> Result<()> {
         }
         Command::Report { run, signoff, steps, characterise, out } => {
             write(&out.join("kit_median.md"), &report::kit_median(&signoff, &run, &["tt", "ff"])?)?;
-            write(&out.join("benchmark.md"), &report::benchmark(&steps, &characterise, &run)?)
+            write(&out.join("benchmark.md"), &report::benchmark(&steps, &characterise, &run)?)?;
+            write(&out.join("between.md"), &report::between(&config.build_dir().join("char"))?)
         }
         Command::Run { run, jobs } => {
             if let Some(jobs) = jobs {
@@ -139,10 +140,17 @@ fn characterise(config: &Config, args: &CharacteriseArgs, command_line: &str) ->
 
     let mut done = Vec::new();
     let mut failed = Vec::new();
-    for outcome in results {
+    for ((cell, corner), outcome) in pairs.iter().zip(results) {
         match outcome {
             Ok(found) => done.push(found),
-            Err(error) => failed.push(format!("{error:#}")),
+            Err(error) => {
+                // a Liberty left from an earlier run must not stand for a cell that now misses
+                let stale = out.join(corner).join(format!("{cell}.lib"));
+                if stale.exists() {
+                    std::fs::remove_file(&stale).with_context(|| format!("{}: cannot remove", stale.display()))?;
+                }
+                failed.push(format!("{error:#}"));
+            }
         }
     }
     for found in &done {
@@ -182,4 +190,22 @@ fn write(path: &Path, text: &str) -> Result<()> {
         std::fs::create_dir_all(folder).with_context(|| format!("{}: cannot make folder", folder.display()))?;
     }
     std::fs::write(path, text).with_context(|| format!("{}: cannot write", path.display()))
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    fn args(cell: &str, corner: &str) -> CharacteriseArgs {
+        CharacteriseArgs { cells: vec![cell.into()], corners: vec![corner.into()], out: None, merge: false, run: "test".into(), jobs: Some(1) }
+    }
+
+    #[test]
+    fn unknown_cell_and_corner_stop_before_any_run() {
+        let config = Config { build: std::env::temp_dir().join("igrc-unknown").display().to_string(), ..Config::default() };
+        let error = characterise(&config, &args("sky130_fd_sc_hd__nokit_1", "tt"), "igrc").unwrap_err();
+        assert!(error.to_string().contains("unknown cell sky130_fd_sc_hd__nokit_1"), "{error}");
+        let error = characterise(&config, &args("sky130_fd_sc_hd__clkbuf_8", "nokit"), "igrc").unwrap_err();
+        assert!(error.to_string().contains("unknown corner nokit"), "{error}");
+    }
 }

@@ -20,6 +20,17 @@ pub fn geometric(first: f64, last: f64, count: usize) -> Result<Vec<f64>> {
     Ok(grid)
 }
 
+pub fn midpoints(grid: &[f64]) -> Vec<f64> {
+    grid.windows(2).map(|pair| round_significant((pair[0] * pair[1]).sqrt(), 4)).collect()
+}
+
+pub fn pick_evenly(values: &[f64], count: usize) -> Vec<f64> {
+    if count >= values.len() || count < 2 {
+        return values.to_vec();
+    }
+    (0..count).map(|k| values[k * (values.len() - 1) / (count - 1)]).collect()
+}
+
 pub fn end_load(points: &[(f64, f64)], limit: f64) -> Result<f64> {
     let mut sorted = points.to_vec();
     sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
@@ -52,6 +63,13 @@ mod tests {
         assert_eq!(grid[0], 5e-12);
         assert!((grid[7] - 1.5e-9).abs() < 1e-21);
         assert!(geometric(1e-12, 1e-12, 3).is_err());
+    }
+
+    #[test]
+    fn midpoints_and_picks() {
+        assert_eq!(midpoints(&[1.0, 4.0, 16.0]), vec![2.0, 8.0]);
+        assert_eq!(pick_evenly(&[1.0, 2.0, 3.0, 4.0, 5.0, 6.0, 7.0], 3), vec![1.0, 4.0, 7.0]);
+        assert_eq!(pick_evenly(&[1.0, 2.0], 3), vec![1.0, 2.0]);
     }
 
     #[test]

@@ -5,6 +5,7 @@ pub mod stimulus;
 
 use crate::config::Config;
 use crate::kit;
+use crate::liberty::table::interpolate;
 use crate::model::{CellResult, Corner, Header, KitCell, Pin, Table, Timing};
 use crate::spice::measure::{parse_points, Point};
 use crate::spice::runner::{run_deck, Usage};
@@ -28,12 +29,25 @@ pub struct StepUsage {
     pub usage: Usage,
 }
 
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Between {
+    pub arc: String,
+    pub table: String,
+    pub slew: f64,
+    pub load: f64,
+    pub table_value: f64,
+    pub ngspice: f64,
+    pub error_pct: f64,
+    pub share_of_bound: f64,
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Characterised {
     pub result: CellResult,
+    pub between: Vec<Between>,
     pub search: Vec<(f64, f64, f64)>,
     pub end_load: f64,
-    pub clear_states: BTreeMap<String, Vec<Vec<f64>>>,
+    pub end_slew: f64,
     pub usage: Vec<StepUsage>,
 }
 
@@ -261,6 +275,32 @@ pub fn threshold_params(header: &Header, vdd: f64) -> Params {
     params
 }
 
+pub fn worst_between(arc: &str, name: &str, written: &Table, fresh: &Table, pct: f64, seconds: f64) -> Result<Between> {
+    let mut worst: Option<Between> = None;
+    for (i, slew) in fresh.index_1.iter().enumerate() {
+        for (j, load) in fresh.index_2.iter().enumerate() {
+            let ngspice = fresh.values[i][j];
+            let table_value = interpolate(written, *slew, *load)?;
+            let error = (table_value - ngspice).abs();
+            let bound = (pct / 100.0 * ngspice.abs()).max(seconds);
+            let candidate = Between {
+                arc: arc.into(),
+                table: name.into(),
+                slew: *slew,
+                load: *load,
+                table_value,
+                ngspice,
+                error_pct: 100.0 * error / ngspice.abs(),
+                share_of_bound: error / bound,
+            };
+            if worst.as_ref().is_none_or(|held| candidate.share_of_bound > held.share_of_bound) {
+                worst = Some(candidate);
+            }
+        }
+    }
+    worst.context("no points between the grid")
+}
+
 fn list(values: &[f64]) -> String {
     values.iter().map(|value| format!("{value:e}")).collect::<Vec<_>>().join(" ")
 }
@@ -276,6 +316,164 @@ fn table(points: &[Point], measure: &str, slews: &[f64], loads: &[f64], scale: f
     Table { index_1: slews.to_vec(), index_2: loads.to_vec(), values }
 }
 
+fn timing_from(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: &[Point], derate: f64) -> Timing {
+    let mut timing = Timing {
+        related_pin: plan.related.clone(),
+        timing_type: plan.timing_type.into(),
+        timing_sense: plan.timing_sense.into(),
+        cell_rise: None,
+        rise_transition: None,
+        cell_fall: None,
+        fall_transition: None,
+    };
+    if plan.timing_type == "clear" {
+        // the slowest side state sets each point, as no when condition narrows it
+        let worst = |prefix: &str, scale: f64| {
+            let mut merged = table(points, &format!("{prefix}_{}", cells::CLEAR_STATES[0]), slews, loads, scale);
+            for state in &cells::CLEAR_STATES[1..] {
+                let other = table(points, &format!("{prefix}_{state}"), slews, loads, scale);
+                for (row, other_row) in merged.values.iter_mut().zip(&other.values) {
+                    for (value, candidate) in row.iter_mut().zip(other_row) {
+                        *value = value.max(*candidate);
+                    }
+                }
+            }
+            merged
+        };
+        timing.cell_fall = Some(worst("cell_fall", 1.0));
+        timing.fall_transition = Some(worst("fall_transition", derate));
+    } else {
+        timing.cell_rise = Some(table(points, "cell_rise", slews, loads, 1.0));
+        timing.rise_transition = Some(table(points, "rise_transition", slews, loads, derate));
+        timing.cell_fall = Some(table(points, "cell_fall", slews, loads, 1.0));
+        timing.fall_transition = Some(table(points, "fall_transition", slews, loads, derate));
+    }
+    timing
+}
+
+fn tables_of(timing: &Timing) -> Vec<(&'static str, &Table)> {
+    [
+        ("cell_rise", &timing.cell_rise),
+        ("rise_transition", &timing.rise_transition),
+        ("cell_fall", &timing.cell_fall),
+        ("fall_transition", &timing.fall_transition),
+    ]
+    .into_iter()
+    .filter_map(|(name, table)| table.as_ref().map(|table| (name, table)))
+    .collect()
+}
+
+pub fn compare_between(arc: &str, written: &Timing, fresh: &Timing, pct: f64, seconds: f64) -> Result<Vec<Between>> {
+    let fresh_tables = tables_of(fresh);
+    let mut found = Vec::new();
+    for (name, table) in tables_of(written) {
+        let (_, other) = fresh_tables.iter().find(|(other, _)| *other == name).context("between run lacks a table")?;
+        found.push(worst_between(arc, name, table, other, pct, seconds)?);
+    }
+    Ok(found)
+}
+
+fn worst_per_table(checked: &[(f64, Vec<Between>)]) -> Vec<Between> {
+    let mut worst: Vec<Between> = Vec::new();
+    for item in checked.iter().flat_map(|(_, items)| items) {
+        match worst.iter_mut().find(|held| held.table == item.table) {
+            Some(held) if item.share_of_bound > held.share_of_bound => *held = item.clone(),
+            Some(_) => {}
+            None => worst.push(item.clone()),
+        }
+    }
+    worst
+}
+
+pub struct ArcOutcome {
+    pub timing: Timing,
+    pub between: Vec<Between>,
+    pub usage: Vec<(String, Usage)>,
+}
+
+impl<'a> Job<'a> {
+    // a slew interval whose midpoint misses the bound gains that midpoint as a grid row
+    fn arc_tables(&self, plan: &ArcPlan, slews: &[f64], loads: &[f64], mid_loads: &[f64]) -> Result<ArcOutcome> {
+        let grid = &self.config.grid;
+        let derate = self.header.slew_derate_from_library;
+        let mut slews = slews.to_vec();
+        let mut rows: Vec<Vec<Point>> = Vec::new();
+        let mut usage = Vec::new();
+        let mut mids = grid::midpoints(&slews);
+        let (table_run, between_run) = rayon::join(
+            || self.run_arc(plan, &slews, loads, "table"),
+            || self.run_arc(plan, &mids, mid_loads, "between"),
+        );
+        let (points, used) = table_run?;
+        usage.push((format!("table {}", plan.name), used));
+        for row in points.chunks(loads.len()) {
+            rows.push(row.to_vec());
+        }
+        let (mut between_points, used) = between_run?;
+        usage.push((format!("between {}", plan.name), used));
+
+        let mut checked: Vec<(f64, Vec<Between>)> = Vec::new();
+        for round in 0..=grid.refinements {
+            let timing = timing_from(plan, &slews, loads, &rows.concat(), derate);
+            let mut missed = Vec::new();
+            for (index, mid) in mids.iter().enumerate() {
+                let one: Vec<Point> = between_points[index * mid_loads.len()..(index + 1) * mid_loads.len()].to_vec();
+                let fresh_row = timing_from(plan, &[*mid], mid_loads, &one, derate);
+                let worst = compare_between(&plan.name, &timing, &fresh_row, grid.between_pct, grid.between_ps * 1e-12)?;
+                if worst.iter().any(|item| item.share_of_bound > 1.0) {
+                    missed.push(*mid);
+                }
+                checked.push((*mid, worst));
+            }
+            if missed.is_empty() {
+                return Ok(ArcOutcome { timing, between: worst_per_table(&checked), usage });
+            }
+            if round == grid.refinements {
+                break;
+            }
+
+            // new rows at the missed midpoints, new midpoints either side of them
+            let new_mids: Vec<f64> = missed
+                .iter()
+                .flat_map(|mid| {
+                    let below = slews.iter().copied().filter(|s| s < mid).fold(f64::MIN, f64::max);
+                    let above = slews.iter().copied().filter(|s| s > mid).fold(f64::MAX, f64::min);
+                    [grid::round_significant((below * mid).sqrt(), 4), grid::round_significant((mid * above).sqrt(), 4)]
+                })
+                .collect();
+            let stage = format!("refine{}", round + 1);
+            let (table_run, between_run) = rayon::join(
+                || self.run_arc(plan, &missed, loads, &format!("{stage}_table")),
+                || self.run_arc(plan, &new_mids, mid_loads, &format!("{stage}_between")),
+            );
+            let (points, used) = table_run?;
+            usage.push((format!("table {}", plan.name), used));
+            let (points_between, used) = between_run?;
+            usage.push((format!("between {}", plan.name), used));
+            let mut merged: Vec<(f64, Vec<Point>)> = slews.iter().copied().zip(rows.drain(..)).collect();
+            merged.extend(missed.iter().copied().zip(points.chunks(loads.len()).map(|row| row.to_vec())));
+            merged.sort_by(|a, b| a.0.total_cmp(&b.0));
+            slews = merged.iter().map(|(slew, _)| *slew).collect();
+            rows = merged.into_iter().map(|(_, row)| row).collect();
+            checked.retain(|(mid, _)| !missed.contains(mid));
+            mids = new_mids;
+            between_points = points_between;
+        }
+        let misses: Vec<String> = checked
+            .iter()
+            .flat_map(|(_, items)| items)
+            .filter(|worst| worst.share_of_bound > 1.0)
+            .map(|worst| {
+                format!(
+                    "{} {} between points at slew {:.4e} s, load {:.4e} F: table {:.4e} s, ngspice {:.4e} s ({:.1}%, {:.2} of the bound)",
+                    worst.arc, worst.table, worst.slew, worst.load, worst.table_value, worst.ngspice, worst.error_pct, worst.share_of_bound
+                )
+            })
+            .collect();
+        bail!("the grid misses between points after {} refinements, so no Liberty is written:\n{}", grid.refinements, misses.join("\n"))
+    }
+}
+
 pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &Path, run: &str, command: &str) -> Result<Characterised> {
     let job = Job::new(config, cell, corner, run_root)?;
     let grid = &config.grid;
@@ -288,57 +486,37 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
     record(&mut usage, "load search", used);
     let slews = grid::geometric(grid.slew_min_ns * 1e-9, grid.slew_max_ns * 1e-9, grid.slews)?;
     let loads = grid::geometric(grid.load_min_ff * 1e-15, end, grid.loads)?;
+    let mid_loads = grid::pick_evenly(&grid::midpoints(&loads), grid.between_loads);
 
     let plans = cells::arcs(&job.kind, START, 1.0);
     let (arc_runs, capacitance_run) = rayon::join(
-        || plans.par_iter().map(|plan| job.run_arc(plan, &slews, &loads, "table")).collect::<Vec<_>>(),
+        || plans.par_iter().map(|plan| job.arc_tables(plan, &slews, &loads, &mid_loads)).collect::<Vec<_>>(),
         || job.pin_capacitance(),
     );
     let (capacitance, used) = capacitance_run?;
     record(&mut usage, "pin capacitance", used);
 
-    let derate = job.header.slew_derate_from_library;
     let mut timings = Vec::new();
-    let mut clear_states = BTreeMap::new();
+    let mut between = Vec::new();
     for (plan, outcome) in plans.iter().zip(arc_runs) {
-        let (points, used) = outcome?;
-        record(&mut usage, &format!("table {}", plan.name), used);
-        let mut timing = Timing {
-            related_pin: plan.related.clone(),
-            timing_type: plan.timing_type.into(),
-            timing_sense: plan.timing_sense.into(),
-            cell_rise: None,
-            rise_transition: None,
-            cell_fall: None,
-            fall_transition: None,
-        };
-        if plan.timing_type == "clear" {
-            // the slowest side state sets each point, as no when condition narrows it
-            let worst = |prefix: &str, scale: f64| {
-                let mut merged = table(&points, &format!("{prefix}_{}", cells::CLEAR_STATES[0]), &slews, &loads, scale);
-                for state in &cells::CLEAR_STATES[1..] {
-                    let other = table(&points, &format!("{prefix}_{state}"), &slews, &loads, scale);
-                    for (row, other_row) in merged.values.iter_mut().zip(&other.values) {
-                        for (value, candidate) in row.iter_mut().zip(other_row) {
-                            *value = value.max(*candidate);
-                        }
-                    }
-                }
-                merged
-            };
-            for state in cells::CLEAR_STATES {
-                let name = format!("cell_fall_{state}");
-                clear_states.insert(name.clone(), table(&points, &name, &slews, &loads, 1.0).values);
-            }
-            timing.cell_fall = Some(worst("cell_fall", 1.0));
-            timing.fall_transition = Some(worst("fall_transition", derate));
-        } else {
-            timing.cell_rise = Some(table(&points, "cell_rise", &slews, &loads, 1.0));
-            timing.rise_transition = Some(table(&points, "rise_transition", &slews, &loads, derate));
-            timing.cell_fall = Some(table(&points, "cell_fall", &slews, &loads, 1.0));
-            timing.fall_transition = Some(table(&points, "fall_transition", &slews, &loads, derate));
+        let outcome = outcome?;
+        for (step, used) in outcome.usage {
+            record(&mut usage, &step, used);
         }
-        timings.push((plan.output.clone(), timing));
+        between.extend(outcome.between);
+        timings.push((plan.output.clone(), outcome.timing));
+    }
+
+    // the end load is a second simulation of the search's figure
+    let limit = grid.max_output_slew_ns * 1e-9;
+    let end_slew = timings
+        .iter()
+        .flat_map(|(_, timing)| [&timing.rise_transition, &timing.fall_transition])
+        .flatten()
+        .map(|table| table.values[table.values.len() - 1][table.values[0].len() - 1])
+        .fold(0.0, f64::max);
+    if (end_slew - limit).abs() > 0.05 * limit {
+        bail!("the table gives an output slew of {end_slew:e} s at the largest slew and the end load, where the search aimed at {limit:e} s");
     }
 
     let clocks = cells::clock_pins(&job.kind);
@@ -377,13 +555,14 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
         run: run.into(),
         command: command.into(),
     };
-    Ok(Characterised { result, search, end_load: end, clear_states, usage })
+    Ok(Characterised { result, between, search, end_load: end, end_slew, usage })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::kit::header::parse_header;
+    use crate::spice::runner::run_deck;
 
     fn header(file: &str) -> Header {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(file);
@@ -414,6 +593,69 @@ mod tests {
         let input = volts(other.input_threshold_pct_fall);
         let output = volts(other.output_threshold_pct_fall);
         assert!(deck.contains(&format!("trig v(x) val={input} fall=1 targ v(x) val={output} fall=1")), "{deck}");
+    }
+
+    fn plane(values: [[f64; 2]; 2]) -> Table {
+        Table { index_1: vec![1e-11, 1e-10], index_2: vec![1e-15, 1e-14], values: values.iter().map(|row| row.to_vec()).collect() }
+    }
+
+    #[test]
+    fn worst_between_picks_the_largest_share_in_both_orders() {
+        let written = plane([[100e-12, 200e-12], [300e-12, 400e-12]]);
+        let (slews, loads) = (vec![2e-11, 8e-11], vec![5e-15]);
+        let low = interpolate(&written, 2e-11, 5e-15).unwrap();
+        let high = interpolate(&written, 8e-11, 5e-15).unwrap();
+        let off_high = Table { index_1: slews.clone(), index_2: loads.clone(), values: vec![vec![low], vec![high + 30e-12]] };
+        let off_low = Table { index_1: slews, index_2: loads, values: vec![vec![low + 30e-12], vec![high]] };
+        assert_eq!(worst_between("A_to_X", "cell_rise", &written, &off_high, 5.0, 2e-12).unwrap().slew, 8e-11);
+        assert_eq!(worst_between("A_to_X", "cell_rise", &written, &off_low, 5.0, 2e-12).unwrap().slew, 2e-11);
+    }
+
+    #[test]
+    fn worst_between_bound_is_percent_or_picoseconds() {
+        let written = plane([[10e-12, 10e-12], [10e-12, 10e-12]]);
+        let inside = Table { index_1: vec![5e-11], index_2: vec![5e-15], values: vec![vec![11.9e-12]] };
+        let past = Table { index_1: vec![5e-11], index_2: vec![5e-15], values: vec![vec![12.1e-12]] };
+        assert!(worst_between("a", "t", &written, &inside, 5.0, 2e-12).unwrap().share_of_bound <= 1.0);
+        assert!(worst_between("a", "t", &written, &past, 5.0, 2e-12).unwrap().share_of_bound > 1.0);
+        let large = plane([[1000e-12, 1000e-12], [1000e-12, 1000e-12]]);
+        let five_inside = Table { index_1: vec![5e-11], index_2: vec![5e-15], values: vec![vec![1049e-12]] };
+        let five_past = Table { index_1: vec![5e-11], index_2: vec![5e-15], values: vec![vec![1054e-12]] };
+        assert!(worst_between("a", "t", &large, &five_inside, 5.0, 2e-12).unwrap().share_of_bound <= 1.0);
+        assert!(worst_between("a", "t", &large, &five_past, 5.0, 2e-12).unwrap().share_of_bound > 1.0);
+    }
+
+    // second method for the pin capacitance: the small-signal capacitance integrated over the swing
+    #[test]
+    fn pin_capacitance_agrees_with_small_signal_integral() {
+        let build = std::env::temp_dir().join(format!("igrc-capacitance-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        let config = Config { build: build.display().to_string(), ..Config::default() };
+        kit::run(&config).unwrap();
+        let cell = "sky130_fd_sc_hd__clkbuf_8";
+        let job = Job::new(&config, cell, "tt", &build.join("run")).unwrap();
+        let (capacitance, _) = job.pin_capacitance().unwrap();
+        let (rise, fall) = capacitance["A"];
+
+        let vdd = job.corner.vdd;
+        let steps = 12;
+        let biases: Vec<f64> = (0..=steps).map(|k| vdd * k as f64 / steps as f64).collect();
+        let mut params = job.common_params();
+        params.insert("pin".into(), "A".into());
+        params.insert("sources".into(), String::new());
+        params.insert("biases".into(), list(&biases));
+        let deck = render_file(Path::new("decks/pin_capacitance_ac.sp"), &params).unwrap();
+        let run = run_deck(&build.join("run").join("small_signal"), "small_signal", &deck).unwrap();
+        let points = parse_points(&run.log, "small_signal.sp", &["small_signal_capacitance"], biases.len()).unwrap();
+        let values: Vec<f64> = points.iter().map(|point| point["small_signal_capacitance"]).collect();
+        let integral: f64 = values.windows(2).map(|pair| 0.5 * (pair[0] + pair[1]) * vdd / steps as f64).sum();
+        let small_signal = integral / vdd;
+
+        let large_signal = 0.5 * (rise + fall);
+        let ratio = large_signal / small_signal;
+        println!("capacitance of {cell} A at tt: charge over swing {large_signal:e} F, small-signal integral {small_signal:e} F, ratio {ratio:.3}");
+        assert!((ratio - 1.0).abs() < 0.25, "ratio {ratio}");
+        let _ = std::fs::remove_dir_all(&build);
     }
 
     #[test]
