@@ -93,7 +93,7 @@ A cell's kind follows from its signal ports, which are its ports less VGND, VNB,
      - sky130_fd_sc_hd__dfrtp_4
      - ``ff (IQ, IQ_N)`` clocked on CLK, next state D, clear ``!RESET_B``, Q = IQ
 
-Each arc is one deck and one Liberty timing group.
+Each arc is one table deck and one Liberty timing group, with a second deck between the grid points.
 
 .. list-table::
    :header-rows: 1
@@ -155,7 +155,7 @@ Transition tables hold the measured time multiplied by slew_derate_from_library.
 Decks
 -----
 
-Each table is one ngspice process. Loading the models of a corner costs far more than one transient, so the deck's ``.control`` loop steps through every grid point with ``alterparam slew``, ``alterparam load`` and ``reset`` and runs one transient per point. The load is a capacitor on the output pin.
+Each arc's tables come from one ngspice process. Loading the models of a corner costs far more than one transient, so the deck's ``.control`` loop steps through every grid point with ``alterparam slew``, ``alterparam load`` and ``reset`` and runs one transient per point. The load is a capacitor on the output pin.
 
 The templates in decks/ are rendered by replacing each ``{{name}}`` with its value. SPICE's own single braces, such as ``{vdd}``, pass through. A template must start with its title line, and an unknown, unterminated or stray parameter stops the step with the template's name and line.
 
@@ -201,7 +201,7 @@ The delay of RESET_B falling to Q falling depends on the levels of CLK and D. Th
      - 0
      - 0
 
-The written cell_fall and fall_transition tables take the slowest of the four states at each grid point, each table on its own, because the timing group carries no ``when`` condition. The four cell_fall tables are kept in build/char/CORNER/CELL.json.
+The written cell_fall and fall_transition tables take the slowest of the four states at each grid point, each table on its own, because the timing group carries no ``when`` condition.
 
 Pin capacitance
 ---------------

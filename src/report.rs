@@ -56,7 +56,11 @@ pub fn benchmark(steps_tsv: &Path, characterise_json: &Path, run: &str) -> Resul
         &std::fs::read_to_string(characterise_json).with_context(|| format!("{}: cannot read", characterise_json.display()))?,
     )
     .with_context(|| format!("{}: garbled", characterise_json.display()))?;
-    writeln!(out, "ngspice in the characterise step, by deck kind, with the CPU time spent loading the corner's models:\n").unwrap();
+    writeln!(
+        out,
+        "ngspice in the characterise step, by deck kind. Netlist loading is ngspice's own elapsed time for reading the deck with the corner's models, so its share of the CPU time can pass 100% when processes share a core.\n"
+    )
+    .unwrap();
     out.push_str(&bench::table(&steps));
     Ok(out)
 }

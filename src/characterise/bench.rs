@@ -19,7 +19,7 @@ pub fn table(steps: &[StepUsage]) -> String {
         total.add(&step.usage);
     }
     let mut out = String::new();
-    writeln!(out, "| step | ngspice processes | simulations | cpu s | model loading s | loading share |").unwrap();
+    writeln!(out, "| step | ngspice processes | simulations | cpu s | netlist loading s | loading share |").unwrap();
     writeln!(out, "| --- | ---: | ---: | ---: | ---: | ---: |").unwrap();
     let mut row = |name: &str, usage: &Usage| {
         let share = if usage.cpu_seconds > 0.0 { 100.0 * usage.load_seconds / usage.cpu_seconds } else { 0.0 };

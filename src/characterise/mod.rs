@@ -659,6 +659,33 @@ mod tests {
     }
 
     #[test]
+    fn clear_tables_take_the_slowest_state_in_both_orders() {
+        let kit_cell = KitCell {
+            name: "sky130_fd_sc_hd__nokit_1".into(),
+            ports: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|p| p.to_string()).collect(),
+            area_um2: 1.0,
+            netlist: String::new(),
+        };
+        let plan = cells::arcs(&cells::kind_of(&kit_cell).unwrap(), 1e-9, 1e-9).remove(1);
+        let point = |delays: [f64; 4]| -> Point {
+            let mut point = Point::new();
+            for (state, delay) in cells::CLEAR_STATES.iter().zip(delays) {
+                point.insert(format!("cell_fall_{state}"), delay);
+                point.insert(format!("fall_transition_{state}"), delay / 2.0);
+            }
+            point
+        };
+        let forward = [point([1e-10, 3e-10, 2e-10, 1.5e-10]), point([4e-10, 1e-10, 1e-10, 1e-10])];
+        let backward = [point([1.5e-10, 2e-10, 3e-10, 1e-10]), point([1e-10, 1e-10, 1e-10, 4e-10])];
+        for points in [&forward, &backward] {
+            let timing = timing_from(&plan, &[1e-11, 1e-10], &[1e-15], points, 1.0);
+            assert_eq!(timing.cell_fall.as_ref().unwrap().values, vec![vec![3e-10], vec![4e-10]]);
+            assert_eq!(timing.fall_transition.as_ref().unwrap().values, vec![vec![1.5e-10], vec![2e-10]]);
+            assert!(timing.cell_rise.is_none() && timing.rise_transition.is_none());
+        }
+    }
+
+    #[test]
     fn ramp_follows_thresholds_and_derate() {
         let mut other = header("tests/fixtures/kit/tt_025C_1v80_header.lib");
         other.slew_lower_threshold_pct_rise = 30.0;

@@ -33,6 +33,7 @@ cargo test --release
 | `igrc characterise` | characterises cells at corners (`--cell`, `--corner`, `--out DIR`, `--merge`, `--run NAME`, `--jobs N`) |
 | `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner (`--run NAME`, `--jobs N`) |
 | `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
+| `igrc report --run NAME --characterise FILE` | writes the short reports of a CI run (kit median, CPU time per step, error between grid points) |
 
 `--config FILE` replaces the built-in defaults with a TOML file. The method, the defaults and the configuration keys are described in the reference manual (Characterisation).
 
@@ -52,6 +53,14 @@ cargo test --release
 | signoff/pending | everything that is not met yet, a row each with its reason |
 
 Nothing under build/ is committed.
+
+The committed reports come from one run of .ci/run, which each names:
+
+| report | contents |
+| --- | --- |
+| reports/kit_median.md | signoff's median error against the kit's tables at tt and ff (ss is marked unlike_kit) |
+| reports/benchmark.md | CPU and wall time of every CI step, and ngspice processes, simulations and model loading per characterise step |
+| reports/between.md | worst error of every table between its grid points, and the output slew at the end load |
 
 ## Sign-off
 
