@@ -66,6 +66,8 @@ The committed reports come from one run of .ci/run, which each names:
 
 The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
+In CI run ci-20261219T220413Z the sign-off ended with SIGNOFF OPEN: lock, rebuilt, logic, arcs (72 of 72 items) and reference passed, and liberty failed only on the nine cells that are not characterised yet, each listed on signoff/pending. The kit median error was 19.8% at tt and 13.9% at ff against the bound of 25% (reports/kit_median.md). That run took 15.3 CPU-minutes of the 60 allowed (reports/benchmark.md).
+
 ## CI
 
 CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests, runs `igrc kit` and `igrc characterise` into build/lib, and runs the sign-off. It prints signoff/pending and the CPU time of every step. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`, and when an accuracy row stands on signoff/pending.
