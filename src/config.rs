@@ -37,6 +37,13 @@ pub struct Grid {
     pub between_ps: f64,
     pub between_loads: usize,
     pub refinements: usize,
+    pub constraint_slews: usize,
+    pub constraint_resolution_ps: f64,
+    pub constraint_range_ns: f64,
+    pub degradation_pct: f64,
+    pub glitch_pct: f64,
+    pub leakage_settle_ns: f64,
+    pub leakage_window_ns: f64,
 }
 
 impl Default for Config {
@@ -74,6 +81,13 @@ impl Default for Config {
                 between_ps: 2.0,
                 between_loads: 3,
                 refinements: 2,
+                constraint_slews: 3,
+                constraint_resolution_ps: 1.0,
+                constraint_range_ns: 3.0,
+                degradation_pct: 10.0,
+                glitch_pct: 10.0,
+                leakage_settle_ns: 5.0,
+                leakage_window_ns: 5.0,
             },
         }
     }

@@ -64,6 +64,28 @@ pub struct Timing {
     pub fall_transition: Option<Table>,
 }
 
+// index_2 is empty for a table of one variable, whose rows then hold one value each
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Constraint {
+    pub related_pin: String,
+    pub timing_type: String,
+    pub rise_constraint: Option<Table>,
+    pub fall_constraint: Option<Table>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct InternalPower {
+    pub related_pin: Option<String>,
+    pub rise_power: Option<Table>,
+    pub fall_power: Option<Table>,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Leakage {
+    pub when: String,
+    pub value: f64,
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct Pin {
     pub name: String,
@@ -73,6 +95,10 @@ pub struct Pin {
     pub rise_capacitance: Option<f64>,
     pub fall_capacitance: Option<f64>,
     pub timing: Vec<Timing>,
+    #[serde(default)]
+    pub constraints: Vec<Constraint>,
+    #[serde(default)]
+    pub internal_power: Vec<InternalPower>,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -91,6 +117,10 @@ pub struct CellResult {
     pub pg_pins: Vec<(String, String)>,
     pub ff: Option<Flop>,
     pub pins: Vec<Pin>,
+    #[serde(default)]
+    pub leakage: Vec<Leakage>,
+    #[serde(default)]
+    pub cell_leakage_power: Option<f64>,
     pub run: String,
     pub command: String,
 }

@@ -531,6 +531,8 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
                 rise_capacitance: Some(*rise),
                 fall_capacitance: Some(*fall),
                 timing: Vec::new(),
+                constraints: Vec::new(),
+                internal_power: Vec::new(),
             });
         } else {
             pins.push(Pin {
@@ -541,6 +543,8 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
                 rise_capacitance: None,
                 fall_capacitance: None,
                 timing: timings.iter().filter(|(output, _)| *output == port).map(|(_, t)| t.clone()).collect(),
+                constraints: Vec::new(),
+                internal_power: Vec::new(),
             });
         }
     }
@@ -552,6 +556,8 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
         pg_pins: cells::SUPPLIES.iter().map(|(name, kind)| (name.to_string(), kind.to_string())).collect(),
         ff: cells::flop(&job.kind),
         pins,
+        leakage: Vec::new(),
+        cell_leakage_power: None,
         run: run.into(),
         command: command.into(),
     };
