@@ -31,6 +31,14 @@ foreach slew_point {{slews}}
     meas tran fall_transition_clk0_d1 trig v({{output}}) val={{slew_upper_fall}} fall=3 targ v({{output}}) val={{slew_lower_fall}} fall=3
     meas tran cell_fall_clk0_d0 trig v({{related}}) val={{in_fall}} fall=4 targ v({{output}}) val={{out_fall}} fall=4
     meas tran fall_transition_clk0_d0 trig v({{output}}) val={{slew_upper_fall}} fall=4 targ v({{output}}) val={{slew_lower_fall}} fall=4
+    meas tran fall_supply_charge_clk1_d1 integ i(vpwr) from={{window1_from}} to={{window1_to}}
+    meas tran fall_bias_charge_clk1_d1 integ i(vpb) from={{window1_from}} to={{window1_to}}
+    meas tran fall_supply_charge_clk1_d0 integ i(vpwr) from={{window2_from}} to={{window2_to}}
+    meas tran fall_bias_charge_clk1_d0 integ i(vpb) from={{window2_from}} to={{window2_to}}
+    meas tran fall_supply_charge_clk0_d1 integ i(vpwr) from={{window3_from}} to={{window3_to}}
+    meas tran fall_bias_charge_clk0_d1 integ i(vpb) from={{window3_from}} to={{window3_to}}
+    meas tran fall_supply_charge_clk0_d0 integ i(vpwr) from={{window4_from}} to={{window4_to}}
+    meas tran fall_bias_charge_clk0_d0 integ i(vpb) from={{window4_from}} to={{window4_to}}
   end
 end
 echo "igrc_done"

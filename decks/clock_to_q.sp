@@ -27,6 +27,10 @@ foreach slew_point {{slews}}
     meas tran rise_transition trig v({{output}}) val={{slew_lower_rise}} rise=1 targ v({{output}}) val={{slew_upper_rise}} rise=1
     meas tran cell_fall trig v({{related}}) val={{in_rise}} rise=2 targ v({{output}}) val={{out_fall}} fall=1
     meas tran fall_transition trig v({{output}}) val={{slew_upper_fall}} fall=1 targ v({{output}}) val={{slew_lower_fall}} fall=1
+    meas tran rise_supply_charge integ i(vpwr) from={{window1_from}} to={{window1_to}}
+    meas tran rise_bias_charge integ i(vpb) from={{window1_from}} to={{window1_to}}
+    meas tran fall_supply_charge integ i(vpwr) from={{window2_from}} to={{window2_to}}
+    meas tran fall_bias_charge integ i(vpb) from={{window2_from}} to={{window2_to}}
   end
 end
 echo "igrc_done"

@@ -3,7 +3,22 @@ Characterisation
 
 igrc characterises each cell at each corner from the kit's transistor netlist and the combined sky130 device models. The index grids, the stimulus and every table value are igrc's own. The shipped Liberty of a corner gives only its header, that is the thresholds, units and slew derate, and these are written back unchanged into the Liberty that igrc produces.
 
-The method runs in two commands. ``igrc kit`` reads the kit into build/kit/, and ``igrc characterise`` runs ngspice on decks rendered from the templates in decks/ and writes the Liberty. ``igrc run`` runs both on the built-in defaults.
+The flow is driven by four commands.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - command
+     - action
+   * - ``igrc kit``
+     - reads the kit into build/kit/
+   * - ``igrc characterise``
+     - runs ngspice on decks rendered from the templates in decks/ and writes the Liberty of every cell and corner selected with ``--cell`` and ``--corner`` (all of the configuration by default). ``--pair CELL@CORNER`` names one cell at one corner in place of both options and can be repeated, which is how CI rebuilds its fixed sample.
+   * - ``igrc run``
+     - ``igrc kit``, then ``igrc characterise --merge`` of every cell and corner of the built-in defaults
+   * - ``igrc check``
+     - runs the second simulations described below and writes their results to checks.md in ``--out`` (build/reports by default)
 
 Kit step
 --------
@@ -165,15 +180,27 @@ The templates in decks/ are rendered by replacing each ``{{name}}`` with its val
    * - template
      - measures
    * - combinational.sp
-     - a buffer arc
+     - a buffer arc, and the supply charge of each output edge
    * - clock_to_q.sp
-     - a rising_edge arc
+     - a rising_edge arc, and the supply charge of each output edge
    * - clear_to_q.sp
-     - a clear arc in four side states
+     - a clear arc in four side states, and the supply charge of each fall
    * - pin_capacitance.sp
      - the capacitance of every input pin of a cell
+   * - constraint_search.sp
+     - one constraint table, searched at every slew point
+   * - leakage.sp
+     - the leakage power of every state of a cell
+   * - input_power.sp
+     - the internal energy of every input pin of a cell
+   * - constraint_check.sp
+     - trials of one constraint at given values (``igrc check``)
+   * - leakage_op.sp
+     - the leakage power of one combinational state at the operating point (``igrc check``)
+   * - pin_capacitance_ac.sp
+     - the small-signal capacitance of one pin across the swing (``igrc check``)
 
-Every deck sets ``.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``, except the pin capacitance deck, which uses reltol 1e-4. Transients use a 50 ps print step. The run folder holds a .spiceinit with ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``, and ngspice is started with OMP_NUM_THREADS=1, so that each process uses one thread.
+The table and constraint decks set ``.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15``. The pin capacitance deck uses reltol 1e-4, the input power deck reltol 1e-4 and chgtol 1e-18, and the leakage deck reltol 1e-4, abstol 1e-16 and chgtol 1e-18. The two decks that run no transient set only ``klu``. Transients use a 50 ps print step, except in the leakage deck. The run folder holds a .spiceinit with ``ngbehavior=hsa``, ``ng_nomodcheck`` and ``num_threads=1``, and ngspice is started with OMP_NUM_THREADS=1, so that each process uses one thread.
 
 A transient is divided into slots, each long enough for the largest slew's ramp plus ``settle_ns``, and the first slot starts at 1 ns.
 
@@ -222,6 +249,180 @@ Every input pin is ramped up and then down in its own window, with the other inp
    * - A
      - no other input
 
+Constraints
+-----------
+
+dfrtp_4 has nine constraint tables, and each table is searched in its own ngspice process (decks/constraint_search.sp). clkbuf_8 has none. Every table has an expected outcome, which is either a switch of Q to its new level or a Q that must stay where it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 14 13 35 20
+
+   * - pin
+     - related pin
+     - timing_type
+     - table
+     - stimulus
+     - expected outcome
+   * - D
+     - CLK
+     - setup_rising
+     - rise_constraint
+     - D rises before CLK rises, Q starts at 0
+     - switch, Q rises
+   * - D
+     - CLK
+     - setup_rising
+     - fall_constraint
+     - D falls before CLK rises, Q preset to 1
+     - switch, Q falls
+   * - D
+     - CLK
+     - hold_rising
+     - rise_constraint
+     - D is low at the CLK edge and rises after it, Q preset to 1
+     - switch, Q falls
+   * - D
+     - CLK
+     - hold_rising
+     - fall_constraint
+     - D is high at the CLK edge and falls after it, Q starts at 0
+     - switch, Q rises
+   * - RESET_B
+     - CLK
+     - recovery_rising
+     - rise_constraint
+     - RESET_B is released before CLK rises, D high
+     - switch, Q rises
+   * - RESET_B
+     - CLK
+     - removal_rising
+     - rise_constraint
+     - RESET_B is released after CLK rises, D high
+     - stay, Q remains 0
+   * - CLK
+     - CLK
+     - min_pulse_width
+     - rise_constraint
+     - a high pulse on CLK, D high, Q starts at 0
+     - switch, Q rises on the leading edge
+   * - CLK
+     - CLK
+     - min_pulse_width
+     - fall_constraint
+     - a low pulse on CLK, D high, Q starts at 0
+     - switch, Q rises on the trailing edge
+   * - RESET_B
+     - RESET_B
+     - min_pulse_width
+     - fall_constraint
+     - a low pulse on RESET_B, Q preset to 1
+     - switch, Q falls on the leading edge
+
+The constraint value is measured between input threshold crossings. For setup and recovery it is the time by which the constrained pin's edge comes before the CLK edge, and for hold and removal the time by which it comes after. These values can be negative. For min_pulse_width it is the time between the two edges of the pulse. A pulse narrower than its two ramps is cut off where the ramps meet, so it becomes a runt that does not reach the far rail.
+
+RESET_B is released at 0.3 ns, except where it is the pin under test and stays asserted until its own edge. Q is preset to 1 by a CLK pulse with D high that rises at 1 ns and falls at 1.5 ns. These side edges use the side slew. The CLK edge under test is placed at 2 ns plus ``constraint_range_ns`` plus the largest input ramp, so that the earliest trial edge of the constrained pin still comes after the preset. The first edge of a pulse crosses its threshold at 2 ns plus the largest input ramp. The load on Q is ``load_min_ff`` (0.5 fF).
+
+index_1 is related_pin_transition and index_2 is constrained_pin_transition. Both take ``constraint_slews`` (3) points in geometric steps from the smallest to the largest slew of the delay grid. A min_pulse_width table has index_1 only, which is the slew of both edges of the pulse.
+
+Pass rule
+~~~~~~~~~
+
+Each slew point first runs a reference trial at the far end of the search range, where the constrained edge is as relaxed as the range allows. For a switch it gives the reference delay *d0* from the related pin's crossing of its input threshold to Q's crossing of its output threshold. The related edge is the rising CLK edge, the leading edge of a pulse, or the trailing (rising) edge of a low pulse on CLK.
+
+A trial whose output must switch passes when both of these hold:
+
+* at the related edge's crossing plus (1 + ``degradation_pct``/100) × *d0*, which is 1.1 × *d0* by default, Q is already past its output threshold in the new direction,
+* from that time to the end of the trial, Q never returns across that threshold.
+
+An output that crosses its threshold and then falls back therefore fails. A trial whose output must stay passes when Q never leaves its rail by more than ``glitch_pct`` of vdd (10%) at any time in the trial, and Q is still on its own side of the output threshold at the end of the trial.
+
+The end of the trial is the end of the cycle in these rules. A setup or recovery trial ends at the CLK edge plus the largest input ramp plus ``settle_ns``, and a hold or removal trial ``constraint_range_ns`` later. A pulse trial ends at the pulse's first edge plus twice ``constraint_range_ns`` plus the largest input ramp plus ``settle_ns``.
+
+Search
+~~~~~~
+
+The range is -``constraint_range_ns`` to +``constraint_range_ns`` for setup, hold, recovery and removal, and 0 to ``constraint_range_ns`` for a pulse width. The deck searches over an integer index *i* from 0 to 2\ :sup:`n`, where the value is the range's low end plus *i* times the range divided by 2\ :sup:`n`. The step count *n* is the smallest that brings this step to ``constraint_resolution_ps`` (1 ps) or below, which is 13 for the default offsets and 12 for the default widths. The index is used because ngspice's ``$&`` prints six significant digits, and these would round a trial value held in seconds.
+
+At each slew point the deck runs these trials:
+
+#. the far end (*i* = 2\ :sup:`n`), which is also the reference trial and must pass,
+#. the near end (*i* = 0), which must fail,
+#. *n* rounds of bisection, each of which moves the upper index to the middle when the middle passes and the lower index otherwise.
+
+A search whose far end fails or whose near end passes stops the step, because the boundary lies outside the range. The value written is the value of the upper index, which is the smallest passing value found and lies at most one step above the boundary. The search assumes that every value above the boundary passes.
+
+Leakage
+-------
+
+Every reachable state of a cell is simulated in one transient (decks/leakage.sp). dfrtp_4 has 12 states, which are every level of RESET_B, CLK, D and Q except Q at 1 with RESET_B asserted. clkbuf_8 has 2 states, A high and A low.
+
+.. list-table::
+   :header-rows: 1
+
+   * - cell
+     - states
+     - when, first and last
+   * - sky130_fd_sc_hd__dfrtp_4
+     - 12
+     - ``RESET_B&CLK&D&Q`` to ``!RESET_B&!CLK&!D&!Q``
+   * - sky130_fd_sc_hd__clkbuf_8
+     - 2
+     - ``A`` and ``!A``
+
+Side edges bring the cell into each state in turn. A state is held for ``leakage_settle_ns`` (10 ms), so that every node reaches its dc level, and is then held for ``leakage_window_ns`` (1 ms), over which the current of every source is averaged. The edges are a thousandth of the hold apart (10 µs) and their ramps take a tenth of that (1 µs). Note that they must be slow, because a 50 ps edge after a 10 ms hold stalls ngspice's time step. The print step is a tenth of the averaging window.
+
+The leakage power of a state is the power drawn from VPWR, VPB and every input held at vdd, that is vdd times the sum of their currents. Sources at 0 V draw no power. Each state is written as a ``leakage_power`` group with its ``when``, and ``cell_leakage_power`` is the mean of the states with equal weights. Both are in the kit's leakage_power_unit. The output must lie within 10% of vdd of its expected level at the end of each window, and each power must be positive, or the step stops.
+
+Internal power
+--------------
+
+Internal power tables hold energies per transition in capacitive_load_unit × voltage_unit², which is pJ for the kit's units (1 pF and 1 V).
+
+An output pin's internal_power comes from the table decks of its arcs, with no ngspice process of its own. The charge drawn from VPWR and VPB is integrated over the slot of each output edge, and the energy is
+
+.. math::
+
+   E = \mathrm{vdd} \cdot (Q_\mathrm{VPWR} + Q_\mathrm{VPB}) - P_\mathrm{leak} \cdot t_\mathrm{slot} - C_\mathrm{load} \cdot \mathrm{vdd}^2
+
+where *P*\ :sub:`leak` is cell_leakage_power, *t*\ :sub:`slot` is the slot length, and the last term applies only when the output rises. index_1 is input_transition_time, the arc's slews including any rows added between grid points, and index_2 is total_output_net_capacitance, the arc's loads.
+
+.. list-table::
+   :header-rows: 1
+
+   * - output
+     - related pin
+     - rise_power
+     - fall_power
+   * - X of clkbuf_8
+     - A
+     - A rises
+     - A falls
+   * - Q of dfrtp_4
+     - CLK
+     - first CLK edge, D high
+     - second CLK edge, D low
+   * - Q of dfrtp_4
+     - RESET_B
+     - none
+     - the largest of the four side states at each grid point
+
+An input pin's internal_power has no related_pin and comes from decks/input_power.sp. Each input rises and falls in slots of its own while Q holds 0 with a load of ``load_min_ff`` (0.5 fF), and the energy of each slot is the supply energy less *P*\ :sub:`leak` × *t*\ :sub:`slot`. The tables have index_1 only, the input slews of the delay grid.
+
+.. list-table::
+   :header-rows: 1
+
+   * - pin
+     - held while it toggles
+   * - CLK
+     - D 0, RESET_B 1
+   * - D
+     - CLK 0, RESET_B 1
+   * - RESET_B
+     - CLK 0, D 0
+
+If Q rises by more than 10% of vdd while the inputs toggle, the step stops. clkbuf_8's A has no input table, because A never switches without X, so its energy is in the internal_power of X.
+
 Grids
 -----
 
@@ -238,7 +439,39 @@ A slew interval whose midpoint misses the bound on any table gains that midpoint
 
 The end load is checked against the tables too. At the largest input slew and the end load the larger of the two transition tables must lie within 5% of 1.5 ns. This is a second simulation of the load search's result, because the table point is a fresh transient at the interpolated load.
 
-Pin capacitance is compared at one point with a second method in the tests. For clkbuf_8's A pin at tt, the small-signal capacitance from an AC analysis (decks/pin_capacitance_ac.sp) at 13 bias points from 0 to vdd is integrated over the swing and divided by it. The charge over swing must agree with it within 25%.
+Second simulations
+------------------
+
+``igrc check`` holds figures that signoff compares only roughly, or not at all, to a second simulation at one point. It runs sky130_fd_sc_hd__clkbuf_8 and sky130_fd_sc_hd__dfrtp_4 at tt from the output of ``igrc kit`` and does not read the Liberty. The error is the difference divided by the second simulation's figure.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 25 40 15
+
+   * - figure
+     - igrc's method
+     - second simulation
+     - bound
+   * - capacitance of clkbuf_8's A
+     - the mean of the rising and falling charge over the swing
+     - the small-signal capacitance of an AC analysis at 1 MHz (decks/pin_capacitance_ac.sp) at 13 bias points from 0 to vdd, integrated over the swing and divided by it
+     - 25%
+   * - leakage of clkbuf_8 with A high
+     - the held transient
+     - the dc operating point with the same input levels (decks/leakage_op.sp)
+     - 2%
+   * - rise_power and fall_power of clkbuf_8 from A to X at a slew of 0.1 ns and a load of 10 fF
+     - the table deck with its 50 ps print step and reltol 1e-3
+     - the same transient at a 1 ps step with reltol 1e-5
+     - 2%
+   * - every constraint table of dfrtp_4
+     - the search, run again with both transitions at the middle constraint slew
+     - trials at the value found and at 1 ps (``constraint_resolution_ps``) below it (decks/constraint_check.sp)
+     - the value passes and the trial below it fails
+
+Both energies of the power check are taken with no leakage subtracted. The constraint check deck repeats the reference trial before its two trials, and judges them by the pass rule of the search. The results go to checks.md, and the command exits with status 1 if any figure misses its bound or any constraint fails its check.
+
+The decks run in build/run/check/CORNER/CELL/DECK/. For clkbuf_8 they are pin_capacitance, check_capacitance, leakage, leakage_op, check_energy_coarse and check_energy_fine, and for dfrtp_4 a check_search_NAME and a check_NAME deck for every constraint table.
 
 Run folders and outputs
 -----------------------
@@ -253,11 +486,21 @@ Each deck runs in its own folder, build/run/characterise/CORNER/CELL/DECK/, whic
    * - search_CLK_to_Q, search_A_to_X
      - end load search
    * - table_CLK_to_Q, table_RESET_B_to_Q, table_A_to_X
-     - delay and transition tables
+     - delay, transition and output internal power tables
+   * - between_CLK_to_Q, between_RESET_B_to_Q, between_A_to_X
+     - points between the grid points
+   * - refineN_table_ARC, refineN_between_ARC
+     - rows added between grid points, and their new midpoints
    * - pin_capacitance
      - input pin capacitance
+   * - constraint_PIN_TYPE_EDGE, constraint_D_setup_rising_rise for example
+     - one constraint table
+   * - leakage
+     - leakage power of every state
+   * - input_power
+     - input pin internal power
 
-Cells and corners run in parallel on ``jobs`` workers, and the arc tables of one cell and corner run in parallel too. Each worker runs one ngspice process at a time.
+Cells and corners run in parallel on ``jobs`` workers. The decks of one cell and corner run in parallel too, except that the input power deck waits for the leakage, which it subtracts. Each worker runs one ngspice process at a time.
 
 .. list-table::
    :header-rows: 1
@@ -266,13 +509,15 @@ Cells and corners run in parallel on ``jobs`` workers, and the arc tables of one
    * - output
      - contents
    * - build/char/CORNER/CELL.json
-     - the cell's tables, the load search, the end load, the clear arc's side-state tables and ngspice usage
+     - the cell's tables, constraints, leakage and internal power, the load search, the end load, the clear arc's side-state tables and ngspice usage
    * - OUT/CORNER/CELL.lib
      - the library of one cell at one corner, named CELL_tt_025C_1v80 for example, with OUT set by ``--out`` (lib by default)
    * - build/merged/igrc_sky130_fd_sc_hd_COND.lib
      - every cell of one corner, with ``--merge`` or ``igrc run``
    * - build/bench/characterise-RUN.json
      - ngspice processes, simulations, CPU seconds and model loading seconds per step
+   * - build/reports/checks.md
+     - the second simulations of ``igrc check``, with the run named by its ``--run``
 
 Each library begins with a comment naming the command and the run (``--run``) that made it. The header carries the kit's units, thresholds and derate, the corner's voltage and temperature, an operating condition named in the kit's style (tt_025C_1v80, ss_100C_1v60, ff_n40C_1v95) and a default_max_transition equal to the largest input slew. ``igrc bench-report`` prints a bench file as a table per step.
 
@@ -285,10 +530,13 @@ A step that cannot produce a correct result stops with the name of the deck or f
 * a line of the log or of standard error reports an error, a failed measure, a too small timestep or an aborted simulation,
 * a measure is missing, garbled, given twice or not positive where a transition is expected,
 * the log does not reach the end of the loop or holds the wrong number of points,
+* a constraint search's far end fails, its near end passes, or it ends on indices that are not one step apart,
+* a leakage state is not reached or does not draw a positive power,
+* Q leaves its low rail by more than 10% of vdd in the input power deck,
 * a kit file is missing, a header key is missing, repeated or malformed, or a subcircuit or ``MACRO`` is absent or not closed,
 * a file of build/kit/ is missing or garbled, which means ``igrc kit`` has to be run first.
 
-Other cells and corners of the same command still run and their files are written, including a merged library of the cells that succeeded. The command then exits with status 1 and lists every failed cell and corner with its reason. The run folder of a failed deck is kept for inspection.
+A Liberty left in the output folder by an earlier run is removed for a cell and corner that failed. Other cells and corners of the same command still run and their files are written, including a merged library of the cells that succeeded. The command then exits with status 1 and lists every failed cell and corner with its reason. The run folder of a failed deck is kept for inspection.
 
 Configuration
 -------------
@@ -333,7 +581,7 @@ The built-in defaults hold the kit paths, corners, cells and grids. ``--config F
      - sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__clkbuf_8
      - cells to characterise
 
-The ``[grid]`` table sets the grids and the stimulus.
+The ``[grid]`` table sets the grids, the stimulus and the limits of the constraint and leakage steps.
 
 .. list-table::
    :header-rows: 1
@@ -387,8 +635,29 @@ The ``[grid]`` table sets the grids and the stimulus.
    * - refinements
      - 2
      - rounds of added slew rows before an arc is given up
+   * - constraint_slews
+     - 3
+     - number of transitions of each constraint index
+   * - constraint_resolution_ps
+     - 1
+     - largest step of a constraint search
+   * - constraint_range_ns
+     - 3
+     - half the range of an offset search, and the range of a pulse width search
+   * - degradation_pct
+     - 10
+     - allowed increase of the related edge to Q delay over *d0*
+   * - glitch_pct
+     - 10
+     - largest departure from its rail of an output that must stay, in percent of vdd
+   * - leakage_settle_ns
+     - 1e7
+     - hold of each leakage state before its currents are averaged
+   * - leakage_window_ns
+     - 1e6
+     - window over which the leakage currents are averaged
 
 Not built yet
 -------------
 
-Setup, hold, recovery, removal and pulse width searches, leakage and internal power are not built. The clock gates and the other cells of the library have no cell kind yet, so ``igrc characterise`` stops on them.
+Constraints, leakage and internal power are built for sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 only. The clock gates and the other cells of the library have no cell kind yet, so ``igrc characterise`` stops on them. The expected outcome of a disabled clock gate, where GCLK must stay low, waits for dlclkp_2.

@@ -33,7 +33,7 @@ Only R3 and R4 are covered now. Every other finding belongs to a part that is no
      - All eleven cells at three corners with constraint searches, the studies run twice and the fault copies need about 335 CPU-minutes, far beyond the 60 minutes that CI is allowed.
      - high
      - CI rebuilds a fixed sample of the Liberty, and signoff's rebuilt check holds the committed Liberty to it. The studies run only as signoff's benches, each table or search table is one deck, and the budget is 60 CPU-minutes, recorded per step.
-     - The benchmark in reports/benchmark.md (15.3 CPU-minutes for the whole of CI run ci-20261219T220413Z), and CI's rebuilding of the Liberty, held to the committed files by signoff's rebuilt check.
+     - The benchmark in reports/benchmark.md (15.3 CPU-minutes for the whole of CI run ci-20261219T220413Z). CI rebuilds the fixed sample (dfrtp_4 at tt and clkbuf_8 at ff), and signoff's rebuilt check holds the two committed files to it.
    * - R5
      - The wire check measured delay from the cell's input. The 5% bound on a flop's clock-to-Q delay is larger than the whole delay of a short wire, so a reduction that lost the wire would still pass.
      - high
@@ -75,13 +75,13 @@ Review of the plan, second round
 
 .. list-table::
    :header-rows: 1
-   :widths: 22 10 43 25
+   :widths: 18 12 35 35
 
    * - case
      - status
      - rule that the constraint searches must follow
      - covered by
    * - 1: the one constraint pass rule is wrong for removal and for clock gates, and accepts outputs that fall back
-     - not built yet
+     - fixed for dfrtp_4, not built yet for clock gates
      - The expected outcome is defined for each constraint. Where the output must stay, its glitch is bounded and its final state is checked. Where it must change, the 10% delay limit holds and the new value must be held to the end of the cycle. Removal on dfrtp_4 must keep Q at 0, and a disabled clock gate must keep GCLK low.
-     - The rows plan:constraints and plan:constraint-outcome on signoff/pending, until the constraint searches are built with a case for each outcome.
+     - On dfrtp_4, removal is judged as an output that must stay, with its glitch bounded and its final level checked. An output that must change has to hold its new level to the end of the cycle, so one that crosses and falls back fails. The tests in src/characterise/constraints.rs cover a glitch just inside and just past glitch_pct and an output that crosses and falls back, and ``igrc check`` runs the removal table at its value and 1 ps below it. Clock gates stand as the row plan:clock-gate-outcome on signoff/pending.

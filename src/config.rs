@@ -86,8 +86,8 @@ impl Default for Config {
                 constraint_range_ns: 3.0,
                 degradation_pct: 10.0,
                 glitch_pct: 10.0,
-                leakage_settle_ns: 5.0,
-                leakage_window_ns: 5.0,
+                leakage_settle_ns: 1.0e7,
+                leakage_window_ns: 1.0e6,
             },
         }
     }

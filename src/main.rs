@@ -42,6 +42,13 @@ enum Command {
         #[arg(long, default_value = "reports")]
         out: PathBuf,
     },
+    /// second simulations of the figures that signoff compares only roughly
+    Check {
+        #[arg(long, default_value = "local")]
+        run: String,
+        #[arg(long, default_value = "build/reports")]
+        out: PathBuf,
+    },
     /// the whole flow on the built-in defaults (or --config)
     Run {
         #[arg(long, default_value = "local")]
@@ -57,6 +64,9 @@ struct CharacteriseArgs {
     cells: Vec<String>,
     #[arg(long = "corner")]
     corners: Vec<String>,
+    /// one cell at one corner, as CELL@CORNER, in place of --cell and --corner
+    #[arg(long = "pair")]
+    pairs: Vec<String>,
     #[arg(long)]
     out: Option<PathBuf>,
     #[arg(long)]
@@ -95,12 +105,13 @@ fn dispatch(cli: Cli) -> Result<()> {
             write(&out.join("benchmark.md"), &report::benchmark(&steps, &characterise, &run)?)?;
             write(&out.join("between.md"), &report::between(&config.build_dir().join("char"))?)
         }
+        Command::Check { run, out } => check(&config, &run, &out),
         Command::Run { run, jobs } => {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
             kit::run(&config)?;
-            let args = CharacteriseArgs { cells: vec![], corners: vec![], out: None, merge: true, run, jobs };
+            let args = CharacteriseArgs { cells: vec![], corners: vec![], pairs: vec![], out: None, merge: true, run, jobs };
             characterise(&config, &args, &command_line)
         }
     }
@@ -126,8 +137,31 @@ fn characterise(config: &Config, args: &CharacteriseArgs, command_line: &str) ->
     let run_root = build.join("run").join("characterise");
 
     let pool = rayon::ThreadPoolBuilder::new().num_threads(config.jobs()).build()?;
-    let pairs: Vec<(String, String)> =
-        corners.iter().flat_map(|corner| cells.iter().map(move |cell| (cell.clone(), corner.clone()))).collect();
+    let pairs: Vec<(String, String)> = if args.pairs.is_empty() {
+        corners.iter().flat_map(|corner| cells.iter().map(move |cell| (cell.clone(), corner.clone()))).collect()
+    } else {
+        if !args.cells.is_empty() || !args.corners.is_empty() {
+            bail!("--pair takes the place of --cell and --corner");
+        }
+        let mut pairs = Vec::new();
+        for pair in &args.pairs {
+            let Some((cell, corner)) = pair.split_once('@') else { bail!("--pair {pair}: expected CELL@CORNER") };
+            if !config.cells.iter().any(|known| known == cell) {
+                bail!("unknown cell {cell}");
+            }
+            config.corner(corner)?;
+            pairs.push((cell.to_string(), corner.to_string()));
+        }
+        pairs
+    };
+    let corners: Vec<String> = if args.pairs.is_empty() {
+        corners
+    } else {
+        let mut found: Vec<String> = pairs.iter().map(|(_, corner)| corner.clone()).collect();
+        found.sort();
+        found.dedup();
+        found
+    };
     let results: Vec<Result<characterise::Characterised>> = pool.install(|| {
         pairs
             .par_iter()
@@ -177,10 +211,42 @@ fn characterise(config: &Config, args: &CharacteriseArgs, command_line: &str) ->
         }
     }
 
+    for miss in done.iter().flat_map(|found| &found.misses) {
+        eprintln!("igrc: left out of the Liberty: {miss}");
+    }
     let usage: Vec<_> = done.iter().flat_map(|found| found.usage.clone()).collect();
     write(&build.join("bench").join(format!("characterise-{}.json", args.run)), &serde_json::to_string_pretty(&usage)?)?;
     if !failed.is_empty() {
         bail!("{} of {} cell and corner pairs failed, and no Liberty was written for them:\n{}", failed.len(), pairs.len(), failed.join("\n"));
+    }
+    Ok(())
+}
+
+fn check(config: &Config, run: &str, out: &Path) -> Result<()> {
+    let run_root = config.build_dir().join("run").join("check");
+    let buffer = characterise::Job::new(config, "sky130_fd_sc_hd__clkbuf_8", "tt", &run_root)?;
+    let ((capacitance, leakage), energy) = rayon::join(
+        || rayon::join(|| buffer.check_capacitance("A"), || buffer.check_leakage(0)),
+        || buffer.check_energy(1e-10, 10e-15),
+    );
+    let mut checks = vec![capacitance?.0, leakage?.0];
+    checks.extend(energy?.0);
+
+    let flop = characterise::Job::new(config, "sky130_fd_sc_hd__dfrtp_4", "tt", &run_root)?;
+    let kinds = ["setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"];
+    let found: Vec<Result<_>> = kinds.par_iter().map(|kind| flop.check_point(kind)).collect();
+    let mut points = Vec::new();
+    for outcome in found {
+        points.extend(outcome?.0);
+    }
+
+    let text = report::checks(&checks, &points, run);
+    print!("{text}");
+    write(&out.join("checks.md"), &text)?;
+    let mut failed: Vec<&str> = checks.iter().filter(|check| !check.passes()).map(|check| check.name.as_str()).collect();
+    failed.extend(points.iter().filter(|point| !point.holds()).map(|point| point.name.as_str()));
+    if !failed.is_empty() {
+        bail!("second simulations disagree: {}", failed.join(", "));
     }
     Ok(())
 }
@@ -197,7 +263,15 @@ mod tests {
     use super::*;
 
     fn args(cell: &str, corner: &str) -> CharacteriseArgs {
-        CharacteriseArgs { cells: vec![cell.into()], corners: vec![corner.into()], out: None, merge: false, run: "test".into(), jobs: Some(1) }
+        CharacteriseArgs {
+            cells: vec![cell.into()],
+            corners: vec![corner.into()],
+            pairs: vec![],
+            out: None,
+            merge: false,
+            run: "test".into(),
+            jobs: Some(1),
+        }
     }
 
     #[test]
@@ -207,5 +281,17 @@ mod tests {
         assert!(error.to_string().contains("unknown cell sky130_fd_sc_hd__nokit_1"), "{error}");
         let error = characterise(&config, &args("sky130_fd_sc_hd__clkbuf_8", "nokit"), "igrc").unwrap_err();
         assert!(error.to_string().contains("unknown corner nokit"), "{error}");
+        let mut paired = args("sky130_fd_sc_hd__clkbuf_8", "tt");
+        paired.cells.clear();
+        paired.corners.clear();
+        for (pair, message) in [
+            ("sky130_fd_sc_hd__clkbuf_8@nokit", "unknown corner nokit"),
+            ("sky130_fd_sc_hd__nokit_1@tt", "unknown cell sky130_fd_sc_hd__nokit_1"),
+            ("sky130_fd_sc_hd__clkbuf_8", "expected CELL@CORNER"),
+        ] {
+            paired.pairs = vec![pair.into()];
+            let error = characterise(&config, &paired, "igrc").unwrap_err();
+            assert!(error.to_string().contains(message), "{error}");
+        }
     }
 }

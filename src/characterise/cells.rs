@@ -41,13 +41,24 @@ pub struct ArcPlan {
     pub waves: Vec<Wave>,
     pub slots: f64,
     pub measures: Vec<&'static str>,
+    pub windows: Vec<(f64, f64)>,
 }
 
 pub const CLEAR_STATES: [&str; 4] = ["clk1_d1", "clk1_d0", "clk0_d1", "clk0_d0"];
 
 pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
     let at = |k: f64| start + k * slot;
-    let delay_measures = vec!["cell_rise", "rise_transition", "cell_fall", "fall_transition"];
+    let window = |k: f64| (at(k), at(k + 1.0));
+    let delay_measures = vec![
+        "cell_rise",
+        "rise_transition",
+        "cell_fall",
+        "fall_transition",
+        "rise_supply_charge",
+        "rise_bias_charge",
+        "fall_supply_charge",
+        "fall_bias_charge",
+    ];
     match kind {
         Kind::Buffer { input, output } => vec![ArcPlan {
             name: format!("{input}_to_{output}"),
@@ -59,6 +70,7 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
             waves: vec![Wave::new(input, false).to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Measured)],
             slots: 2.0,
             measures: delay_measures,
+            windows: vec![window(0.0), window(1.0)],
         }],
         Kind::FlopClear { clock, data, clear, output } => {
             let clock_to_q = ArcPlan {
@@ -70,7 +82,7 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
                 timing_sense: "non_unate",
                 waves: vec![
                     Wave::new(clear, false).to(0.3 * start, true, Ramp::Side),
-                    Wave::new(data, true).to(at(0.5), false, Ramp::Side),
+                    Wave::new(data, true).to(at(1.5), false, Ramp::Side),
                     Wave::new(clock, false)
                         .to(at(0.0), true, Ramp::Measured)
                         .to(at(1.0), false, Ramp::Side)
@@ -78,6 +90,7 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
                 ],
                 slots: 3.0,
                 measures: delay_measures,
+                windows: vec![window(0.0), window(2.0)],
             };
 
             // output falls once per side state of clock and data, each time from a one
@@ -121,7 +134,16 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
                     "fall_transition_clk0_d1",
                     "cell_fall_clk0_d0",
                     "fall_transition_clk0_d0",
+                    "fall_supply_charge_clk1_d1",
+                    "fall_bias_charge_clk1_d1",
+                    "fall_supply_charge_clk1_d0",
+                    "fall_bias_charge_clk1_d0",
+                    "fall_supply_charge_clk0_d1",
+                    "fall_bias_charge_clk0_d1",
+                    "fall_supply_charge_clk0_d0",
+                    "fall_bias_charge_clk0_d0",
                 ],
+                windows: vec![window(1.0), window(4.0), window(7.0), window(10.0)],
             };
             vec![clock_to_q, clear_to_q]
         }

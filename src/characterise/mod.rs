@@ -1,6 +1,10 @@
 pub mod bench;
 pub mod cells;
+pub mod constraints;
 pub mod grid;
+pub mod leakage;
+pub mod power;
+pub mod second;
 pub mod stimulus;
 
 use crate::config::Config;
@@ -18,8 +22,8 @@ use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 use stimulus::{Ramp, Wave};
 
-const START: f64 = 1e-9;
-const TSTEP: &str = "50p";
+pub const START: f64 = 1e-9;
+pub const TSTEP: &str = "50p";
 
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct StepUsage {
@@ -44,6 +48,8 @@ pub struct Between {
 #[derive(Clone, Debug, Serialize, Deserialize)]
 pub struct Characterised {
     pub result: CellResult,
+    #[serde(default)]
+    pub misses: Vec<String>,
     pub between: Vec<Between>,
     pub search: Vec<(f64, f64, f64)>,
     pub end_load: f64,
@@ -129,9 +135,15 @@ impl<'a> Job<'a> {
         }
     }
 
-    pub fn arc_deck(&self, plan: &ArcPlan, slews: &[f64], loads: &[f64]) -> Result<String> {
+    // one slot length for every deck of an arc, so that its energy windows agree
+    pub fn timed_plans(&self) -> Vec<ArcPlan> {
+        let settle = self.config.grid.settle_ns * 1e-9;
+        cells::arcs(&self.kind, START, self.slot(self.config.grid.slew_max_ns * 1e-9, settle))
+    }
+
+    pub fn arc_deck(&self, plan: &ArcPlan, slews: &[f64], loads: &[f64], settle: f64) -> Result<String> {
         let mut params = self.common_params();
-        let slot = self.slot(slews.iter().copied().fold(0.0, f64::max), self.config.grid.settle_ns * 1e-9);
+        let slot = self.slot(self.config.grid.slew_max_ns * 1e-9, settle);
         let plans = cells::arcs(&self.kind, START, slot);
         let plan = plans.iter().find(|candidate| candidate.name == plan.name).context("arc plan lost")?;
         params.insert("sources".into(), self.sources(&plan.waves));
@@ -140,11 +152,15 @@ impl<'a> Job<'a> {
         params.insert("slews".into(), list(slews));
         params.insert("loads".into(), list(loads));
         params.insert("tstop".into(), format!("{:.6e}", START + plan.slots * slot));
+        for (index, (from, to)) in plan.windows.iter().enumerate() {
+            params.insert(format!("window{}_from", index + 1), format!("{from:.6e}"));
+            params.insert(format!("window{}_to", index + 1), format!("{to:.6e}"));
+        }
         render_file(&self.decks.join(plan.template), &params)
     }
 
     fn run_arc(&self, plan: &ArcPlan, slews: &[f64], loads: &[f64], step: &str) -> Result<(Vec<Point>, Usage)> {
-        let deck = self.arc_deck(plan, slews, loads)?;
+        let deck = self.arc_deck(plan, slews, loads, self.config.grid.settle_ns * 1e-9)?;
         let name = format!("{}_{}", step, plan.name);
         let run = run_deck(&self.folder.join(&name), &name, &deck)?;
         let shown = run.deck.display().to_string();
@@ -168,16 +184,7 @@ impl<'a> Job<'a> {
         let derate = self.header.slew_derate_from_library;
 
         // far past the end load the output edge is long, so the search waits longer per slot
-        let mut params = self.common_params();
-        let slot = self.slot(slew, 8.0 * limit + grid.settle_ns * 1e-9);
-        let plans = cells::arcs(&self.kind, START, slot);
-        params.insert("sources".into(), self.sources(&plans[0].waves));
-        params.insert("related".into(), plan.related.clone());
-        params.insert("output".into(), plan.output.clone());
-        params.insert("slews".into(), list(&[slew]));
-        params.insert("loads".into(), list(&loads));
-        params.insert("tstop".into(), format!("{:.6e}", START + plan.slots * slot));
-        let deck = render_file(&self.decks.join(plan.template), &params)?;
+        let deck = self.arc_deck(&plan, &[slew], &loads, 8.0 * limit + grid.settle_ns * 1e-9)?;
         let name = format!("search_{}", plan.name);
         let run = run_deck(&self.folder.join(&name), &name, &deck)?;
         let shown = run.deck.display().to_string();
@@ -301,7 +308,7 @@ pub fn worst_between(arc: &str, name: &str, written: &Table, fresh: &Table, pct:
     worst.context("no points between the grid")
 }
 
-fn list(values: &[f64]) -> String {
+pub fn list(values: &[f64]) -> String {
     values.iter().map(|value| format!("{value:e}")).collect::<Vec<_>>().join(" ")
 }
 
@@ -386,6 +393,8 @@ fn worst_per_table(checked: &[(f64, Vec<Between>)]) -> Vec<Between> {
 }
 
 pub struct ArcOutcome {
+    pub slews: Vec<f64>,
+    pub points: Vec<Point>,
     pub timing: Timing,
     pub between: Vec<Between>,
     pub usage: Vec<(String, Usage)>,
@@ -426,7 +435,7 @@ impl<'a> Job<'a> {
                 checked.push((*mid, worst));
             }
             if missed.is_empty() {
-                return Ok(ArcOutcome { timing, between: worst_per_table(&checked), usage });
+                return Ok(ArcOutcome { points: rows.concat(), slews, timing, between: worst_per_table(&checked), usage });
             }
             if round == grid.refinements {
                 break;
@@ -488,15 +497,39 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
     let loads = grid::geometric(grid.load_min_ff * 1e-15, end, grid.loads)?;
     let mid_loads = grid::pick_evenly(&grid::midpoints(&loads), grid.between_loads);
 
-    let plans = cells::arcs(&job.kind, START, 1.0);
-    let (arc_runs, capacitance_run) = rayon::join(
-        || plans.par_iter().map(|plan| job.arc_tables(plan, &slews, &loads, &mid_loads)).collect::<Vec<_>>(),
-        || job.pin_capacitance(),
+    let plans = job.timed_plans();
+    let ((arc_runs, constraint_run), (capacitance_run, power_run)) = rayon::join(
+        || {
+            rayon::join(
+                || plans.par_iter().map(|plan| job.arc_tables(plan, &slews, &loads, &mid_loads)).collect::<Vec<_>>(),
+                || job.constraints(),
+            )
+        },
+        || {
+            rayon::join(
+                || job.pin_capacitance(),
+                || -> Result<_> {
+                    let (leakage, mean, used) = job.leakage()?;
+                    let (inputs, input_used) = job.input_power(&slews, mean)?;
+                    Ok((leakage, mean, used, inputs, input_used))
+                },
+            )
+        },
     );
+    let (constraints, constraint_used, misses) = constraint_run?;
+    for (step, used) in constraint_used {
+        record(&mut usage, &step, used);
+    }
     let (capacitance, used) = capacitance_run?;
     record(&mut usage, "pin capacitance", used);
+    let (leakage, cell_leakage_power, used, input_power, input_used) = power_run?;
+    record(&mut usage, "leakage", used);
+    if let Some(used) = input_used {
+        record(&mut usage, "input power", used);
+    }
 
     let mut timings = Vec::new();
+    let mut output_power = Vec::new();
     let mut between = Vec::new();
     for (plan, outcome) in plans.iter().zip(arc_runs) {
         let outcome = outcome?;
@@ -504,6 +537,8 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
             record(&mut usage, &step, used);
         }
         between.extend(outcome.between);
+        let power = power::output_power(plan, &outcome.slews, &loads, &outcome.points, job.corner.vdd, cell_leakage_power)?;
+        output_power.push((plan.output.clone(), power));
         timings.push((plan.output.clone(), outcome.timing));
     }
 
@@ -531,8 +566,8 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
                 rise_capacitance: Some(*rise),
                 fall_capacitance: Some(*fall),
                 timing: Vec::new(),
-                constraints: Vec::new(),
-                internal_power: Vec::new(),
+                constraints: constraints.iter().filter(|(pin, _)| *pin == port).map(|(_, constraint)| constraint.clone()).collect(),
+                internal_power: input_power.iter().filter(|(pin, _)| *pin == port).map(|(_, power)| power.clone()).collect(),
             });
         } else {
             pins.push(Pin {
@@ -544,7 +579,7 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
                 fall_capacitance: None,
                 timing: timings.iter().filter(|(output, _)| *output == port).map(|(_, t)| t.clone()).collect(),
                 constraints: Vec::new(),
-                internal_power: Vec::new(),
+                internal_power: output_power.iter().filter(|(output, _)| *output == port).map(|(_, power)| power.clone()).collect(),
             });
         }
     }
@@ -556,19 +591,18 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
         pg_pins: cells::SUPPLIES.iter().map(|(name, kind)| (name.to_string(), kind.to_string())).collect(),
         ff: cells::flop(&job.kind),
         pins,
-        leakage: Vec::new(),
-        cell_leakage_power: None,
+        leakage,
+        cell_leakage_power: Some(cell_leakage_power),
         run: run.into(),
         command: command.into(),
     };
-    Ok(Characterised { result, between, search, end_load: end, end_slew, usage })
+    Ok(Characterised { result, misses, between, search, end_load: end, end_slew, usage })
 }
 
 #[cfg(test)]
 mod tests {
     use super::*;
     use crate::kit::header::parse_header;
-    use crate::spice::runner::run_deck;
 
     fn header(file: &str) -> Header {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join(file);
@@ -577,7 +611,10 @@ mod tests {
 
     fn deck_with(header: &Header) -> String {
         let mut params = threshold_params(header, 1.8);
-        for key in ["models", "netlist", "temp", "vdd", "ramp_rise", "ramp_fall", "sources", "instance", "output", "related", "slews", "loads", "tstep", "tstop"] {
+        for key in [
+            "models", "netlist", "temp", "vdd", "ramp_rise", "ramp_fall", "sources", "instance", "output", "related", "slews", "loads",
+            "tstep", "tstop", "window1_from", "window1_to", "window2_from", "window2_to",
+        ] {
             params.insert(key.into(), "x".into());
         }
         render_file(&Path::new(env!("CARGO_MANIFEST_DIR")).join("decks/combinational.sp"), &params).unwrap()
@@ -629,66 +666,6 @@ mod tests {
         let five_past = Table { index_1: vec![5e-11], index_2: vec![5e-15], values: vec![vec![1054e-12]] };
         assert!(worst_between("a", "t", &large, &five_inside, 5.0, 2e-12).unwrap().share_of_bound <= 1.0);
         assert!(worst_between("a", "t", &large, &five_past, 5.0, 2e-12).unwrap().share_of_bound > 1.0);
-    }
-
-    // second method for the pin capacitance: the small-signal capacitance integrated over the swing
-    #[test]
-    fn pin_capacitance_agrees_with_small_signal_integral() {
-        let build = std::env::temp_dir().join(format!("igrc-capacitance-{}", std::process::id()));
-        let _ = std::fs::remove_dir_all(&build);
-        let config = Config { build: build.display().to_string(), ..Config::default() };
-        kit::run(&config).unwrap();
-        let cell = "sky130_fd_sc_hd__clkbuf_8";
-        let job = Job::new(&config, cell, "tt", &build.join("run")).unwrap();
-        let (capacitance, _) = job.pin_capacitance().unwrap();
-        let (rise, fall) = capacitance["A"];
-
-        let vdd = job.corner.vdd;
-        let steps = 12;
-        let biases: Vec<f64> = (0..=steps).map(|k| vdd * k as f64 / steps as f64).collect();
-        let mut params = job.common_params();
-        params.insert("pin".into(), "A".into());
-        params.insert("sources".into(), String::new());
-        params.insert("biases".into(), list(&biases));
-        let deck = render_file(Path::new("decks/pin_capacitance_ac.sp"), &params).unwrap();
-        let run = run_deck(&build.join("run").join("small_signal"), "small_signal", &deck).unwrap();
-        let points = parse_points(&run.log, "small_signal.sp", &["small_signal_capacitance"], biases.len()).unwrap();
-        let values: Vec<f64> = points.iter().map(|point| point["small_signal_capacitance"]).collect();
-        let integral: f64 = values.windows(2).map(|pair| 0.5 * (pair[0] + pair[1]) * vdd / steps as f64).sum();
-        let small_signal = integral / vdd;
-
-        let large_signal = 0.5 * (rise + fall);
-        let ratio = large_signal / small_signal;
-        println!("capacitance of {cell} A at tt: charge over swing {large_signal:e} F, small-signal integral {small_signal:e} F, ratio {ratio:.3}");
-        assert!((ratio - 1.0).abs() < 0.25, "ratio {ratio}");
-        let _ = std::fs::remove_dir_all(&build);
-    }
-
-    #[test]
-    fn clear_tables_take_the_slowest_state_in_both_orders() {
-        let kit_cell = KitCell {
-            name: "sky130_fd_sc_hd__nokit_1".into(),
-            ports: ["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"].iter().map(|p| p.to_string()).collect(),
-            area_um2: 1.0,
-            netlist: String::new(),
-        };
-        let plan = cells::arcs(&cells::kind_of(&kit_cell).unwrap(), 1e-9, 1e-9).remove(1);
-        let point = |delays: [f64; 4]| -> Point {
-            let mut point = Point::new();
-            for (state, delay) in cells::CLEAR_STATES.iter().zip(delays) {
-                point.insert(format!("cell_fall_{state}"), delay);
-                point.insert(format!("fall_transition_{state}"), delay / 2.0);
-            }
-            point
-        };
-        let forward = [point([1e-10, 3e-10, 2e-10, 1.5e-10]), point([4e-10, 1e-10, 1e-10, 1e-10])];
-        let backward = [point([1.5e-10, 2e-10, 3e-10, 1e-10]), point([1e-10, 1e-10, 1e-10, 4e-10])];
-        for points in [&forward, &backward] {
-            let timing = timing_from(&plan, &[1e-11, 1e-10], &[1e-15], points, 1.0);
-            assert_eq!(timing.cell_fall.as_ref().unwrap().values, vec![vec![3e-10], vec![4e-10]]);
-            assert_eq!(timing.fall_transition.as_ref().unwrap().values, vec![vec![1.5e-10], vec![2e-10]]);
-            assert!(timing.cell_rise.is_none() && timing.rise_transition.is_none());
-        }
     }
 
     #[test]

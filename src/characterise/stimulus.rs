@@ -29,11 +29,11 @@ impl Wave {
             if high == now {
                 continue;
             }
-            points.push(format!("{time:.6e} {}", level(now)));
+            points.push(format!("{time:.12e} {}", level(now)));
             let factor = if high { "ramp_rise" } else { "ramp_fall" };
             let end = match ramp {
-                Ramp::Measured => format!("'{time:.6e}+slew*{factor}'"),
-                Ramp::Side => format!("{:.6e}", time + if high { side_ramp_rise } else { side_ramp_fall }),
+                Ramp::Measured => format!("'{time:.12e}+slew*{factor}'"),
+                Ramp::Side => format!("{:.12e}", time + if high { side_ramp_rise } else { side_ramp_fall }),
             };
             points.push(format!("{end} {}", level(high)));
             now = high;
@@ -51,7 +51,7 @@ mod tests {
         let wave = Wave::new("CLK", false).to(1e-9, true, Ramp::Measured).to(5e-9, false, Ramp::Side).to(6e-9, false, Ramp::Side);
         assert_eq!(
             wave.source(2e-11, 3e-11),
-            "vCLK CLK 0 pwl(0 0 1.000000e-9 0 '1.000000e-9+slew*ramp_rise' {vdd} 5.000000e-9 {vdd} 5.030000e-9 0)"
+            "vCLK CLK 0 pwl(0 0 1.000000000000e-9 0 '1.000000000000e-9+slew*ramp_rise' {vdd} 5.000000000000e-9 {vdd} 5.030000000000e-9 0)"
         );
     }
 }

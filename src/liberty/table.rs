@@ -3,7 +3,10 @@ use anyhow::{bail, ensure, Result};
 
 pub fn check(table: &Table) -> Result<()> {
     check_axis("index_1", &table.index_1)?;
-    check_axis("index_2", &table.index_2)?;
+    let one_variable = table.index_2.is_empty();
+    if !one_variable {
+        check_axis("index_2", &table.index_2)?;
+    }
 
     ensure!(
         table.values.len() == table.index_1.len(),
@@ -12,12 +15,20 @@ pub fn check(table: &Table) -> Result<()> {
         table.index_1.len()
     );
     for (row, values) in table.values.iter().enumerate() {
-        ensure!(
-            values.len() == table.index_2.len(),
-            "row {row} of the table has {} values for {} points of index_2",
-            values.len(),
-            table.index_2.len()
-        );
+        if one_variable {
+            ensure!(
+                values.len() == 1,
+                "row {row} of the table has {} values, but a table without index_2 holds one per row",
+                values.len()
+            );
+        } else {
+            ensure!(
+                values.len() == table.index_2.len(),
+                "row {row} of the table has {} values for {} points of index_2",
+                values.len(),
+                table.index_2.len()
+            );
+        }
         if let Some(column) = values.iter().position(|value| !value.is_finite()) {
             bail!("table value [{row}][{column}] is {}", values[column]);
         }
@@ -45,23 +56,28 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
     Ok(())
 }
 
-/// Bilinear interpolation at input transition `x` (s) and output load `y` (F).
-/// Outside the grid the first or last interval of each axis is extended
-/// linearly, which is what OpenSTA does with NLDM tables.
+/// Bilinear interpolation at input transition `x` (s) and output load `y` (F),
+/// or linear interpolation in `x` alone for a table without index_2, where `y`
+/// is ignored. Outside the grid the first or last interval of each axis is
+/// extended linearly, which is what OpenSTA does with NLDM tables.
 pub fn interpolate(table: &Table, x: f64, y: f64) -> Result<f64> {
     check(table)?;
+    let one_variable = table.index_2.is_empty();
     ensure!(
-        x.is_finite() && y.is_finite(),
+        x.is_finite() && (one_variable || y.is_finite()),
         "cannot interpolate at ({x}, {y})"
     );
 
     let row = interval(&table.index_1, x);
-    let column = interval(&table.index_2, y);
     let dx = (x - table.index_1[row]) / (table.index_1[row + 1] - table.index_1[row]);
-    let dy = (y - table.index_2[column]) / (table.index_2[column + 1] - table.index_2[column]);
-
     let low = &table.values[row];
     let high = &table.values[row + 1];
+    if one_variable {
+        return Ok((1.0 - dx) * low[0] + dx * high[0]);
+    }
+
+    let column = interval(&table.index_2, y);
+    let dy = (y - table.index_2[column]) / (table.index_2[column + 1] - table.index_2[column]);
     Ok((1.0 - dx) * (1.0 - dy) * low[column]
         + (1.0 - dx) * dy * low[column + 1]
         + dx * (1.0 - dy) * high[column]
@@ -228,5 +244,69 @@ mod tests {
 
         assert!(interpolate(&corners(), f64::NAN, 1.0e-15).is_err());
         assert!(check(&corners()).is_ok());
+    }
+
+    fn pulse() -> Table {
+        Table {
+            index_1: vec![1.0e-11, 5.0e-11, 2.0e-10],
+            index_2: Vec::new(),
+            values: vec![vec![2.0e-10], vec![2.4e-10], vec![3.9e-10]],
+        }
+    }
+
+    #[test]
+    fn one_variable_on_and_between_points() {
+        let table = pulse();
+        assert!(check(&table).is_ok());
+        for (slew, row) in table.index_1.iter().zip(&table.values) {
+            close(interpolate(&table, *slew, 0.0).unwrap(), row[0]);
+        }
+
+        // a quarter of the way from 1e-11 to 5e-11: 200 + 0.25 * 40 = 210 ps,
+        // whatever y is given
+        close(interpolate(&table, 2.0e-11, 0.0).unwrap(), 210.0e-12);
+        close(interpolate(&table, 2.0e-11, f64::NAN).unwrap(), 210.0e-12);
+    }
+
+    #[test]
+    fn one_variable_in_the_last_interval() {
+        // 1.5e-10 is two thirds of the way from 5e-11 to 2e-10: 240 + 100 = 340 ps
+        close(interpolate(&pulse(), 1.5e-10, 1.0e-15).unwrap(), 340.0e-12);
+    }
+
+    #[test]
+    fn one_variable_off_the_grid() {
+        // above, the last interval (150 ps per 150 ps) goes on for 100 ps: 490 ps
+        close(interpolate(&pulse(), 3.0e-10, 0.0).unwrap(), 490.0e-12);
+
+        // below, the first interval (40 ps per 40 ps) goes back 10 ps: 190 ps
+        close(interpolate(&pulse(), 0.0, 0.0).unwrap(), 190.0e-12);
+    }
+
+    #[test]
+    fn malformed_one_variable_tables_fail() {
+        let mut table = pulse();
+        table.values[1].push(2.5e-10);
+        let error = check(&table).unwrap_err().to_string();
+        assert!(error.contains("row 1"), "{error}");
+
+        let mut table = pulse();
+        table.values[2].clear();
+        assert!(check(&table).is_err());
+
+        let mut table = pulse();
+        table.values[0][0] = f64::INFINITY;
+        assert!(check(&table).is_err());
+
+        let mut table = pulse();
+        table.index_1.swap(0, 1);
+        assert!(interpolate(&table, 2.0e-11, 0.0).is_err());
+
+        assert!(interpolate(&pulse(), f64::NAN, 0.0).is_err());
+
+        // a table with index_2 is still held to it
+        let mut table = corners();
+        table.values[0].truncate(1);
+        assert!(check(&table).is_err());
     }
 }

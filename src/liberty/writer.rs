@@ -1,10 +1,19 @@
 use crate::liberty::table;
-use crate::model::{CellResult, Corner, Header, Pin, Table, Timing, Unit};
+use crate::model::{
+    CellResult, Constraint, Corner, Header, InternalPower, Leakage, Pin, Table, Timing, Unit,
+};
 use anyhow::{bail, ensure, Context, Result};
 
 const CAPACITANCE_DIGITS: usize = 7;
 const TIMING_SENSES: [&str; 3] = ["positive_unate", "negative_unate", "non_unate"];
 const DIRECTIONS: [&str; 4] = ["input", "output", "inout", "internal"];
+const CONSTRAINT_TYPES: [&str; 5] = [
+    "setup_rising",
+    "hold_rising",
+    "recovery_rising",
+    "removal_rising",
+    "min_pulse_width",
+];
 const POWER_PIN: &str = "VPWR";
 const GROUND_PIN: &str = "VGND";
 const SUPPLIES: [(&str, bool); 4] = [
@@ -94,9 +103,57 @@ struct Units {
     time: f64,
     capacitance: f64,
     voltage: f64,
+    energy: f64,
+    power: f64,
+}
+
+#[derive(Clone, Copy, PartialEq)]
+enum Family {
+    Delay,
+    Constraint,
+    Pulse,
+    OutputPower,
+    InputPower,
+}
+
+impl Family {
+    fn prefix(self) -> &'static str {
+        match self {
+            Family::Delay => "delay_template",
+            Family::Constraint => "constraint_template",
+            Family::Pulse => "pulse_template",
+            Family::OutputPower => "power_template",
+            Family::InputPower => "input_power_template",
+        }
+    }
+
+    fn group(self) -> &'static str {
+        match self {
+            Family::OutputPower | Family::InputPower => "power_lut_template",
+            _ => "lu_table_template",
+        }
+    }
+
+    fn variables(self) -> (&'static str, Option<&'static str>) {
+        match self {
+            Family::Delay => ("input_net_transition", Some("total_output_net_capacitance")),
+            Family::Constraint => ("related_pin_transition", Some("constrained_pin_transition")),
+            Family::Pulse => ("related_pin_transition", None),
+            Family::OutputPower => (
+                "input_transition_time",
+                Some("total_output_net_capacitance"),
+            ),
+            Family::InputPower => ("input_transition_time", None),
+        }
+    }
+
+    fn two_variables(self) -> bool {
+        self.variables().1.is_some()
+    }
 }
 
 struct Template {
+    family: Family,
     name: String,
     rows: usize,
     columns: usize,
@@ -111,20 +168,32 @@ struct Templates {
 }
 
 impl Templates {
-    fn name_for(&mut self, rows: usize, columns: usize, index_1: &str, index_2: &str) -> String {
-        if let Some(template) = self
-            .list
-            .iter()
-            .find(|template| template.index_1 == index_1 && template.index_2 == index_2)
-        {
+    fn name_for(
+        &mut self,
+        family: Family,
+        rows: usize,
+        columns: usize,
+        index_1: &str,
+        index_2: &str,
+    ) -> String {
+        if let Some(template) = self.list.iter().find(|template| {
+            template.family == family && template.index_1 == index_1 && template.index_2 == index_2
+        }) {
             return template.name.clone();
         }
 
-        let base = format!("delay_template_{rows}x{columns}");
+        let prefix = family.prefix();
+        let base = if family.two_variables() {
+            format!("{prefix}_{rows}x{columns}")
+        } else {
+            format!("{prefix}_{rows}")
+        };
         let same_size = self
             .list
             .iter()
-            .filter(|template| template.rows == rows && template.columns == columns)
+            .filter(|template| {
+                template.family == family && template.rows == rows && template.columns == columns
+            })
             .count();
         let name = if same_size == 0 {
             base
@@ -132,6 +201,7 @@ impl Templates {
             format!("{base}_{}", same_size + 1)
         };
         self.list.push(Template {
+            family,
             name: name.clone(),
             rows,
             columns,
@@ -287,11 +357,20 @@ fn library(
 
     // templates
     for template in &templates.list {
-        text.open(&format!("lu_table_template (\"{}\")", template.name));
-        text.attribute("variable_1", "\"input_net_transition\"");
-        text.attribute("variable_2", "\"total_output_net_capacitance\"");
+        let (variable_1, variable_2) = template.family.variables();
+        text.open(&format!(
+            "{} (\"{}\")",
+            template.family.group(),
+            template.name
+        ));
+        text.attribute("variable_1", &quoted(variable_1)?);
+        if let Some(variable_2) = variable_2 {
+            text.attribute("variable_2", &quoted(variable_2)?);
+        }
         text.line(&format!("index_1(\"{}\");", template.index_1));
-        text.line(&format!("index_2(\"{}\");", template.index_2));
+        if variable_2.is_some() {
+            text.line(&format!("index_2(\"{}\");", template.index_2));
+        }
         text.close();
     }
 
@@ -303,11 +382,17 @@ fn library(
 fn units(header: &Header) -> Result<Units> {
     check_unit_factor("time_unit", &header.time_unit, "s")?;
     check_unit_factor("voltage_unit", &header.voltage_unit, "V")?;
+    check_unit_factor("leakage_power_unit", &header.leakage_power_unit, "W")?;
     capacitance_unit_name(&header.capacitive_load_unit)?;
+
+    // internal power tables hold energies in capacitive_load_unit * voltage_unit^2
+    let voltage = header.voltage_unit.si;
     Ok(Units {
         time: header.time_unit.si,
         capacitance: header.capacitive_load_unit.si,
-        voltage: header.voltage_unit.si,
+        voltage,
+        energy: header.capacitive_load_unit.si * voltage * voltage,
+        power: header.leakage_power_unit.si,
     })
 }
 
@@ -376,6 +461,25 @@ fn write_cell(
     );
     text.open(&format!("cell ({})", quoted(&cell.name)?));
     text.attribute("area", &fixed(cell.area_um2));
+
+    // leakage
+    if let Some(total) = cell.cell_leakage_power {
+        ensure!(
+            total.is_finite() && total >= 0.0,
+            "cell {}: cell_leakage_power is {total} W",
+            cell.name
+        );
+        text.attribute("cell_leakage_power", &significant(total / units.power));
+    }
+    for leakage in &cell.leakage {
+        write_leakage(text, cell, leakage, units).with_context(|| {
+            format!(
+                "cell {} leakage_power when \"{}\"",
+                cell.name,
+                leakage.when.escape_default()
+            )
+        })?;
+    }
 
     let has_pg_pin = |name: &str| cell.pg_pins.iter().any(|(pg_pin, _)| pg_pin == name);
     for (name, pg_type) in &cell.pg_pins {
@@ -513,7 +617,164 @@ fn write_pin(
         })?;
     }
 
+    for constraint in &pin.constraints {
+        ensure!(
+            cell.pins
+                .iter()
+                .any(|other| other.name == constraint.related_pin),
+            "{} constraint from {}, which is no pin of the cell",
+            constraint.timing_type,
+            constraint.related_pin
+        );
+        write_constraint(text, templates, constraint, units).with_context(|| {
+            format!(
+                "{} constraint from {}",
+                constraint.timing_type, constraint.related_pin
+            )
+        })?;
+    }
+
+    for power in &pin.internal_power {
+        let source = match &power.related_pin {
+            Some(related_pin) => format!("internal_power from {related_pin}"),
+            None => "internal_power".to_string(),
+        };
+        write_internal_power(text, templates, cell, pin, power, units).with_context(|| source)?;
+    }
+
     text.close();
+    Ok(())
+}
+
+fn write_constraint(
+    text: &mut Text,
+    templates: &mut Templates,
+    constraint: &Constraint,
+    units: &Units,
+) -> Result<()> {
+    ensure!(
+        CONSTRAINT_TYPES.contains(&constraint.timing_type.as_str()),
+        "unknown constraint timing_type \"{}\"",
+        constraint.timing_type
+    );
+    let family = if constraint.timing_type == "min_pulse_width" {
+        Family::Pulse
+    } else {
+        Family::Constraint
+    };
+    let tables = [
+        ("rise_constraint", &constraint.rise_constraint),
+        ("fall_constraint", &constraint.fall_constraint),
+    ];
+    ensure!(
+        tables.iter().any(|(_, table)| table.is_some()),
+        "constraint has no table"
+    );
+
+    text.open("timing ()");
+    text.attribute("related_pin", &quoted(&constraint.related_pin)?);
+    text.attribute("timing_type", &quoted(&constraint.timing_type)?);
+    for (kind, table) in tables {
+        if let Some(table) = table {
+            write_table(text, templates, family, kind, table, units)
+                .with_context(|| format!("{kind} table"))?;
+        }
+    }
+    text.close();
+    Ok(())
+}
+
+fn write_internal_power(
+    text: &mut Text,
+    templates: &mut Templates,
+    cell: &CellResult,
+    pin: &Pin,
+    power: &InternalPower,
+    units: &Units,
+) -> Result<()> {
+    let family = match (&power.related_pin, pin.direction.as_str()) {
+        (None, "output") => bail!("internal_power of an output needs a related_pin"),
+        (Some(related_pin), "input") => {
+            bail!("internal_power of an input takes no related_pin, but names {related_pin}")
+        }
+        (Some(related_pin), _) => {
+            ensure!(
+                cell.pins.iter().any(|other| other.name == *related_pin),
+                "related_pin {related_pin} is no pin of the cell"
+            );
+            Family::OutputPower
+        }
+        (None, _) => Family::InputPower,
+    };
+    let tables = [
+        ("rise_power", &power.rise_power),
+        ("fall_power", &power.fall_power),
+    ];
+    ensure!(
+        tables.iter().any(|(_, table)| table.is_some()),
+        "internal_power has no table"
+    );
+
+    text.open("internal_power ()");
+    if let Some(related_pin) = &power.related_pin {
+        text.attribute("related_pin", &quoted(related_pin)?);
+    }
+    for (kind, table) in tables {
+        if let Some(table) = table {
+            write_table(text, templates, family, kind, table, units)
+                .with_context(|| format!("{kind} table"))?;
+        }
+    }
+    text.close();
+    Ok(())
+}
+
+fn write_leakage(
+    text: &mut Text,
+    cell: &CellResult,
+    leakage: &Leakage,
+    units: &Units,
+) -> Result<()> {
+    ensure!(
+        leakage.value.is_finite() && leakage.value >= 0.0,
+        "leakage is {} W",
+        leakage.value
+    );
+    check_when(cell, &leakage.when)?;
+
+    text.open("leakage_power ()");
+    text.attribute("value", &significant(leakage.value / units.power));
+    text.attribute("when", &quoted(&leakage.when)?);
+    text.close();
+    Ok(())
+}
+
+// a when may name any pin, outputs included, and the state variables of the ff
+fn check_when(cell: &CellResult, when: &str) -> Result<()> {
+    ensure!(!when.trim().is_empty(), "when is empty");
+    if let Some(symbol) = when
+        .chars()
+        .find(|c| !(c.is_ascii_alphanumeric() || "_!&|^*+'() ".contains(*c)))
+    {
+        bail!("when holds the character '{}'", symbol.escape_default());
+    }
+
+    let known = |name: &str| {
+        cell.pins.iter().any(|pin| pin.name == name)
+            || cell
+                .ff
+                .as_ref()
+                .is_some_and(|flop| flop.variables.0 == name || flop.variables.1 == name)
+    };
+    for name in when.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')) {
+        if name.is_empty() || name == "0" || name == "1" {
+            continue;
+        }
+        ensure!(
+            known(name),
+            "when names {name}, which is no pin of the cell"
+        );
+    }
     Ok(())
 }
 
@@ -545,7 +806,7 @@ fn write_timing(
     text.attribute("timing_type", &quoted(&timing.timing_type)?);
     for (kind, table) in tables {
         if let Some(table) = table {
-            write_table(text, templates, kind, table, units)
+            write_table(text, templates, Family::Delay, kind, table, units)
                 .with_context(|| format!("{kind} table"))?;
         }
     }
@@ -556,36 +817,71 @@ fn write_timing(
 fn write_table(
     text: &mut Text,
     templates: &mut Templates,
+    family: Family,
     kind: &str,
     table: &Table,
     units: &Units,
 ) -> Result<()> {
     table::check(table)?;
+    let two_variables = family.two_variables();
+    if two_variables {
+        ensure!(
+            !table.index_2.is_empty(),
+            "table has no index_2, but {kind} here is a table of two variables"
+        );
+    } else {
+        ensure!(
+            table.index_2.is_empty(),
+            "table has an index_2, but {kind} here is a table of one variable"
+        );
+    }
 
     let slews: Vec<f64> = table.index_1.iter().map(|slew| slew / units.time).collect();
     let index_1 = join(slews.iter().map(|slew| fixed(*slew)));
-    let index_2 = join(
+    let index_2 = match family {
+        Family::Constraint => join(table.index_2.iter().map(|slew| fixed(slew / units.time))),
+        _ => join(
+            table
+                .index_2
+                .iter()
+                .map(|load| significant(load / units.capacitance)),
+        ),
+    };
+    if family == Family::Delay {
+        let largest = slews[slews.len() - 1];
+        templates.max_transition = Some(
+            templates
+                .max_transition
+                .map_or(largest, |max| max.max(largest)),
+        );
+    }
+    let template = templates.name_for(
+        family,
+        table.index_1.len(),
+        table.index_2.len(),
+        &index_1,
+        &index_2,
+    );
+
+    let value_text = |value: &f64| match family {
+        Family::OutputPower | Family::InputPower => significant(value / units.energy),
+        _ => fixed(value / units.time),
+    };
+    let rows: Vec<String> = if two_variables {
         table
-            .index_2
+            .values
             .iter()
-            .map(|load| significant(load / units.capacitance)),
-    );
-    let largest = slews[slews.len() - 1];
-    templates.max_transition = Some(
-        templates
-            .max_transition
-            .map_or(largest, |max| max.max(largest)),
-    );
-    let template = templates.name_for(table.index_1.len(), table.index_2.len(), &index_1, &index_2);
+            .map(|row| join(row.iter().map(value_text)))
+            .collect()
+    } else {
+        vec![join(table.values.iter().flatten().map(value_text))]
+    };
 
     text.open(&format!("{kind} (\"{template}\")"));
     text.line(&format!("index_1(\"{index_1}\");"));
-    text.line(&format!("index_2(\"{index_2}\");"));
-    let rows: Vec<String> = table
-        .values
-        .iter()
-        .map(|row| join(row.iter().map(|value| fixed(value / units.time))))
-        .collect();
+    if two_variables {
+        text.line(&format!("index_2(\"{index_2}\");"));
+    }
     for (position, row) in rows.iter().enumerate() {
         if position == 0 {
             let end = if rows.len() == 1 { ");" } else { ", \\" };
@@ -651,7 +947,7 @@ fn without_negative_zero(text: String) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::Flop;
+    use crate::model::{Constraint, Flop, InternalPower, Leakage};
     use std::path::PathBuf;
     use std::process::Command;
 
@@ -716,6 +1012,96 @@ mod tests {
         }
     }
 
+    // made-up constraints, exactly `base` at the smallest pair of slews
+    fn constraint_table(base: f64, related: f64, constrained: f64) -> Table {
+        let index_1 = vec![1.0e-11, 5.0e-10, 1.5e-9];
+        let index_2 = vec![1.0e-11, 5.0e-10, 1.5e-9];
+        let values = index_1
+            .iter()
+            .map(|related_slew| {
+                index_2
+                    .iter()
+                    .map(|constrained_slew| {
+                        base + related * (related_slew - index_1[0])
+                            + constrained * (constrained_slew - index_2[0])
+                    })
+                    .collect()
+            })
+            .collect();
+        Table {
+            index_1,
+            index_2,
+            values,
+        }
+    }
+
+    fn pulse_table(base: f64, gain: f64) -> Table {
+        let index_1 = vec![1.0e-11, 5.0e-10, 1.5e-9];
+        let values = index_1
+            .iter()
+            .map(|slew| vec![base + gain * (slew - index_1[0])])
+            .collect();
+        Table {
+            index_1,
+            index_2: Vec::new(),
+            values,
+        }
+    }
+
+    // made-up energies on the delay grid, exactly `base` at its first point
+    fn energy_table(base: f64, per_second: f64, per_farad: f64) -> Table {
+        let mut table = table(0.0, 0.0, 0.0);
+        let (first_slew, first_load) = (table.index_1[0], table.index_2[0]);
+        for (row, slew) in table.values.iter_mut().zip(&table.index_1) {
+            for (value, load) in row.iter_mut().zip(&table.index_2) {
+                *value = base + per_second * (slew - first_slew) + per_farad * (load - first_load);
+            }
+        }
+        table
+    }
+
+    fn input_energy_table(base: f64, per_second: f64) -> Table {
+        let mut table = energy_table(base, per_second, 0.0);
+        table.index_2.clear();
+        for row in &mut table.values {
+            row.truncate(1);
+        }
+        table
+    }
+
+    fn constraint(
+        related_pin: &str,
+        timing_type: &str,
+        rise_constraint: Option<Table>,
+        fall_constraint: Option<Table>,
+    ) -> Constraint {
+        Constraint {
+            related_pin: related_pin.into(),
+            timing_type: timing_type.into(),
+            rise_constraint,
+            fall_constraint,
+        }
+    }
+
+    fn power(
+        related_pin: Option<&str>,
+        rise_power: Option<Table>,
+        fall_power: Option<Table>,
+    ) -> InternalPower {
+        InternalPower {
+            related_pin: related_pin.map(str::to_string),
+            rise_power,
+            fall_power,
+        }
+    }
+
+    fn leakage(when: &str, value: f64) -> Leakage {
+        Leakage {
+            when: when.into(),
+            value,
+        }
+    }
+
     fn input(name: &str, clock: bool, capacitance: f64) -> Pin {
         Pin {
             name: name.into(),
@@ -725,6 +1111,8 @@ mod tests {
             rise_capacitance: Some(capacitance),
             fall_capacitance: Some(capacitance * 0.9),
             timing: Vec::new(),
+            constraints: Vec::new(),
+            internal_power: Vec::new(),
         }
     }
 
@@ -737,6 +1125,8 @@ mod tests {
             rise_capacitance: None,
             fall_capacitance: None,
             timing,
+            constraints: Vec::new(),
+            internal_power: Vec::new(),
         }
     }
 
@@ -769,6 +1159,8 @@ mod tests {
             pg_pins: pg_pins(),
             ff: None,
             pins: vec![input("A", false, 2.0e-15), output("X", "A", vec![arc])],
+            leakage: Vec::new(),
+            cell_leakage_power: None,
             run: "run-buffer".into(),
             command: "igrc characterise".into(),
         }
@@ -793,6 +1185,82 @@ mod tests {
             cell_fall: Some(table(4.0e-10, 0.3, 2.5e3)),
             fall_transition: Some(table(2.5e-11, 0.05, 4.0e3)),
         };
+
+        let mut clock = input("CLK", true, 1.5e-15);
+        clock.constraints = vec![constraint(
+            "CLK",
+            "min_pulse_width",
+            Some(pulse_table(2.5e-10, 0.1)),
+            Some(pulse_table(3.0e-10, 0.12)),
+        )];
+        clock.internal_power = vec![power(
+            None,
+            Some(input_energy_table(1.0e-15, 1.0e-7)),
+            Some(input_energy_table(1.2e-15, 1.0e-7)),
+        )];
+
+        let mut data = input("D", false, 1.8e-15);
+        data.constraints = vec![
+            constraint(
+                "CLK",
+                "setup_rising",
+                Some(constraint_table(1.2e-10, -0.05, 0.2)),
+                Some(constraint_table(1.6e-10, -0.05, 0.3)),
+            ),
+            constraint(
+                "CLK",
+                "hold_rising",
+                Some(constraint_table(-3.0e-11, 0.1, -0.15)),
+                Some(constraint_table(-5.0e-11, 0.1, -0.2)),
+            ),
+        ];
+        data.internal_power = vec![power(
+            None,
+            Some(input_energy_table(-2.0e-16, 1.0e-8)),
+            Some(input_energy_table(4.0e-16, 2.0e-8)),
+        )];
+
+        let mut reset = input("RESET_B", false, 3.2e-15);
+        reset.constraints = vec![
+            constraint(
+                "CLK",
+                "recovery_rising",
+                Some(constraint_table(2.0e-10, -0.05, 0.1)),
+                None,
+            ),
+            constraint(
+                "CLK",
+                "removal_rising",
+                Some(constraint_table(-1.0e-10, 0.1, -0.1)),
+                None,
+            ),
+            constraint(
+                "RESET_B",
+                "min_pulse_width",
+                None,
+                Some(pulse_table(3.5e-10, 0.1)),
+            ),
+        ];
+        reset.internal_power = vec![power(
+            None,
+            Some(input_energy_table(-3.0e-16, 1.0e-8)),
+            Some(input_energy_table(6.0e-16, 2.0e-8)),
+        )];
+
+        let mut q = output("Q", "IQ", vec![clock_to_q, reset_to_q]);
+        q.internal_power = vec![
+            power(
+                Some("CLK"),
+                Some(energy_table(2.0e-15, 1.0e-6, 1.0e-2)),
+                Some(energy_table(2.4e-15, 1.0e-6, -1.0e-2)),
+            ),
+            power(
+                Some("RESET_B"),
+                None,
+                Some(energy_table(1.5e-15, 1.0e-6, 0.0)),
+            ),
+        ];
+
         CellResult {
             name: "sky130_fd_sc_hd__dfrtp_4".into(),
             corner: corner(),
@@ -804,12 +1272,13 @@ mod tests {
                 next_state: "D".into(),
                 clear: Some("!RESET_B".into()),
             }),
-            pins: vec![
-                input("CLK", true, 1.5e-15),
-                input("D", false, 1.8e-15),
-                input("RESET_B", false, 3.2e-15),
-                output("Q", "IQ", vec![clock_to_q, reset_to_q]),
+            pins: vec![clock, data, reset, q],
+            leakage: vec![
+                leakage("RESET_B&CLK&D&!Q", 5.0e-12),
+                leakage("RESET_B&!CLK&!D&Q", 7.0e-12),
+                leakage("!RESET_B&!CLK&D&!Q", 1.1e-11),
             ],
+            cell_leakage_power: Some(7.5e-12),
             run: "run-flop".into(),
             command: "igrc characterise".into(),
         }
@@ -968,6 +1437,357 @@ mod tests {
         balanced(&text);
     }
 
+    fn number(line: &str, position: usize) -> f64 {
+        let start = line.find('"').unwrap() + 1;
+        let end = line[start..].find('"').unwrap() + start;
+        line[start..end]
+            .split(',')
+            .nth(position)
+            .unwrap()
+            .trim()
+            .parse()
+            .unwrap()
+    }
+
+    // the first values line of the first table that opens with `head`
+    fn first_values<'a>(text: &'a str, head: &str) -> &'a str {
+        let start = text
+            .find(head)
+            .unwrap_or_else(|| panic!("no {head}\n{text}"));
+        text[start..]
+            .lines()
+            .map(str::trim)
+            .find(|line| line.starts_with("values("))
+            .unwrap()
+    }
+
+    #[test]
+    fn flop_constraint_power_and_leakage_lines() {
+        let text = cell_library(&flop(), &header(), "igrc_dfrtp_4_tt_025C_1v80").unwrap();
+        let lines: Vec<&str> = text.lines().map(str::trim).collect();
+        for expected in [
+            "lu_table_template (\"constraint_template_3x3\") {",
+            "variable_1 : \"related_pin_transition\";",
+            "variable_2 : \"constrained_pin_transition\";",
+            "lu_table_template (\"pulse_template_3\") {",
+            "power_lut_template (\"power_template_4x4\") {",
+            "power_lut_template (\"input_power_template_4\") {",
+            "variable_1 : \"input_transition_time\";",
+            "timing_type : \"setup_rising\";",
+            "timing_type : \"hold_rising\";",
+            "timing_type : \"recovery_rising\";",
+            "timing_type : \"removal_rising\";",
+            "timing_type : \"min_pulse_width\";",
+            "related_pin : \"RESET_B\";",
+            "rise_constraint (\"constraint_template_3x3\") {",
+            "fall_constraint (\"pulse_template_3\") {",
+            "rise_power (\"power_template_4x4\") {",
+            "fall_power (\"input_power_template_4\") {",
+            "index_1(\"0.010000, 0.500000, 1.500000\");",
+            "index_2(\"0.010000, 0.500000, 1.500000\");",
+            "values(\"0.250000, 0.299000, 0.399000\");",
+            "cell_leakage_power : 0.007500000;",
+            "value : 0.005000000;",
+            "when : \"RESET_B&CLK&D&!Q\";",
+            "when : \"!RESET_B&!CLK&D&!Q\";",
+        ] {
+            assert!(lines.contains(&expected), "no line {expected}\n{text}");
+        }
+
+        // group counts, and a side that is absent is not written
+        assert_eq!(text.matches("timing_type : \"min_pulse_width\"").count(), 2);
+        assert_eq!(text.matches("rise_constraint (").count(), 5);
+        assert_eq!(text.matches("fall_constraint (").count(), 4);
+        assert_eq!(text.matches("internal_power ()").count(), 5);
+        assert_eq!(text.matches("rise_power (").count(), 4);
+        assert_eq!(text.matches("fall_power (").count(), 5);
+        assert_eq!(text.matches("leakage_power ()").count(), 3);
+        assert_eq!(text.matches("lu_table_template").count(), 3);
+        assert_eq!(text.matches("power_lut_template").count(), 2);
+
+        // related_pin only on the output's internal_power
+        for section in text.split("pin (\"").skip(1) {
+            let output = section.starts_with("Q\"");
+            for group in section.split("internal_power ()").skip(1) {
+                let head = &group[..group.find("_power (").unwrap()];
+                assert_eq!(head.contains("related_pin"), output, "{group}");
+            }
+        }
+
+        // every table carries its own axes, one-variable tables one values string
+        let mut tables = 0;
+        for (position, line) in lines.iter().enumerate() {
+            let Some(template) = line
+                .strip_suffix("\") {")
+                .and_then(|head| head.split_once(" (\""))
+                .map(|(_, template)| template)
+            else {
+                continue;
+            };
+            if !template.contains("_template_")
+                || line.starts_with("lu_table_template")
+                || line.starts_with("power_lut_template")
+            {
+                continue;
+            }
+            tables += 1;
+            assert!(lines[position + 1].starts_with("index_1(\""), "{line}");
+            let one_variable = template.starts_with("pulse_template")
+                || template.starts_with("input_power_template");
+            assert_eq!(
+                lines[position + 2].starts_with("index_2(\""),
+                !one_variable,
+                "{line}"
+            );
+            if one_variable {
+                assert!(lines[position + 2].ends_with("\");"), "{line}");
+            }
+        }
+        assert_eq!(tables, 6 + 9 + 9);
+
+        // 1.2e-10 s setup and -3e-11 s hold, both in ns
+        let setup = text.find("timing_type : \"setup_rising\"").unwrap();
+        assert!(
+            first_values(&text[setup..], "rise_constraint").starts_with("values(\"0.120000, "),
+            "{text}"
+        );
+        let hold = text.find("timing_type : \"hold_rising\"").unwrap();
+        let hold_values = first_values(&text[hold..], "rise_constraint");
+        assert!(
+            hold_values.starts_with("values(\"-0.030000, "),
+            "{hold_values}"
+        );
+        let removal = text.find("timing_type : \"removal_rising\"").unwrap();
+        assert!(
+            first_values(&text[removal..], "rise_constraint").starts_with("values(\"-0.100000, ")
+        );
+        assert!(
+            !text[removal..text[removal..].find("}\n").unwrap() + removal]
+                .contains("fall_constraint")
+        );
+
+        // 2e-15 J on the output is 0.002 pJ, -2e-16 J on D stays negative
+        let output_energy = number(
+            first_values(&text, "rise_power (\"power_template_4x4\")"),
+            0,
+        );
+        assert!((output_energy - 0.002).abs() < 1e-12, "{output_energy}");
+        let data = text.find("pin (\"D\")").unwrap();
+        let data_energy = first_values(&text[data..], "rise_power (");
+        assert!(
+            data_energy.starts_with("values(\"-0.0002000000, "),
+            "{data_energy}"
+        );
+
+        // 5e-12 W of leakage is 0.005 nW
+        let leakage = text.find("leakage_power ()").unwrap();
+        let value_line = text[leakage..].lines().nth(1).unwrap().trim();
+        let value: f64 = value_line["value : ".len()..value_line.len() - 1]
+            .parse()
+            .unwrap();
+        assert!((value - 0.005).abs() < 1e-12, "{value_line}");
+
+        balanced(&text);
+    }
+
+    #[test]
+    fn power_and_leakage_units() {
+        let mut header = header();
+        header.capacitive_load_unit = unit("1,ff", 1e-15);
+        header.leakage_power_unit = unit("1pW", 1e-12);
+        let text = cell_library(&flop(), &header, "ff_units").unwrap();
+        assert!(text.contains("leakage_power_unit : \"1pW\";"));
+        assert!(text.contains("cell_leakage_power : 7.500000;"));
+        assert!(text.contains("value : 5.000000;"));
+        let energy = number(
+            first_values(&text, "rise_power (\"power_template_4x4\")"),
+            0,
+        );
+        assert!((energy - 2.0).abs() < 1e-9, "{energy}");
+        assert!(first_values(&text, "rise_constraint (").starts_with("values(\"0.250000"));
+
+        // the unit text must agree with its factor
+        let mut header = self::header();
+        header.leakage_power_unit = unit("1nW", 1e-12);
+        assert!(cell_library(&flop(), &header, "odd_units").is_err());
+        header.leakage_power_unit = unit("1nA", 1e-9);
+        assert!(cell_library(&flop(), &header, "odd_units").is_err());
+    }
+
+    fn flop_error(change: impl FnOnce(&mut CellResult)) -> String {
+        let mut cell = flop();
+        change(&mut cell);
+        let error = chain(cell_library(&cell, &header(), "broken").unwrap_err());
+        assert!(error.contains("sky130_fd_sc_hd__dfrtp_4"), "{error}");
+        error
+    }
+
+    #[test]
+    fn constraint_errors() {
+        let error = flop_error(|cell| {
+            let setup = &mut cell.pins[1].constraints[0];
+            setup.rise_constraint = None;
+            setup.fall_constraint = None;
+        });
+        assert!(
+            error.contains("pin D") && error.contains("no table"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| {
+            cell.pins[1].constraints[1].fall_constraint = Some(pulse_table(-3.0e-11, 0.1));
+        });
+        assert!(
+            error.contains("pin D")
+                && error.contains("hold_rising")
+                && error.contains("fall_constraint"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| {
+            cell.pins[0].constraints[0].rise_constraint = Some(constraint_table(2.5e-10, 0.1, 0.0));
+        });
+        assert!(
+            error.contains("pin CLK")
+                && error.contains("min_pulse_width")
+                && error.contains("index_2"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| {
+            cell.pins[2].constraints[0]
+                .rise_constraint
+                .as_mut()
+                .unwrap()
+                .values[1][2] = f64::NAN;
+        });
+        assert!(
+            error.contains("pin RESET_B")
+                && error.contains("recovery_rising")
+                && error.contains("NaN"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| {
+            cell.pins[2].constraints[2]
+                .fall_constraint
+                .as_mut()
+                .unwrap()
+                .values[0][0] = f64::INFINITY;
+        });
+        assert!(
+            error.contains("pin RESET_B") && error.contains("inf"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| cell.pins[1].constraints[0].related_pin = "CLK_N".into());
+        assert!(
+            error.contains("pin D") && error.contains("CLK_N"),
+            "{error}"
+        );
+
+        let error =
+            flop_error(|cell| cell.pins[1].constraints[0].timing_type = "setup_falling".into());
+        assert!(
+            error.contains("pin D") && error.contains("setup_falling"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn internal_power_errors() {
+        let error = flop_error(|cell| {
+            let power = &mut cell.pins[3].internal_power[1];
+            power.rise_power = None;
+            power.fall_power = None;
+        });
+        assert!(
+            error.contains("pin Q") && error.contains("no table"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| cell.pins[3].internal_power[0].related_pin = None);
+        assert!(
+            error.contains("pin Q") && error.contains("related_pin"),
+            "{error}"
+        );
+
+        let error =
+            flop_error(|cell| cell.pins[1].internal_power[0].related_pin = Some("CLK".into()));
+        assert!(
+            error.contains("pin D") && error.contains("related_pin"),
+            "{error}"
+        );
+
+        let error =
+            flop_error(|cell| cell.pins[3].internal_power[0].related_pin = Some("SET_B".into()));
+        assert!(
+            error.contains("pin Q") && error.contains("SET_B"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| {
+            cell.pins[3].internal_power[0]
+                .rise_power
+                .as_mut()
+                .unwrap()
+                .values[3][0] = f64::NEG_INFINITY;
+        });
+        assert!(
+            error.contains("pin Q") && error.contains("rise_power"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| {
+            cell.pins[0].internal_power[0].fall_power = Some(energy_table(1.2e-15, 1.0e-7, 0.0));
+        });
+        assert!(
+            error.contains("pin CLK") && error.contains("fall_power"),
+            "{error}"
+        );
+
+        let error = flop_error(|cell| {
+            cell.pins[3].internal_power[0].fall_power = Some(input_energy_table(2.4e-15, 1.0e-6));
+        });
+        assert!(
+            error.contains("pin Q") && error.contains("index_2"),
+            "{error}"
+        );
+    }
+
+    #[test]
+    fn leakage_errors() {
+        for value in [-1.0e-12, f64::NAN, f64::INFINITY] {
+            let error = flop_error(|cell| cell.leakage[1].value = value);
+            assert!(error.contains("RESET_B&!CLK&!D&Q"), "{error}");
+            let error = flop_error(|cell| cell.cell_leakage_power = Some(value));
+            assert!(error.contains("cell_leakage_power"), "{error}");
+        }
+
+        for when in [
+            "SET_B&CLK&D&!Q",
+            "RESET_B&CLK&D&!Q_N",
+            "RESET_B&CLK&D&!IQ1",
+            "RESET_B;CLK",
+            "",
+        ] {
+            flop_error(|cell| cell.leakage[0].when = when.into());
+        }
+        let error = flop_error(|cell| cell.leakage[0].when = "RESET_B&CLK&!QN".into());
+        assert!(error.contains("QN"), "{error}");
+
+        // the flop's own state variables and output may be named
+        let mut cell = flop();
+        cell.leakage[0].when = "RESET_B&(CLK|!D)&!IQ&IQ_N".into();
+        assert!(cell_library(&cell, &header(), "state").is_ok());
+
+        let mut cell = buffer();
+        cell.leakage = vec![leakage("!A&!X", 1.0e-12), leakage("A&X", 2.0e-12)];
+        assert!(cell_library(&cell, &header(), "buffer").is_ok());
+        cell.leakage[0].when = "!A&!IQ".into();
+        assert!(cell_library(&cell, &header(), "buffer").is_err());
+    }
+
     #[test]
     fn merged_library_and_templates() {
         let mut cells = vec![buffer(), flop()];
@@ -980,6 +1800,11 @@ mod tests {
         coarse.index_1.remove(0);
         coarse.values.remove(0);
         cells[1].pins[3].timing[1].fall_transition = Some(coarse);
+        cells[1].pins[3].internal_power[1]
+            .fall_power
+            .as_mut()
+            .unwrap()
+            .index_2[3] = 6.0e-14;
 
         let text = merged_library(&cells, &header(), "igrc_tt_025C_1v80").unwrap();
         assert!(text
@@ -997,9 +1822,29 @@ mod tests {
                 "{name}"
             );
         }
-        assert_eq!(text.matches("lu_table_template").count(), 3);
+        assert_eq!(
+            text.matches("lu_table_template (\"delay_template").count(),
+            3
+        );
         assert!(text.contains("cell_fall (\"delay_template_4x4_2\")"));
         assert!(text.contains("fall_transition (\"delay_template_3x4\")"));
+
+        // a power grid equal to a delay grid still has a template of its own
+        for (group, name) in [
+            ("power_lut_template", "power_template_4x4"),
+            ("power_lut_template", "power_template_4x4_2"),
+            ("power_lut_template", "input_power_template_4"),
+            ("lu_table_template", "constraint_template_3x3"),
+            ("lu_table_template", "pulse_template_3"),
+        ] {
+            assert_eq!(
+                text.matches(&format!("{group} (\"{name}\")")).count(),
+                1,
+                "{name}"
+            );
+        }
+        assert!(text.contains("fall_power (\"power_template_4x4_2\")"));
+        assert_eq!(text.matches("template (\"").count(), 8);
         balanced(&text);
 
         let mut other = flop();

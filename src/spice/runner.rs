@@ -53,7 +53,8 @@ pub fn run_deck(folder: &Path, name: &str, deck_text: &str) -> Result<Run> {
         bail!("{}: ngspice exited with status {status}; see {}", deck.display(), log_path.display());
     }
 
-    let simulations = log.lines().filter(|line| line.trim_start().starts_with("igrc_point")).count() as u64;
+    // ngspice closes every analysis with its count of data rows
+    let simulations = log.lines().filter(|line| line.trim_start().starts_with("No. of Data Rows")).count() as u64;
     let load_seconds = log
         .lines()
         .find_map(|line| line.trim().strip_prefix("Netlist loading time ="))

@@ -1,0 +1,166 @@
+use crate::characterise::cells::{ArcPlan, Kind, CLEAR_STATES};
+use crate::characterise::stimulus::{Ramp, Wave};
+use crate::characterise::{list, Job, START};
+use crate::model::{InternalPower, Table};
+use crate::spice::measure::{parse_points, Point};
+use crate::spice::runner::{run_deck, Usage};
+use crate::spice::template::render_file;
+use anyhow::{bail, Context, Result};
+
+// energy from the supplies over a window, less leakage, and less the load's CV2 when it charges the load
+pub fn internal_energy(supply_charge: f64, bias_charge: f64, vdd: f64, leakage: f64, window: f64, charged_load: f64) -> f64 {
+    -vdd * (supply_charge + bias_charge) - leakage * window - charged_load * vdd * vdd
+}
+
+pub fn output_power(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: &[Point], vdd: f64, leakage: f64) -> Result<InternalPower> {
+    let energy = |window: usize, prefix: &str, suffix: &str, charging: bool| -> Result<Table> {
+        let (from, to) = plan.windows[window];
+        let mut values = Vec::new();
+        for (i, _) in slews.iter().enumerate() {
+            let mut row = Vec::new();
+            for (j, load) in loads.iter().enumerate() {
+                let point = &points[i * loads.len() + j];
+                let supply = point.get(&format!("{prefix}_supply_charge{suffix}")).context("supply charge missing")?;
+                let bias = point.get(&format!("{prefix}_bias_charge{suffix}")).context("bias charge missing")?;
+                row.push(internal_energy(*supply, *bias, vdd, leakage, to - from, if charging { *load } else { 0.0 }));
+            }
+            values.push(row);
+        }
+        Ok(Table { index_1: slews.to_vec(), index_2: loads.to_vec(), values })
+    };
+    if plan.timing_type == "clear" {
+        // the largest energy of the four side states, as for the delays
+        let mut worst = energy(0, "fall", &format!("_{}", CLEAR_STATES[0]), false)?;
+        for (index, state) in CLEAR_STATES.iter().enumerate().skip(1) {
+            let other = energy(index, "fall", &format!("_{state}"), false)?;
+            for (row, other_row) in worst.values.iter_mut().zip(&other.values) {
+                for (value, candidate) in row.iter_mut().zip(other_row) {
+                    *value = value.max(*candidate);
+                }
+            }
+        }
+        return Ok(InternalPower { related_pin: Some(plan.related.clone()), rise_power: None, fall_power: Some(worst) });
+    }
+    Ok(InternalPower {
+        related_pin: Some(plan.related.clone()),
+        rise_power: Some(energy(0, "rise", "", true)?),
+        fall_power: Some(energy(1, "fall", "", false)?),
+    })
+}
+
+// each input toggles in its own pair of slots while the output holds its level
+pub fn input_plan(kind: &Kind, start: f64, slot: f64) -> Option<(Vec<Wave>, Vec<(String, f64)>)> {
+    let Kind::FlopClear { clock, data, clear, .. } = kind else { return None };
+    let at = |k: f64| start + k * slot;
+    let waves = vec![
+        Wave::new(clear, false).to(0.3 * start, true, Ramp::Side).to(at(4.0), false, Ramp::Measured).to(at(5.0), true, Ramp::Measured),
+        Wave::new(clock, false).to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Measured),
+        Wave::new(data, false).to(at(2.0), true, Ramp::Measured).to(at(3.0), false, Ramp::Measured),
+    ];
+    let windows = vec![
+        (format!("{clock}_rise"), at(0.0)),
+        (format!("{clock}_fall"), at(1.0)),
+        (format!("{data}_rise"), at(2.0)),
+        (format!("{data}_fall"), at(3.0)),
+        (format!("{clear}_fall"), at(4.0)),
+        (format!("{clear}_rise"), at(5.0)),
+    ];
+    Some((waves, windows))
+}
+
+impl<'a> Job<'a> {
+    pub fn input_power(&self, slews: &[f64], leakage: f64) -> Result<(Vec<(String, InternalPower)>, Option<Usage>)> {
+        let slot = self.slot(slews.iter().copied().fold(0.0, f64::max), self.config.grid.settle_ns * 1e-9);
+        let Some((waves, windows)) = input_plan(&self.kind, super::START, slot) else { return Ok((Vec::new(), None)) };
+        let output = self.outputs().remove(0);
+        let mut measures = Vec::new();
+        let mut names = vec!["output_swing_during_inputs".to_string()];
+        for (edge, from) in &windows {
+            for (kind, source) in [("supply", "vpwr"), ("bias", "vpb")] {
+                let name = format!("{edge}_{kind}_charge");
+                measures.push(format!("  meas tran {name} integ i({source}) from={from:.6e} to={:.6e}", from + slot));
+                names.push(name);
+            }
+        }
+        let mut params = self.common_params();
+        params.insert("sources".into(), self.sources(&waves));
+        params.insert("output".into(), output.clone());
+        params.insert("load".into(), format!("{:e}", self.config.grid.load_min_ff * 1e-15));
+        params.insert("slews".into(), list(slews));
+        params.insert("measures".into(), measures.join("\n"));
+        params.insert("first".into(), format!("{:.6e}", windows[0].1));
+        params.insert("tstop".into(), format!("{:.6e}", START + windows.len() as f64 * slot));
+        let deck = render_file(&self.decks.join("input_power.sp"), &params)?;
+        let run = run_deck(&self.folder.join("input_power"), "input_power", &deck)?;
+        let shown = run.deck.display().to_string();
+        let name_refs: Vec<&str> = names.iter().map(String::as_str).collect();
+        let points = parse_points(&run.log, &shown, &name_refs, slews.len())?;
+        let vdd = self.corner.vdd;
+        for (point, slew) in points.iter().zip(slews) {
+            if point["output_swing_during_inputs"] > 0.1 * vdd {
+                bail!("{shown}: {output} left its low rail while the inputs toggled at slew {slew:e} s");
+            }
+        }
+
+        let mut found = Vec::new();
+        let pins: Vec<String> = waves.iter().map(|wave| wave.node.clone()).collect();
+        for pin in pins {
+            let column = |edge: &str| -> Table {
+                let values = points
+                    .iter()
+                    .map(|point| {
+                        vec![internal_energy(
+                            point[&format!("{pin}_{edge}_supply_charge")],
+                            point[&format!("{pin}_{edge}_bias_charge")],
+                            vdd,
+                            leakage,
+                            slot,
+                            0.0,
+                        )]
+                    })
+                    .collect();
+                Table { index_1: slews.to_vec(), index_2: Vec::new(), values }
+            };
+            found.push((pin.clone(), InternalPower { related_pin: None, rise_power: Some(column("rise")), fall_power: Some(column("fall")) }));
+        }
+        Ok((found, Some(run.usage)))
+    }
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn internal_energy_removes_leakage_and_the_charged_load() {
+        // 1 pC from a 1.8 V supply is 1.8 pJ; a 0.5 pF load charged to 1.8 V takes 1.62 pJ of it
+        let energy = internal_energy(-1e-12, 0.0, 1.8, 1e-9, 10e-9, 0.5e-12);
+        assert!((energy - (1.8e-12 - 1e-17 - 1.62e-12)).abs() < 1e-20, "{energy:e}");
+        let falling = internal_energy(-1e-12, -1e-15, 1.8, 0.0, 10e-9, 0.0);
+        assert!((falling - 1.8018e-12).abs() < 1e-20, "{falling:e}");
+    }
+
+    #[test]
+    fn inputs_toggle_with_the_output_held() {
+        let kind = Kind::FlopClear { clock: "CLK".into(), data: "D".into(), clear: "RESET_B".into(), output: "Q".into() };
+        let (waves, windows) = input_plan(&kind, 1e-9, 1e-8).unwrap();
+        let level = |pin: &str, time: f64| {
+            let wave = waves.iter().find(|wave| wave.node == pin).unwrap();
+            wave.edges.iter().filter(|edge| edge.0 <= time).last().map(|edge| edge.1).unwrap_or(wave.high)
+        };
+        for (edge, from) in &windows {
+            let pin = edge.rsplit_once('_').unwrap().0;
+            let others: Vec<&str> = ["CLK", "D", "RESET_B"].into_iter().filter(|other| *other != pin).collect();
+            for other in others {
+                assert_eq!(level(other, *from - 1e-12), level(other, *from + 1e-9 + 1e-12), "{other} moves in {edge}");
+            }
+            if pin == "CLK" {
+                assert!(!level("D", *from), "a clock edge with D high would load a one");
+            }
+            if pin == "D" {
+                assert!(!level("CLK", *from), "D must toggle with the master open and the slave holding");
+            }
+        }
+        assert!(input_plan(&Kind::Buffer { input: "A".into(), output: "X".into() }, 1e-9, 1e-8).is_none());
+    }
+}

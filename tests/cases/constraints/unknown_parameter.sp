@@ -1,0 +1,74 @@
+constraint search, one table, bisection of the constraint value at every slew point
+{{models}}
+.include "{{netlist}}"
+.temp {{temp}}
+.param vdd={{vdd}} slew=1e-10 slew_constrained=1e-10 load={{load}}
+.param ramp_rise={{ramp_rise}} ramp_fall={{ramp_fall}}
+.param in_rise={{in_rise}} in_fall={{in_fall}}
+.param index={{far}} low={{low}} step={{step}}
+.param constraint='low+index*step'
+.option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
+
+vpwr VPWR 0 {vdd}
+vpb VPB 0 {vdd}
+vgnd VGND 0 0
+vnb VNB 0 0
+{{sources}}
+{{instance}}
+cload {{output}} 0 {load}
+.save {{saved}}
+
+* the search runs over the integer index, so that $& (six digits) never rounds the trial value
+.control
+rusage everything
+foreach related_point {{related_slews}}
+  foreach constrained_point {{constrained_slews}}
+    alterparam slew=$related_point
+    alterparam slew_constrained=$constrained_point
+    echo "igrc_point $related_point $constrained_point"
+
+    * far end, also the reference trial
+    set index = {{far}}
+    alterparam index=$index
+    reset
+    tran {{tstep}} {{tstop}}
+    {{reference}}
+    {{judge}}
+    set far_pass = $&passed
+
+    * near end
+    set index = 0
+    alterparam index=$index
+    reset
+    tran {{tstep}} {{tstop}}
+    {{judge}}
+    set near_pass = $&passed
+
+    * bisection
+    set lo = 0
+    set hi = {{far}}
+    let bounded = $far_pass - $near_pass
+    if bounded gt 0.5
+      repeat {{bisection_steps}}
+        let mid = ($lo + $hi) / 2
+        set index = $&mid
+        alterparam index=$index
+        reset
+        tran {{tstep}} {{tstop}}
+        {{judge}}
+        if passed
+          set hi = $index
+        else
+          set lo = $index
+        end
+      end
+    end
+    echo "far_pass = $far_pass"
+    echo "near_pass = $near_pass"
+    echo "search_lo = $lo"
+    echo "search_hi = $hi"
+  end
+end
+echo "igrc_done"
+.endc
+.end

@@ -2,7 +2,7 @@
 
 igrc characterises the sky130_fd_sc_hd flops and clock gates in ngspice and writes their Liberty. Driver models for the output pins, reduced wires and SPEF are planned to follow. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read only for its header.
 
-The characterisation of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at the tt, ss and ff corners is built. The clock gates, the other cells, constraints, leakage, power, driver models and wires are not built yet.
+The characterisation of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at the tt, ss and ff corners is built, with delays, transitions, pin capacitance, leakage and internal power for both cells and the setup, hold, recovery, removal and pulse width constraints of dfrtp_4. The clock gates, the other cells, driver models and wires are not built yet.
 
 ## Requirements
 
@@ -30,8 +30,9 @@ cargo test --release
 | command | purpose |
 | --- | --- |
 | `igrc kit` | reads the shipped Liberty headers, the model sections and the cell netlists into build/kit/ |
-| `igrc characterise` | characterises cells at corners (`--cell`, `--corner`, `--out DIR`, `--merge`, `--run NAME`, `--jobs N`) |
+| `igrc characterise` | characterises cells at corners (`--cell`, `--corner`, `--out DIR`, `--merge`, `--run NAME`, `--jobs N`), or single pairs with `--pair CELL@CORNER` in place of `--cell` and `--corner` |
 | `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner (`--run NAME`, `--jobs N`) |
+| `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of every constraint table of dfrtp_4, each at one point, written to DIR/checks.md (`--run NAME`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
 | `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
 | `igrc report --run NAME --characterise FILE` | writes the short reports of a CI run (kit median, CPU time per step, error between grid points) |
 
@@ -42,11 +43,12 @@ cargo test --release
 | path | contents |
 | --- | --- |
 | build/kit/ | header facts and model section per corner, and each cell's subcircuit and record |
-| build/char/ | CORNER/CELL.json with the tables, the load search and the usage of ngspice |
-| build/run/ | one run folder per deck, build/run/characterise/CORNER/CELL/DECK/ |
+| build/char/ | CORNER/CELL.json with the tables, constraints, leakage and internal power, the load search and the usage of ngspice |
+| build/run/ | one run folder per deck, build/run/characterise/CORNER/CELL/DECK/ and build/run/check/CORNER/CELL/DECK/ |
 | build/bench/ | characterise-RUN.json (ngspice usage per step) and CI's CPU time per step |
 | build/merged/ | one library per corner, igrc_sky130_fd_sc_hd_tt_025C_1v80.lib for example |
 | build/lib/ | the Liberty that CI rebuilds |
+| build/reports/ | the reports of `igrc check` and `igrc report` in CI |
 | build/signoff/ | signoff's report, scripts and logs |
 | lib/ | committed Liberty, CORNER/CELL.lib |
 | reports/ | committed short reports, each naming the command and run that made it |
@@ -61,6 +63,7 @@ The committed reports come from one run of .ci/run, which each names:
 | reports/kit_median.md | signoff's median error against the kit's tables at tt and ff (ss is marked unlike_kit) |
 | reports/benchmark.md | CPU and wall time of every CI step, and ngspice processes, simulations and model loading per characterise step |
 | reports/between.md | worst error of every table between its grid points, and the output slew at the end load |
+| reports/checks.md | second simulations: each figure against its second method and bound, and each constraint of dfrtp_4 at its value and 1 ps below it |
 
 ## Sign-off
 
@@ -70,7 +73,7 @@ In CI run ci-20261219T220413Z the sign-off ended with SIGNOFF OPEN: lock, rebuil
 
 ## CI
 
-CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests, runs `igrc kit` and `igrc characterise` into build/lib, and runs the sign-off. It prints signoff/pending and the CPU time of every step. CI fails on `SIGNOFF FAIL` or `SIGNOFF ERROR`, and when an accuracy row stands on signoff/pending.
+CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests and runs `igrc kit`. It then rebuilds a fixed sample of the Liberty (dfrtp_4 at tt and clkbuf_8 at ff) in full with `igrc characterise --pair` into build/lib, and signoff's rebuilt check holds the two committed files to it. The other committed Liberty is judged as committed. CI then runs `igrc check` and the sign-off, and prints signoff/pending, the reports and the CPU time of every step. CI fails when a second simulation disagrees, on `SIGNOFF FAIL` or `SIGNOFF ERROR`, and when an accuracy row stands on signoff/pending.
 
 ## Packages
 
