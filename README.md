@@ -56,20 +56,20 @@ cargo test --release
 
 Nothing under build/ is committed.
 
-The committed reports come from one run of .ci/run, which each names:
+Each committed report names the run that made it. reports/between.md comes from the `igrc run` that wrote lib/, and the others from one run of .ci/run:
 
 | report | contents |
 | --- | --- |
 | reports/kit_median.md | signoff's median error against the kit's tables at tt and ff (ss is marked unlike_kit) |
 | reports/benchmark.md | CPU and wall time of every CI step, and ngspice processes, simulations and model loading per characterise step |
-| reports/between.md | worst error of every table between its grid points, and the output slew at the end load |
+| reports/between.md | worst error of every table between its grid points, and the output slew at the end load, for every cell and corner in lib/ |
 | reports/checks.md | second simulations: each figure against its second method and bound, and each constraint of dfrtp_4 at its value and 1 ps below it |
 
 ## Sign-off
 
 The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
-In CI run ci-20261219T220413Z the sign-off ended with SIGNOFF OPEN: lock, rebuilt, logic, arcs (72 of 72 items) and reference passed, and liberty failed only on the nine cells that are not characterised yet, each listed on signoff/pending. The kit median error was 19.8% at tt and 13.9% at ff against the bound of 25% (reports/kit_median.md). That run took 15.3 CPU-minutes of the 60 allowed (reports/benchmark.md).
+In CI run ci-20261219T224218Z the sign-off ended with SIGNOFF OPEN: lock, rebuilt, logic, arcs (134 of 134 items, delays, transitions, constraints, capacitance, leakage and energy at the three corners) and reference passed, and liberty failed only on the nine cells that are not characterised yet, each listed on signoff/pending. The kit median error of delays and transitions was 19.8% at tt and 13.9% at ff against the bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 16.0 CPU-minutes of the 60 allowed (reports/benchmark.md).
 
 ## CI
 
