@@ -323,6 +323,15 @@ fn table(points: &[Point], measure: &str, slews: &[f64], loads: &[f64], scale: f
     Table { index_1: slews.to_vec(), index_2: loads.to_vec(), values }
 }
 
+// point by point, the larger of two tables on one grid
+pub fn keep_larger(into: &mut Table, other: &Table) {
+    for (row, other_row) in into.values.iter_mut().zip(&other.values) {
+        for (value, candidate) in row.iter_mut().zip(other_row) {
+            *value = value.max(*candidate);
+        }
+    }
+}
+
 fn timing_from(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: &[Point], derate: f64) -> Timing {
     let mut timing = Timing {
         related_pin: plan.related.clone(),
@@ -338,12 +347,7 @@ fn timing_from(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: &[Point], d
         let worst = |prefix: &str, scale: f64| {
             let mut merged = table(points, &format!("{prefix}_{}", cells::CLEAR_STATES[0]), slews, loads, scale);
             for state in &cells::CLEAR_STATES[1..] {
-                let other = table(points, &format!("{prefix}_{state}"), slews, loads, scale);
-                for (row, other_row) in merged.values.iter_mut().zip(&other.values) {
-                    for (value, candidate) in row.iter_mut().zip(other_row) {
-                        *value = value.max(*candidate);
-                    }
-                }
+                keep_larger(&mut merged, &table(points, &format!("{prefix}_{state}"), slews, loads, scale));
             }
             merged
         };

@@ -1,6 +1,6 @@
 use crate::characterise::cells::{ArcPlan, Kind, CLEAR_STATES};
 use crate::characterise::stimulus::{Ramp, Wave};
-use crate::characterise::{list, Job, START};
+use crate::characterise::{keep_larger, list, Job, START};
 use crate::model::{InternalPower, Table};
 use crate::spice::measure::{parse_points, Point};
 use crate::spice::runner::{run_deck, Usage};
@@ -32,12 +32,7 @@ pub fn output_power(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: &[Poin
         // the largest energy of the four side states, as for the delays
         let mut worst = energy(0, "fall", &format!("_{}", CLEAR_STATES[0]), false)?;
         for (index, state) in CLEAR_STATES.iter().enumerate().skip(1) {
-            let other = energy(index, "fall", &format!("_{state}"), false)?;
-            for (row, other_row) in worst.values.iter_mut().zip(&other.values) {
-                for (value, candidate) in row.iter_mut().zip(other_row) {
-                    *value = value.max(*candidate);
-                }
-            }
+            keep_larger(&mut worst, &energy(index, "fall", &format!("_{state}"), false)?);
         }
         return Ok(InternalPower { related_pin: Some(plan.related.clone()), rise_power: None, fall_power: Some(worst) });
     }
