@@ -4,6 +4,8 @@ leakage power of a combinational state at the operating point, every source's cu
 .temp {{temp}}
 .param vdd={{vdd}}
 .option klu
+* ngspice's default gmin of 1e-12 S from every node to ground draws tens of pA, more than a cell leaks
+.option gmin=1e-15
 
 vpwr VPWR 0 {vdd}
 vpb VPB 0 {vdd}
