@@ -1,11 +1,12 @@
-constraint check, one slew point, the reference trial and trials at the written value and just below it
+constraint check, one slew point, the reference trial at the far end of the search range and trials at the written value and just below it
 {{models}}
 .include "{{netlist}}"
 .temp {{temp}}
 .param vdd={{vdd}} slew={{related_slew}} slew_constrained={{constrained_slew}} load={{load}}
 .param ramp_rise={{ramp_rise}} ramp_fall={{ramp_fall}}
 .param in_rise={{in_rise}} in_fall={{in_fall}}
-.param constraint={{far_value}}
+.param search_low={{search_low}}
+.param constraint='search_low+{{far}}*{{step}}'
 .option klu method=gear reltol=1e-3 chgtol=1e-16 trtol=0.15
 
 vpwr VPWR 0 {vdd}
@@ -15,7 +16,10 @@ vnb VNB 0 0
 {{sources}}
 {{instance}}
 cload {{output}} 0 {load}
-.save {{saved}}
+
+* the low end of the search range, which can follow the slew, is held on a source as in the search deck
+vsearch_low low_end 0 {search_low}
+.save {{saved}} v(low_end)
 
 .control
 rusage everything
@@ -25,8 +29,9 @@ set expect_settle = {{expect_settle}}
 
 * far end, the reference trial
 set reference_trial = 1
-echo "igrc_point {{far_value}}"
+echo "igrc_point far"
 tran {{tstep}} {{tstop}}
+meas tran search_low find v(low_end) at=0
 {{include constraint_judge.sp}}
 set reference_trial = 0
 

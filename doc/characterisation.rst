@@ -685,7 +685,7 @@ The end load is checked against the tables too. At the largest input slew and th
 Second simulations
 ------------------
 
-``igrc check`` holds figures that signoff compares only roughly, or not at all, to a second simulation at one point. It runs sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlclkp_2 at tt from the output of ``igrc kit`` and does not read the Liberty. The error is the difference divided by the second simulation's figure.
+``igrc check`` holds figures that signoff compares only roughly, or not at all, to a second simulation at one point. It runs sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlclkp_2 at tt from the output of ``igrc kit``. The constraint checks read the tables that ``igrc characterise`` wrote to build/char/tt/ for dfrtp_4 and dlclkp_2, and the command stops before any deck when either file is missing or a table is absent, off the configured constraint slews or not finite. The error is the difference divided by the second simulation's figure.
 
 .. list-table::
    :header-rows: 1
@@ -708,13 +708,13 @@ Second simulations
      - the same transient at a 1 ps step with reltol 1e-5
      - 2% (``energy_pct``)
    * - every constraint table of dfrtp_4 and of dlclkp_2
-     - the search, run again with both transitions at the middle constraint slew
-     - the reference trial, and trials at the value found and at 1 ps (``constraint_resolution_ps``) below it (decks/constraint_check.sp)
-     - the reference trial and the value pass and the trial below fails, except below a width written at its full-swing width, where the trial is reported and not judged
+     - the written table's value with both transitions at the middle constraint slew
+     - the reference trial at the far end of the search range, and trials at the written value and at 1 ps (``constraint_resolution_ps``) below it (decks/constraint_check.sp)
+     - the reference trial and the value pass and the trial below fails, except below a width written at its full-swing width, and below a clock gate table that holds the larger of two searches for the search that did not set it, where the trial is reported and not judged
 
-Both energies of the power check are taken with no leakage subtracted. The constraint check deck repeats the reference trial before its two trials, and judges all three with the search's block, decks/constraint_judge.sp. The results go to checks.md, and the command exits with status 1 if any figure misses its bound or any constraint fails its check.
+Both energies of the power check are taken with no leakage subtracted. The constraint check deck runs the reference trial before its two trials, and judges all three with the search's block, decks/constraint_judge.sp. It computes the low end of the search range as the search deck does, so that a pulse width is known to sit on its full-swing width when the written value lies within half a search step of it. The results go to checks.md, and the command exits with status 1 if any figure misses its bound or any constraint fails its check.
 
-The decks run in build/run/RUN/check/CORNER/CELL/DECK/. For clkbuf_8 they are pin_capacitance, check_capacitance, leakage, leakage_op, check_energy_coarse and check_energy_fine, and for dfrtp_4 and dlclkp_2 a check_search_NAME and a check_NAME deck for every constraint table checked. In checks.md each constraint is named with its cell.
+The decks run in build/run/RUN/check/CORNER/CELL/DECK/. For clkbuf_8 they are pin_capacitance, check_capacitance, leakage, leakage_op, check_energy_coarse and check_energy_fine, and for dfrtp_4 and dlclkp_2 a check_NAME deck for every constraint table checked. In checks.md each constraint is named with its cell.
 
 Run folders and outputs
 -----------------------

@@ -147,7 +147,7 @@ pub fn checks(checks: &[crate::characterise::second::Check], points: &[crate::ch
     }
     writeln!(
         out,
-        "\nConstraints of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlclkp_2 at tt, each searched again at the middle transitions and run at the value found and 1 ps below it. The value must pass (at most 10% degradation, or the output held where it must stay, as GCLK of a disabled gate must) and 1 ps below it must fail, except below a pulse width written at its full-swing width, where that trial is only reported.\n"
+        "\nConstraints of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlclkp_2 at tt, each taken from the middle point of the table that the characterise step wrote (build/char) and run at that value and 1 ps below it, after a reference trial at the far end of the search range. The value must pass (at most 10% degradation, or the output held where it must stay, as GCLK of a disabled gate must) and 1 ps below it must fail. Two trials below are only reported: below a pulse width written at its full-swing width, and below a clock gate table that holds the larger of its enabling and disabling searches, for the search that did not set it.\n"
     )
     .unwrap();
     writeln!(out, "| table | trials | verdict |").unwrap();

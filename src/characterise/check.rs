@@ -1,10 +1,12 @@
+use super::cell::Characterised;
 use super::constraints::PointCheck;
 use super::job::Job;
 use crate::config::Config;
 use crate::kit;
 use crate::report;
 use crate::run::{self, RunFolder};
-use anyhow::{bail, Result};
+use crate::model::Constraint;
+use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::path::Path;
 
@@ -21,6 +23,7 @@ pub fn check(config: &Config, run_name: &str, out: &Path, folder: &RunFolder) ->
     let report_path = out.join("checks.md");
     run::remove(&report_path)?;
     kit::verify(config)?;
+    let written = [written_constraints(config, FLOP)?, written_constraints(config, GATE)?];
     let decks = folder.fresh("check")?;
     let pool = rayon::ThreadPoolBuilder::new().num_threads(config.jobs()).build()?;
     let (checks, points) = pool.install(|| -> Result<_> {
@@ -36,7 +39,8 @@ pub fn check(config: &Config, run_name: &str, out: &Path, folder: &RunFolder) ->
         let gate = Job::new(config, GATE, CORNER, &decks)?;
         let chosen: Vec<(&Job, &str)> =
             CONSTRAINTS.iter().map(|kind| (&flop, *kind)).chain(GATE_CONSTRAINTS.iter().map(|kind| (&gate, *kind))).collect();
-        let found: Vec<Result<_>> = chosen.par_iter().map(|(job, kind)| job.check_point(kind)).collect();
+        let tables = |job: &Job| if job.cell.name == FLOP { &written[0] } else { &written[1] };
+        let found: Vec<Result<_>> = chosen.par_iter().map(|(job, kind)| job.check_point(kind, tables(job))).collect();
         let mut points = Vec::new();
         for ((job, _), outcome) in chosen.iter().zip(found) {
             points.extend(outcome?.0.into_iter().map(|point| PointCheck { name: format!("{} {}", job.cell.name, point.name), ..point }));
@@ -53,4 +57,15 @@ pub fn check(config: &Config, run_name: &str, out: &Path, folder: &RunFolder) ->
         bail!("second simulations disagree: {}", failed.join(", "));
     }
     Ok(())
+}
+
+// the constraints that the characterise step wrote for the cell at tt
+fn written_constraints(config: &Config, cell: &str) -> Result<Vec<(String, Constraint)>> {
+    let path = config.build_dir().join("char").join(CORNER).join(format!("{cell}.json"));
+    let text = std::fs::read_to_string(&path).with_context(|| format!("{}: missing, run igrc characterise of {cell} at {CORNER} first", path.display()))?;
+    let found: Characterised = serde_json::from_str(&text).with_context(|| format!("{}: not a characterised cell", path.display()))?;
+    if found.result.name != cell || found.result.corner.name != CORNER {
+        bail!("{}: holds {} at {}", path.display(), found.result.name, found.result.corner.name);
+    }
+    Ok(found.result.pins.iter().flat_map(|pin| pin.constraints.iter().map(|constraint| (pin.name.clone(), constraint.clone()))).collect())
 }

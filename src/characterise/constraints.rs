@@ -574,12 +574,14 @@ pub struct PointCheck {
     pub reference: Trial,
     pub written: Trial,
     pub below: Trial,
+    // the search of a shared table whose own value is the written one
+    pub set_by: Option<String>,
 }
 
 impl PointCheck {
     // 1 ps below a width written at its full-swing width the pulse no longer reaches the rail, so that trial is only reported
     pub fn holds(&self) -> bool {
-        self.reference.passed && self.written.passed && (self.at_full_swing || !self.below.passed)
+        self.reference.passed && self.written.passed && (self.at_full_swing || !self.below.passed || self.set_by.is_some())
     }
 
     pub fn line(&self) -> String {
@@ -596,8 +598,11 @@ impl PointCheck {
             Some(d0) => format!("reference trial at {:.1} ps: d0 {:.1} ps, {}", self.reference.value * 1e12, d0 * 1e12, verdict(&self.reference)),
             None => format!("reference trial at {:.1} ps: {}, {}", self.reference.value * 1e12, figures(&self.reference), verdict(&self.reference)),
         };
+        let shared = format!("1 ps below, not judged as {} sets this table", self.set_by.as_deref().unwrap_or(""));
         let (written, below, outcome) = if self.at_full_swing {
             ("written at the full-swing width", "1 ps below, under full swing and not judged", "holds at the full-swing width")
+        } else if self.set_by.is_some() {
+            ("written", shared.as_str(), "holds")
         } else {
             ("written", "1 ps below", "holds")
         };
@@ -686,7 +691,8 @@ impl<'a> Job<'a> {
     }
 
     // second simulation at the middle slews
-    pub fn check_point(&self, kind: &str) -> Result<(Vec<PointCheck>, Vec<(String, Usage)>)> {
+    // each table of this kind at the middle slews, run at the value written in it
+    pub fn check_point(&self, kind: &str, written: &[(String, Constraint)]) -> Result<(Vec<PointCheck>, Vec<(String, Usage)>)> {
         let chosen: Vec<Search> =
             self.constraint_searches().into_iter().filter(|search| search.name == kind || search.timing_type == kind).collect();
         if chosen.is_empty() {
@@ -694,37 +700,46 @@ impl<'a> Job<'a> {
         }
         let grid = &self.config.grid;
         let slews = grid::geometric(grid.slew_min_ns * 1e-9, grid.slew_max_ns * 1e-9, grid.constraint_slews)?;
-        let middle = slews[slews.len() / 2];
-        let runs: Vec<Result<(PointCheck, Vec<(String, Usage)>)>> = chosen.par_iter().map(|search| self.check_search(search, middle)).collect();
+        let middle = slews.len() / 2;
+        let values: Vec<f64> = chosen.iter().map(|search| written_value(written, search, &slews, middle)).collect::<Result<_>>()?;
+        let runs: Vec<Result<(PointCheck, Usage)>> =
+            chosen.par_iter().zip(&values).map(|(search, value)| self.check_search(search, slews[middle], *value)).collect();
         let mut checks = Vec::new();
         let mut usage = Vec::new();
-        for run in runs {
+        for (search, run) in chosen.iter().zip(runs) {
             let (check, used) = run?;
             checks.push(check);
-            usage.extend(used);
+            usage.push((format!("check {}", search.name), used));
         }
+        shared_tables(&chosen, &mut checks);
         Ok((checks, usage))
     }
 
-    fn check_search(&self, search: &Search, middle: f64) -> Result<(PointCheck, Vec<(String, Usage)>)> {
+    fn check_search(&self, search: &Search, middle: f64, value: f64) -> Result<(PointCheck, Usage)> {
         let grid = &self.config.grid;
         let resolution = grid.constraint_resolution_ps * 1e-12;
-        let (found, search_usage) = self.run_search(search, &[middle], &[middle], "check_search")?;
-        let found = *found.first().context("the check search gave no point")?;
         let layout = self.constraint_layout();
         let bounds = search.bounds(&layout, resolution)?;
         let constrained = if search.width() { None } else { Some(middle) };
-        let far_value = bounds.value(found.low, bounds.far());
-        let values = [far_value, found.value, found.value - resolution];
+        let values = [value, value - resolution];
 
         let mut params = trial_params(&self.common_constraint_params(), search, &layout, &self.rule(), grid.load_min_ff * 1e-15)?;
         params.insert("related_slew".into(), format!("{middle:e}"));
         params.insert("constrained_slew".into(), format!("{:e}", constrained.unwrap_or(middle)));
-        params.insert("far_value".into(), format!("{far_value:e}"));
-        params.insert("values".into(), list(&values[1..]));
+        params.insert("search_low".into(), search.low.clone());
+        params.insert("far".into(), bounds.far().to_string());
+        params.insert("step".into(), format!("{:e}", bounds.step));
+        params.insert("values".into(), list(&values));
         let run = self.simulate_template("constraint_check.sp", &format!("check_{}", search.name), &params)?;
+        let shown = run.shown();
 
-        let (d0, mut trials) = read_trials(&run.log, &run.shown(), search.expect, &values)?;
+        let low = optional_values(&run.log, "search_low").first().copied().flatten().with_context(|| format!("{shown}: the reference trial prints no search_low"))?;
+        let far_value = bounds.value(low, bounds.far());
+        let at_full_swing = search.width() && (value - low).abs() < bounds.step / 2.0;
+        if value < low - bounds.step / 2.0 || value > far_value + bounds.step / 2.0 {
+            bail!("{shown}: the written value {value:e} s lies outside the search range {low:e} s to {far_value:e} s");
+        }
+        let (d0, mut trials) = read_trials(&run.log, &shown, search.expect, &[far_value, values[0], values[1]])?;
         let below = trials.pop().context("no trial below the written value")?;
         let written = trials.pop().context("no trial at the written value")?;
         let reference = trials.pop().context("no reference trial")?;
@@ -734,12 +749,50 @@ impl<'a> Job<'a> {
             related_slew: middle,
             constrained_slew: constrained,
             d0,
-            at_full_swing: found.at_full_swing,
+            at_full_swing,
             reference,
             written,
             below,
+            set_by: None,
         };
-        Ok((check, vec![(format!("check search {}", search.name), search_usage), (format!("check {}", search.name), run.usage)]))
+        Ok((check, run.usage))
+    }
+}
+
+// the middle point of the written table that a search fills
+fn written_value(written: &[(String, Constraint)], search: &Search, slews: &[f64], middle: usize) -> Result<f64> {
+    let name = format!("{} {} of {} related to {}", search.timing_type, if search.rise { "rise" } else { "fall" }, search.pin, search.related);
+    let constraint = written
+        .iter()
+        .find(|(pin, constraint)| *pin == search.pin && constraint.related_pin == search.related && constraint.timing_type == search.timing_type)
+        .map(|(_, constraint)| constraint)
+        .with_context(|| format!("no written table of {name}"))?;
+    let table = if search.rise { &constraint.rise_constraint } else { &constraint.fall_constraint };
+    let table = table.as_ref().with_context(|| format!("no written table of {name}"))?;
+    let same = |axis: &[f64]| axis.len() == slews.len() && axis.iter().zip(slews).all(|(a, b)| (a - b).abs() <= 1e-9 * b.abs());
+    let column = if search.width() { 0 } else { middle };
+    if !same(&table.index_1) || !(search.width() || same(&table.index_2)) {
+        bail!("the written table of {name} is not on the configured constraint slews");
+    }
+    let value = table.values.get(middle).and_then(|row| row.get(column)).copied().with_context(|| format!("the written table of {name} has no middle point"))?;
+    if !value.is_finite() {
+        bail!("the written table of {name} holds {value} at its middle point");
+    }
+    Ok(value)
+}
+
+// A table searched twice (a clock gate's enabling and disabling pulse) holds the larger value, so only the search that
+// set it must fail 1 ps below it.
+fn shared_tables(searches: &[Search], checks: &mut [PointCheck]) {
+    for index in 0..checks.len() {
+        if !checks[index].below.passed {
+            continue;
+        }
+        let slot = |search: &Search| (search.pin.clone(), search.related.clone(), search.timing_type, search.rise);
+        let setter = (0..checks.len()).find(|&other| other != index && slot(&searches[other]) == slot(&searches[index]) && !checks[other].below.passed);
+        if let Some(other) = setter {
+            checks[index].set_by = Some(checks[other].name.clone());
+        }
     }
 }
 
@@ -748,6 +801,7 @@ mod tests {
     use super::*;
     use crate::characterise::job::threshold_params;
     use crate::characterise::testing::{buffer, flop, gate, kit_build, scan_gate};
+    use crate::config::Config;
     use crate::kit::header::parse_header;
     use crate::spice::runner::run_deck;
     use crate::spice::template::render_file;
@@ -1274,6 +1328,7 @@ mod tests {
             reference: trial(3.1e-9, true),
             written: trial(150e-12, true),
             below: trial(149e-12, false),
+            set_by: None,
         };
         assert!(check.holds());
         assert!(check.line().ends_with(": holds"), "{}", check.line());
@@ -1311,45 +1366,124 @@ igrc_point 9.9e-11\nlevel_at_limit = 0.7\nlowest_after_limit = 0.6\ntrial_passed
         assert!(read_trials(log, "c.sp", Expect::Switch { rising: false }, &values).is_err());
     }
 
-    // the GATE searches of dlclkp_2 at the middle slews, each with a second simulation at its value and 1 ps past it
+    // a written constraint whose every point holds the value at its middle
+    fn written(config: &Config, pin: &str, related: &str, timing_type: &str, rise: Option<f64>, fall: Option<f64>, width: bool) -> (String, Constraint) {
+        let grid = &config.grid;
+        let slews = grid::geometric(grid.slew_min_ns * 1e-9, grid.slew_max_ns * 1e-9, grid.constraint_slews).unwrap();
+        let table = |value: f64| Table {
+            index_1: slews.clone(),
+            index_2: if width { Vec::new() } else { slews.clone() },
+            values: vec![vec![value; if width { 1 } else { slews.len() }]; slews.len()],
+        };
+        let constraint = Constraint { related_pin: related.into(), timing_type: timing_type.into(), rise_constraint: rise.map(table), fall_constraint: fall.map(table) };
+        (pin.into(), constraint)
+    }
+
+    // middle points of dlclkp_2's GATE tables in lib/tt of run local-20261220T045907Z
     #[test]
     fn gate_setup_and_hold_checks_hold_on_dlclkp_2() {
         let config = kit_build("gate-constraints");
         let build = config.build_dir();
         let job = Job::new(&config, "sky130_fd_sc_hd__dlclkp_2", "tt", &build.join("run")).unwrap();
+        let tables = [
+            written(&config, "GATE", "CLK", "setup_rising", Some(0.087158e-9), Some(0.113525e-9), false),
+            written(&config, "GATE", "CLK", "hold_rising", Some(-0.048340e-9), Some(-0.099609e-9), false),
+        ];
         for kind in ["setup_rising", "hold_rising"] {
-            let (checks, _) = job.check_point(kind).unwrap();
+            let (checks, _) = job.check_point(kind, &tables).unwrap();
             assert_eq!(checks.len(), 2, "{kind}");
             for check in &checks {
-                assert!(check.holds() && !check.at_full_swing, "{}", check.line());
+                assert!(check.holds() && !check.at_full_swing && check.set_by.is_none(), "{}", check.line());
                 if let Figures::Stayed { glitch, .. } = check.below.figures {
                     assert!(glitch > 0.18, "{}", check.line());
                 }
             }
         }
-        assert!(job.check_point("nokit_rising").is_err());
+        assert!(job.check_point("nokit_rising", &tables).is_err());
         let _ = std::fs::remove_dir_all(&build);
     }
 
-    // second simulations of the removal table and of the high clock pulse, which sits on its full-swing width at tt
+    // middle points of dfrtp_4's tables in lib/tt of run local-20261220T0146Z; the high clock pulse sits on its full-swing width at tt
     #[test]
     fn removal_and_clock_pulse_checks_hold_on_dfrtp_4() {
         let config = kit_build("constraints");
         let build = config.build_dir();
         let job = Job::new(&config, "sky130_fd_sc_hd__dfrtp_4", "tt", &build.join("run")).unwrap();
-        let (checks, usage) = job.check_point("removal_rising").unwrap();
+        let tables = [
+            written(&config, "RESET_B", "CLK", "removal_rising", Some(0.213135e-9), None, false),
+            written(&config, "CLK", "CLK", "min_pulse_width", Some(0.144333e-9), Some(0.144333e-9), true),
+        ];
+        let (checks, usage) = job.check_point("removal_rising", &tables).unwrap();
         for (step, used) in &usage {
             assert!(used.processes == 1 && used.cpu_seconds > 0.0, "{step}");
         }
         assert_eq!(checks.len(), 1);
         assert!(checks[0].holds() && !checks[0].at_full_swing, "{:#?}", checks[0]);
+        assert!(checks[0].reference.value > checks[0].written.value, "{:#?}", checks[0]);
 
-        let (checks, _) = job.check_point("CLK_min_pulse_width_rise").unwrap();
+        let (checks, _) = job.check_point("CLK_min_pulse_width_rise", &tables).unwrap();
         let pulse = &checks[0];
         assert!(pulse.holds() && pulse.at_full_swing, "{pulse:#?}");
-        // the 0 to 100% ramp of the 86.6 ps middle slew, as the header's thresholds are at 50%
-        assert!((pulse.written.value - 0.0866e-9 / 0.6).abs() < 1e-16, "{:e}", pulse.written.value);
-        assert!(job.check_point("nokit_rising").is_err());
+        assert!(job.check_point("nokit_rising", &tables).is_err());
         let _ = std::fs::remove_dir_all(&build);
+    }
+
+    #[test]
+    fn a_missing_or_garbled_written_table_fails_before_any_run() {
+        let config = kit_build("written-tables");
+        let build = config.build_dir();
+        let job = Job::new(&config, "sky130_fd_sc_hd__dfrtp_4", "tt", &build.join("run")).unwrap();
+        let refusal = |tables: &[(String, Constraint)]| format!("{:#}", job.check_point("removal_rising", tables).unwrap_err());
+
+        assert!(refusal(&[]).contains("no written table of removal_rising rise of RESET_B related to CLK"));
+        let fall_only = written(&config, "RESET_B", "CLK", "removal_rising", None, Some(0.2e-9), false);
+        assert!(refusal(&[fall_only]).contains("no written table"));
+        let mut moved = written(&config, "RESET_B", "CLK", "removal_rising", Some(0.2e-9), None, false);
+        moved.1.rise_constraint.as_mut().unwrap().index_1[1] *= 1.01;
+        assert!(refusal(&[moved]).contains("not on the configured constraint slews"));
+        let mut short = written(&config, "RESET_B", "CLK", "removal_rising", Some(0.2e-9), None, false);
+        short.1.rise_constraint.as_mut().unwrap().values[1].truncate(1);
+        assert!(refusal(&[short]).contains("has no middle point"));
+        let garbled = written(&config, "RESET_B", "CLK", "removal_rising", Some(f64::NAN), None, false);
+        assert!(refusal(&[garbled]).contains("holds NaN"));
+        assert!(!build.join("run").exists() || std::fs::read_dir(build.join("run")).unwrap().next().is_none());
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    // setup_rising rise of dlclkp_2 twice in one table: only the search that set the value must fail below it
+    #[test]
+    fn a_shared_table_is_judged_below_only_on_the_search_that_set_it() {
+        let config = kit_build("shared-tables");
+        let job = Job::new(&config, "sky130_fd_sc_hd__dlclkp_2", "tt", &config.build_dir().join("run")).unwrap();
+        let searches: Vec<Search> = job.constraint_searches().into_iter().filter(|search| search.timing_type == "setup_rising" && search.rise).collect();
+        let twice = [searches[0].clone(), searches[0].clone()];
+        let check = |below: bool| PointCheck {
+            name: "setup".into(),
+            output: "GCLK".into(),
+            related_slew: 1e-10,
+            constrained_slew: Some(1e-10),
+            d0: None,
+            at_full_swing: false,
+            reference: trial(3e-9, true),
+            written: trial(1e-10, true),
+            below: trial(0.99e-10, below),
+            set_by: None,
+        };
+        for order in [[true, false], [false, true]] {
+            let mut checks = vec![check(order[0]), check(order[1])];
+            checks[1 - order.iter().position(|below| *below).unwrap()].name = "setter".into();
+            shared_tables(&twice, &mut checks);
+            assert!(checks.iter().all(PointCheck::holds), "{checks:#?}");
+            assert_eq!(checks.iter().filter(|check| check.set_by.as_deref() == Some("setter")).count(), 1);
+        }
+        let mut neither = vec![check(true), check(true)];
+        shared_tables(&twice, &mut neither);
+        assert!(neither.iter().all(|check| !check.holds()));
+        let mut other_tables = vec![check(true), check(false)];
+        let mut apart = twice.clone();
+        apart[1].rise = false;
+        shared_tables(&apart, &mut other_tables);
+        assert!(!other_tables[0].holds() && other_tables[1].holds());
+        let _ = std::fs::remove_dir_all(config.build_dir());
     }
 }

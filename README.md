@@ -35,7 +35,7 @@ cargo test --release
 | `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner, and `igrc wires` and `igrc reduce` of both sets (`--run NAME`, `--jobs N`) |
 | `igrc wires` | lays out, extracts with Magic and writes the ladder of every wire of the sets given with `--set training` or `--set unseen` (both by default) for every driver pin, and writes DIR/wires.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default) |
 | `igrc reduce` | reduces every ladder of the sets given with `--set` (both by default) with each load of its set, writes the SPEF and netlist of every net to build/spef/, reads them back, runs the OpenSTA read check on the nets of drivers with igrc's Liberty and writes DIR/reduction.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It needs the ladders of `igrc wires` of the same sets |
-| `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of every constraint table of dfrtp_4, each at one point, written to DIR/checks.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
+| `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of the constraint tables of dfrtp_4 and dlclkp_2 at the values that `igrc characterise` wrote to build/char/tt/, each at one point, written to DIR/checks.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
 | `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
 | `igrc report --run NAME --characterise FILE` | writes the short reports of a CI run (kit median, CPU time per step, error between grid points) |
 
