@@ -176,12 +176,11 @@ impl Default for Config {
             lib_out: "lib".into(),
             jobs: 0,
             corners: vec![corner("tt", 1.8, 25.0), corner("ss", 1.6, 100.0), corner("ff", 1.95, -40.0)],
-            cells: vec![
-                "sky130_fd_sc_hd__dfrtp_4".into(),
-                "sky130_fd_sc_hd__clkbuf_8".into(),
-                "sky130_fd_sc_hd__dlclkp_2".into(),
-                "sky130_fd_sc_hd__sdlclkp_4".into(),
-            ],
+            cells: [
+                "dlclkp_2", "sdlclkp_4", "dfxtp_1", "dfrtp_4", "dlxtp_1", "dfxbp_1", "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16",
+            ]
+            .map(|cell| format!("sky130_fd_sc_hd__{cell}"))
+            .to_vec(),
             grid: Grid {
                 slews: 8,
                 slew_min_ns: 0.005,
@@ -745,8 +744,7 @@ mod tests {
         assert!(!wires.unseen.wires().contains(&("met3".to_string(), vec![2400.0])));
         assert!(wires.unseen.wires().contains(&("met4".to_string(), vec![600.0, 200.0])));
         let config = Config::default();
-        assert_eq!(config.kit_cells().len(), 7);
-        assert_eq!(&config.kit_cells()[..4], config.cells.as_slice());
+        assert_eq!(config.kit_cells(), config.cells);
     }
 
     #[test]

@@ -178,8 +178,8 @@ mod tests {
             let layout = load_layout(&build, &driver.cell).unwrap();
             assert!(!layout.pins[&driver.pin].is_empty(), "{} {} has no li1 rectangle", driver.cell, driver.pin);
         }
-        assert_eq!(config.cells, ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__sdlclkp_4"]);
-        assert_eq!(config.kit_cells().len(), 7);
+        assert_eq!(config.cells.len(), 11);
+        assert_eq!(config.kit_cells(), config.cells);
         std::fs::remove_dir_all(&build).unwrap();
     }
 
