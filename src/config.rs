@@ -3,6 +3,7 @@ use crate::characterise::grid::geometric;
 use crate::model::Corner;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const DEFAULTS: &str = "built-in defaults";
@@ -77,6 +78,9 @@ pub struct Grid {
     pub max_output_slew_ns: f64,
     pub search_load_max_ff: f64,
     pub search_steps: usize,
+    // per cell, at the ratio of the default search
+    #[serde(default)]
+    pub search_steps_of: BTreeMap<String, usize>,
     pub search_wait_slews: f64,
     pub end_slew_pct: f64,
     pub capacitance_slew_ns: f64,
@@ -190,6 +194,11 @@ impl Default for Config {
                 max_output_slew_ns: 1.5,
                 search_load_max_ff: 4096.0,
                 search_steps: 14,
+                // the weak cells would not finish an edge into 4 pF within the search slot, and clkbuf_16 stays under 1.5 ns at ff
+                search_steps_of: [("dfxtp_1", 11), ("dlxtp_1", 11), ("dfxbp_1", 11), ("clkbuf_1", 11), ("clkbuf_16", 15)]
+                    .map(|(cell, load)| (format!("sky130_fd_sc_hd__{cell}"), load))
+                    .into_iter()
+                    .collect(),
                 search_wait_slews: 32.0,
                 end_slew_pct: 5.0,
                 capacitance_slew_ns: 0.1,
@@ -426,6 +435,9 @@ impl Config {
         ] {
             rules.check(collapses(first * scale, last * scale, count), || format!("{key} = {count} repeats a value after rounding to four digits between {first} {unit} and {last} {unit}"));
         }
+        for (cell, steps) in &grid.search_steps_of {
+            rules.count(&format!("grid.search_steps_of.{cell}"), *steps, 2);
+        }
         let span = 2.0 * grid.constraint_range_ns * 1e-9;
         rules.check(steps_for(span, grid.constraint_resolution_ps * 1e-12).is_err(), || {
             format!(
@@ -469,6 +481,15 @@ impl Config {
             }
         }
         cells
+    }
+
+    // the load search of one cell, which keeps the ratio of the default search and may stop short of it or run past it
+    pub fn search_loads(&self, cell: &str) -> Result<Vec<f64>> {
+        let grid = &self.grid;
+        let (first, last) = (grid.load_min_ff * 1e-15, grid.search_load_max_ff * 1e-15);
+        let Some(&steps) = grid.search_steps_of.get(cell) else { return geometric(first, last, grid.search_steps) };
+        let ratio = (last / first).powf(1.0 / (grid.search_steps - 1) as f64);
+        geometric(first, first * ratio.powi(steps as i32 - 1), steps)
     }
 
     pub fn jobs(&self) -> usize {
@@ -635,6 +656,24 @@ mod tests {
         fails("slew_max_ns", &[("slew_max_ns", "inf")], "grid.slew_max_ns", "ns");
         passes("search_load_max_ff", &[("search_load_max_ff", "0.51")]);
         fails("search_load_max_ff", &[("search_load_max_ff", "0.5")], "grid.search_load_max_ff", "fF must be finite and above grid.load_min_ff = 0.5 fF");
+    }
+
+    #[test]
+    fn cell_searches_keep_the_ratio_of_the_default_search() {
+        let config = Config::default();
+        let full = config.search_loads("sky130_fd_sc_hd__clkbuf_8").unwrap();
+        let short = config.search_loads("sky130_fd_sc_hd__clkbuf_1").unwrap();
+        assert_eq!((full.len(), short.len()), (14, 11));
+        assert_eq!(short[..], full[..11]);
+        let long = config.search_loads("sky130_fd_sc_hd__clkbuf_16").unwrap();
+        assert_eq!(long[..14], full[..]);
+        assert_eq!(long[14], 8192e-15);
+        let mut other = Config::default();
+        other.grid.search_steps = 27;
+        assert_eq!(other.search_loads("sky130_fd_sc_hd__clkbuf_1").unwrap().last(), Some(&16e-15));
+
+        passes("search_steps_of", &[("\"sky130_fd_sc_hd__clkbuf_1\"", "2")]);
+        fails("search_steps_of", &[("\"sky130_fd_sc_hd__clkbuf_1\"", "1")], "grid.search_steps_of.sky130_fd_sc_hd__clkbuf_1", "must be 2 or more");
     }
 
     #[test]

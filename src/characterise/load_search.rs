@@ -10,7 +10,7 @@ impl<'a> Job<'a> {
     pub fn search_end_load(&self) -> Result<(f64, Vec<SearchPoint>, Usage)> {
         let grid = &self.config.grid;
         let plan = cells::arcs(&self.kind, START, 1.0).remove(0);
-        let loads = grid::geometric(grid.load_min_ff * 1e-15, grid.search_load_max_ff * 1e-15, grid.search_steps)?;
+        let loads = self.config.search_loads(&self.cell.name)?;
         let slew = grid.slew_max_ns * 1e-9;
         let limit = grid.max_output_slew_ns * 1e-9;
         let derate = self.header.slew_derate_from_library;

@@ -6,7 +6,7 @@ models = "{pdk}/libs.tech/combined/sky130.lib.spice"
 build = "build"
 lib_out = "lib"
 jobs = 0
-cells = ["sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__sdlclkp_4"]
+cells = ["sky130_fd_sc_hd__dlclkp_2", "sky130_fd_sc_hd__sdlclkp_4", "sky130_fd_sc_hd__dfxtp_1", "sky130_fd_sc_hd__dfrtp_4", "sky130_fd_sc_hd__dlxtp_1", "sky130_fd_sc_hd__dfxbp_1", "sky130_fd_sc_hd__clkbuf_1", "sky130_fd_sc_hd__clkbuf_2", "sky130_fd_sc_hd__clkbuf_4", "sky130_fd_sc_hd__clkbuf_8", "sky130_fd_sc_hd__clkbuf_16"]
 
 [[corners]]
 name = "tt"
@@ -53,6 +53,13 @@ leakage_settle_ns = 1.0e7
 leakage_window_ns = 1.0e6
 leakage_level_pct = 10.0
 input_swing_pct = 10.0
+
+[grid.search_steps_of]
+"sky130_fd_sc_hd__clkbuf_1" = 11
+"sky130_fd_sc_hd__clkbuf_16" = 15
+"sky130_fd_sc_hd__dfxbp_1" = 11
+"sky130_fd_sc_hd__dfxtp_1" = 11
+"sky130_fd_sc_hd__dlxtp_1" = 11
 
 [check]
 capacitance_pct = 25.0
