@@ -110,12 +110,21 @@ pub struct Flop {
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct Latch {
+    pub variables: (String, String),
+    pub enable: String,
+    pub data_in: String,
+}
+
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct CellResult {
     pub name: String,
     pub corner: Corner,
     pub area_um2: f64,
     pub pg_pins: Vec<(String, String)>,
     pub ff: Option<Flop>,
+    #[serde(default)]
+    pub latch: Option<Latch>,
     pub pins: Vec<Pin>,
     #[serde(default)]
     pub leakage: Vec<Leakage>,

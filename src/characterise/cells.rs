@@ -1,5 +1,5 @@
 use crate::characterise::stimulus::{Ramp, Wave};
-use crate::model::{Flop, KitCell};
+use crate::model::{Flop, KitCell, Latch};
 use anyhow::{bail, Result};
 
 pub const SUPPLIES: [(&str, &str); 4] =
@@ -9,6 +9,8 @@ pub const SUPPLIES: [(&str, &str); 4] =
 pub enum Kind {
     Buffer { input: String, output: String },
     FlopClear { clock: String, data: String, clear: String, output: String },
+    Flop { clock: String, data: String, output: String, inverted: Option<String> },
+    Latch { enable: String, data: String, output: String },
     ClockGate { clock: String, enable: String, test: Option<String>, output: String },
 }
 
@@ -30,6 +32,9 @@ pub fn kind_of(cell: &KitCell) -> Result<Kind> {
             clear: "RESET_B".into(),
             output: "Q".into(),
         }),
+        ["CLK", "D", "Q"] => Ok(Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverted: None }),
+        ["CLK", "D", "Q", "Q_N"] => Ok(Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverted: Some("Q_N".into()) }),
+        ["D", "GATE", "Q"] => Ok(Kind::Latch { enable: "GATE".into(), data: "D".into(), output: "Q".into() }),
         _ => bail!("{}: no cell kind for signal ports {}", cell.name, names.join(" ")),
     }
 }
@@ -46,6 +51,8 @@ pub struct ArcPlan {
     pub slots: f64,
     pub measures: Vec<&'static str>,
     pub windows: Vec<(f64, f64)>,
+    // the deck's measures look for crossings after this time
+    pub measure_from: f64,
 }
 
 pub const CLEAR_STATES: [&str; 4] = ["clk1_d1", "clk1_d0", "clk0_d1", "clk0_d0"];
@@ -53,6 +60,15 @@ pub const CLEAR_STATES: [&str; 4] = ["clk1_d1", "clk1_d0", "clk0_d1", "clk0_d0"]
 // reset release, before the first slot
 pub fn release(start: f64) -> f64 {
     0.3 * start
+}
+
+// a latch that starts open is closed, then takes its next level, before the first slot
+pub fn latch_close(start: f64) -> f64 {
+    0.2 * start
+}
+
+pub fn latch_load(start: f64) -> f64 {
+    0.7 * start
 }
 
 // an arc without its stimulus
@@ -68,6 +84,7 @@ fn arc(related: &str, output: &str, template: &'static str, timing_type: &'stati
         slots: 0.0,
         measures: Vec::new(),
         windows: Vec::new(),
+        measure_from: 0.0,
     }
 }
 
@@ -142,6 +159,54 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
             };
             vec![clock_to_q, clear_to_q]
         }
+        Kind::Flop { clock, data, output, inverted } => {
+            // the first slot loads the level that the first measured edge replaces, as the flop has no clear
+            let plan = |output: &String, loads_one: bool| ArcPlan {
+                waves: vec![
+                    Wave::new(data, !loads_one).toggled(&[0.75, 2.5].map(at)),
+                    Wave::new(clock, false)
+                        .to(at(0.0), true, Ramp::Side)
+                        .to(at(0.5), false, Ramp::Side)
+                        .to(at(1.0), true, Ramp::Measured)
+                        .to(at(2.0), false, Ramp::Side)
+                        .to(at(3.0), true, Ramp::Measured),
+                ],
+                slots: 4.0,
+                measures: delay_measures.clone(),
+                windows: vec![window(1.0), window(3.0)],
+                measure_from: at(0.75),
+                ..arc(clock, output, "clock_to_q_preset.sp", "rising_edge", "non_unate")
+            };
+            let mut plans = vec![plan(output, true)];
+            plans.extend(inverted.iter().map(|inverted| plan(inverted, false)));
+            plans
+        }
+        Kind::Latch { enable, data, output } => {
+            let transparent = ArcPlan {
+                waves: vec![Wave::new(enable, true), Wave::new(data, false).to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Measured)],
+                slots: 2.0,
+                measures: delay_measures.clone(),
+                windows: vec![window(0.0), window(1.0)],
+                ..arc(data, output, "combinational.sp", "combinational", "positive_unate")
+            };
+
+            // GATE starts high with D low, so Q is low from the operating point
+            let opening = ArcPlan {
+                waves: vec![
+                    Wave::new(enable, true)
+                        .to(latch_close(start), false, Ramp::Side)
+                        .to(at(0.0), true, Ramp::Measured)
+                        .to(at(1.0), false, Ramp::Side)
+                        .to(at(2.0), true, Ramp::Measured),
+                    Wave::new(data, false).toggled(&[latch_load(start), at(1.5)]),
+                ],
+                slots: 3.0,
+                measures: delay_measures,
+                windows: vec![window(0.0), window(2.0)],
+                ..arc(enable, output, "clock_to_q.sp", "rising_edge", "non_unate")
+            };
+            vec![transparent, opening]
+        }
         Kind::ClockGate { clock, enable, output, .. } => vec![ArcPlan {
             waves: vec![
                 Wave::new(enable, true),
@@ -156,22 +221,26 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
 }
 
 pub fn flop(kind: &Kind) -> Option<Flop> {
+    let variables = ("IQ".to_string(), "IQ_N".to_string());
     match kind {
-        Kind::Buffer { .. } => None,
-        Kind::FlopClear { clock, data, clear, .. } => Some(Flop {
-            variables: ("IQ".into(), "IQ_N".into()),
-            clocked_on: clock.clone(),
-            next_state: data.clone(),
-            clear: Some(format!("!{clear}")),
-        }),
-        Kind::ClockGate { .. } => None,
+        Kind::FlopClear { clock, data, clear, .. } => {
+            Some(Flop { variables, clocked_on: clock.clone(), next_state: data.clone(), clear: Some(format!("!{clear}")) })
+        }
+        Kind::Flop { clock, data, .. } => Some(Flop { variables, clocked_on: clock.clone(), next_state: data.clone(), clear: None }),
+        Kind::Buffer { .. } | Kind::Latch { .. } | Kind::ClockGate { .. } => None,
     }
 }
 
-pub fn function(kind: &Kind) -> String {
+pub fn latch(kind: &Kind) -> Option<Latch> {
+    let Kind::Latch { enable, data, .. } = kind else { return None };
+    Some(Latch { variables: ("IQ".into(), "IQ_N".into()), enable: enable.clone(), data_in: data.clone() })
+}
+
+pub fn function(kind: &Kind, output: &str) -> String {
     match kind {
         Kind::Buffer { input, .. } => input.clone(),
-        Kind::FlopClear { .. } => "IQ".into(),
+        Kind::Flop { inverted: Some(inverted), .. } if inverted == output => "IQ_N".into(),
+        Kind::FlopClear { .. } | Kind::Flop { .. } | Kind::Latch { .. } => "IQ".into(),
         Kind::ClockGate { clock, .. } => format!("{clock} & {GATE_STATE}"),
     }
 }
@@ -179,8 +248,17 @@ pub fn function(kind: &Kind) -> String {
 pub fn clock_pins(kind: &Kind) -> Vec<String> {
     match kind {
         Kind::Buffer { .. } => vec![],
-        Kind::FlopClear { clock, .. } => vec![clock.clone()],
-        Kind::ClockGate { clock, .. } => vec![clock.clone()],
+        Kind::FlopClear { clock, .. } | Kind::Flop { clock, .. } | Kind::ClockGate { clock, .. } => vec![clock.clone()],
+        Kind::Latch { enable, .. } => vec![enable.clone()],
+    }
+}
+
+pub fn outputs(kind: &Kind) -> Vec<String> {
+    match kind {
+        Kind::Buffer { output, .. } | Kind::FlopClear { output, .. } | Kind::Latch { output, .. } | Kind::ClockGate { output, .. } => {
+            vec![output.clone()]
+        }
+        Kind::Flop { output, inverted, .. } => std::iter::once(output).chain(inverted).cloned().collect(),
     }
 }
 
@@ -193,6 +271,9 @@ pub fn capacitance_states(kind: &Kind) -> Vec<(String, Vec<(String, bool)>)> {
             (data.clone(), vec![(clock.clone(), false), (clear.clone(), true)]),
             (clear.clone(), vec![(clock.clone(), false), (data.clone(), false)]),
         ],
+        Kind::Flop { clock, data, .. } => vec![(clock.clone(), vec![(data.clone(), false)]), (data.clone(), vec![(clock.clone(), false)])],
+        // D is measured with the latch shut
+        Kind::Latch { enable, data, .. } => vec![(data.clone(), vec![(enable.clone(), false)]), (enable.clone(), vec![(data.clone(), false)])],
         Kind::ClockGate { clock, enable, test, .. } => {
             let mut inputs = vec![clock.clone(), enable.clone()];
             inputs.extend(test.clone());

@@ -180,6 +180,8 @@ pub struct Search {
     pub expect: Expect,
     sources: Vec<Source>,
     related_rising: bool,
+    // the edge that the judge times the output from, where it is not the related one
+    timed: Option<(String, bool)>,
     // deck expression of the lowest trial value
     low: String,
     stop: f64,
@@ -197,8 +199,11 @@ impl Search {
 }
 
 pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
-    if let Kind::ClockGate { .. } = kind {
-        return gate_searches(kind, layout);
+    match kind {
+        Kind::ClockGate { .. } => return gate_searches(kind, layout),
+        Kind::Flop { .. } => return plain_flop_searches(kind, layout),
+        Kind::Latch { .. } => return latch_searches(kind, layout),
+        _ => {}
     }
     let Kind::FlopClear { clock, data, clear, output } = kind else { return Vec::new() };
     let edge = layout.related_edge();
@@ -246,6 +251,7 @@ pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
             expect,
             sources,
             related_rising,
+            timed: None,
             low,
             stop,
         }
@@ -301,6 +307,139 @@ pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     ]
 }
 
+// Without a clear, every trial starts from a clock edge in the preset time that loads Q's old level.
+fn plain_flop_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
+    let Kind::Flop { clock, data, output, .. } = kind else { return Vec::new() };
+    let edge = layout.related_edge();
+    let pulse = layout.pulse_edge();
+    let preset_end = START + 0.5 * PRESET_TIME;
+    let data_set = START + 0.75 * PRESET_TIME;
+    let at = |time: f64| format!("{time:e}");
+    let before = format!("{edge:e}-constraint");
+    let after = format!("{edge:e}+constraint");
+    let offset_stop = edge + layout.ramp + layout.settle;
+    let after_stop = offset_stop + layout.range;
+    let pulse_stop = pulse + layout.range + 3.0 * layout.ramp + layout.settle;
+
+    let preset = || Source::new(clock, false).edge(&at(START), Slope::Side, layout);
+    let preset_pulse = || preset().edge(&at(preset_end), Slope::Side, layout);
+    let clock_edge = || preset_pulse().edge(&at(edge), Slope::Related, layout);
+    let search = |pin: &String, timing_type: &'static str, rise: bool, form: Form, expect: Expect, sources: Vec<Source>| {
+        let (related, stop, low) = match form {
+            Form::Before => (clock.clone(), offset_stop, format!("{:e}", -layout.range)),
+            Form::After => (clock.clone(), after_stop, format!("{:e}", -layout.range)),
+            Form::HighPulse => (pin.clone(), pulse_stop, full_swing(true, Slope::Related, layout)),
+            Form::LowPulse => (pin.clone(), pulse_stop, full_swing(false, Slope::Related, layout)),
+        };
+        // a low clock pulse captures on its trailing edge
+        Search {
+            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
+            pin: pin.clone(),
+            related,
+            output: output.clone(),
+            timing_type,
+            rise,
+            form,
+            expect,
+            sources,
+            related_rising: true,
+            timed: None,
+            low,
+            stop,
+        }
+    };
+    let rising = Expect::Switch { rising: true };
+    let falling = Expect::Switch { rising: false };
+    vec![
+        search(data, "setup_rising", true, Form::Before, rising, vec![
+            Source::new(data, false).edge(&before, Slope::Constrained, layout),
+            clock_edge(),
+        ]),
+        search(data, "setup_rising", false, Form::Before, falling, vec![
+            Source::new(data, true).edge(&before, Slope::Constrained, layout),
+            clock_edge(),
+        ]),
+        search(data, "hold_rising", true, Form::After, falling, vec![
+            Source::new(data, true).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
+            clock_edge(),
+        ]),
+        search(data, "hold_rising", false, Form::After, rising, vec![
+            Source::new(data, false).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
+            clock_edge(),
+        ]),
+        search(clock, "min_pulse_width", true, Form::HighPulse, rising, vec![
+            Source::new(data, false).edge(&at(data_set), Slope::Side, layout),
+            preset_pulse().pulse(pulse, Slope::Related, layout),
+        ]),
+        search(clock, "min_pulse_width", false, Form::LowPulse, rising, vec![
+            Source::new(data, false).edge(&at(data_set), Slope::Side, layout),
+            preset().pulse(pulse, Slope::Related, layout),
+        ]),
+    ]
+}
+
+// The latch shuts on the falling GATE. A D edge ahead of it must reach Q in time through the open latch and stay there,
+// so the judge times Q from D. A D edge after it must leave Q alone.
+fn latch_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
+    let Kind::Latch { enable, data, output } = kind else { return Vec::new() };
+    let edge = layout.related_edge();
+    let pulse = layout.pulse_edge();
+    let preset_end = START + 0.5 * PRESET_TIME;
+    let at = |time: f64| format!("{time:e}");
+    let before = format!("{edge:e}-constraint");
+    let after = format!("{edge:e}+constraint");
+    let offset_stop = edge + layout.ramp + layout.settle;
+    let after_stop = offset_stop + layout.range;
+    let pulse_stop = pulse + layout.range + 3.0 * layout.ramp + layout.settle;
+
+    // GATE is high from the start, so Q holds D's first level from the operating point
+    let closing = || Source::new(enable, true).edge(&at(edge), Slope::Related, layout);
+    let search = |pin: &String, timing_type: &'static str, rise: bool, form: Form, expect: Expect, sources: Vec<Source>| {
+        let (related, related_rising, stop, low, timed) = match form {
+            Form::Before => (enable.clone(), false, offset_stop, format!("{:e}", -layout.range), Some((pin.clone(), rise))),
+            Form::After => (enable.clone(), false, after_stop, format!("{:e}", -layout.range), None),
+            Form::HighPulse | Form::LowPulse => (pin.clone(), true, pulse_stop, full_swing(true, Slope::Related, layout), None),
+        };
+        Search {
+            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
+            pin: pin.clone(),
+            related,
+            output: output.clone(),
+            timing_type,
+            rise,
+            form,
+            expect,
+            sources,
+            related_rising,
+            timed,
+            low,
+            stop,
+        }
+    };
+    vec![
+        search(data, "setup_falling", true, Form::Before, Expect::Switch { rising: true }, vec![
+            Source::new(data, false).edge(&before, Slope::Constrained, layout),
+            closing(),
+        ]),
+        search(data, "setup_falling", false, Form::Before, Expect::Switch { rising: false }, vec![
+            Source::new(data, true).edge(&before, Slope::Constrained, layout),
+            closing(),
+        ]),
+        search(data, "hold_falling", true, Form::After, Expect::Stay { high: false }, vec![
+            Source::new(data, false).edge(&after, Slope::Constrained, layout),
+            closing(),
+        ]),
+        search(data, "hold_falling", false, Form::After, Expect::Stay { high: true }, vec![
+            Source::new(data, true).edge(&after, Slope::Constrained, layout),
+            closing(),
+        ]),
+        search(enable, "min_pulse_width", true, Form::HighPulse, Expect::Switch { rising: true }, vec![
+            Source::new(data, false).edge(&at(preset_end), Slope::Side, layout),
+            Source::new(enable, true).edge(&at(START), Slope::Side, layout).pulse(pulse, Slope::Related, layout),
+        ]),
+    ]
+}
+
 // A disabled gate must keep GCLK low through the whole clock pulse, and an enabled one must pass the whole pulse.
 // The trials end while CLK is still high, so GCLK is judged to the end of its high phase.
 fn gate_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
@@ -338,6 +477,7 @@ fn gate_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
             expect,
             sources,
             related_rising,
+            timed: None,
             low,
             stop,
         }
@@ -427,15 +567,16 @@ pub struct Rule {
 // shared by the search and check decks
 fn trial_params(common: &Params, search: &Search, layout: &Layout, rule: &Rule, load: f64) -> Result<Params> {
     let mut params = common.clone();
-    let threshold = if search.related_rising { "in_rise" } else { "in_fall" };
+    let (reference, rising) = search.timed.clone().unwrap_or((search.related.clone(), search.related_rising));
+    let threshold = if rising { "in_rise" } else { "in_fall" };
     let related_threshold = common.get(threshold).cloned().with_context(|| format!("no {threshold} threshold"))?;
     let (expect_switch, expect_high, expect_settle) = search.expect.flags();
     let sources: Vec<String> = search.sources.iter().map(Source::render).collect();
     params.insert("sources".into(), sources.join("\n"));
     params.insert("output".into(), search.output.clone());
     params.insert("load".into(), format!("{load:e}"));
-    params.insert("related".into(), search.related.clone());
-    params.insert("related_direction".into(), if search.related_rising { "rise" } else { "fall" }.into());
+    params.insert("related".into(), reference);
+    params.insert("related_direction".into(), if rising { "rise" } else { "fall" }.into());
     params.insert("related_threshold".into(), related_threshold);
     params.insert("trial_start".into(), format!("{:e}", layout.trial_start()));
     params.insert("expect_switch".into(), expect_switch.into());

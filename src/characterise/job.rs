@@ -96,10 +96,7 @@ impl<'a> Job<'a> {
     }
 
     pub(crate) fn outputs(&self) -> Vec<String> {
-        match &self.kind {
-            Kind::Buffer { output, .. } | Kind::FlopClear { output, .. } => vec![output.clone()],
-            Kind::ClockGate { output, .. } => vec![output.clone()],
-        }
+        cells::outputs(&self.kind)
     }
 
     // one slot length for every deck of an arc, so that its energy windows agree

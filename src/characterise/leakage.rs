@@ -58,6 +58,30 @@ pub fn states(kind: &Kind) -> Vec<State> {
             }
             found
         }
+        Kind::Flop { clock, data, output, .. } => {
+            let mut found = Vec::new();
+            for clock_high in [true, false] {
+                for data_high in [true, false] {
+                    for q in [true, false] {
+                        found.push(State { levels: vec![(clock.clone(), clock_high), (data.clone(), data_high)], output: (output.clone(), q) });
+                    }
+                }
+            }
+            found
+        }
+        // an open latch shows D
+        Kind::Latch { enable, data, output } => {
+            let mut found = Vec::new();
+            for open in [true, false] {
+                for data_high in [true, false] {
+                    let held: &[bool] = if open { &[data_high] } else { &[true, false] };
+                    for &q in held {
+                        found.push(State { levels: vec![(data.clone(), data_high), (enable.clone(), open)], output: (output.clone(), q) });
+                    }
+                }
+            }
+            found
+        }
         Kind::ClockGate { .. } => gate_states(kind),
     }
 }
@@ -86,6 +110,8 @@ pub fn program(kind: &Kind, states: &[State], start: f64, step: f64, settle: f64
         Kind::Buffer { input, .. } => vec![input.clone()],
         Kind::FlopClear { clock, data, clear, .. } => vec![clear.clone(), clock.clone(), data.clone()],
         Kind::ClockGate { clock, enable, test, .. } => std::iter::once(clock).chain([enable]).chain(test.as_ref()).cloned().collect(),
+        Kind::Flop { clock, data, .. } => vec![clock.clone(), data.clone()],
+        Kind::Latch { enable, data, .. } => vec![data.clone(), enable.clone()],
     };
     let mut waves: BTreeMap<String, Wave> = inputs.iter().map(|pin| (pin.clone(), Wave::new(pin, false))).collect();
     let mut level: BTreeMap<String, bool> = inputs.iter().map(|pin| (pin.clone(), false)).collect();
@@ -124,6 +150,20 @@ pub fn program(kind: &Kind, states: &[State], start: f64, step: f64, settle: f64
                 }
                 set(clock, target[clock], &mut now, &mut waves, &mut level);
                 set(data, target[data], &mut now, &mut waves, &mut level);
+            }
+            Kind::Flop { clock, data, .. } => {
+                // load Q on a rising clock edge
+                set(data, state.output.1, &mut now, &mut waves, &mut level);
+                set(clock, false, &mut now, &mut waves, &mut level);
+                set(clock, true, &mut now, &mut waves, &mut level);
+                set(clock, target[clock.as_str()], &mut now, &mut waves, &mut level);
+                set(data, target[data.as_str()], &mut now, &mut waves, &mut level);
+            }
+            Kind::Latch { enable, data, .. } => {
+                set(enable, true, &mut now, &mut waves, &mut level);
+                set(data, state.output.1, &mut now, &mut waves, &mut level);
+                set(enable, target[enable.as_str()], &mut now, &mut waves, &mut level);
+                set(data, target[data.as_str()], &mut now, &mut waves, &mut level);
             }
             Kind::ClockGate { clock, enable, test, .. } => {
                 let enables: Vec<&str> = std::iter::once(enable.as_str()).chain(test.as_deref()).collect();

@@ -1,4 +1,4 @@
-use super::cells::{release, ArcPlan, Kind, CLEAR_STATES};
+use super::cells::{latch_close, release, ArcPlan, Kind, CLEAR_STATES};
 use super::job::{list, times, Job, CHARGE_RELTOL, FINE_SOLVER, START, TABLE_SOLVER};
 use super::second::Check;
 use super::stimulus::{Ramp, Wave};
@@ -47,8 +47,10 @@ pub fn output_power(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: &[Poin
 
 // each input toggles while Q holds
 pub fn input_plan(kind: &Kind, start: f64, slot: f64) -> Option<(Vec<Wave>, Vec<(String, f64)>)> {
-    if let Kind::ClockGate { .. } = kind {
-        return gate_input_plan(kind, start, slot);
+    match kind {
+        Kind::ClockGate { .. } => return gate_input_plan(kind, start, slot),
+        Kind::Flop { .. } | Kind::Latch { .. } => return storage_input_plan(kind, start, slot),
+        _ => {}
     }
     let Kind::FlopClear { clock, data, clear, .. } = kind else { return None };
     let at = |k: f64| start + k * slot;
@@ -64,6 +66,28 @@ pub fn input_plan(kind: &Kind, start: f64, slot: f64) -> Option<(Vec<Wave>, Vec<
         (format!("{data}_fall"), at(3.0)),
         (format!("{clear}_fall"), at(4.0)),
         (format!("{clear}_rise"), at(5.0)),
+    ];
+    Some((waves, windows))
+}
+
+// The clock or GATE toggles with D low, then D toggles with the clock low or the latch shut, so Q stays low.
+// A flop without clear is loaded with that zero by a clock pulse ahead of the first window, and a latch that starts open holds it.
+fn storage_input_plan(kind: &Kind, start: f64, slot: f64) -> Option<(Vec<Wave>, Vec<(String, f64)>)> {
+    let at = |k: f64| start + k * slot;
+    let (clock, data, opening) = match kind {
+        Kind::Flop { clock, data, .. } => (clock, data, Wave::new(clock, false).toggled(&[0.1 * start, 0.35 * start])),
+        Kind::Latch { enable, data, .. } => (enable, data, Wave::new(enable, true).to(latch_close(start), false, Ramp::Side)),
+        _ => return None,
+    };
+    let waves = vec![
+        opening.to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Measured),
+        Wave::new(data, false).to(at(2.0), true, Ramp::Measured).to(at(3.0), false, Ramp::Measured),
+    ];
+    let windows = vec![
+        (format!("{clock}_rise"), at(0.0)),
+        (format!("{clock}_fall"), at(1.0)),
+        (format!("{data}_rise"), at(2.0)),
+        (format!("{data}_fall"), at(3.0)),
     ];
     Some((waves, windows))
 }

@@ -24,6 +24,7 @@ impl<'a> Job<'a> {
         params.insert("slews".into(), list(slews));
         params.insert("loads".into(), list(loads));
         params.insert("tstop".into(), format!("{:.6e}", START + plan.slots * slot));
+        params.insert("measure_from".into(), format!("{:.6e}", plan.measure_from));
         for (index, (from, to)) in plan.windows.iter().enumerate() {
             params.insert(format!("window{}_from", index + 1), format!("{from:.6e}"));
             params.insert(format!("window{}_to", index + 1), format!("{to:.6e}"));

@@ -8,9 +8,11 @@ use anyhow::{bail, ensure, Context, Result};
 const CAPACITANCE_DIGITS: usize = 7;
 const TIMING_SENSES: [&str; 3] = ["positive_unate", "negative_unate", "non_unate"];
 const DIRECTIONS: [&str; 4] = ["input", "output", "inout", "internal"];
-const CONSTRAINT_TYPES: [&str; 5] = [
+const CONSTRAINT_TYPES: [&str; 7] = [
     "setup_rising",
     "hold_rising",
+    "setup_falling",
+    "hold_falling",
     "recovery_rising",
     "removal_rising",
     "min_pulse_width",
@@ -502,6 +504,13 @@ fn write_cell(
         }
         text.close();
     }
+    if let Some(latch) = &cell.latch {
+        let (state, inverse) = &latch.variables;
+        text.open(&format!("latch ({},{})", quoted(state)?, quoted(inverse)?));
+        text.attribute("enable", &quoted(&latch.enable)?);
+        text.attribute("data_in", &quoted(&latch.data_in)?);
+        text.close();
+    }
     let gating = clock_gating(cell);
     if let Some(gating) = &gating {
         write_statetable(text, gating)?;
@@ -795,6 +804,10 @@ fn check_when(cell: &CellResult, when: &str) -> Result<()> {
                 .ff
                 .as_ref()
                 .is_some_and(|flop| flop.variables.0 == name || flop.variables.1 == name)
+            || cell
+                .latch
+                .as_ref()
+                .is_some_and(|latch| latch.variables.0 == name || latch.variables.1 == name)
     };
     for name in when.split(|c: char| !(c.is_ascii_alphanumeric() || c == '_')) {
         if name.is_empty() || name == "0" || name == "1" {
@@ -1188,6 +1201,7 @@ mod tests {
             area_um2: 15.0,
             pg_pins: pg_pins(),
             ff: None,
+            latch: None,
             pins: vec![input("A", false, 2.0e-15), output("X", "A", vec![arc])],
             leakage: Vec::new(),
             cell_leakage_power: None,
@@ -1296,6 +1310,7 @@ mod tests {
             corner: corner(),
             area_um2: 30.0,
             pg_pins: pg_pins(),
+            latch: None,
             ff: Some(Flop {
                 variables: ("IQ".into(), "IQ_N".into()),
                 clocked_on: "CLK".into(),
@@ -1352,6 +1367,7 @@ mod tests {
             area_um2: 18.0,
             pg_pins: pg_pins(),
             ff: None,
+            latch: None,
             pins,
             leakage: vec![leakage("CLK&GATE&GCLK", 6.0e-12), leakage("!CLK&!GATE&!GCLK", 4.0e-12)],
             cell_leakage_power: Some(5.0e-12),
