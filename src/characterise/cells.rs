@@ -420,6 +420,134 @@ mod tests {
         assert!(kind_of(&cell(&["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"])).is_err());
     }
 
+    // the node that drives an output pin's inverter
+    fn stage_input(found: &[[String; 4]], pin: &str) -> String {
+        let stage: Vec<&[String; 4]> = found.iter().filter(|device| device[0] == pin || device[2] == pin).collect();
+        if stage.len() == 2 && stage[0][1] == stage[1][1] { stage[0][1].clone() } else { String::new() }
+    }
+
+    // nodes that the devices gated by a node drive, supplies aside
+    fn driven_by(found: &[[String; 4]], gate: &str) -> Vec<String> {
+        let mut nodes: Vec<String> = gated_by(found, gate)
+            .iter()
+            .flat_map(|device| [device[0].clone(), device[2].clone()])
+            .filter(|node| !node.starts_with('V'))
+            .collect();
+        nodes.sort();
+        nodes.dedup();
+        nodes
+    }
+
+    #[test]
+    fn flops_and_latch_from_the_kit_netlist() {
+        let plain = kit_cell("sky130_fd_sc_hd__dfxtp_1").unwrap();
+        assert_eq!(signal_ports(&plain), ["CLK", "D", "Q"]);
+        assert_eq!(kind_of(&plain).unwrap(), crate::characterise::testing::plain_flop());
+        let paired = kit_cell("sky130_fd_sc_hd__dfxbp_1").unwrap();
+        assert_eq!(signal_ports(&paired), ["CLK", "D", "Q", "Q_N"]);
+        assert_eq!(kind_of(&paired).unwrap(), crate::characterise::testing::paired_flop());
+        let latched = kit_cell("sky130_fd_sc_hd__dlxtp_1").unwrap();
+        assert_eq!(signal_ports(&latched), ["D", "GATE", "Q"]);
+        assert_eq!(kind_of(&latched).unwrap(), crate::characterise::testing::latch());
+
+        // Q_N's inverter takes its input from an inverter of Q's input, so Q_N is the inverse of Q
+        let found = devices(&paired.netlist);
+        let q_input = stage_input(&found, "Q");
+        let q_n_input = stage_input(&found, "Q_N");
+        assert!(!q_input.is_empty() && !q_n_input.is_empty() && q_input != q_n_input);
+        assert_eq!(stage_input(&found, &q_n_input), q_input);
+
+        // D enters the latch through an nfet whose gate follows GATE through two inverters, so the latch is open while GATE is high
+        let found = devices(&latched.netlist);
+        let inverter_of = |input: &str| -> String {
+            let nodes = driven_by(&found, input);
+            let outputs: Vec<&String> = nodes.iter().filter(|node| stage_input(&found, node) == input).collect();
+            assert_eq!(outputs.len(), 1, "{input}");
+            outputs[0].clone()
+        };
+        let gate_follower = inverter_of(&inverter_of("GATE"));
+        let data_side = driven_by(&found, &inverter_of("D"));
+        let pass = gated_by(&found, &gate_follower);
+        assert!(
+            pass.iter().any(|device| device[3].contains("nfet") && (data_side.contains(&device[0]) || data_side.contains(&device[2]))),
+            "{pass:?}"
+        );
+
+        assert!(kind_of(&cell(&["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q_N"])).is_err());
+        assert!(kind_of(&cell(&["GATE", "D", "VGND", "VNB", "VPB", "VPWR", "Q"])).is_err());
+        assert!(kit_cell("sky130_fd_sc_hd__nokit_1").unwrap_err().to_string().contains("no subckt sky130_fd_sc_hd__nokit_1"));
+    }
+
+    #[test]
+    fn flop_arcs_follow_a_preset_edge() {
+        let (start, slot) = (1.0, 10.0);
+        for kind in [crate::characterise::testing::plain_flop(), crate::characterise::testing::paired_flop()] {
+            let plans = arcs(&kind, start, slot);
+            assert_eq!(plans.len(), outputs(&kind).len());
+            for plan in &plans {
+                assert_eq!((plan.related.as_str(), plan.timing_type, plan.timing_sense), ("CLK", "rising_edge", "non_unate"));
+                assert_eq!((plan.template, plan.slots), ("clock_to_q_preset.sp", 4.0));
+                assert_eq!(plan.windows, [(11.0, 21.0), (31.0, 41.0)]);
+                let wave = |pin: &str| plan.waves.iter().find(|wave| wave.node == pin).unwrap();
+                let clock = wave("CLK");
+                let rises: Vec<(f64, Ramp)> = clock.edges.iter().filter(|edge| edge.1).map(|edge| (edge.0, edge.2)).collect();
+                assert_eq!(rises, [(1.0, Ramp::Side), (11.0, Ramp::Measured), (31.0, Ramp::Measured)]);
+                assert!(plan.measure_from > 6.0 && plan.measure_from < 11.0, "{}", plan.measure_from);
+
+                // D at the preset edge is the inverse of D at the first measured edge, and the output rises on the first measured edge
+                let data = wave("D");
+                assert_ne!(data.level_at(1.0), data.level_at(11.0));
+                assert_ne!(data.level_at(11.0), data.level_at(31.0));
+                let rises_first = plan.output == "Q";
+                assert_eq!(data.level_at(11.0), rises_first, "{}", plan.name);
+            }
+            assert_eq!(plans[0].name, "CLK_to_Q");
+            assert_eq!(function(&kind, "Q"), "IQ");
+            assert_eq!(clock_pins(&kind), ["CLK"]);
+            let flop = flop(&kind).unwrap();
+            assert_eq!((flop.clocked_on.as_str(), flop.next_state.as_str(), flop.clear), ("CLK", "D", None));
+            assert!(latch(&kind).is_none());
+        }
+        let paired = crate::characterise::testing::paired_flop();
+        let plans = arcs(&paired, start, slot);
+        assert_eq!(plans[1].name, "CLK_to_Q_N");
+        assert_eq!(function(&paired, "Q_N"), "IQ_N");
+        assert_eq!(outputs(&paired), ["Q", "Q_N"]);
+    }
+
+    #[test]
+    fn latch_arcs_pass_d_while_open_and_load_on_the_opening_edge() {
+        let kind = crate::characterise::testing::latch();
+        let plans = arcs(&kind, 1.0, 10.0);
+        let names: Vec<&str> = plans.iter().map(|plan| plan.name.as_str()).collect();
+        assert_eq!(names, ["D_to_Q", "GATE_to_Q"]);
+
+        let transparent = &plans[0];
+        assert_eq!((transparent.timing_type, transparent.timing_sense, transparent.template), ("combinational", "positive_unate", "combinational.sp"));
+        let gate = transparent.waves.iter().find(|wave| wave.node == "GATE").unwrap();
+        assert!(gate.high && gate.edges.is_empty());
+
+        let opening = &plans[1];
+        assert_eq!((opening.timing_type, opening.timing_sense, opening.template), ("rising_edge", "non_unate", "clock_to_q.sp"));
+        let wave = |pin: &str| opening.waves.iter().find(|wave| wave.node == pin).unwrap();
+        let (gate, data) = (wave("GATE"), wave("D"));
+        assert!(gate.high && !data.high, "Q starts low from the operating point");
+        let rises: Vec<f64> = gate.edges.iter().filter(|edge| edge.1).map(|edge| edge.0).collect();
+        assert_eq!(rises, [1.0, 21.0]);
+        assert!(data.level_at(1.0) && !data.level_at(21.0));
+        for edge in &data.edges {
+            assert!(!gate.level_at(edge.0), "D moves at {} with the latch open", edge.0);
+        }
+
+        assert_eq!(function(&kind, "Q"), "IQ");
+        assert_eq!(clock_pins(&kind), ["GATE"]);
+        assert!(flop(&kind).is_none());
+        let latch = latch(&kind).unwrap();
+        assert_eq!((latch.enable.as_str(), latch.data_in.as_str()), ("GATE", "D"));
+        let states = capacitance_states(&kind);
+        assert_eq!(states[0], ("D".to_string(), vec![("GATE".to_string(), false)]));
+    }
+
     #[test]
     fn clock_gate_arc_passes_both_clock_edges_with_the_gate_open() {
         for kind in [crate::characterise::testing::gate(), crate::characterise::testing::scan_gate()] {
@@ -434,7 +562,7 @@ mod tests {
             assert!(wave("GATE").high && wave("GATE").edges.is_empty());
             // SCE has no wave, so the deck ties it low
             assert!(plan.waves.iter().all(|wave| wave.node != "SCE"));
-            assert_eq!(function(&kind), "CLK & IQ");
+            assert_eq!(function(&kind, "GCLK"), "CLK & IQ");
             assert_eq!(clock_pins(&kind), ["CLK"]);
             assert!(flop(&kind).is_none());
         }

@@ -14,6 +14,18 @@ pub(crate) fn flop() -> Kind {
     Kind::FlopClear { clock: "CLK".into(), data: "D".into(), clear: "RESET_B".into(), output: "Q".into() }
 }
 
+pub(crate) fn plain_flop() -> Kind {
+    Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverted: None }
+}
+
+pub(crate) fn paired_flop() -> Kind {
+    Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverted: Some("Q_N".into()) }
+}
+
+pub(crate) fn latch() -> Kind {
+    Kind::Latch { enable: "GATE".into(), data: "D".into(), output: "Q".into() }
+}
+
 pub(crate) fn gate() -> Kind {
     Kind::ClockGate { clock: "CLK".into(), enable: "GATE".into(), test: None, output: "GCLK".into() }
 }
@@ -33,6 +45,9 @@ pub(crate) fn bare_job(config: &Config, kind: Kind) -> Job<'_> {
     let (name, ports) = match kind {
         Kind::Buffer { .. } => ("sky130_fd_sc_hd__clkbuf_8", vec!["A", "VGND", "VNB", "VPB", "VPWR", "X"]),
         Kind::FlopClear { .. } => ("sky130_fd_sc_hd__dfrtp_4", vec!["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]),
+        Kind::Flop { inverted: None, .. } => ("sky130_fd_sc_hd__dfxtp_1", vec!["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q"]),
+        Kind::Flop { inverted: Some(_), .. } => ("sky130_fd_sc_hd__dfxbp_1", vec!["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q", "Q_N"]),
+        Kind::Latch { .. } => ("sky130_fd_sc_hd__dlxtp_1", vec!["D", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"]),
         Kind::ClockGate { test: None, .. } => ("sky130_fd_sc_hd__dlclkp_2", vec!["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]),
         Kind::ClockGate { test: Some(_), .. } => ("sky130_fd_sc_hd__sdlclkp_4", vec!["CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]),
     };
