@@ -4,7 +4,7 @@ input pin internal energy, supply charge while each input toggles and the output
 .temp {{temp}}
 .param vdd={{vdd}} slew=1e-10
 .param ramp_rise={{ramp_rise}} ramp_fall={{ramp_fall}}
-.option klu method=gear reltol={{reltol}} chgtol=1e-18 trtol=0.15
+.option klu method=gear reltol={{reltol}} chgtol={{chgtol}} trtol=0.15
 
 vpwr VPWR 0 {vdd}
 vpb VPB 0 {vdd}

@@ -4,7 +4,7 @@ leakage power per state, every source's current averaged at the end of a hold lo
 .temp {{temp}}
 .param vdd={{vdd}}
 .param ramp_rise={{ramp_rise}} ramp_fall={{ramp_fall}} slew=0
-.option klu method=gear reltol={{reltol}} abstol=1e-16 chgtol=1e-18 trtol=0.15
+.option klu method=gear reltol={{reltol}} abstol=1e-16 chgtol={{chgtol}} trtol=0.15
 * ngspice's default gmin of 1e-12 S from every node to ground draws tens of pA, more than a cell leaks
 .option gmin=1e-15
 

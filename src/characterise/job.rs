@@ -22,6 +22,15 @@ pub const TABLE_SOLVER: Solver = Solver { reltol: "1e-3", tstep: TSTEP };
 pub const FINE_SOLVER: Solver = Solver { reltol: "1e-5", tstep: "1p" };
 pub const CHARGE_RELTOL: &str = "1e-4";
 
+// Charge decks of the flops and clock gates run at chgtol 1e-18. At that setting a dfxtp_1 that loads a zero over a one stalls
+// the time step at the clock edge, so the flops without clear and the latch take the table decks' 1e-16.
+pub fn charge_chgtol(kind: &Kind) -> &'static str {
+    match kind {
+        Kind::Flop { .. } | Kind::Latch { .. } => "1e-16",
+        Kind::Buffer { .. } | Kind::FlopClear { .. } | Kind::ClockGate { .. } => "1e-18",
+    }
+}
+
 pub struct Job<'a> {
     pub config: &'a Config,
     pub corner: Corner,

@@ -1,5 +1,5 @@
 use super::cells::Kind;
-use super::job::{times, Job, CHARGE_RELTOL};
+use super::job::{charge_chgtol, times, Job, CHARGE_RELTOL};
 use super::second::Check;
 use super::stimulus::{rail, Ramp, Wave};
 use crate::model::Leakage;
@@ -233,6 +233,7 @@ impl<'a> Job<'a> {
         let column = |pick: fn(&(f64, f64)) -> f64| times(windows.iter().map(pick));
         let mut params = self.common_params();
         params.insert("reltol".into(), CHARGE_RELTOL.into());
+        params.insert("chgtol".into(), charge_chgtol(&self.kind).into());
         params.insert("sources".into(), waves.iter().map(|wave| wave.source(step / 10.0, step / 10.0)).collect::<Vec<_>>().join("\n"));
         params.insert("output".into(), output);
         params.insert("states".into(), states.iter().map(State::name).collect::<Vec<_>>().join(" "));
@@ -457,7 +458,7 @@ mod tests {
         assert_eq!(params["input_sources"], "vRESET_B vCLK vD");
         assert_eq!(params["output"], "Q");
         assert_eq!((params["tstep"].as_str(), params["tstop"].as_str(), params["reltol"].as_str()), ("1.000000e-4", "1.324500e-1", "1e-4"));
-        let keys = ["states", "window_starts", "window_ends", "input_sources", "output", "reltol", "tstep", "tstop", "sources"];
+        let keys = ["states", "window_starts", "window_ends", "input_sources", "output", "reltol", "chgtol", "tstep", "tstop", "sources"];
         let text = needs_each("leakage.sp", &params, &keys);
         assert!(text.contains("foreach source vpwr vpb vRESET_B vCLK vD\n"), "{text}");
         assert!(text.contains("reltol=1e-4 abstol=1e-16 chgtol=1e-18"), "{text}");

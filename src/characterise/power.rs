@@ -1,5 +1,5 @@
 use super::cells::{latch_close, release, ArcPlan, Kind, CLEAR_STATES};
-use super::job::{list, times, Job, CHARGE_RELTOL, FINE_SOLVER, START, TABLE_SOLVER};
+use super::job::{charge_chgtol, list, times, Job, CHARGE_RELTOL, FINE_SOLVER, START, TABLE_SOLVER};
 use super::second::Check;
 use super::stimulus::{Ramp, Wave};
 use super::timing::keep_larger;
@@ -168,6 +168,7 @@ impl<'a> Job<'a> {
         let column = |end: f64| times(edges.iter().map(|(_, from)| from + end));
         let mut params = self.common_params();
         params.insert("reltol".into(), CHARGE_RELTOL.into());
+        params.insert("chgtol".into(), charge_chgtol(&self.kind).into());
         params.insert("sources".into(), self.sources(&waves));
         params.insert("output".into(), output.clone());
         params.insert("load".into(), format!("{:e}", self.config.grid.load_min_ff * 1e-15));
@@ -296,7 +297,7 @@ mod tests {
         assert_eq!(params["edge_ends"], "9.500000e-9 1.800000e-8 2.650000e-8 3.500000e-8 4.350000e-8 5.200000e-8");
         assert_eq!(params["slews"], "5e-12 1.129e-11 2.551e-11 5.762e-11 1.302e-10 2.94e-10 6.641e-10 1.5e-9");
         assert_eq!((params["first"].as_str(), params["tstop"].as_str(), params["reltol"].as_str()), ("1.000000e-9", "5.200000e-8", "1e-4"));
-        let keys = ["edges", "edge_starts", "edge_ends", "slews", "first", "output", "load", "reltol", "tstep", "tstop", "sources"];
+        let keys = ["edges", "edge_starts", "edge_ends", "slews", "first", "output", "load", "reltol", "chgtol", "tstep", "tstop", "sources"];
         let text = needs_each("input_power.sp", params, &keys);
         assert!(text.contains("  foreach edge CLK_rise CLK_fall D_rise D_fall RESET_B_fall RESET_B_rise\n"), "{text}");
         assert!(text.contains("reltol=1e-4 chgtol=1e-18"), "{text}");
