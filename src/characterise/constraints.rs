@@ -888,7 +888,7 @@ impl<'a> Job<'a> {
 mod tests {
     use super::*;
     use crate::characterise::job::threshold_params;
-    use crate::characterise::testing::{buffer, flop, gate, kit_build, scan_gate};
+    use crate::characterise::testing::{buffer, flop, gate, kit_build, latch, paired_flop, plain_flop, scan_gate};
     use crate::kit::header::parse_header;
     use crate::spice::runner::run_deck;
     use crate::spice::template::render_file;
@@ -1231,6 +1231,103 @@ mod tests {
             ("trough", "RESET_B", "min", 0.0),
             ("preset_rise", "CLK", "rise=1", 1e-9),
             ("preset_fall", "CLK", "fall=1", 1.5e-9),
+        ]);
+    }
+
+    #[test]
+    fn every_table_of_the_plain_flops_and_the_latch_is_searched_with_its_outcome() {
+        let outcomes = |kind: &Kind| -> Vec<(String, String, Expect)> {
+            searches(kind, &layout()).iter().map(|search| (search.name.clone(), search.related.clone(), search.expect)).collect()
+        };
+        let rising = Expect::Switch { rising: true };
+        let falling = Expect::Switch { rising: false };
+        let flop_tables = [
+            ("D_setup_rising_rise", "CLK", rising),
+            ("D_setup_rising_fall", "CLK", falling),
+            ("D_hold_rising_rise", "CLK", falling),
+            ("D_hold_rising_fall", "CLK", rising),
+            ("CLK_min_pulse_width_rise", "CLK", rising),
+            ("CLK_min_pulse_width_fall", "CLK", rising),
+        ]
+        .map(|(name, related, expect)| (name.to_string(), related.to_string(), expect));
+        assert_eq!(outcomes(&plain_flop()), flop_tables);
+        assert_eq!(outcomes(&paired_flop()), flop_tables);
+        let latch_tables = [
+            ("D_setup_falling_rise", "GATE", rising),
+            ("D_setup_falling_fall", "GATE", falling),
+            ("D_hold_falling_rise", "GATE", Expect::Stay { high: false }),
+            ("D_hold_falling_fall", "GATE", Expect::Stay { high: true }),
+            ("GATE_min_pulse_width_rise", "GATE", rising),
+        ]
+        .map(|(name, related, expect)| (name.to_string(), related.to_string(), expect));
+        assert_eq!(outcomes(&latch()), latch_tables);
+
+        // setup is judged on Q's delay from D, everything else from the related edge
+        let common = common();
+        for search in searches(&latch(), &layout()) {
+            let params = trial_params(&common, &search, &layout(), &rule(), 5e-16).unwrap();
+            let expected = match (search.timing_type, search.rise) {
+                ("setup_falling", true) => ("D", "rise", "0.900000"),
+                ("setup_falling", false) => ("D", "fall", "0.900000"),
+                ("hold_falling", _) => ("GATE", "fall", "0.900000"),
+                _ => ("GATE", "rise", "0.900000"),
+            };
+            let found = (params["related"].as_str(), params["related_direction"].as_str(), params["related_threshold"].as_str());
+            assert_eq!(found, expected, "{}", search.name);
+        }
+        for search in searches(&plain_flop(), &layout()) {
+            let params = trial_params(&common, &search, &layout(), &rule(), 5e-16).unwrap();
+            assert_eq!((params["related"].as_str(), params["related_direction"].as_str()), ("CLK", "rise"), "{}", search.name);
+        }
+    }
+
+    // a preset clock edge loads Q before each flop trial, and the latch starts open
+    #[test]
+    fn plain_flop_and_latch_stimulus_lands_on_the_hand_computed_times() {
+        // renamed, as each stimulus runs in a folder named after its search
+        let find = |kind: &Kind, name: &str| {
+            let mut search = searches(kind, &layout()).into_iter().find(|search| search.name == name).unwrap();
+            search.name = format!("{}_{name}", if matches!(kind, Kind::Latch { .. }) { "latch" } else { "plain" });
+            search
+        };
+        stimulus(&find(&plain_flop(), "D_setup_rising_rise"), "3.2e-9", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("preset_end", "CLK", "fall=1", 1.5e-9),
+            ("data", "D", "rise=1", 7.3e-9),
+            ("related", "CLK", "rise=2", 7.5e-9),
+        ]);
+        stimulus(&find(&plain_flop(), "D_hold_rising_rise"), "3.2e-9", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("loaded", "D", "fall=1", 1.5e-9),
+            ("related", "CLK", "rise=2", 7.5e-9),
+            ("data", "D", "rise=1", 7.7e-9),
+        ]);
+        let full_swing = 2.0 * (1.0 - 0.6 / 1.8) * 1.666666667e-10;
+        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_rise"), "0", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("data", "D", "rise=1", 1.75e-9),
+            ("leading", "CLK", "rise=2", 4.5e-9),
+            ("trailing", "CLK", "fall=2", 4.5e-9 + full_swing),
+        ]);
+        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_fall"), "0", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("data", "D", "rise=1", 1.75e-9),
+            ("leading", "CLK", "fall=1", 4.5e-9),
+        ]);
+        stimulus(&find(&latch(), "D_setup_falling_rise"), "3.2e-9", &[
+            ("open", "GATE", "max", 1.8),
+            ("data", "D", "rise=1", 7.3e-9),
+            ("related", "GATE", "fall=1", 7.5e-9),
+        ]);
+        stimulus(&find(&latch(), "D_hold_falling_fall"), "3.2e-9", &[
+            ("related", "GATE", "fall=1", 7.5e-9),
+            ("data", "D", "fall=1", 7.7e-9),
+        ]);
+        stimulus(&find(&latch(), "GATE_min_pulse_width_rise"), "0", &[
+            ("shut", "GATE", "fall=1", 1e-9),
+            ("data", "D", "rise=1", 1.5e-9),
+            ("leading", "GATE", "rise=1", 4.5e-9),
+            ("trailing", "GATE", "fall=2", 4.5e-9 + full_swing),
         ]);
     }
 

@@ -325,7 +325,7 @@ pub fn state_power(state: &State, point: &Point, vdd: f64) -> Result<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, needs_each, scan_gate};
+    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, latch, needs_each, paired_flop, plain_flop, scan_gate};
     use crate::config::Config;
 
     #[test]
@@ -426,6 +426,54 @@ mod tests {
                     assert_eq!(level(pin, *to), *high, "{pin} in {}", state.when());
                 }
                 assert_eq!(level("CLK", *to) && latched, state.output.1, "GCLK in {}", state.when());
+            }
+        }
+    }
+
+    #[test]
+    fn flops_without_clear_and_the_latch_have_every_state_once() {
+        let flop: Vec<String> = states(&plain_flop()).iter().map(State::when).collect();
+        assert_eq!(flop.len(), 8);
+        assert_eq!((flop[0].as_str(), flop[7].as_str()), ("CLK&D&Q", "!CLK&!D&!Q"));
+        assert_eq!(states(&paired_flop()), states(&plain_flop()));
+        let open: Vec<String> = states(&latch()).iter().map(State::when).collect();
+        assert_eq!(open, ["D&GATE&Q", "!D&GATE&!Q", "D&!GATE&Q", "D&!GATE&!Q", "!D&!GATE&Q", "!D&!GATE&!Q"]);
+    }
+
+    // behavioural models run over the programmed edges must sit in each state in its window
+    #[test]
+    fn program_reaches_every_flop_and_latch_state() {
+        for kind in [plain_flop(), latch()] {
+            let found = states(&kind);
+            let (waves, windows) = program(&kind, &found, 1e-9, 1e-9, 5e-9, 5e-9).unwrap();
+            let level = |pin: &str, time: f64| waves.iter().find(|wave| wave.node == pin).unwrap().level_at(time);
+            let mut events: Vec<f64> = waves.iter().flat_map(|wave| wave.edges.iter().map(|edge| edge.0)).collect();
+            events.sort_by(|a, b| a.total_cmp(b));
+            events.dedup();
+            for ((from, to), state) in windows.iter().zip(&found) {
+                assert!(events.iter().all(|time| time <= from || time >= to), "an edge falls in the window of {}", state.when());
+                let mut q = false;
+                let mut last_clock = false;
+                for &time in events.iter().filter(|time| **time <= *to) {
+                    match kind {
+                        Kind::Latch { .. } => {
+                            if level("GATE", time) {
+                                q = level("D", time);
+                            }
+                        }
+                        _ => {
+                            let clock = level("CLK", time);
+                            if clock && !last_clock {
+                                q = level("D", time);
+                            }
+                            last_clock = clock;
+                        }
+                    }
+                }
+                for (pin, high) in &state.levels {
+                    assert_eq!(level(pin, *to), *high, "{pin} in {}", state.when());
+                }
+                assert_eq!(q, state.output.1, "Q in {}", state.when());
             }
         }
     }
