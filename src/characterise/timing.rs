@@ -97,7 +97,7 @@ pub(crate) fn timing_from(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: 
 mod tests {
     use super::*;
     use crate::characterise::job::{threshold_params, FINE_SOLVER};
-    use crate::characterise::testing::{bare_job, buffer, flop, needs_each};
+    use crate::characterise::testing::{bare_job, buffer, flop, kit_build, needs_each};
     use crate::config::Config;
     use crate::kit::header::parse_header;
     use std::path::Path;
@@ -142,6 +142,27 @@ mod tests {
         for template in ["combinational.sp", "clock_to_q.sp", "clear_to_q.sp"] {
             needs_each(template, &params, &["reltol", "tstep"]);
         }
+    }
+
+    // second simulation of the latch's transparent arc, with GATE on a DC source in place of the flat PWL
+    #[test]
+    fn latch_transparent_arc_agrees_with_a_dc_gate() {
+        let config = kit_build("latch-dc");
+        let job = crate::characterise::job::Job::new(&config, "sky130_fd_sc_hd__dlxtp_1", "tt", &config.build_dir().join("run")).unwrap();
+        let plan = job.timed_plans().into_iter().find(|plan| plan.name == "D_to_Q").unwrap();
+        let deck = job.arc_deck(&plan, &[1e-10], &[5e-15], config.grid.settle_ns * 1e-9).unwrap();
+        let gate = deck.text.lines().find(|line| line.starts_with("vGATE ")).unwrap().to_string();
+        assert!(gate.contains("pwl(0 {vdd})"), "{gate}");
+        let held = Deck { text: deck.text.replace(&gate, "vGATE GATE 0 {vdd}"), origins: deck.origins.clone() };
+        assert_ne!(held.text, deck.text);
+
+        let point = |name: &str, deck: &Deck| job.simulate(name, deck).unwrap().points(&plan.measures, 1).unwrap().remove(0);
+        let (table, dc) = (point("table", &deck), point("dc_gate", &held));
+        for measure in ["cell_rise", "rise_transition", "cell_fall", "fall_transition"] {
+            let (found, second) = (table[measure], dc[measure]);
+            assert!(found > 0.0 && (found - second).abs() <= 1e-3 * second, "{measure}: {found:e} s against {second:e} s");
+        }
+        let _ = std::fs::remove_dir_all(config.build_dir());
     }
 
     #[test]

@@ -210,6 +210,36 @@ mod tests {
         );
     }
 
+    // a setup_falling table of the latch on the constraint grid, GATE's slew by D's, every value different
+    fn latch_setup() -> Table {
+        let slews = vec![5.0e-12, 8.66e-11, 1.5e-9];
+        Table {
+            index_1: slews.clone(),
+            index_2: slews,
+            values: [[40.0, 55.0, 180.0], [30.0, 48.0, 170.0], [-20.0, 5.0, 120.0]]
+                .iter()
+                .map(|row| row.iter().map(|ps| ps * 1e-12).collect())
+                .collect(),
+        }
+    }
+
+    #[test]
+    fn latch_setup_table_in_its_last_interval_and_beyond() {
+        let (span_1, span_2) = (1.5e-9 - 8.66e-11, 1.5e-9 - 8.66e-11);
+
+        // half way along the last GATE interval and a quarter along the last D interval
+        // row 1 at y: 48 + 0.25 * 122 = 78.5 ps, row 2: 5 + 0.25 * 115 = 33.75 ps, at x: 56.125 ps
+        close(interpolate(&latch_setup(), 8.66e-11 + 0.5 * span_1, 8.66e-11 + 0.25 * span_2).unwrap(), 56.125e-12);
+
+        // half an interval past GATE's last slew and a whole one past D's
+        // row 1 at y: 48 + 2 * 122 = 292 ps, row 2: 5 + 2 * 115 = 235 ps, at x: 292 + 1.5 * (235 - 292) = 206.5 ps
+        close(interpolate(&latch_setup(), 1.5e-9 + 0.5 * span_1, 1.5e-9 + span_2).unwrap(), 206.5e-12);
+
+        // below D's first slew by half its first interval, past GATE's last by half an interval
+        // row 1 at y: 30 - 0.5 * 18 = 21 ps, row 2: -20 - 0.5 * 25 = -32.5 ps, at x: 21 + 1.5 * (-53.5) = -59.25 ps
+        close(interpolate(&latch_setup(), 1.5e-9 + 0.5 * span_1, 5.0e-12 - 0.5 * (8.66e-11 - 5.0e-12)).unwrap(), -59.25e-12);
+    }
+
     #[test]
     fn malformed_tables_fail() {
         let mut table = corners();
