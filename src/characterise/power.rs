@@ -233,7 +233,7 @@ pub fn held_low(swing: f64, vdd: f64, swing_pct: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, needs_each, scan_gate};
+    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, latch, needs_each, plain_flop, scan_gate};
     use crate::config::Config;
 
     #[test]
@@ -263,6 +263,29 @@ mod tests {
             }
         }
         assert!(input_plan(&buffer(), 1e-9, 1e-8).is_none());
+    }
+
+    // Q is loaded low ahead of the first window and never sees D high at a clock edge or through the open latch
+    #[test]
+    fn flop_and_latch_inputs_toggle_with_q_held_low() {
+        let (start, slot) = (1e-9, 1e-8);
+        for (kind, clock) in [(plain_flop(), "CLK"), (latch(), "GATE")] {
+            let (waves, windows) = input_plan(&kind, start, slot).unwrap();
+            let wave = |pin: &str| waves.iter().find(|wave| wave.node == pin).unwrap();
+            let names: Vec<&str> = windows.iter().map(|(edge, _)| edge.as_str()).collect();
+            assert_eq!(names, [format!("{clock}_rise"), format!("{clock}_fall"), "D_rise".into(), "D_fall".into()]);
+            let (clock_wave, data) = (wave(clock), wave("D"));
+            assert!(clock_wave.edges.iter().all(|edge| !data.level_at(edge.0)), "{clock} moves with D high");
+            assert!(data.edges.iter().all(|edge| !clock_wave.level_at(edge.0)), "D moves with {clock} high");
+            let before: Vec<&(f64, bool, Ramp)> = clock_wave.edges.iter().filter(|edge| edge.0 < start).collect();
+            assert!(!before.is_empty() && !clock_wave.level_at(start - 1e-12), "{clock} must load Q low before the first window");
+            assert!(before.iter().all(|edge| edge.2 == Ramp::Side));
+        }
+        assert!(wave_starts_high(&latch()) && !wave_starts_high(&plain_flop()));
+    }
+
+    fn wave_starts_high(kind: &Kind) -> bool {
+        input_plan(kind, 1e-9, 1e-8).unwrap().0[0].high
     }
 
     // no edge may open the latch to a one while CLK is high, which would pulse GCLK

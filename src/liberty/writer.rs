@@ -990,7 +990,7 @@ fn without_negative_zero(text: String) -> String {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::model::{Constraint, Flop, InternalPower, Leakage};
+    use crate::model::{Constraint, Flop, InternalPower, Latch, Leakage};
     use std::path::PathBuf;
     use std::process::Command;
 
@@ -1406,6 +1406,74 @@ mod tests {
         // a flop keeps its function and gets no gating attribute
         let text = cell_library(&flop(), &header(), "igrc_dfrtp_4_tt_025C_1v80").unwrap();
         assert!(!text.contains("clock_gat") && !text.contains("statetable") && text.contains("function : \"IQ\";"));
+    }
+
+    // dlxtp_1, D passing while GATE is high
+    fn latch() -> CellResult {
+        let arc = |related: &str, timing_type: &str, timing_sense: &str| Timing {
+            related_pin: related.into(),
+            timing_type: timing_type.into(),
+            timing_sense: timing_sense.into(),
+            cell_rise: Some(table(2.6e-10, 0.1, 3.0e3)),
+            rise_transition: Some(table(3.0e-11, 0.05, 5.0e3)),
+            cell_fall: Some(table(2.9e-10, 0.1, 2.5e3)),
+            fall_transition: Some(table(2.5e-11, 0.05, 4.0e3)),
+        };
+        let mut data = input("D", false, 1.4e-15);
+        data.constraints = vec![
+            constraint("GATE", "setup_falling", Some(constraint_table(1.4e-10, -0.05, 0.2)), Some(constraint_table(1.1e-10, -0.05, 0.3))),
+            constraint("GATE", "hold_falling", Some(constraint_table(-1.3e-10, 0.1, -0.15)), Some(constraint_table(-0.9e-10, 0.1, -0.2))),
+        ];
+        let mut gate = input("GATE", true, 1.4e-15);
+        gate.constraints = vec![constraint("GATE", "min_pulse_width", Some(pulse_table(1.2e-10, 0.1)), None)];
+        let q = output("Q", "IQ", vec![arc("D", "combinational", "positive_unate"), arc("GATE", "rising_edge", "non_unate")]);
+        CellResult {
+            name: "sky130_fd_sc_hd__dlxtp_1".into(),
+            corner: corner(),
+            area_um2: 15.0,
+            pg_pins: pg_pins(),
+            ff: None,
+            latch: Some(Latch { variables: ("IQ".into(), "IQ_N".into()), enable: "GATE".into(), data_in: "D".into() }),
+            pins: vec![data, gate, q],
+            leakage: vec![leakage("D&GATE&Q", 4.0e-12), leakage("!D&!GATE&Q", 5.0e-12)],
+            cell_leakage_power: Some(4.5e-12),
+            run: "run-latch".into(),
+            command: "igrc characterise".into(),
+        }
+    }
+
+    #[test]
+    fn latch_lines_and_opensta_reads_them() {
+        let text = cell_library(&latch(), &header(), "igrc_dlxtp_1_tt_025C_1v80").unwrap();
+        balanced(&text);
+        for line in [
+            "latch (\"IQ\",\"IQ_N\") {",
+            "enable : \"GATE\";",
+            "data_in : \"D\";",
+            "timing_type : \"setup_falling\";",
+            "timing_type : \"hold_falling\";",
+            "function : \"IQ\";",
+        ] {
+            assert_eq!(text.lines().filter(|written| written.trim() == line).count(), 1, "{line}\n{text}");
+        }
+        assert!(!text.contains("ff (") && !text.contains("statetable"), "{text}");
+
+        let mut wrong = latch();
+        wrong.leakage.push(leakage("D&IQ_X", 1.0e-12));
+        assert!(chain(cell_library(&wrong, &header(), "broken").unwrap_err()).contains("when names IQ_X"));
+        let mut wrong = latch();
+        wrong.pins[0].constraints[0].timing_type = "setup_falling_edge".into();
+        assert!(chain(cell_library(&wrong, &header(), "broken").unwrap_err()).contains("unknown constraint timing_type"));
+
+        let directory = scratch("latch");
+        let file = directory.join("latch.lib");
+        std::fs::write(&file, merged_library(&[latch(), flop(), buffer()], &header(), "igrc_tt_025C_1v80").unwrap()).unwrap();
+        let script = directory.join("read.tcl");
+        std::fs::write(&script, format!("read_liberty {}\n", file.display())).unwrap();
+        let result = Command::new("sta").args(["-no_init", "-exit"]).arg(&script).output().expect("OpenSTA (sta) must be on PATH");
+        let log = format!("{}{}", String::from_utf8_lossy(&result.stdout), String::from_utf8_lossy(&result.stderr));
+        assert!(result.status.success() && !log.contains("Warning") && !log.contains("Error"), "{log}");
+        std::fs::remove_dir_all(&directory).unwrap();
     }
 
     #[test]
