@@ -86,3 +86,37 @@ fn gated_clock_maps_and_opensta_times_the_gate_with_every_liberty() {
         let _ = std::fs::remove_file(&script);
     }
 }
+
+// registers with and without reset, a latch and a clock buffer instance, mapped and read with every Liberty of a corner
+#[test]
+fn mixed_storage_maps_and_opensta_reads_every_liberty() {
+    let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+    let design = root.join("tests/cases/yosys/mixed_storage.v");
+    for corner in ["tt", "ss", "ff"].map(|name| root.join("lib").join(name)) {
+        let libs = libraries(&corner);
+        let name = corner.file_name().unwrap().to_string_lossy().to_string();
+        let out = std::env::temp_dir().join(format!("igrc-mixed-{}-{name}.v", std::process::id()));
+        let read: String = libs.iter().map(|lib| format!("read_liberty -lib {}; ", lib.display())).collect();
+        let mapped: String = libs.iter().map(|lib| format!(" -liberty {}", lib.display())).collect();
+        yosys(&format!("{read}read_verilog {}; synth -top mixed_storage; dfflibmap{mapped}; opt_clean; write_verilog -noattr {}", design.display(), out.display()), &corner);
+        let netlist = std::fs::read_to_string(&out).unwrap();
+        for (cell, count) in [("dfrtp_4", 2), ("dfxtp_1", 2), ("dlxtp_1", 1), ("clkbuf_4", 1)] {
+            assert_eq!(netlist.matches(&format!("sky130_fd_sc_hd__{cell} ")).count(), count, "{name} {cell}:\n{netlist}");
+        }
+        assert!(!netlist.contains("$_DFF") && !netlist.contains("$_DLATCH"), "{name}: unmapped storage\n{netlist}");
+
+        let script = std::env::temp_dir().join(format!("igrc-mixed-{}-{name}.tcl", std::process::id()));
+        let mut tcl: String = libs.iter().map(|lib| format!("read_liberty {}\n", lib.display())).collect();
+        tcl.push_str(&format!("read_verilog {}\nlink_design mixed_storage\n", out.display()));
+        tcl.push_str("create_clock -name clk -period 10 [get_ports clk]\n");
+        tcl.push_str("set_input_delay 1 -clock clk [get_ports {rst_n enable d[*]}]\n");
+        tcl.push_str("report_checks -path_delay max -from [get_ports {d[1]}]\n");
+        std::fs::write(&script, tcl).unwrap();
+        let run = Command::new("sta").args(["-no_init", "-exit"]).arg(&script).output().expect("OpenSTA (sta) must be on PATH");
+        let log = format!("{}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
+        assert!(run.status.success() && !log.contains("Warning") && !log.contains("Error"), "{name}:\n{log}");
+        assert!(log.contains("(sky130_fd_sc_hd__dfxtp_1)") && log.contains("library setup time") && log.contains("(MET)"), "{name}:\n{log}");
+        let _ = std::fs::remove_file(&out);
+        let _ = std::fs::remove_file(&script);
+    }
+}
