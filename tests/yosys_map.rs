@@ -110,12 +110,16 @@ fn mixed_storage_maps_and_opensta_reads_every_liberty() {
         tcl.push_str(&format!("read_verilog {}\nlink_design mixed_storage\n", out.display()));
         tcl.push_str("create_clock -name clk -period 10 [get_ports clk]\n");
         tcl.push_str("set_input_delay 1 -clock clk [get_ports {rst_n enable d[*]}]\n");
-        tcl.push_str("report_checks -path_delay max -from [get_ports {d[1]}]\n");
+        tcl.push_str("report_checks -path_delay max -from [get_ports {d[1]}] -group_path_count 2\n");
         std::fs::write(&script, tcl).unwrap();
         let run = Command::new("sta").args(["-no_init", "-exit"]).arg(&script).output().expect("OpenSTA (sta) must be on PATH");
         let log = format!("{}{}", String::from_utf8_lossy(&run.stdout), String::from_utf8_lossy(&run.stderr));
         assert!(run.status.success() && !log.contains("Warning") && !log.contains("Error"), "{name}:\n{log}");
-        assert!(log.contains("(sky130_fd_sc_hd__dfxtp_1)") && log.contains("library setup time") && log.contains("(MET)"), "{name}:\n{log}");
+        // d[1] reaches one register with and one without reset
+        for cell in ["dfxtp_1", "dfrtp_4"] {
+            assert!(log.contains(&format!("/CLK (sky130_fd_sc_hd__{cell})")), "{name} {cell}:\n{log}");
+        }
+        assert_eq!(log.matches("(MET)").count(), 2, "{name}:\n{log}");
         let _ = std::fs::remove_file(&out);
         let _ = std::fs::remove_file(&script);
     }
