@@ -124,12 +124,24 @@ A cell's kind follows from its signal ports, which are its ports less VGND, VNB,
      - Liberty function
    * - buffer
      - A, X
-     - sky130_fd_sc_hd__clkbuf_8
+     - sky130_fd_sc_hd__clkbuf_1, _2, _4, _8 and _16
      - X = A
    * - flop with clear
      - CLK, D, RESET_B, Q
      - sky130_fd_sc_hd__dfrtp_4
      - ``ff (IQ, IQ_N)`` clocked on CLK, next state D, clear ``!RESET_B``, Q = IQ
+   * - flop
+     - CLK, D, Q
+     - sky130_fd_sc_hd__dfxtp_1
+     - ``ff (IQ, IQ_N)`` clocked on CLK, next state D, Q = IQ
+   * - flop with complementary outputs
+     - CLK, D, Q, Q_N
+     - sky130_fd_sc_hd__dfxbp_1
+     - ``ff (IQ, IQ_N)`` clocked on CLK, next state D, Q = IQ, Q_N = IQ_N
+   * - positive latch
+     - D, GATE, Q
+     - sky130_fd_sc_hd__dlxtp_1
+     - ``latch (IQ, IQ_N)`` enabled by GATE, data_in D, Q = IQ
    * - clock gate
      - CLK, GATE, GCLK
      - sky130_fd_sc_hd__dlclkp_2
@@ -149,7 +161,7 @@ Each arc is one table deck and one Liberty timing group, with a second deck betw
      - timing_type
      - timing_sense
      - tables
-   * - sky130_fd_sc_hd__clkbuf_8
+   * - sky130_fd_sc_hd__clkbuf_1 to _16
      - A
      - combinational
      - positive_unate
@@ -169,8 +181,27 @@ Each arc is one table deck and one Liberty timing group, with a second deck betw
      - combinational
      - positive_unate
      - cell_rise, rise_transition, cell_fall, fall_transition
+   * - sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfxbp_1 (Q and Q_N)
+     - CLK
+     - rising_edge
+     - non_unate
+     - cell_rise, rise_transition, cell_fall, fall_transition
+   * - sky130_fd_sc_hd__dlxtp_1
+     - D
+     - combinational
+     - positive_unate
+     - cell_rise, rise_transition, cell_fall, fall_transition
+   * - sky130_fd_sc_hd__dlxtp_1
+     - GATE
+     - rising_edge
+     - non_unate
+     - cell_rise, rise_transition, cell_fall, fall_transition
 
-In the buffer deck A rises and then falls. The clock gate deck is the buffer deck with CLK in place of A and GATE held high, so GCLK follows both edges of CLK. SCE is tied low. In the CLK deck RESET_B is released first, D is high at the first rising edge of CLK and low at the second, so Q rises and then falls. The supplies VPWR and VPB are held at the corner's vdd, VGND and VNB at 0, and any input that a deck does not drive is tied to 0.
+In the buffer deck A rises and then falls. The clock gate deck is the buffer deck with CLK in place of A and GATE held high, so GCLK follows both edges of CLK. SCE is tied low. In the CLK deck RESET_B is released first, D is high at the first rising edge of CLK and low at the second, so Q rises and then falls.
+
+A flop without clear has no defined state at the operating point, so its deck (decks/clock_to_q_preset.sp) spends a first slot on a side-slew CLK pulse that loads the level which the first measured edge replaces. The measured CLK edges follow in the second and fourth slots, and the measures look for crossings only after three quarters of the first slot, when the preset edge and Q's response are over. In the Q deck D is low at the preset edge, high at the first measured edge and low at the second. The Q_N deck of dfxbp_1 is the Q deck with D inverted, so Q_N rises on the first measured edge and falls on the second, and its rise and fall tables are those of Q's opposite edges.
+
+The latch has two arcs. In the D deck GATE is held high and D rises and then falls, so the D to Q arc is the transparent latch's combinational timing. The GATE deck starts with GATE high and D low, which gives Q = 0 at the operating point. GATE falls at 0.2 ns and D rises at 0.7 ns with the latch shut, GATE rises in the first slot so that Q rises, GATE falls at the start of the second slot, D falls half a slot later, and GATE rises again in the third slot so that Q falls. This is the same order of edges as the CLK deck of dfrtp_4 and uses decks/clock_to_q.sp. The supplies VPWR and VPB are held at the corner's vdd, VGND and VNB at 0, and any input that a deck does not drive is tied to 0.
 
 Stimulus and measures
 ---------------------
@@ -219,6 +250,8 @@ The templates in decks/ are rendered by replacing each ``{{name}}`` with its val
      - a buffer arc, and the supply charge of each output edge
    * - clock_to_q.sp
      - a rising_edge arc, and the supply charge of each output edge
+   * - clock_to_q_preset.sp
+     - a rising_edge arc after a preset clock edge, with every crossing taken after ``measure_from``, and the supply charge of each output edge
    * - clear_to_q.sp
      - a clear arc in four side states, and the supply charge of each fall
    * - pin_capacitance.sp
@@ -356,6 +389,14 @@ One transient of decks/pin_capacitance.sp covers every pin, three slots per pin 
      - CLK 0, RESET_B 1
    * - RESET_B
      - CLK 0, D 0
+   * - CLK of a flop without clear
+     - D 0
+   * - D of a flop without clear
+     - CLK 0
+   * - D of the latch
+     - GATE 0, so the latch is shut
+   * - GATE of the latch
+     - D 0
    * - A
      - no other input
    * - CLK of a clock gate
@@ -368,7 +409,7 @@ One transient of decks/pin_capacitance.sp covers every pin, three slots per pin 
 Constraints
 -----------
 
-dfrtp_4 has nine constraint tables, dlclkp_2 five and sdlclkp_4 nine. Each table is searched in its own ngspice process (decks/constraint_search.sp), except the CLK pulse width of a clock gate, which takes two. clkbuf_8 has none. Every table has an expected outcome, which is either a switch of Q to its new level or a Q that must stay where it is.
+dfrtp_4 has nine constraint tables, dfxtp_1 and dfxbp_1 six each, dlxtp_1 five, dlclkp_2 five and sdlclkp_4 nine. Each table is searched in its own ngspice process (decks/constraint_search.sp), except the CLK pulse width of a clock gate, which takes two. The clock buffers have none. Every table has an expected outcome, which is either a switch of Q to its new level or a Q that must stay where it is.
 
 .. list-table::
    :header-rows: 1
@@ -488,6 +529,53 @@ The low pulse must open the latch long enough to take either level, so the two p
 
 This is the outcome rule of a clock gate. A disabled gate (EN low at the CLK edge) must keep GCLK low through the whole clock pulse, so its trials are judged as an output that must stay, with the glitch bounded by ``glitch_pct`` and the final level checked. An enabled gate must give the full GCLK pulse, so GCLK must cross its threshold within the degradation limit and hold it to the end of the trial. A pulse that disables the gate is judged as an output that settles, because GCLK is high until the pulse begins. The trials end while CLK is still high, so the whole high phase of GCLK is judged. CLK has no high-pulse table, because GCLK follows a high pulse of CLK through the NAND and no state can be lost.
 
+dfxtp_1 and dfxbp_1 have the D and CLK tables of dfrtp_4, with the same stimulus and outcomes, and are judged on Q. With no clear to set Q, every trial starts with a CLK pulse at the side slew that rises at 1 ns and falls at 1.5 ns and loads D's first level. For the pulse widths D rises at 1.75 ns, after the preset, and a low pulse starts from the preset's high level.
+
+The latch dlxtp_1 shuts on the falling edge of GATE, so its setup and hold tables are setup_falling and hold_falling. GATE is high from the start of every trial, so Q holds D's first level from the operating point.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 9 9 14 13 35 20
+
+   * - pin
+     - related pin
+     - timing_type
+     - table
+     - stimulus
+     - expected outcome
+   * - D
+     - GATE
+     - setup_falling
+     - rise_constraint
+     - D rises before GATE falls, Q starts at 0
+     - switch, Q rises, timed from D
+   * - D
+     - GATE
+     - setup_falling
+     - fall_constraint
+     - D falls before GATE falls, Q starts at 1
+     - switch, Q falls, timed from D
+   * - D
+     - GATE
+     - hold_falling
+     - rise_constraint
+     - D rises after GATE falls, Q starts at 0
+     - stay, Q remains 0
+   * - D
+     - GATE
+     - hold_falling
+     - fall_constraint
+     - D falls after GATE falls, Q starts at 1
+     - stay, Q remains 1
+   * - GATE
+     - GATE
+     - min_pulse_width
+     - rise_constraint
+     - GATE falls at 1 ns with D low, D rises at 1.5 ns, then a high pulse on GATE
+     - switch, Q rises on the leading edge
+
+This is the outcome rule of the latch. A D edge ahead of the closing edge must pass through the open latch and be held once it shuts, so Q must cross its threshold within the degradation limit of its D to Q delay and keep its new level to the end of the trial. The reference delay *d0* of a latch setup trial is therefore taken from D's crossing, not from GATE's. A D edge after the closing edge must not reach Q, so a hold trial is judged as an output that must stay.
+
 The constraint value is measured between input threshold crossings. For setup and recovery it is the time by which the constrained pin's edge comes before the CLK edge, and for hold and removal the time by which it comes after. These values can be negative. For min_pulse_width it is the time between the two edges of the pulse. A pulse narrower than its full-swing width (see Search) is cut off where the ramps meet, so it becomes a runt that does not reach the far rail. Only the check's trial below a width written at its full-swing width runs such a pulse.
 
 RESET_B is released at 0.3 ns, except where it is the pin under test and stays asserted until its own edge. Q is preset to 1 by a CLK pulse with D high that rises at 1 ns and falls at 1.5 ns. These side edges use the side slew. The CLK edge under test is placed at 2 ns plus ``constraint_range_ns`` plus the largest input ramp, so that the earliest trial edge of the constrained pin still comes after the preset. The first edge of a pulse crosses its threshold at 2 ns plus the largest input ramp. The load on Q is ``load_min_ff`` (0.5 fF).
@@ -499,7 +587,7 @@ Pass rule
 
 Every trial of the search and of the check is judged by one block of control language, decks/constraint_judge.sp, which both decks include. The deck sets the expected outcome at the top of its control section (``expect_switch``, ``expect_high`` for the level at which Q ends and ``expect_settle``), and the block takes ``degradation_pct``, ``glitch_pct`` and the header's thresholds as template parameters. igrc reads the verdict and the figures that the block prints and applies no rule of its own.
 
-Each slew point first runs a reference trial at the far end of the search range, where the constrained edge is as relaxed as the range allows. For a switch it gives the reference delay *d0* from the related pin's crossing of its input threshold to Q's crossing of its output threshold. The related edge is the rising CLK edge, the leading edge of a pulse, or the trailing (rising) edge of a low pulse on CLK. Both crossings are the first in their direction after 2 ns, when the preset is over.
+Each slew point first runs a reference trial at the far end of the search range, where the constrained edge is as relaxed as the range allows. For a switch it gives the reference delay *d0* from the related pin's crossing of its input threshold to Q's crossing of its output threshold, or from D's crossing in a latch setup trial. The related edge is the rising CLK edge, the leading edge of a pulse, or the trailing (rising) edge of a low pulse on CLK. Both crossings are the first in their direction after 2 ns, when the preset is over.
 
 A trial whose output must switch passes when both of these hold:
 
@@ -580,7 +668,7 @@ The value written is the value of the upper index, which is the smallest passing
 Leakage
 -------
 
-Every reachable state of a cell is simulated in one transient (decks/leakage.sp). dfrtp_4 has 12 states, which are every level of RESET_B, CLK, D and Q except Q at 1 with RESET_B asserted. clkbuf_8 has 2 states, A high and A low. A clock gate has every level of its inputs, and with CLK high both levels of the latch, which GCLK shows. With CLK low the latch follows the enables and GCLK is 0. This gives 6 states for dlclkp_2 and 12 for sdlclkp_4. A state with CLK high is reached by setting GATE to the state's GCLK level while CLK is low, raising CLK and then setting the enables to their own levels.
+Every reachable state of a cell is simulated in one transient (decks/leakage.sp). dfrtp_4 has 12 states, which are every level of RESET_B, CLK, D and Q except Q at 1 with RESET_B asserted. clkbuf_8 has 2 states, A high and A low. A clock gate has every level of its inputs, and with CLK high both levels of the latch, which GCLK shows. With CLK low the latch follows the enables and GCLK is 0. This gives 6 states for dlclkp_2 and 12 for sdlclkp_4. A state with CLK high is reached by setting GATE to the state's GCLK level while CLK is low, raising CLK and then setting the enables to their own levels. A flop without clear has every level of CLK, D and Q (8 states), each reached by setting D to the state's Q, pulsing CLK and then setting CLK and D. The latch has both levels of D with GATE high, where Q equals D, and every level of D and Q with GATE low (6 states). Its states are reached by opening the latch with D at the state's Q and then setting GATE and D.
 
 .. list-table::
    :header-rows: 1
@@ -600,8 +688,14 @@ Every reachable state of a cell is simulated in one transient (decks/leakage.sp)
    * - sky130_fd_sc_hd__sdlclkp_4
      - 12
      - ``CLK&GATE&SCE&GCLK`` to ``!CLK&!GATE&!SCE&!GCLK``
+   * - sky130_fd_sc_hd__dfxtp_1, sky130_fd_sc_hd__dfxbp_1
+     - 8
+     - ``CLK&D&Q`` to ``!CLK&!D&!Q``
+   * - sky130_fd_sc_hd__dlxtp_1
+     - 6
+     - ``D&GATE&Q`` to ``!D&!GATE&!Q``
 
-Side edges bring the cell into each state in turn, all in one transient. A state is held for ``leakage_settle_ns`` (10 ms), so that every node reaches its dc level, and is then held for ``leakage_window_ns`` (1 ms), over which the current of every source is averaged. The edges are a thousandth of the hold apart (10 µs) and their ramps take a tenth of that (1 µs). Note that they must be slow, because a 50 ps edge after a 10 ms hold stalls ngspice's time step. The print step is a tenth of the averaging window. The deck then gives one point per state, named after its levels (RESET_B1_CLK0_D1_Q0 for example). A point holds vpwr_current, vpb_current and the current of every input source (vRESET_B_current, vCLK_current and vD_current, or vA_current) averaged over the window, and output_level, the output's voltage at the end of the window.
+Side edges bring the cell into each state in turn, all in one transient. A state is held for ``leakage_settle_ns`` (10 ms), so that every node reaches its dc level, and is then held for ``leakage_window_ns`` (1 ms), over which the current of every source is averaged. The edges are a thousandth of the hold apart (10 µs) and their ramps take a tenth of that (1 µs). Note that they must be slow, because a 50 ps edge after a 10 ms hold stalls ngspice's time step. The print step is a tenth of the averaging window. The leakage and input power decks run at chgtol 1e-18, except for the flops without clear and the latch, which take 1e-16 as the table decks do. At 1e-18 the time step of dfxtp_1 stalled at the first clock edge that loaded a 0 over a 1, and no edge slope from 1 µs down to 100 ps avoided it. The deck then gives one point per state, named after its levels (RESET_B1_CLK0_D1_Q0 for example). A point holds vpwr_current, vpb_current and the current of every input source (vRESET_B_current, vCLK_current and vD_current, or vA_current) averaged over the window, and output_level, the output's voltage at the end of the window.
 
 The leakage power of a state is the power drawn from VPWR, VPB and every input held at vdd, that is vdd times the sum of their currents. Sources at 0 V draw no power. Each state is written as a ``leakage_power`` group with its ``when``, and ``cell_leakage_power`` is the mean of the states with equal weights. Both are in the kit's leakage_power_unit. The output must lie within ``leakage_level_pct`` of vdd (10%) of its expected level at the end of each window, and each power must be positive, or the step stops.
 
@@ -641,6 +735,22 @@ where *P*\ :sub:`leak` is cell_leakage_power, *t*\ :sub:`slot` is the slot lengt
      - CLK
      - CLK rises, GATE high
      - CLK falls, GATE high
+   * - Q of dfxtp_1 and dfxbp_1
+     - CLK
+     - first measured CLK edge, D high
+     - second measured CLK edge, D low
+   * - Q_N of dfxbp_1
+     - CLK
+     - first measured CLK edge, D low
+     - second measured CLK edge, D high
+   * - Q of dlxtp_1
+     - D
+     - D rises, GATE high
+     - D falls, GATE high
+   * - Q of dlxtp_1
+     - GATE
+     - first GATE rise, D high
+     - second GATE rise, D low
 
 An input pin's internal_power has no related_pin and comes from decks/input_power.sp. Each input rises and falls in slots of its own while Q holds 0 with a load of ``load_min_ff`` (0.5 fF), and the energy of each slot is the supply energy less *P*\ :sub:`leak` × *t*\ :sub:`slot`. The tables have index_1 only, the input slews of the delay grid.
 
@@ -661,8 +771,12 @@ The deck runs one transient per slew and gives one point per slew. Its edge loop
      - GATE 0, SCE 0, so the latch holds 0
    * - GATE, SCE
      - CLK 0 and the other enable 0, so only the open latch switches
+   * - CLK of a flop without clear, GATE of the latch
+     - D 0
+   * - D of a flop without clear, D of the latch
+     - CLK 0, or GATE 0 so the latch is shut
 
-The clock gate deck toggles CLK, then GATE, then SCE, and GCLK must stay low throughout.
+The clock gate deck toggles CLK, then GATE, then SCE, and GCLK must stay low throughout. The deck of a flop without clear loads Q with 0 by a side-slew CLK pulse at 0.1 ns and 0.35 ns, and the latch starts open with D low and shuts at 0.2 ns. Both then toggle CLK or GATE and then D.
 
 If Q rises by more than ``input_swing_pct`` of vdd (10%) while the inputs toggle, the step stops. clkbuf_8's A has no input table, because A never switches without X, so its energy is in the internal_power of X.
 
@@ -671,7 +785,7 @@ Grids
 
 The input slews are 8 points from 5 ps to 1.5 ns in geometric steps. The loads are 8 points in geometric steps from 0.5 fF to the end load of the cell and corner. Every grid value is rounded to four significant digits, and a grid in which rounding repeats a value stops the step.
 
-The end load is found before the tables. One deck runs the cell's first arc (CLK to Q, A to X or CLK to GCLK) at the largest input slew over 14 loads from 0.5 fF to 4096 fF in geometric steps. For each output edge, the end load is interpolated linearly between the two loads where the output slew first passes 1.5 ns. The grid ends at the smaller of the two edges' end loads. The search fails if the output slew already exceeds 1.5 ns at the smallest load, or if it stays below 1.5 ns up to the largest. Its slots are longer by ``search_wait_slews`` (32) times the 1.5 ns limit, because the output edges near the largest loads are long. Every load of the deck must complete both edges, since a measure that the slot cuts off stops the step. The weakest output, GCLK of dlclkp_2 at ss, takes about 40 ns after the CLK edge to reach its upper slew threshold at 4096 fF.
+The end load is found before the tables. One deck runs the cell's first arc (CLK to Q, D to Q, A to X or CLK to GCLK) at the largest input slew over 14 loads from 0.5 fF to 4096 fF in geometric steps. ``search_steps_of`` sets another count of loads for a cell at the same ratio of 2. dfxtp_1, dfxbp_1, dlxtp_1 and clkbuf_1 take 11 loads (up to 512 fF), because their rising edge into 4096 fF does not finish within the slot, and clkbuf_16 takes 15 (up to 8192 fF), because its output slew stays below 1.5 ns at 4096 fF at ff. For each output edge, the end load is interpolated linearly between the two loads where the output slew first passes 1.5 ns. The grid ends at the smaller of the two edges' end loads. The search fails if the output slew already exceeds 1.5 ns at the smallest load, or if it stays below 1.5 ns up to the largest. Its slots are longer by ``search_wait_slews`` (32) times the 1.5 ns limit, because the output edges near the largest loads are long. Every load of the deck must complete both edges, since a measure that the slot cuts off stops the step. Of the outputs searched up to 4096 fF, the weakest, GCLK of dlclkp_2 at ss, takes about 40 ns after the CLK edge to reach its upper slew threshold at 4096 fF.
 
 Between grid points
 -------------------
@@ -741,9 +855,9 @@ The decks of a characterisation are named after their step and arc.
 
    * - deck
      - step
-   * - search_CLK_to_Q, search_A_to_X, search_CLK_to_GCLK
+   * - search_CLK_to_Q, search_D_to_Q, search_A_to_X, search_CLK_to_GCLK
      - end load search
-   * - table_CLK_to_Q, table_RESET_B_to_Q, table_A_to_X, table_CLK_to_GCLK
+   * - table_CLK_to_Q, table_CLK_to_Q_N, table_RESET_B_to_Q, table_D_to_Q, table_GATE_to_Q, table_A_to_X, table_CLK_to_GCLK
      - delay, transition and output internal power tables
    * - between_CLK_to_Q, between_RESET_B_to_Q, between_A_to_X, between_CLK_to_GCLK
      - points between the grid points
@@ -857,7 +971,7 @@ The configuration is checked as soon as it is loaded, ahead of every command and
      - tt, ss, ff
      - list of corners, each with name, process, vdd (V) and temp (C)
    * - cells
-     - sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__dlclkp_2, sky130_fd_sc_hd__sdlclkp_4
+     - the eleven cells of the specification, from sky130_fd_sc_hd__dlclkp_2 to sky130_fd_sc_hd__clkbuf_16 in its order
      - cells to characterise
 
 The paths, ``build`` and ``lib_out`` must not be empty. There must be at least one corner and at least one cell. Every corner needs a name that no other corner has, a process, a positive vdd and a finite temperature, and every cell name must be given once and not be empty.
@@ -913,6 +1027,11 @@ The ``[grid]`` table sets the grids, the stimulus and the limits of the characte
      - 14
      - 2 or more
      - number of loads in the load search
+   * - search_steps_of
+     -
+     - 11 for dfxtp_1, dfxbp_1, dlxtp_1 and clkbuf_1, 15 for clkbuf_16
+     - 2 or more
+     - number of loads in the load search of the named cell, a table of cell names, at the ratio of the default search
    * - search_wait_slews
      - output slews
      - 32
@@ -1072,4 +1191,4 @@ Each step of the characterisation has a file of its own in src/characterise/. A 
 Not built yet
 -------------
 
-Cell kinds exist for sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__clkbuf_8 and the two clock gates only. The other cells of the library have no cell kind yet, so ``igrc characterise`` stops on them.
+Every cell of the specification's library has a cell kind. A cell whose signal ports match no kind stops ``igrc characterise``.

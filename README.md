@@ -1,8 +1,8 @@
 # igrc
 
-igrc characterises the sky130_fd_sc_hd flops and clock gates in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. Driver models for the output pins are planned to follow. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read only for its header.
+igrc characterises the sky130_fd_sc_hd flops, latch, clock gates and clock buffers in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. Driver models for the output pins are planned to follow. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read only for its header.
 
-The characterisation of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at the tt, ss and ff corners is built, with delays, transitions, pin capacitance, leakage and internal power for both cells and the setup, hold, recovery, removal and pulse width constraints of dfrtp_4. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The clock gates and the other cells in the Liberty, the wire check (part 3 of use case 1, which holds the reduced nets to the ladders in ngspice) and the driver models are not built yet.
+The characterisation of all eleven cells of the specification at the tt, ss and ff corners is built: the flops dfrtp_4, dfxtp_1 and dfxbp_1 (with Q_N), the latch dlxtp_1, the clock gates dlclkp_2 and sdlclkp_4, and clkbuf_1, _2, _4, _8 and _16. Each has delays, transitions, pin capacitance, leakage and internal power, and each storage cell its setup, hold, recovery, removal and pulse width constraints. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The wire check (part 3 of use case 1, which holds the reduced nets to the ladders in ngspice) and the driver models are not built yet.
 
 ## Requirements
 
@@ -26,7 +26,7 @@ cargo run --release -- run
 cargo test --release
 ```
 
-`igrc run` is the main job. On its built-in defaults it runs `igrc kit`, then `igrc characterise` of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at tt, ss and ff, then `igrc wires` and `igrc reduce` of both wire sets. It writes one library per cell and corner as lib/CORNER/CELL.lib, one merged library per corner in build/merged/, the ladders in build/wires/, the SPEF of every net in build/spef/, and reports/wires.md and reports/reduction.md. `cargo test --release` runs the tests.
+`igrc run` is the main job. On its built-in defaults it runs `igrc kit`, then `igrc characterise` of the eleven cells at tt, ss and ff, then `igrc wires` and `igrc reduce` of both wire sets. It writes one library per cell and corner as lib/CORNER/CELL.lib, one merged library per corner in build/merged/, the ladders in build/wires/, the SPEF of every net in build/spef/, and reports/wires.md and reports/reduction.md. `cargo test --release` runs the tests.
 
 | command | purpose |
 | --- | --- |
