@@ -350,6 +350,19 @@ fn plain_flop_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     };
     let rising = Expect::Switch { rising: true };
     let falling = Expect::Switch { rising: false };
+
+    // a pulse must store either level, so each width is searched loading a one and loading a zero, and the larger is kept
+    let pulse_search = |high: bool, one: bool| {
+        let expect = if one { rising } else { falling };
+        let idle = if high { preset_pulse() } else { preset() };
+        let form = if high { Form::HighPulse } else { Form::LowPulse };
+        let mut found = search(clock, "min_pulse_width", high, form, expect, vec![
+            Source::new(data, !one).edge(&at(data_set), Slope::Side, layout),
+            idle.pulse(pulse, Slope::Related, layout),
+        ]);
+        found.name.push_str(if one { "_one" } else { "_zero" });
+        found
+    };
     vec![
         search(data, "setup_rising", true, Form::Before, rising, vec![
             Source::new(data, false).edge(&before, Slope::Constrained, layout),
@@ -367,16 +380,13 @@ fn plain_flop_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
             Source::new(data, false).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
             clock_edge(),
         ]),
-        search(clock, "min_pulse_width", true, Form::HighPulse, rising, vec![
-            Source::new(data, false).edge(&at(data_set), Slope::Side, layout),
-            preset_pulse().pulse(pulse, Slope::Related, layout),
-        ]),
-        search(clock, "min_pulse_width", false, Form::LowPulse, rising, vec![
-            Source::new(data, false).edge(&at(data_set), Slope::Side, layout),
-            preset().pulse(pulse, Slope::Related, layout),
-        ]),
+        pulse_search(true, true),
+        pulse_search(true, false),
+        pulse_search(false, true),
+        pulse_search(false, false),
     ]
 }
+
 
 // The latch shuts on the falling GATE. A D edge ahead of it must reach Q in time through the open latch and stay there,
 // so the judge times Q from D. A D edge after it must leave Q alone.
@@ -416,7 +426,7 @@ fn latch_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
             stop,
         }
     };
-    vec![
+    let mut found = vec![
         search(data, "setup_falling", true, Form::Before, Expect::Switch { rising: true }, vec![
             Source::new(data, false).edge(&before, Slope::Constrained, layout),
             closing(),
@@ -433,11 +443,16 @@ fn latch_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
             Source::new(data, true).edge(&after, Slope::Constrained, layout),
             closing(),
         ]),
-        search(enable, "min_pulse_width", true, Form::HighPulse, Expect::Switch { rising: true }, vec![
-            Source::new(data, false).edge(&at(preset_end), Slope::Side, layout),
+    ];
+    for one in [true, false] {
+        let mut pulse_search = search(enable, "min_pulse_width", true, Form::HighPulse, Expect::Switch { rising: one }, vec![
+            Source::new(data, !one).edge(&at(preset_end), Slope::Side, layout),
             Source::new(enable, true).edge(&at(START), Slope::Side, layout).pulse(pulse, Slope::Related, layout),
-        ]),
-    ]
+        ]);
+        pulse_search.name.push_str(if one { "_one" } else { "_zero" });
+        found.push(pulse_search);
+    }
+    found
 }
 
 // A disabled gate must keep GCLK low through the whole clock pulse, and an enabled one must pass the whole pulse.
@@ -1246,8 +1261,10 @@ mod tests {
             ("D_setup_rising_fall", "CLK", falling),
             ("D_hold_rising_rise", "CLK", falling),
             ("D_hold_rising_fall", "CLK", rising),
-            ("CLK_min_pulse_width_rise", "CLK", rising),
-            ("CLK_min_pulse_width_fall", "CLK", rising),
+            ("CLK_min_pulse_width_rise_one", "CLK", rising),
+            ("CLK_min_pulse_width_rise_zero", "CLK", falling),
+            ("CLK_min_pulse_width_fall_one", "CLK", rising),
+            ("CLK_min_pulse_width_fall_zero", "CLK", falling),
         ]
         .map(|(name, related, expect)| (name.to_string(), related.to_string(), expect));
         assert_eq!(outcomes(&plain_flop()), flop_tables);
@@ -1257,7 +1274,8 @@ mod tests {
             ("D_setup_falling_fall", "GATE", falling),
             ("D_hold_falling_rise", "GATE", Expect::Stay { high: false }),
             ("D_hold_falling_fall", "GATE", Expect::Stay { high: true }),
-            ("GATE_min_pulse_width_rise", "GATE", rising),
+            ("GATE_min_pulse_width_rise_one", "GATE", rising),
+            ("GATE_min_pulse_width_rise_zero", "GATE", falling),
         ]
         .map(|(name, related, expect)| (name.to_string(), related.to_string(), expect));
         assert_eq!(outcomes(&latch()), latch_tables);
@@ -1303,15 +1321,20 @@ mod tests {
             ("data", "D", "rise=1", 7.7e-9),
         ]);
         let full_swing = 2.0 * (1.0 - 0.6 / 1.8) * 1.666666667e-10;
-        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_rise"), "0", &[
+        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_rise_one"), "0", &[
             ("preset", "CLK", "rise=1", 1e-9),
             ("data", "D", "rise=1", 1.75e-9),
             ("leading", "CLK", "rise=2", 4.5e-9),
             ("trailing", "CLK", "fall=2", 4.5e-9 + full_swing),
         ]);
-        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_fall"), "0", &[
+        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_fall_one"), "0", &[
             ("preset", "CLK", "rise=1", 1e-9),
             ("data", "D", "rise=1", 1.75e-9),
+            ("leading", "CLK", "fall=1", 4.5e-9),
+        ]);
+        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_fall_zero"), "0", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("data", "D", "fall=1", 1.75e-9),
             ("leading", "CLK", "fall=1", 4.5e-9),
         ]);
         stimulus(&find(&latch(), "D_setup_falling_rise"), "3.2e-9", &[
@@ -1323,7 +1346,12 @@ mod tests {
             ("related", "GATE", "fall=1", 7.5e-9),
             ("data", "D", "fall=1", 7.7e-9),
         ]);
-        stimulus(&find(&latch(), "GATE_min_pulse_width_rise"), "0", &[
+        stimulus(&find(&latch(), "GATE_min_pulse_width_rise_zero"), "0", &[
+            ("shut", "GATE", "fall=1", 1e-9),
+            ("data", "D", "fall=1", 1.5e-9),
+            ("leading", "GATE", "rise=1", 4.5e-9),
+        ]);
+        stimulus(&find(&latch(), "GATE_min_pulse_width_rise_one"), "0", &[
             ("shut", "GATE", "fall=1", 1e-9),
             ("data", "D", "rise=1", 1.5e-9),
             ("leading", "GATE", "rise=1", 4.5e-9),
