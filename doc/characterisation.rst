@@ -409,7 +409,7 @@ One transient of decks/pin_capacitance.sp covers every pin, three slots per pin 
 Constraints
 -----------
 
-dfrtp_4 has nine constraint tables, dfxtp_1 and dfxbp_1 six each, dlxtp_1 five, dlclkp_2 five and sdlclkp_4 nine. Each table is searched in its own ngspice process (decks/constraint_search.sp), except the CLK pulse width of a clock gate, which takes two. The clock buffers have none. Every table has an expected outcome, which is either a switch of Q to its new level or a Q that must stay where it is.
+dfrtp_4 has nine constraint tables, dfxtp_1 and dfxbp_1 six each, dlxtp_1 five, dlclkp_2 five and sdlclkp_4 nine. Each table is searched in its own ngspice process (decks/constraint_search.sp), except the CLK pulse width of a clock gate and the pulse widths of dfxtp_1, dfxbp_1 and dlxtp_1, which take two each. The clock buffers have none. Every table has an expected outcome, which is either a switch of Q to its new level or a Q that must stay where it is.
 
 .. list-table::
    :header-rows: 1
@@ -529,7 +529,7 @@ The low pulse must open the latch long enough to take either level, so the two p
 
 This is the outcome rule of a clock gate. A disabled gate (EN low at the CLK edge) must keep GCLK low through the whole clock pulse, so its trials are judged as an output that must stay, with the glitch bounded by ``glitch_pct`` and the final level checked. An enabled gate must give the full GCLK pulse, so GCLK must cross its threshold within the degradation limit and hold it to the end of the trial. A pulse that disables the gate is judged as an output that settles, because GCLK is high until the pulse begins. The trials end while CLK is still high, so the whole high phase of GCLK is judged. CLK has no high-pulse table, because GCLK follows a high pulse of CLK through the NAND and no state can be lost.
 
-dfxtp_1 and dfxbp_1 have the D and CLK tables of dfrtp_4, with the same stimulus and outcomes, and are judged on Q. With no clear to set Q, every trial starts with a CLK pulse at the side slew that rises at 1 ns and falls at 1.5 ns and loads D's first level. For the pulse widths D rises at 1.75 ns, after the preset, and a low pulse starts from the preset's high level.
+dfxtp_1 and dfxbp_1 have the D and CLK tables of dfrtp_4, with the same stimulus and outcomes, and are judged on Q. With no clear to set Q, every trial starts with a CLK pulse at the side slew that rises at 1 ns and falls at 1.5 ns and loads D's first level. A pulse must store either level, so each CLK pulse width is searched twice, once with Q preset to 0 and D rising at 1.75 ns and once with Q preset to 1 and D falling at 1.75 ns, and the table holds the larger width at each slew. A low pulse starts from the preset's high level. In run local-20261220T094857Z, which searched a stored 1 only, signoff's arcs check found the CLK low pulse of dfxtp_1 and dfxbp_1 at tt 5 ps short (93.3 ps written at a 5 ps slew, where ngspice still failed at 98.3 ps storing a 0).
 
 The latch dlxtp_1 shuts on the falling edge of GATE, so its setup and hold tables are setup_falling and hold_falling. GATE is high from the start of every trial, so Q holds D's first level from the operating point.
 
@@ -570,9 +570,15 @@ The latch dlxtp_1 shuts on the falling edge of GATE, so its setup and hold table
    * - GATE
      - GATE
      - min_pulse_width
-     - rise_constraint
+     - rise_constraint (one)
      - GATE falls at 1 ns with D low, D rises at 1.5 ns, then a high pulse on GATE
      - switch, Q rises on the leading edge
+   * - GATE
+     - GATE
+     - min_pulse_width
+     - rise_constraint (zero)
+     - GATE falls at 1 ns with D high, D falls at 1.5 ns, then a high pulse on GATE
+     - switch, Q falls on the leading edge
 
 This is the outcome rule of the latch. A D edge ahead of the closing edge must pass through the open latch and be held once it shuts, so Q must cross its threshold within the degradation limit of its D to Q delay and keep its new level to the end of the trial. The reference delay *d0* of a latch setup trial is therefore taken from D's crossing, not from GATE's. A D edge after the closing edge must not reach Q, so a hold trial is judged as an output that must stay.
 
@@ -869,6 +875,8 @@ The decks of a characterisation are named after their step and arc.
      - one constraint table
    * - constraint_CLK_min_pulse_width_fall_enable, constraint_CLK_min_pulse_width_fall_disable
      - the two searches of a clock gate's CLK pulse width
+   * - constraint_CLK_min_pulse_width_rise_one, constraint_CLK_min_pulse_width_rise_zero
+     - the two searches of a pulse width of a flop without clear or the latch, storing a 1 and a 0
    * - leakage
      - leakage power of every state
    * - input_power
