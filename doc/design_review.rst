@@ -114,7 +114,7 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - OpenSTA cannot link a net whose driver has no Liberty yet.
      - medium
      - The OpenSTA read check runs on the drivers whose Liberty exists, and the others stand on signoff/pending by name.
-     - ``igrc reduce`` runs the read check on the nets of every driver whose cell has igrc's Liberty in lib/tt/, which today are dfrtp_4 Q and clkbuf_8 X. The other five cells (six driver pins) stand on signoff/pending as ``plan:sta-read:CELL``, and the test ``every_driver_without_liberty_stands_on_signoff_pending`` requires those rows to match the missing Liberty (reference manual, Reduction of an extracted net, Nets of the wire sets).
+     - ``igrc reduce`` runs the read check on the nets of every driver whose cell has igrc's Liberty in lib/tt/, which is now every one of the eight driver pins. A driver without Liberty would stand on signoff/pending as ``plan:sta-read:CELL``, and the test ``every_driver_without_liberty_stands_on_signoff_pending`` requires those rows to match the missing Liberty (reference manual, Reduction of an extracted net, Nets of the wire sets).
    * - U4
      - The Elmore row needs a true step. A PULSE with zero rise takes tstep as its rise and leaves the sign of the margin to solver noise.
      - medium

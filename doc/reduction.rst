@@ -183,10 +183,10 @@ The command runs these steps:
 #. The kit is held to its record, as for the other commands.
 #. Every ladder of the chosen sets is read from build/wires/. A ladder that is missing, is not valid JSON, belongs to another wire, or whose expansion differs from its Magic totals by more than 1e-9 of them fails the command with the file's name, and no net is reduced. build/wires/ must therefore come from ``igrc wires`` of the same sets.
 #. Each net is reduced, its three files are written to build/spef/ and both SPEF files are read back with igrc's reader. Every value read back must equal the written one within 5e-9 of it (half a unit of the ninth significant digit that the writer prints) plus four units of rounding. A net that fails any of this loses its files, and the command fails.
-#. OpenSTA reads both forms of every net whose driver cell has igrc's Liberty in lib/tt/, each form in its own session (reference manual, SPEF, Check). Today these are the nets of dfrtp_4 Q and clkbuf_8 X. The check always runs on these drivers, and any Warning or Error line, a failed session or a failed rule fails the command. A net that fails it keeps its files and session logs for inspection.
+#. OpenSTA reads both forms of every net whose driver cell has igrc's Liberty in lib/tt/, each form in its own session (reference manual, SPEF, Check). Every driver pin of the plan has a cell with igrc's Liberty at tt, so the check runs on the nets of all eight. It always runs on these drivers, and any Warning or Error line, a failed session or a failed rule fails the command. A net that fails it keeps its files and session logs for inspection.
 #. The benchmark runs, and reduction.md is written.
 
-The nets of the other drivers are reduced, written and read back, but no OpenSTA session can link them, because their cells have no Liberty of igrc's yet. Each of those cells stands on signoff/pending as ``plan:sta-read:CELL`` (design review U3). The test ``every_driver_without_liberty_stands_on_signoff_pending`` requires those rows to match the drivers whose Liberty is missing.
+A driver whose cell had no Liberty of igrc's would be reduced, written and read back, but no OpenSTA session could link its nets, and its cell would stand on signoff/pending as ``plan:sta-read:CELL`` (design review U3). The test ``every_driver_without_liberty_stands_on_signoff_pending`` requires those rows to match the drivers whose Liberty is missing, which today are none.
 
 A net whose two poles at the receiver pin are not both real, negative and distinct is refused. Neither of its SPEF files is written and no other model is put in its place. The command prints the net with its moments and lists it in the report, and still succeeds, because the refusal is a limit of the two-pole fit on one net and not a fault of the run. Each refused net must then be added to signoff/pending by name with its moments. No net of either set is refused in the committed run.
 

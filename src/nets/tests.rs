@@ -341,7 +341,7 @@ fn every_driver_without_liberty_stands_on_signoff_pending() {
         assert_eq!(rows.contains(&row.as_str()), !linkable(&liberty(), driver), "{row}");
         unlinked += usize::from(!linkable(&liberty(), driver));
     }
-    assert_eq!(unlinked, 4);
+    assert_eq!(unlinked, 0);
 }
 
 // a kit, two ladders with three loads each, and OpenSTA on all six nets
