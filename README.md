@@ -78,6 +78,8 @@ The project's sign-off is `signoff run signoff/igrc.toml`, run from the project 
 
 In CI run ci-20261220T020045Z the sign-off ended with SIGNOFF OPEN: rebuilt, logic, arcs (135 of 135 items, delays, transitions, constraints, capacitance, leakage and energy at the three corners) and reference passed, and liberty failed only on the nine cells that are not characterised yet, each listed on signoff/pending. The lock check had nothing to compare in that run's clone. The kit median error of delays and transitions was 19.8% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 29.6 CPU-minutes of the 60 allowed, on an 8-core machine that was running other simulations at the same time (reports/benchmark.md).
 
+The Liberty of dfxtp_1, dfxbp_1 and dlxtp_1 comes from run local-20261220T100414Z, that of clkbuf_1 and of clkbuf_16 at ff from run local-20261220T092913Z, and that of clkbuf_2, clkbuf_4 and of clkbuf_16 at tt and ss from run local-20261220T092153Z. A local sign-off of these files with the committed Liberty of the other four cells passed liberty (111 of 111 items), logic (36 of 36), arcs (691 of 691) and reference, with a kit median error of 22.7% at tt and 22.1% at ff. Its rebuilt check failed only on the leakage and internal power of the three sample cells, because their committed files predate the leakage decks at gmin 1e-15. Their delays, transitions, constraints and capacitances rebuilt unchanged.
+
 ## CI
 
 CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests and runs `igrc kit`. It then rebuilds a fixed sample of the Liberty (dfrtp_4 at tt and clkbuf_8 at ff) in full with `igrc characterise --pair` into build/lib, and signoff's rebuilt check holds the two committed files to it. The other committed Liberty is judged as committed. CI then runs `igrc check`, `igrc wires` and `igrc reduce` on the unseen set of every driver pin (the later wire benches read those ladders and SPEF files, design review U2) and the sign-off, and prints signoff/pending, the reports and the CPU time of every step. The CPU and wall time of each step are written to build/bench/ci-steps.tsv, also for a step that fails, and a failed step other than the sign-off stops CI with that step's exit status. CI fails when a second simulation disagrees, when OpenSTA warns or disagrees on a net, on `SIGNOFF FAIL` or `SIGNOFF ERROR`, where the message gives the sign-off's exit status, and when an accuracy row stands on signoff/pending.
