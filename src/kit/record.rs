@@ -311,7 +311,7 @@ mod tests {
         for ending in ["libs.tech/magic/sky130A.magicrc", "libs.tech/magic/sky130A.tech", "mag/sky130_fd_sc_hd__dlclkp_2.mag"] {
             assert!(sources.iter().any(|path| path.ends_with(ending)), "{ending} not in {sources:?}");
         }
-        assert_eq!(record.written.len(), 3 * 2 + 7 * 3);
+        assert_eq!(record.written.len(), 3 * 2 + 11 * 3);
         let netlist = std::fs::read(build.join("kit/cells/sky130_fd_sc_hd__clkbuf_8.sp")).unwrap();
         let entry = record.written.iter().find(|file| file.path == "cells/sky130_fd_sc_hd__clkbuf_8.sp").unwrap();
         assert_eq!(entry.sha256, hash_bytes(&netlist));

@@ -1896,9 +1896,9 @@ mod tests {
         );
 
         let error =
-            flop_error(|cell| cell.pins[1].constraints[0].timing_type = "setup_falling".into());
+            flop_error(|cell| cell.pins[1].constraints[0].timing_type = "skew_rising".into());
         assert!(
-            error.contains("pin D") && error.contains("setup_falling"),
+            error.contains("pin D") && error.contains("skew_rising"),
             "{error}"
         );
     }
