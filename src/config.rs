@@ -3,6 +3,7 @@ use crate::characterise::grid::geometric;
 use crate::model::Corner;
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
+use std::collections::BTreeMap;
 use std::path::{Path, PathBuf};
 
 pub const DEFAULTS: &str = "built-in defaults";
@@ -77,6 +78,9 @@ pub struct Grid {
     pub max_output_slew_ns: f64,
     pub search_load_max_ff: f64,
     pub search_steps: usize,
+    // per cell, at the ratio of the default search
+    #[serde(default)]
+    pub search_steps_of: BTreeMap<String, usize>,
     pub search_wait_slews: f64,
     pub end_slew_pct: f64,
     pub capacitance_slew_ns: f64,
@@ -176,12 +180,11 @@ impl Default for Config {
             lib_out: "lib".into(),
             jobs: 0,
             corners: vec![corner("tt", 1.8, 25.0), corner("ss", 1.6, 100.0), corner("ff", 1.95, -40.0)],
-            cells: vec![
-                "sky130_fd_sc_hd__dfrtp_4".into(),
-                "sky130_fd_sc_hd__clkbuf_8".into(),
-                "sky130_fd_sc_hd__dlclkp_2".into(),
-                "sky130_fd_sc_hd__sdlclkp_4".into(),
-            ],
+            cells: [
+                "dlclkp_2", "sdlclkp_4", "dfxtp_1", "dfrtp_4", "dlxtp_1", "dfxbp_1", "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16",
+            ]
+            .map(|cell| format!("sky130_fd_sc_hd__{cell}"))
+            .to_vec(),
             grid: Grid {
                 slews: 8,
                 slew_min_ns: 0.005,
@@ -191,6 +194,11 @@ impl Default for Config {
                 max_output_slew_ns: 1.5,
                 search_load_max_ff: 4096.0,
                 search_steps: 14,
+                // the weak cells would not finish an edge into 4 pF within the search slot, and clkbuf_16 stays under 1.5 ns at ff
+                search_steps_of: [("dfxtp_1", 11), ("dlxtp_1", 11), ("dfxbp_1", 11), ("clkbuf_1", 11), ("clkbuf_16", 15)]
+                    .map(|(cell, load)| (format!("sky130_fd_sc_hd__{cell}"), load))
+                    .into_iter()
+                    .collect(),
                 search_wait_slews: 32.0,
                 end_slew_pct: 5.0,
                 capacitance_slew_ns: 0.1,
@@ -427,6 +435,9 @@ impl Config {
         ] {
             rules.check(collapses(first * scale, last * scale, count), || format!("{key} = {count} repeats a value after rounding to four digits between {first} {unit} and {last} {unit}"));
         }
+        for (cell, steps) in &grid.search_steps_of {
+            rules.count(&format!("grid.search_steps_of.{cell}"), *steps, 2);
+        }
         let span = 2.0 * grid.constraint_range_ns * 1e-9;
         rules.check(steps_for(span, grid.constraint_resolution_ps * 1e-12).is_err(), || {
             format!(
@@ -470,6 +481,15 @@ impl Config {
             }
         }
         cells
+    }
+
+    // the load search of one cell, which keeps the ratio of the default search and may stop short of it or run past it
+    pub fn search_loads(&self, cell: &str) -> Result<Vec<f64>> {
+        let grid = &self.grid;
+        let (first, last) = (grid.load_min_ff * 1e-15, grid.search_load_max_ff * 1e-15);
+        let Some(&steps) = grid.search_steps_of.get(cell) else { return geometric(first, last, grid.search_steps) };
+        let ratio = (last / first).powf(1.0 / (grid.search_steps - 1) as f64);
+        geometric(first, first * ratio.powi(steps as i32 - 1), steps)
     }
 
     pub fn jobs(&self) -> usize {
@@ -639,6 +659,24 @@ mod tests {
     }
 
     #[test]
+    fn cell_searches_keep_the_ratio_of_the_default_search() {
+        let config = Config::default();
+        let full = config.search_loads("sky130_fd_sc_hd__clkbuf_8").unwrap();
+        let short = config.search_loads("sky130_fd_sc_hd__clkbuf_1").unwrap();
+        assert_eq!((full.len(), short.len()), (14, 11));
+        assert_eq!(short[..], full[..11]);
+        let long = config.search_loads("sky130_fd_sc_hd__clkbuf_16").unwrap();
+        assert_eq!(long[..14], full[..]);
+        assert_eq!(long[14], 8192e-15);
+        let mut other = Config::default();
+        other.grid.search_steps = 27;
+        assert_eq!(other.search_loads("sky130_fd_sc_hd__clkbuf_1").unwrap().last(), Some(&16e-15));
+
+        passes("search_steps_of", &[("\"sky130_fd_sc_hd__clkbuf_1\"", "2")]);
+        fails("search_steps_of", &[("\"sky130_fd_sc_hd__clkbuf_1\"", "1")], "grid.search_steps_of.sky130_fd_sc_hd__clkbuf_1", "must be 2 or more");
+    }
+
+    #[test]
     fn percentages_in_range() {
         for key in ["grid.between_pct", "grid.degradation_pct", "grid.end_slew_pct", "check.capacitance_pct", "check.leakage_pct", "check.energy_pct"] {
             let name = key.split_once('.').unwrap().1;
@@ -745,8 +783,7 @@ mod tests {
         assert!(!wires.unseen.wires().contains(&("met3".to_string(), vec![2400.0])));
         assert!(wires.unseen.wires().contains(&("met4".to_string(), vec![600.0, 200.0])));
         let config = Config::default();
-        assert_eq!(config.kit_cells().len(), 7);
-        assert_eq!(&config.kit_cells()[..4], config.cells.as_slice());
+        assert_eq!(config.kit_cells(), config.cells);
     }
 
     #[test]

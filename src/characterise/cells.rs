@@ -1,5 +1,5 @@
 use crate::characterise::stimulus::{Ramp, Wave};
-use crate::model::{Flop, KitCell};
+use crate::model::{Flop, KitCell, Latch};
 use anyhow::{bail, Result};
 
 pub const SUPPLIES: [(&str, &str); 4] =
@@ -9,6 +9,8 @@ pub const SUPPLIES: [(&str, &str); 4] =
 pub enum Kind {
     Buffer { input: String, output: String },
     FlopClear { clock: String, data: String, clear: String, output: String },
+    Flop { clock: String, data: String, output: String, inverted: Option<String> },
+    Latch { enable: String, data: String, output: String },
     ClockGate { clock: String, enable: String, test: Option<String>, output: String },
 }
 
@@ -30,6 +32,9 @@ pub fn kind_of(cell: &KitCell) -> Result<Kind> {
             clear: "RESET_B".into(),
             output: "Q".into(),
         }),
+        ["CLK", "D", "Q"] => Ok(Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverted: None }),
+        ["CLK", "D", "Q", "Q_N"] => Ok(Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverted: Some("Q_N".into()) }),
+        ["D", "GATE", "Q"] => Ok(Kind::Latch { enable: "GATE".into(), data: "D".into(), output: "Q".into() }),
         _ => bail!("{}: no cell kind for signal ports {}", cell.name, names.join(" ")),
     }
 }
@@ -46,6 +51,8 @@ pub struct ArcPlan {
     pub slots: f64,
     pub measures: Vec<&'static str>,
     pub windows: Vec<(f64, f64)>,
+    // the deck's measures look for crossings after this time
+    pub measure_from: f64,
 }
 
 pub const CLEAR_STATES: [&str; 4] = ["clk1_d1", "clk1_d0", "clk0_d1", "clk0_d0"];
@@ -53,6 +60,15 @@ pub const CLEAR_STATES: [&str; 4] = ["clk1_d1", "clk1_d0", "clk0_d1", "clk0_d0"]
 // reset release, before the first slot
 pub fn release(start: f64) -> f64 {
     0.3 * start
+}
+
+// a latch that starts open is closed, then takes its next level, before the first slot
+pub fn latch_close(start: f64) -> f64 {
+    0.2 * start
+}
+
+pub fn latch_load(start: f64) -> f64 {
+    0.7 * start
 }
 
 // an arc without its stimulus
@@ -68,6 +84,7 @@ fn arc(related: &str, output: &str, template: &'static str, timing_type: &'stati
         slots: 0.0,
         measures: Vec::new(),
         windows: Vec::new(),
+        measure_from: 0.0,
     }
 }
 
@@ -142,6 +159,54 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
             };
             vec![clock_to_q, clear_to_q]
         }
+        Kind::Flop { clock, data, output, inverted } => {
+            // the first slot loads the level that the first measured edge replaces, as the flop has no clear
+            let plan = |output: &String, loads_one: bool| ArcPlan {
+                waves: vec![
+                    Wave::new(data, !loads_one).toggled(&[0.75, 2.5].map(at)),
+                    Wave::new(clock, false)
+                        .to(at(0.0), true, Ramp::Side)
+                        .to(at(0.5), false, Ramp::Side)
+                        .to(at(1.0), true, Ramp::Measured)
+                        .to(at(2.0), false, Ramp::Side)
+                        .to(at(3.0), true, Ramp::Measured),
+                ],
+                slots: 4.0,
+                measures: delay_measures.clone(),
+                windows: vec![window(1.0), window(3.0)],
+                measure_from: at(0.75),
+                ..arc(clock, output, "clock_to_q_preset.sp", "rising_edge", "non_unate")
+            };
+            let mut plans = vec![plan(output, true)];
+            plans.extend(inverted.iter().map(|inverted| plan(inverted, false)));
+            plans
+        }
+        Kind::Latch { enable, data, output } => {
+            let transparent = ArcPlan {
+                waves: vec![Wave::new(enable, true), Wave::new(data, false).to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Measured)],
+                slots: 2.0,
+                measures: delay_measures.clone(),
+                windows: vec![window(0.0), window(1.0)],
+                ..arc(data, output, "combinational.sp", "combinational", "positive_unate")
+            };
+
+            // GATE starts high with D low, so Q is low from the operating point
+            let opening = ArcPlan {
+                waves: vec![
+                    Wave::new(enable, true)
+                        .to(latch_close(start), false, Ramp::Side)
+                        .to(at(0.0), true, Ramp::Measured)
+                        .to(at(1.0), false, Ramp::Side)
+                        .to(at(2.0), true, Ramp::Measured),
+                    Wave::new(data, false).toggled(&[latch_load(start), at(1.5)]),
+                ],
+                slots: 3.0,
+                measures: delay_measures,
+                windows: vec![window(0.0), window(2.0)],
+                ..arc(enable, output, "clock_to_q.sp", "rising_edge", "non_unate")
+            };
+            vec![transparent, opening]
+        }
         Kind::ClockGate { clock, enable, output, .. } => vec![ArcPlan {
             waves: vec![
                 Wave::new(enable, true),
@@ -156,22 +221,26 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
 }
 
 pub fn flop(kind: &Kind) -> Option<Flop> {
+    let variables = ("IQ".to_string(), "IQ_N".to_string());
     match kind {
-        Kind::Buffer { .. } => None,
-        Kind::FlopClear { clock, data, clear, .. } => Some(Flop {
-            variables: ("IQ".into(), "IQ_N".into()),
-            clocked_on: clock.clone(),
-            next_state: data.clone(),
-            clear: Some(format!("!{clear}")),
-        }),
-        Kind::ClockGate { .. } => None,
+        Kind::FlopClear { clock, data, clear, .. } => {
+            Some(Flop { variables, clocked_on: clock.clone(), next_state: data.clone(), clear: Some(format!("!{clear}")) })
+        }
+        Kind::Flop { clock, data, .. } => Some(Flop { variables, clocked_on: clock.clone(), next_state: data.clone(), clear: None }),
+        Kind::Buffer { .. } | Kind::Latch { .. } | Kind::ClockGate { .. } => None,
     }
 }
 
-pub fn function(kind: &Kind) -> String {
+pub fn latch(kind: &Kind) -> Option<Latch> {
+    let Kind::Latch { enable, data, .. } = kind else { return None };
+    Some(Latch { variables: ("IQ".into(), "IQ_N".into()), enable: enable.clone(), data_in: data.clone() })
+}
+
+pub fn function(kind: &Kind, output: &str) -> String {
     match kind {
         Kind::Buffer { input, .. } => input.clone(),
-        Kind::FlopClear { .. } => "IQ".into(),
+        Kind::Flop { inverted: Some(inverted), .. } if inverted == output => "IQ_N".into(),
+        Kind::FlopClear { .. } | Kind::Flop { .. } | Kind::Latch { .. } => "IQ".into(),
         Kind::ClockGate { clock, .. } => format!("{clock} & {GATE_STATE}"),
     }
 }
@@ -179,8 +248,17 @@ pub fn function(kind: &Kind) -> String {
 pub fn clock_pins(kind: &Kind) -> Vec<String> {
     match kind {
         Kind::Buffer { .. } => vec![],
-        Kind::FlopClear { clock, .. } => vec![clock.clone()],
-        Kind::ClockGate { clock, .. } => vec![clock.clone()],
+        Kind::FlopClear { clock, .. } | Kind::Flop { clock, .. } | Kind::ClockGate { clock, .. } => vec![clock.clone()],
+        Kind::Latch { enable, .. } => vec![enable.clone()],
+    }
+}
+
+pub fn outputs(kind: &Kind) -> Vec<String> {
+    match kind {
+        Kind::Buffer { output, .. } | Kind::FlopClear { output, .. } | Kind::Latch { output, .. } | Kind::ClockGate { output, .. } => {
+            vec![output.clone()]
+        }
+        Kind::Flop { output, inverted, .. } => std::iter::once(output).chain(inverted).cloned().collect(),
     }
 }
 
@@ -193,6 +271,9 @@ pub fn capacitance_states(kind: &Kind) -> Vec<(String, Vec<(String, bool)>)> {
             (data.clone(), vec![(clock.clone(), false), (clear.clone(), true)]),
             (clear.clone(), vec![(clock.clone(), false), (data.clone(), false)]),
         ],
+        Kind::Flop { clock, data, .. } => vec![(clock.clone(), vec![(data.clone(), false)]), (data.clone(), vec![(clock.clone(), false)])],
+        // D is measured with the latch shut
+        Kind::Latch { enable, data, .. } => vec![(data.clone(), vec![(enable.clone(), false)]), (enable.clone(), vec![(data.clone(), false)])],
         Kind::ClockGate { clock, enable, test, .. } => {
             let mut inputs = vec![clock.clone(), enable.clone()];
             inputs.extend(test.clone());
@@ -339,6 +420,134 @@ mod tests {
         assert!(kind_of(&cell(&["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "Q"])).is_err());
     }
 
+    // the node that drives an output pin's inverter
+    fn stage_input(found: &[[String; 4]], pin: &str) -> String {
+        let stage: Vec<&[String; 4]> = found.iter().filter(|device| device[0] == pin || device[2] == pin).collect();
+        if stage.len() == 2 && stage[0][1] == stage[1][1] { stage[0][1].clone() } else { String::new() }
+    }
+
+    // nodes that the devices gated by a node drive, supplies aside
+    fn driven_by(found: &[[String; 4]], gate: &str) -> Vec<String> {
+        let mut nodes: Vec<String> = gated_by(found, gate)
+            .iter()
+            .flat_map(|device| [device[0].clone(), device[2].clone()])
+            .filter(|node| !node.starts_with('V'))
+            .collect();
+        nodes.sort();
+        nodes.dedup();
+        nodes
+    }
+
+    #[test]
+    fn flops_and_latch_from_the_kit_netlist() {
+        let plain = kit_cell("sky130_fd_sc_hd__dfxtp_1").unwrap();
+        assert_eq!(signal_ports(&plain), ["CLK", "D", "Q"]);
+        assert_eq!(kind_of(&plain).unwrap(), crate::characterise::testing::plain_flop());
+        let paired = kit_cell("sky130_fd_sc_hd__dfxbp_1").unwrap();
+        assert_eq!(signal_ports(&paired), ["CLK", "D", "Q", "Q_N"]);
+        assert_eq!(kind_of(&paired).unwrap(), crate::characterise::testing::paired_flop());
+        let latched = kit_cell("sky130_fd_sc_hd__dlxtp_1").unwrap();
+        assert_eq!(signal_ports(&latched), ["D", "GATE", "Q"]);
+        assert_eq!(kind_of(&latched).unwrap(), crate::characterise::testing::latch());
+
+        // Q_N's inverter takes its input from an inverter of Q's input, so Q_N is the inverse of Q
+        let found = devices(&paired.netlist);
+        let q_input = stage_input(&found, "Q");
+        let q_n_input = stage_input(&found, "Q_N");
+        assert!(!q_input.is_empty() && !q_n_input.is_empty() && q_input != q_n_input);
+        assert_eq!(stage_input(&found, &q_n_input), q_input);
+
+        // D enters the latch through an nfet whose gate follows GATE through two inverters, so the latch is open while GATE is high
+        let found = devices(&latched.netlist);
+        let inverter_of = |input: &str| -> String {
+            let nodes = driven_by(&found, input);
+            let outputs: Vec<&String> = nodes.iter().filter(|node| stage_input(&found, node) == input).collect();
+            assert_eq!(outputs.len(), 1, "{input}");
+            outputs[0].clone()
+        };
+        let gate_follower = inverter_of(&inverter_of("GATE"));
+        let data_side = driven_by(&found, &inverter_of("D"));
+        let pass = gated_by(&found, &gate_follower);
+        assert!(
+            pass.iter().any(|device| device[3].contains("nfet") && (data_side.contains(&device[0]) || data_side.contains(&device[2]))),
+            "{pass:?}"
+        );
+
+        assert!(kind_of(&cell(&["CLK", "D", "VGND", "VNB", "VPB", "VPWR", "Q_N"])).is_err());
+        assert!(kind_of(&cell(&["GATE", "D", "VGND", "VNB", "VPB", "VPWR", "Q"])).is_err());
+        assert!(kit_cell("sky130_fd_sc_hd__nokit_1").unwrap_err().to_string().contains("no subckt sky130_fd_sc_hd__nokit_1"));
+    }
+
+    #[test]
+    fn flop_arcs_follow_a_preset_edge() {
+        let (start, slot) = (1.0, 10.0);
+        for kind in [crate::characterise::testing::plain_flop(), crate::characterise::testing::paired_flop()] {
+            let plans = arcs(&kind, start, slot);
+            assert_eq!(plans.len(), outputs(&kind).len());
+            for plan in &plans {
+                assert_eq!((plan.related.as_str(), plan.timing_type, plan.timing_sense), ("CLK", "rising_edge", "non_unate"));
+                assert_eq!((plan.template, plan.slots), ("clock_to_q_preset.sp", 4.0));
+                assert_eq!(plan.windows, [(11.0, 21.0), (31.0, 41.0)]);
+                let wave = |pin: &str| plan.waves.iter().find(|wave| wave.node == pin).unwrap();
+                let clock = wave("CLK");
+                let rises: Vec<(f64, Ramp)> = clock.edges.iter().filter(|edge| edge.1).map(|edge| (edge.0, edge.2)).collect();
+                assert_eq!(rises, [(1.0, Ramp::Side), (11.0, Ramp::Measured), (31.0, Ramp::Measured)]);
+                assert!(plan.measure_from > 6.0 && plan.measure_from < 11.0, "{}", plan.measure_from);
+
+                // D at the preset edge is the inverse of D at the first measured edge, and the output rises on the first measured edge
+                let data = wave("D");
+                assert_ne!(data.level_at(1.0), data.level_at(11.0));
+                assert_ne!(data.level_at(11.0), data.level_at(31.0));
+                let rises_first = plan.output == "Q";
+                assert_eq!(data.level_at(11.0), rises_first, "{}", plan.name);
+            }
+            assert_eq!(plans[0].name, "CLK_to_Q");
+            assert_eq!(function(&kind, "Q"), "IQ");
+            assert_eq!(clock_pins(&kind), ["CLK"]);
+            let flop = flop(&kind).unwrap();
+            assert_eq!((flop.clocked_on.as_str(), flop.next_state.as_str(), flop.clear), ("CLK", "D", None));
+            assert!(latch(&kind).is_none());
+        }
+        let paired = crate::characterise::testing::paired_flop();
+        let plans = arcs(&paired, start, slot);
+        assert_eq!(plans[1].name, "CLK_to_Q_N");
+        assert_eq!(function(&paired, "Q_N"), "IQ_N");
+        assert_eq!(outputs(&paired), ["Q", "Q_N"]);
+    }
+
+    #[test]
+    fn latch_arcs_pass_d_while_open_and_load_on_the_opening_edge() {
+        let kind = crate::characterise::testing::latch();
+        let plans = arcs(&kind, 1.0, 10.0);
+        let names: Vec<&str> = plans.iter().map(|plan| plan.name.as_str()).collect();
+        assert_eq!(names, ["D_to_Q", "GATE_to_Q"]);
+
+        let transparent = &plans[0];
+        assert_eq!((transparent.timing_type, transparent.timing_sense, transparent.template), ("combinational", "positive_unate", "combinational.sp"));
+        let gate = transparent.waves.iter().find(|wave| wave.node == "GATE").unwrap();
+        assert!(gate.high && gate.edges.is_empty());
+
+        let opening = &plans[1];
+        assert_eq!((opening.timing_type, opening.timing_sense, opening.template), ("rising_edge", "non_unate", "clock_to_q.sp"));
+        let wave = |pin: &str| opening.waves.iter().find(|wave| wave.node == pin).unwrap();
+        let (gate, data) = (wave("GATE"), wave("D"));
+        assert!(gate.high && !data.high, "Q starts low from the operating point");
+        let rises: Vec<f64> = gate.edges.iter().filter(|edge| edge.1).map(|edge| edge.0).collect();
+        assert_eq!(rises, [1.0, 21.0]);
+        assert!(data.level_at(1.0) && !data.level_at(21.0));
+        for edge in &data.edges {
+            assert!(!gate.level_at(edge.0), "D moves at {} with the latch open", edge.0);
+        }
+
+        assert_eq!(function(&kind, "Q"), "IQ");
+        assert_eq!(clock_pins(&kind), ["GATE"]);
+        assert!(flop(&kind).is_none());
+        let latch = latch(&kind).unwrap();
+        assert_eq!((latch.enable.as_str(), latch.data_in.as_str()), ("GATE", "D"));
+        let states = capacitance_states(&kind);
+        assert_eq!(states[0], ("D".to_string(), vec![("GATE".to_string(), false)]));
+    }
+
     #[test]
     fn clock_gate_arc_passes_both_clock_edges_with_the_gate_open() {
         for kind in [crate::characterise::testing::gate(), crate::characterise::testing::scan_gate()] {
@@ -353,7 +562,7 @@ mod tests {
             assert!(wave("GATE").high && wave("GATE").edges.is_empty());
             // SCE has no wave, so the deck ties it low
             assert!(plan.waves.iter().all(|wave| wave.node != "SCE"));
-            assert_eq!(function(&kind), "CLK & IQ");
+            assert_eq!(function(&kind, "GCLK"), "CLK & IQ");
             assert_eq!(clock_pins(&kind), ["CLK"]);
             assert!(flop(&kind).is_none());
         }

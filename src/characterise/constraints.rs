@@ -180,6 +180,8 @@ pub struct Search {
     pub expect: Expect,
     sources: Vec<Source>,
     related_rising: bool,
+    // the edge that the judge times the output from, where it is not the related one
+    timed: Option<(String, bool)>,
     // deck expression of the lowest trial value
     low: String,
     stop: f64,
@@ -197,8 +199,11 @@ impl Search {
 }
 
 pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
-    if let Kind::ClockGate { .. } = kind {
-        return gate_searches(kind, layout);
+    match kind {
+        Kind::ClockGate { .. } => return gate_searches(kind, layout),
+        Kind::Flop { .. } => return plain_flop_searches(kind, layout),
+        Kind::Latch { .. } => return latch_searches(kind, layout),
+        _ => {}
     }
     let Kind::FlopClear { clock, data, clear, output } = kind else { return Vec::new() };
     let edge = layout.related_edge();
@@ -246,6 +251,7 @@ pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
             expect,
             sources,
             related_rising,
+            timed: None,
             low,
             stop,
         }
@@ -301,6 +307,154 @@ pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     ]
 }
 
+// Without a clear, every trial starts from a clock edge in the preset time that loads Q's old level.
+fn plain_flop_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
+    let Kind::Flop { clock, data, output, .. } = kind else { return Vec::new() };
+    let edge = layout.related_edge();
+    let pulse = layout.pulse_edge();
+    let preset_end = START + 0.5 * PRESET_TIME;
+    let data_set = START + 0.75 * PRESET_TIME;
+    let at = |time: f64| format!("{time:e}");
+    let before = format!("{edge:e}-constraint");
+    let after = format!("{edge:e}+constraint");
+    let offset_stop = edge + layout.ramp + layout.settle;
+    let after_stop = offset_stop + layout.range;
+    let pulse_stop = pulse + layout.range + 3.0 * layout.ramp + layout.settle;
+
+    let preset = || Source::new(clock, false).edge(&at(START), Slope::Side, layout);
+    let preset_pulse = || preset().edge(&at(preset_end), Slope::Side, layout);
+    let clock_edge = || preset_pulse().edge(&at(edge), Slope::Related, layout);
+    let search = |pin: &String, timing_type: &'static str, rise: bool, form: Form, expect: Expect, sources: Vec<Source>| {
+        let (related, stop, low) = match form {
+            Form::Before => (clock.clone(), offset_stop, format!("{:e}", -layout.range)),
+            Form::After => (clock.clone(), after_stop, format!("{:e}", -layout.range)),
+            Form::HighPulse => (pin.clone(), pulse_stop, full_swing(true, Slope::Related, layout)),
+            Form::LowPulse => (pin.clone(), pulse_stop, full_swing(false, Slope::Related, layout)),
+        };
+        // a low clock pulse captures on its trailing edge
+        Search {
+            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
+            pin: pin.clone(),
+            related,
+            output: output.clone(),
+            timing_type,
+            rise,
+            form,
+            expect,
+            sources,
+            related_rising: true,
+            timed: None,
+            low,
+            stop,
+        }
+    };
+    let rising = Expect::Switch { rising: true };
+    let falling = Expect::Switch { rising: false };
+
+    // a pulse must store either level, so each width is searched loading a one and loading a zero, and the larger is kept
+    let pulse_search = |high: bool, one: bool| {
+        let expect = if one { rising } else { falling };
+        let idle = if high { preset_pulse() } else { preset() };
+        let form = if high { Form::HighPulse } else { Form::LowPulse };
+        let mut found = search(clock, "min_pulse_width", high, form, expect, vec![
+            Source::new(data, !one).edge(&at(data_set), Slope::Side, layout),
+            idle.pulse(pulse, Slope::Related, layout),
+        ]);
+        found.name.push_str(if one { "_one" } else { "_zero" });
+        found
+    };
+    vec![
+        search(data, "setup_rising", true, Form::Before, rising, vec![
+            Source::new(data, false).edge(&before, Slope::Constrained, layout),
+            clock_edge(),
+        ]),
+        search(data, "setup_rising", false, Form::Before, falling, vec![
+            Source::new(data, true).edge(&before, Slope::Constrained, layout),
+            clock_edge(),
+        ]),
+        search(data, "hold_rising", true, Form::After, falling, vec![
+            Source::new(data, true).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
+            clock_edge(),
+        ]),
+        search(data, "hold_rising", false, Form::After, rising, vec![
+            Source::new(data, false).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
+            clock_edge(),
+        ]),
+        pulse_search(true, true),
+        pulse_search(true, false),
+        pulse_search(false, true),
+        pulse_search(false, false),
+    ]
+}
+
+
+// The latch shuts on the falling GATE. A D edge ahead of it must reach Q in time through the open latch and stay there,
+// so the judge times Q from D. A D edge after it must leave Q alone.
+fn latch_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
+    let Kind::Latch { enable, data, output } = kind else { return Vec::new() };
+    let edge = layout.related_edge();
+    let pulse = layout.pulse_edge();
+    let preset_end = START + 0.5 * PRESET_TIME;
+    let at = |time: f64| format!("{time:e}");
+    let before = format!("{edge:e}-constraint");
+    let after = format!("{edge:e}+constraint");
+    let offset_stop = edge + layout.ramp + layout.settle;
+    let after_stop = offset_stop + layout.range;
+    let pulse_stop = pulse + layout.range + 3.0 * layout.ramp + layout.settle;
+
+    // GATE is high from the start, so Q holds D's first level from the operating point
+    let closing = || Source::new(enable, true).edge(&at(edge), Slope::Related, layout);
+    let search = |pin: &String, timing_type: &'static str, rise: bool, form: Form, expect: Expect, sources: Vec<Source>| {
+        let (related, related_rising, stop, low, timed) = match form {
+            Form::Before => (enable.clone(), false, offset_stop, format!("{:e}", -layout.range), Some((pin.clone(), rise))),
+            Form::After => (enable.clone(), false, after_stop, format!("{:e}", -layout.range), None),
+            Form::HighPulse | Form::LowPulse => (pin.clone(), true, pulse_stop, full_swing(true, Slope::Related, layout), None),
+        };
+        Search {
+            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
+            pin: pin.clone(),
+            related,
+            output: output.clone(),
+            timing_type,
+            rise,
+            form,
+            expect,
+            sources,
+            related_rising,
+            timed,
+            low,
+            stop,
+        }
+    };
+    let mut found = vec![
+        search(data, "setup_falling", true, Form::Before, Expect::Switch { rising: true }, vec![
+            Source::new(data, false).edge(&before, Slope::Constrained, layout),
+            closing(),
+        ]),
+        search(data, "setup_falling", false, Form::Before, Expect::Switch { rising: false }, vec![
+            Source::new(data, true).edge(&before, Slope::Constrained, layout),
+            closing(),
+        ]),
+        search(data, "hold_falling", true, Form::After, Expect::Stay { high: false }, vec![
+            Source::new(data, false).edge(&after, Slope::Constrained, layout),
+            closing(),
+        ]),
+        search(data, "hold_falling", false, Form::After, Expect::Stay { high: true }, vec![
+            Source::new(data, true).edge(&after, Slope::Constrained, layout),
+            closing(),
+        ]),
+    ];
+    for one in [true, false] {
+        let mut pulse_search = search(enable, "min_pulse_width", true, Form::HighPulse, Expect::Switch { rising: one }, vec![
+            Source::new(data, !one).edge(&at(preset_end), Slope::Side, layout),
+            Source::new(enable, true).edge(&at(START), Slope::Side, layout).pulse(pulse, Slope::Related, layout),
+        ]);
+        pulse_search.name.push_str(if one { "_one" } else { "_zero" });
+        found.push(pulse_search);
+    }
+    found
+}
+
 // A disabled gate must keep GCLK low through the whole clock pulse, and an enabled one must pass the whole pulse.
 // The trials end while CLK is still high, so GCLK is judged to the end of its high phase.
 fn gate_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
@@ -338,6 +492,7 @@ fn gate_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
             expect,
             sources,
             related_rising,
+            timed: None,
             low,
             stop,
         }
@@ -427,15 +582,16 @@ pub struct Rule {
 // shared by the search and check decks
 fn trial_params(common: &Params, search: &Search, layout: &Layout, rule: &Rule, load: f64) -> Result<Params> {
     let mut params = common.clone();
-    let threshold = if search.related_rising { "in_rise" } else { "in_fall" };
+    let (reference, rising) = search.timed.clone().unwrap_or((search.related.clone(), search.related_rising));
+    let threshold = if rising { "in_rise" } else { "in_fall" };
     let related_threshold = common.get(threshold).cloned().with_context(|| format!("no {threshold} threshold"))?;
     let (expect_switch, expect_high, expect_settle) = search.expect.flags();
     let sources: Vec<String> = search.sources.iter().map(Source::render).collect();
     params.insert("sources".into(), sources.join("\n"));
     params.insert("output".into(), search.output.clone());
     params.insert("load".into(), format!("{load:e}"));
-    params.insert("related".into(), search.related.clone());
-    params.insert("related_direction".into(), if search.related_rising { "rise" } else { "fall" }.into());
+    params.insert("related".into(), reference);
+    params.insert("related_direction".into(), if rising { "rise" } else { "fall" }.into());
     params.insert("related_threshold".into(), related_threshold);
     params.insert("trial_start".into(), format!("{:e}", layout.trial_start()));
     params.insert("expect_switch".into(), expect_switch.into());
@@ -800,7 +956,7 @@ fn shared_tables(searches: &[Search], checks: &mut [PointCheck]) {
 mod tests {
     use super::*;
     use crate::characterise::job::threshold_params;
-    use crate::characterise::testing::{buffer, flop, gate, kit_build, scan_gate};
+    use crate::characterise::testing::{buffer, flop, gate, kit_build, latch, paired_flop, plain_flop, scan_gate};
     use crate::config::Config;
     use crate::kit::header::parse_header;
     use crate::spice::runner::run_deck;
@@ -1144,6 +1300,116 @@ mod tests {
             ("trough", "RESET_B", "min", 0.0),
             ("preset_rise", "CLK", "rise=1", 1e-9),
             ("preset_fall", "CLK", "fall=1", 1.5e-9),
+        ]);
+    }
+
+    #[test]
+    fn every_table_of_the_plain_flops_and_the_latch_is_searched_with_its_outcome() {
+        let outcomes = |kind: &Kind| -> Vec<(String, String, Expect)> {
+            searches(kind, &layout()).iter().map(|search| (search.name.clone(), search.related.clone(), search.expect)).collect()
+        };
+        let rising = Expect::Switch { rising: true };
+        let falling = Expect::Switch { rising: false };
+        let flop_tables = [
+            ("D_setup_rising_rise", "CLK", rising),
+            ("D_setup_rising_fall", "CLK", falling),
+            ("D_hold_rising_rise", "CLK", falling),
+            ("D_hold_rising_fall", "CLK", rising),
+            ("CLK_min_pulse_width_rise_one", "CLK", rising),
+            ("CLK_min_pulse_width_rise_zero", "CLK", falling),
+            ("CLK_min_pulse_width_fall_one", "CLK", rising),
+            ("CLK_min_pulse_width_fall_zero", "CLK", falling),
+        ]
+        .map(|(name, related, expect)| (name.to_string(), related.to_string(), expect));
+        assert_eq!(outcomes(&plain_flop()), flop_tables);
+        assert_eq!(outcomes(&paired_flop()), flop_tables);
+        let latch_tables = [
+            ("D_setup_falling_rise", "GATE", rising),
+            ("D_setup_falling_fall", "GATE", falling),
+            ("D_hold_falling_rise", "GATE", Expect::Stay { high: false }),
+            ("D_hold_falling_fall", "GATE", Expect::Stay { high: true }),
+            ("GATE_min_pulse_width_rise_one", "GATE", rising),
+            ("GATE_min_pulse_width_rise_zero", "GATE", falling),
+        ]
+        .map(|(name, related, expect)| (name.to_string(), related.to_string(), expect));
+        assert_eq!(outcomes(&latch()), latch_tables);
+
+        // setup is judged on Q's delay from D, everything else from the related edge
+        let common = common();
+        for search in searches(&latch(), &layout()) {
+            let params = trial_params(&common, &search, &layout(), &rule(), 5e-16).unwrap();
+            let expected = match (search.timing_type, search.rise) {
+                ("setup_falling", true) => ("D", "rise", "0.900000"),
+                ("setup_falling", false) => ("D", "fall", "0.900000"),
+                ("hold_falling", _) => ("GATE", "fall", "0.900000"),
+                _ => ("GATE", "rise", "0.900000"),
+            };
+            let found = (params["related"].as_str(), params["related_direction"].as_str(), params["related_threshold"].as_str());
+            assert_eq!(found, expected, "{}", search.name);
+        }
+        for search in searches(&plain_flop(), &layout()) {
+            let params = trial_params(&common, &search, &layout(), &rule(), 5e-16).unwrap();
+            assert_eq!((params["related"].as_str(), params["related_direction"].as_str()), ("CLK", "rise"), "{}", search.name);
+        }
+    }
+
+    // a preset clock edge loads Q before each flop trial, and the latch starts open
+    #[test]
+    fn plain_flop_and_latch_stimulus_lands_on_the_hand_computed_times() {
+        // renamed, as each stimulus runs in a folder named after its search
+        let find = |kind: &Kind, name: &str| {
+            let mut search = searches(kind, &layout()).into_iter().find(|search| search.name == name).unwrap();
+            search.name = format!("{}_{name}", if matches!(kind, Kind::Latch { .. }) { "latch" } else { "plain" });
+            search
+        };
+        stimulus(&find(&plain_flop(), "D_setup_rising_rise"), "3.2e-9", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("preset_end", "CLK", "fall=1", 1.5e-9),
+            ("data", "D", "rise=1", 7.3e-9),
+            ("related", "CLK", "rise=2", 7.5e-9),
+        ]);
+        stimulus(&find(&plain_flop(), "D_hold_rising_rise"), "3.2e-9", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("loaded", "D", "fall=1", 1.5e-9),
+            ("related", "CLK", "rise=2", 7.5e-9),
+            ("data", "D", "rise=1", 7.7e-9),
+        ]);
+        let full_swing = 2.0 * (1.0 - 0.6 / 1.8) * 1.666666667e-10;
+        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_rise_one"), "0", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("data", "D", "rise=1", 1.75e-9),
+            ("leading", "CLK", "rise=2", 4.5e-9),
+            ("trailing", "CLK", "fall=2", 4.5e-9 + full_swing),
+        ]);
+        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_fall_one"), "0", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("data", "D", "rise=1", 1.75e-9),
+            ("leading", "CLK", "fall=1", 4.5e-9),
+        ]);
+        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_fall_zero"), "0", &[
+            ("preset", "CLK", "rise=1", 1e-9),
+            ("data", "D", "fall=1", 1.75e-9),
+            ("leading", "CLK", "fall=1", 4.5e-9),
+        ]);
+        stimulus(&find(&latch(), "D_setup_falling_rise"), "3.2e-9", &[
+            ("open", "GATE", "max", 1.8),
+            ("data", "D", "rise=1", 7.3e-9),
+            ("related", "GATE", "fall=1", 7.5e-9),
+        ]);
+        stimulus(&find(&latch(), "D_hold_falling_fall"), "3.2e-9", &[
+            ("related", "GATE", "fall=1", 7.5e-9),
+            ("data", "D", "fall=1", 7.7e-9),
+        ]);
+        stimulus(&find(&latch(), "GATE_min_pulse_width_rise_zero"), "0", &[
+            ("shut", "GATE", "fall=1", 1e-9),
+            ("data", "D", "fall=1", 1.5e-9),
+            ("leading", "GATE", "rise=1", 4.5e-9),
+        ]);
+        stimulus(&find(&latch(), "GATE_min_pulse_width_rise_one"), "0", &[
+            ("shut", "GATE", "fall=1", 1e-9),
+            ("data", "D", "rise=1", 1.5e-9),
+            ("leading", "GATE", "rise=1", 4.5e-9),
+            ("trailing", "GATE", "fall=2", 4.5e-9 + full_swing),
         ]);
     }
 

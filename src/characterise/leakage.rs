@@ -1,5 +1,5 @@
 use super::cells::Kind;
-use super::job::{times, Job, CHARGE_RELTOL};
+use super::job::{charge_chgtol, times, Job, CHARGE_RELTOL};
 use super::second::Check;
 use super::stimulus::{rail, Ramp, Wave};
 use crate::model::Leakage;
@@ -58,6 +58,30 @@ pub fn states(kind: &Kind) -> Vec<State> {
             }
             found
         }
+        Kind::Flop { clock, data, output, .. } => {
+            let mut found = Vec::new();
+            for clock_high in [true, false] {
+                for data_high in [true, false] {
+                    for q in [true, false] {
+                        found.push(State { levels: vec![(clock.clone(), clock_high), (data.clone(), data_high)], output: (output.clone(), q) });
+                    }
+                }
+            }
+            found
+        }
+        // an open latch shows D
+        Kind::Latch { enable, data, output } => {
+            let mut found = Vec::new();
+            for open in [true, false] {
+                for data_high in [true, false] {
+                    let held: &[bool] = if open { &[data_high] } else { &[true, false] };
+                    for &q in held {
+                        found.push(State { levels: vec![(data.clone(), data_high), (enable.clone(), open)], output: (output.clone(), q) });
+                    }
+                }
+            }
+            found
+        }
         Kind::ClockGate { .. } => gate_states(kind),
     }
 }
@@ -86,6 +110,8 @@ pub fn program(kind: &Kind, states: &[State], start: f64, step: f64, settle: f64
         Kind::Buffer { input, .. } => vec![input.clone()],
         Kind::FlopClear { clock, data, clear, .. } => vec![clear.clone(), clock.clone(), data.clone()],
         Kind::ClockGate { clock, enable, test, .. } => std::iter::once(clock).chain([enable]).chain(test.as_ref()).cloned().collect(),
+        Kind::Flop { clock, data, .. } => vec![clock.clone(), data.clone()],
+        Kind::Latch { enable, data, .. } => vec![data.clone(), enable.clone()],
     };
     let mut waves: BTreeMap<String, Wave> = inputs.iter().map(|pin| (pin.clone(), Wave::new(pin, false))).collect();
     let mut level: BTreeMap<String, bool> = inputs.iter().map(|pin| (pin.clone(), false)).collect();
@@ -124,6 +150,20 @@ pub fn program(kind: &Kind, states: &[State], start: f64, step: f64, settle: f64
                 }
                 set(clock, target[clock], &mut now, &mut waves, &mut level);
                 set(data, target[data], &mut now, &mut waves, &mut level);
+            }
+            Kind::Flop { clock, data, .. } => {
+                // load Q on a rising clock edge
+                set(data, state.output.1, &mut now, &mut waves, &mut level);
+                set(clock, false, &mut now, &mut waves, &mut level);
+                set(clock, true, &mut now, &mut waves, &mut level);
+                set(clock, target[clock.as_str()], &mut now, &mut waves, &mut level);
+                set(data, target[data.as_str()], &mut now, &mut waves, &mut level);
+            }
+            Kind::Latch { enable, data, .. } => {
+                set(enable, true, &mut now, &mut waves, &mut level);
+                set(data, state.output.1, &mut now, &mut waves, &mut level);
+                set(enable, target[enable.as_str()], &mut now, &mut waves, &mut level);
+                set(data, target[data.as_str()], &mut now, &mut waves, &mut level);
             }
             Kind::ClockGate { clock, enable, test, .. } => {
                 let enables: Vec<&str> = std::iter::once(enable.as_str()).chain(test.as_deref()).collect();
@@ -193,6 +233,7 @@ impl<'a> Job<'a> {
         let column = |pick: fn(&(f64, f64)) -> f64| times(windows.iter().map(pick));
         let mut params = self.common_params();
         params.insert("reltol".into(), CHARGE_RELTOL.into());
+        params.insert("chgtol".into(), charge_chgtol(&self.kind).into());
         params.insert("sources".into(), waves.iter().map(|wave| wave.source(step / 10.0, step / 10.0)).collect::<Vec<_>>().join("\n"));
         params.insert("output".into(), output);
         params.insert("states".into(), states.iter().map(State::name).collect::<Vec<_>>().join(" "));
@@ -284,7 +325,7 @@ pub fn state_power(state: &State, point: &Point, vdd: f64) -> Result<f64> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, needs_each, scan_gate};
+    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, latch, needs_each, paired_flop, plain_flop, scan_gate};
     use crate::config::Config;
 
     #[test]
@@ -390,6 +431,54 @@ mod tests {
     }
 
     #[test]
+    fn flops_without_clear_and_the_latch_have_every_state_once() {
+        let flop: Vec<String> = states(&plain_flop()).iter().map(State::when).collect();
+        assert_eq!(flop.len(), 8);
+        assert_eq!((flop[0].as_str(), flop[7].as_str()), ("CLK&D&Q", "!CLK&!D&!Q"));
+        assert_eq!(states(&paired_flop()), states(&plain_flop()));
+        let open: Vec<String> = states(&latch()).iter().map(State::when).collect();
+        assert_eq!(open, ["D&GATE&Q", "!D&GATE&!Q", "D&!GATE&Q", "D&!GATE&!Q", "!D&!GATE&Q", "!D&!GATE&!Q"]);
+    }
+
+    // behavioural models run over the programmed edges must sit in each state in its window
+    #[test]
+    fn program_reaches_every_flop_and_latch_state() {
+        for kind in [plain_flop(), latch()] {
+            let found = states(&kind);
+            let (waves, windows) = program(&kind, &found, 1e-9, 1e-9, 5e-9, 5e-9).unwrap();
+            let level = |pin: &str, time: f64| waves.iter().find(|wave| wave.node == pin).unwrap().level_at(time);
+            let mut events: Vec<f64> = waves.iter().flat_map(|wave| wave.edges.iter().map(|edge| edge.0)).collect();
+            events.sort_by(|a, b| a.total_cmp(b));
+            events.dedup();
+            for ((from, to), state) in windows.iter().zip(&found) {
+                assert!(events.iter().all(|time| time <= from || time >= to), "an edge falls in the window of {}", state.when());
+                let mut q = false;
+                let mut last_clock = false;
+                for &time in events.iter().filter(|time| **time <= *to) {
+                    match kind {
+                        Kind::Latch { .. } => {
+                            if level("GATE", time) {
+                                q = level("D", time);
+                            }
+                        }
+                        _ => {
+                            let clock = level("CLK", time);
+                            if clock && !last_clock {
+                                q = level("D", time);
+                            }
+                            last_clock = clock;
+                        }
+                    }
+                }
+                for (pin, high) in &state.levels {
+                    assert_eq!(level(pin, *to), *high, "{pin} in {}", state.when());
+                }
+                assert_eq!(q, state.output.1, "Q in {}", state.when());
+            }
+        }
+    }
+
+    #[test]
     fn state_names_give_every_level() {
         let found = states(&flop());
         assert_eq!(found[0].name(), "RESET_B1_CLK1_D1_Q1");
@@ -417,7 +506,7 @@ mod tests {
         assert_eq!(params["input_sources"], "vRESET_B vCLK vD");
         assert_eq!(params["output"], "Q");
         assert_eq!((params["tstep"].as_str(), params["tstop"].as_str(), params["reltol"].as_str()), ("1.000000e-4", "1.324500e-1", "1e-4"));
-        let keys = ["states", "window_starts", "window_ends", "input_sources", "output", "reltol", "tstep", "tstop", "sources"];
+        let keys = ["states", "window_starts", "window_ends", "input_sources", "output", "reltol", "chgtol", "tstep", "tstop", "sources"];
         let text = needs_each("leakage.sp", &params, &keys);
         assert!(text.contains("foreach source vpwr vpb vRESET_B vCLK vD\n"), "{text}");
         assert!(text.contains("reltol=1e-4 abstol=1e-16 chgtol=1e-18"), "{text}");

@@ -1,5 +1,5 @@
-use super::cells::{release, ArcPlan, Kind, CLEAR_STATES};
-use super::job::{list, times, Job, CHARGE_RELTOL, FINE_SOLVER, START, TABLE_SOLVER};
+use super::cells::{latch_close, release, ArcPlan, Kind, CLEAR_STATES};
+use super::job::{charge_chgtol, list, times, Job, CHARGE_RELTOL, FINE_SOLVER, START, TABLE_SOLVER};
 use super::second::Check;
 use super::stimulus::{Ramp, Wave};
 use super::timing::keep_larger;
@@ -47,8 +47,10 @@ pub fn output_power(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: &[Poin
 
 // each input toggles while Q holds
 pub fn input_plan(kind: &Kind, start: f64, slot: f64) -> Option<(Vec<Wave>, Vec<(String, f64)>)> {
-    if let Kind::ClockGate { .. } = kind {
-        return gate_input_plan(kind, start, slot);
+    match kind {
+        Kind::ClockGate { .. } => return gate_input_plan(kind, start, slot),
+        Kind::Flop { .. } | Kind::Latch { .. } => return storage_input_plan(kind, start, slot),
+        _ => {}
     }
     let Kind::FlopClear { clock, data, clear, .. } = kind else { return None };
     let at = |k: f64| start + k * slot;
@@ -64,6 +66,28 @@ pub fn input_plan(kind: &Kind, start: f64, slot: f64) -> Option<(Vec<Wave>, Vec<
         (format!("{data}_fall"), at(3.0)),
         (format!("{clear}_fall"), at(4.0)),
         (format!("{clear}_rise"), at(5.0)),
+    ];
+    Some((waves, windows))
+}
+
+// The clock or GATE toggles with D low, then D toggles with the clock low or the latch shut, so Q stays low.
+// A flop without clear is loaded with that zero by a clock pulse ahead of the first window, and a latch that starts open holds it.
+fn storage_input_plan(kind: &Kind, start: f64, slot: f64) -> Option<(Vec<Wave>, Vec<(String, f64)>)> {
+    let at = |k: f64| start + k * slot;
+    let (clock, data, opening) = match kind {
+        Kind::Flop { clock, data, .. } => (clock, data, Wave::new(clock, false).toggled(&[0.1 * start, 0.35 * start])),
+        Kind::Latch { enable, data, .. } => (enable, data, Wave::new(enable, true).to(latch_close(start), false, Ramp::Side)),
+        _ => return None,
+    };
+    let waves = vec![
+        opening.to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Measured),
+        Wave::new(data, false).to(at(2.0), true, Ramp::Measured).to(at(3.0), false, Ramp::Measured),
+    ];
+    let windows = vec![
+        (format!("{clock}_rise"), at(0.0)),
+        (format!("{clock}_fall"), at(1.0)),
+        (format!("{data}_rise"), at(2.0)),
+        (format!("{data}_fall"), at(3.0)),
     ];
     Some((waves, windows))
 }
@@ -144,6 +168,7 @@ impl<'a> Job<'a> {
         let column = |end: f64| times(edges.iter().map(|(_, from)| from + end));
         let mut params = self.common_params();
         params.insert("reltol".into(), CHARGE_RELTOL.into());
+        params.insert("chgtol".into(), charge_chgtol(&self.kind).into());
         params.insert("sources".into(), self.sources(&waves));
         params.insert("output".into(), output.clone());
         params.insert("load".into(), format!("{:e}", self.config.grid.load_min_ff * 1e-15));
@@ -208,7 +233,7 @@ pub fn held_low(swing: f64, vdd: f64, swing_pct: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, needs_each, scan_gate};
+    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, latch, needs_each, plain_flop, scan_gate};
     use crate::config::Config;
 
     #[test]
@@ -238,6 +263,29 @@ mod tests {
             }
         }
         assert!(input_plan(&buffer(), 1e-9, 1e-8).is_none());
+    }
+
+    // Q is loaded low ahead of the first window and never sees D high at a clock edge or through the open latch
+    #[test]
+    fn flop_and_latch_inputs_toggle_with_q_held_low() {
+        let (start, slot) = (1e-9, 1e-8);
+        for (kind, clock) in [(plain_flop(), "CLK"), (latch(), "GATE")] {
+            let (waves, windows) = input_plan(&kind, start, slot).unwrap();
+            let wave = |pin: &str| waves.iter().find(|wave| wave.node == pin).unwrap();
+            let names: Vec<&str> = windows.iter().map(|(edge, _)| edge.as_str()).collect();
+            assert_eq!(names, [format!("{clock}_rise"), format!("{clock}_fall"), "D_rise".into(), "D_fall".into()]);
+            let (clock_wave, data) = (wave(clock), wave("D"));
+            assert!(clock_wave.edges.iter().all(|edge| !data.level_at(edge.0)), "{clock} moves with D high");
+            assert!(data.edges.iter().all(|edge| !clock_wave.level_at(edge.0)), "D moves with {clock} high");
+            let before: Vec<&(f64, bool, Ramp)> = clock_wave.edges.iter().filter(|edge| edge.0 < start).collect();
+            assert!(!before.is_empty() && !clock_wave.level_at(start - 1e-12), "{clock} must load Q low before the first window");
+            assert!(before.iter().all(|edge| edge.2 == Ramp::Side));
+        }
+        assert!(wave_starts_high(&latch()) && !wave_starts_high(&plain_flop()));
+    }
+
+    fn wave_starts_high(kind: &Kind) -> bool {
+        input_plan(kind, 1e-9, 1e-8).unwrap().0[0].high
     }
 
     // no edge may open the latch to a one while CLK is high, which would pulse GCLK
@@ -272,7 +320,7 @@ mod tests {
         assert_eq!(params["edge_ends"], "9.500000e-9 1.800000e-8 2.650000e-8 3.500000e-8 4.350000e-8 5.200000e-8");
         assert_eq!(params["slews"], "5e-12 1.129e-11 2.551e-11 5.762e-11 1.302e-10 2.94e-10 6.641e-10 1.5e-9");
         assert_eq!((params["first"].as_str(), params["tstop"].as_str(), params["reltol"].as_str()), ("1.000000e-9", "5.200000e-8", "1e-4"));
-        let keys = ["edges", "edge_starts", "edge_ends", "slews", "first", "output", "load", "reltol", "tstep", "tstop", "sources"];
+        let keys = ["edges", "edge_starts", "edge_ends", "slews", "first", "output", "load", "reltol", "chgtol", "tstep", "tstop", "sources"];
         let text = needs_each("input_power.sp", params, &keys);
         assert!(text.contains("  foreach edge CLK_rise CLK_fall D_rise D_fall RESET_B_fall RESET_B_rise\n"), "{text}");
         assert!(text.contains("reltol=1e-4 chgtol=1e-18"), "{text}");

@@ -1,8 +1,8 @@
 # igrc
 
-igrc characterises the sky130_fd_sc_hd flops and clock gates in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. Driver models for the output pins are planned to follow. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read only for its header.
+igrc characterises the sky130_fd_sc_hd flops, latch, clock gates and clock buffers in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. Driver models for the output pins are planned to follow. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read only for its header.
 
-The characterisation of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at the tt, ss and ff corners is built, with delays, transitions, pin capacitance, leakage and internal power for both cells and the setup, hold, recovery, removal and pulse width constraints of dfrtp_4. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The clock gates and the other cells in the Liberty, the wire check (part 3 of use case 1, which holds the reduced nets to the ladders in ngspice) and the driver models are not built yet.
+The characterisation of all eleven cells of the specification at the tt, ss and ff corners is built: the flops dfrtp_4, dfxtp_1 and dfxbp_1 (with Q_N), the latch dlxtp_1, the clock gates dlclkp_2 and sdlclkp_4, and clkbuf_1, _2, _4, _8 and _16. Each has delays, transitions, pin capacitance, leakage and internal power, and each storage cell its setup, hold, recovery, removal and pulse width constraints. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The wire check (part 3 of use case 1, which holds the reduced nets to the ladders in ngspice) and the driver models are not built yet.
 
 ## Requirements
 
@@ -26,7 +26,7 @@ cargo run --release -- run
 cargo test --release
 ```
 
-`igrc run` is the main job. On its built-in defaults it runs `igrc kit`, then `igrc characterise` of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at tt, ss and ff, then `igrc wires` and `igrc reduce` of both wire sets. It writes one library per cell and corner as lib/CORNER/CELL.lib, one merged library per corner in build/merged/, the ladders in build/wires/, the SPEF of every net in build/spef/, and reports/wires.md and reports/reduction.md. `cargo test --release` runs the tests.
+`igrc run` is the main job. On its built-in defaults it runs `igrc kit`, then `igrc characterise` of the eleven cells at tt, ss and ff, then `igrc wires` and `igrc reduce` of both wire sets. It writes one library per cell and corner as lib/CORNER/CELL.lib, one merged library per corner in build/merged/, the ladders in build/wires/, the SPEF of every net in build/spef/, and reports/wires.md and reports/reduction.md. `cargo test --release` runs the tests.
 
 | command | purpose |
 | --- | --- |
@@ -77,6 +77,8 @@ Each committed report names the run that made it. reports/between.md comes from 
 The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
 In CI run ci-20261220T020045Z the sign-off ended with SIGNOFF OPEN: rebuilt, logic, arcs (135 of 135 items, delays, transitions, constraints, capacitance, leakage and energy at the three corners) and reference passed, and liberty failed only on the nine cells that are not characterised yet, each listed on signoff/pending. The lock check had nothing to compare in that run's clone. The kit median error of delays and transitions was 19.8% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 29.6 CPU-minutes of the 60 allowed, on an 8-core machine that was running other simulations at the same time (reports/benchmark.md).
+
+The Liberty of dfxtp_1, dfxbp_1 and dlxtp_1 comes from run local-20261220T100414Z, that of clkbuf_1 and of clkbuf_16 at ff from run local-20261220T092913Z, and that of clkbuf_2, clkbuf_4 and of clkbuf_16 at tt and ss from run local-20261220T092153Z. A local sign-off of these files with the committed Liberty of the other four cells passed liberty (111 of 111 items), logic (36 of 36), arcs (691 of 691) and reference, with a kit median error of 22.7% at tt and 22.1% at ff. Its rebuilt check failed only on the leakage and internal power of the three sample cells, because their committed files predate the leakage decks at gmin 1e-15. Their delays, transitions, constraints and capacitances rebuilt unchanged.
 
 ## CI
 
