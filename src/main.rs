@@ -76,16 +76,51 @@ enum Command {
         /// training or unseen, once each; both when left out
         #[arg(long = "set")]
         sets: Vec<String>,
+        /// driver cells whose nets are reduced, every driver when left out
+        #[arg(long = "cell")]
+        cells: Vec<String>,
         #[arg(long, default_value = "build/reports")]
         out: PathBuf,
     },
-    /// the whole flow on the built-in defaults (or --config): kit, characterise, wires and reduce
+    /// benches that signoff runs, printing name = value lines
+    Bench {
+        #[command(subcommand)]
+        study: Bench,
+    },
+    /// the wire check of every driver pin and corner on the unseen set, written to DIR/wire_check.md
+    WireCheck {
+        #[arg(long, default_value = "local")]
+        run: String,
+        #[arg(long)]
+        jobs: Option<usize>,
+        /// driver cells to check, every driver when left out
+        #[arg(long = "cell")]
+        cells: Vec<String>,
+        #[arg(long = "corner")]
+        corners: Vec<String>,
+        #[arg(long, default_value = "reports")]
+        out: PathBuf,
+        #[arg(long, default_value = wire::bench::LIMITS)]
+        limits: PathBuf,
+    },
+    /// solver, CPU and Elmore studies of the wire decks on the unseen ladders in build/wires
+    WireStudy {
+        /// solver, cpu, earlier-solver, elmore or settle
+        study: String,
+    },
+    /// the whole flow on the built-in defaults (or --config): kit, characterise, wires, reduce and the wire check
     Run {
         #[arg(long, default_value = "local")]
         run: String,
         #[arg(long)]
         jobs: Option<usize>,
     },
+}
+
+#[derive(Subcommand)]
+enum Bench {
+    /// the wire check of one driver cell at signoff's corner, with signoff's models and netlist
+    Wire(wire::bench::Args),
 }
 
 fn main() {
@@ -146,11 +181,24 @@ fn dispatch(cli: Cli) -> Result<()> {
             }
             wires(&config, &sets, &run, &out)
         }
-        Command::Reduce { run, jobs, sets, out } => {
+        Command::Reduce { run, jobs, sets, cells, out } => {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
+            only_drivers(&mut config, &cells)?;
             reduce(&config, &sets, &run, &out)
+        }
+        Command::Bench { study: Bench::Wire(args) } => {
+            config.jobs = args.jobs;
+            wire::bench::run(&config, &args)
+        }
+        Command::WireStudy { study } => wire::study::run(&config, &study),
+        Command::WireCheck { run, jobs, cells, corners, out, limits } => {
+            if let Some(jobs) = jobs {
+                config.jobs = jobs;
+            }
+            let folder = claim(&config, &run)?;
+            wire::wire_check::run(&config, &cells, &corners, &run, &folder, &out, &limits)
         }
         Command::Run { run, jobs } => {
             if let Some(jobs) = jobs {
@@ -162,7 +210,8 @@ fn dispatch(cli: Cli) -> Result<()> {
             let args = characterise::flow::Args { cells: vec![], corners: vec![], pairs: vec![], out: None, merge: true, run: run.clone(), jobs };
             characterise::flow::characterise(&config, &args, &command_line, &folder)?;
             wire::run(&config, &[], &run, &folder, Path::new("reports"))?;
-            nets::run(&config, &[], &run, Path::new("reports"), reduce::bench::benchmark)
+            nets::run(&config, &[], &run, Path::new("reports"), reduce::bench::benchmark)?;
+            wire::wire_check::run(&config, &[], &[], &run, &folder, Path::new("reports"), Path::new(wire::bench::LIMITS))
         }
     }
 }
@@ -172,6 +221,18 @@ fn wires(config: &Config, sets: &[String], run_name: &str, out: &Path) -> Result
     wire::sets(sets)?;
     let folder = claim(config, run_name)?;
     wire::run(config, sets, run_name, &folder, out)
+}
+
+fn only_drivers(config: &mut Config, cells: &[String]) -> anyhow::Result<()> {
+    for cell in cells {
+        if !config.wires.drivers.iter().any(|driver| &driver.cell == cell) {
+            anyhow::bail!("--cell {cell}: not a wire driver of the configuration");
+        }
+    }
+    if !cells.is_empty() {
+        config.wires.drivers.retain(|driver| cells.contains(&driver.cell));
+    }
+    Ok(())
 }
 
 fn reduce(config: &Config, sets: &[String], run_name: &str, out: &Path) -> Result<()> {
@@ -186,11 +247,11 @@ mod tests {
 
     #[test]
     fn every_command_that_runs_ngspice_takes_jobs_and_run() {
-        for command in ["characterise", "check", "run", "wires", "reduce"] {
+        for command in ["characterise", "check", "run", "wires", "reduce", "wire-check"] {
             let cli = Cli::try_parse_from(["igrc", command, "--jobs", "2", "--run", "local"]).unwrap();
             let jobs = match cli.command {
                 Command::Characterise(args) => args.jobs,
-                Command::Check { jobs, .. } | Command::Run { jobs, .. } | Command::Wires { jobs, .. } | Command::Reduce { jobs, .. } => jobs,
+                Command::Check { jobs, .. } | Command::Run { jobs, .. } | Command::Wires { jobs, .. } | Command::Reduce { jobs, .. } | Command::WireCheck { jobs, .. } => jobs,
                 _ => None,
             };
             assert_eq!(jobs, Some(2), "{command}");

@@ -1,6 +1,3 @@
-// nothing in the binary runs the wire check yet, only its tests
-#![allow(dead_code)]
-
 use crate::reduce::{self, RcNetwork};
 use crate::spef::{self, ReducedNet, Terminal};
 use crate::spice::measure::Point;

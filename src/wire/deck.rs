@@ -1,6 +1,3 @@
-// nothing in the binary runs the wire decks yet, only their tests
-#![allow(dead_code)]
-
 use crate::characterise::{grid, ramp_factor, threshold_params, Solver};
 use crate::config::{Config, Grid};
 use crate::kit;

@@ -1,6 +1,3 @@
-// nothing in the binary runs the Elmore deck yet, only its tests
-#![allow(dead_code)]
-
 use crate::reduce::{self, RcNetwork};
 use crate::spice::measure::parse_points;
 use crate::spice::runner::{run_deck, Usage};

@@ -1,3 +1,4 @@
+pub mod bench;
 pub mod check;
 pub mod deck;
 pub mod elmore;
@@ -7,9 +8,9 @@ pub mod layout;
 pub mod magic;
 pub mod second;
 pub mod stimulus;
-#[cfg(test)]
-mod study;
+pub mod study;
 pub mod tech;
+pub mod wire_check;
 
 use crate::config::{Config, Driver, WireSet};
 use crate::kit;

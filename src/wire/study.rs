@@ -1,48 +1,57 @@
-// Ignored in the suite, because they read the ladders that igrc wires --set unseen leaves in build/wires.
-// Run them with: cargo test --release wire::study -- --ignored --nocapture --test-threads=1
-
 use crate::characterise::Solver;
 use crate::config::Config;
 use crate::spef::ReducedNet;
 use crate::spice::measure::Point;
+use crate::wire::bench::receiver_pin;
 use crate::wire::check::{self, net_name, reduced_net, set_points, Bound};
 use crate::wire::deck::{Measured, WireBench};
 use crate::wire::ladder::Ladder;
+use anyhow::{bail, Context, Result};
 use std::path::{Path, PathBuf};
 
 const TIGHT: Solver = Solver { reltol: "1e-6", tstep: "0.5p" };
 
-fn folder(name: &str) -> PathBuf {
-    let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("build/study").join(name);
+pub const STUDIES: [&str; 5] = ["solver", "cpu", "earlier-solver", "elmore", "settle"];
+
+fn folder(config: &Config, name: &str) -> PathBuf {
+    let path = config.build_dir().join("study").join(name);
     let _ = std::fs::remove_dir_all(&path);
     path
 }
 
-fn bench<'a>(config: &'a Config, cell: &str, pin: &str, corner: &str, solver: Solver) -> WireBench<'a> {
-    let mut bench = WireBench::new(config, cell, pin, corner).unwrap();
-    bench.decks = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+fn bench<'a>(config: &'a Config, cell: &str, pin: &str, corner: &str, solver: Solver) -> Result<WireBench<'a>> {
+    let mut bench = WireBench::new(config, cell, pin, corner)?;
+    bench.decks = std::path::absolute("decks")?;
     bench.solver = solver;
-    bench
+    Ok(bench)
 }
 
-fn models(points: &[(Ladder, f64)]) -> Vec<ReducedNet> {
-    let pin = check::tests::clkbuf_8_pin();
-    points.iter().map(|(ladder, load)| reduced_net(ladder, *load, pin).unwrap()).collect()
+// reduced here from the ladders, which is the network that igrc reduce writes
+fn models(config: &Config, points: &[(Ladder, f64)]) -> Result<Vec<ReducedNet>> {
+    let pin = receiver_pin(config)?;
+    points.iter().map(|(ladder, load)| reduced_net(ladder, *load, pin)).collect()
 }
 
 // both decks side by side
-fn both(bench: &WireBench, points: &[(Ladder, f64)], nets: &[ReducedNet], root: &Path) -> (Measured, Measured) {
+fn both(bench: &WireBench, points: &[(Ladder, f64)], nets: &[ReducedNet], root: &Path) -> Result<(Measured, Measured)> {
     std::thread::scope(|scope| {
-        let model = scope.spawn(|| bench.run_model(nets, &root.join("model")).unwrap());
-        let reference = bench.run_reference(points, &root.join("reference")).unwrap();
-        (model.join().unwrap(), reference)
+        let model = scope.spawn(|| bench.run_model(nets, &root.join("model")));
+        let reference = bench.run_reference(points, &root.join("reference"))?;
+        let model = model.join().map_err(|_| anyhow::anyhow!("the model deck's thread panicked"))??;
+        Ok((model, reference))
     })
 }
 
-fn config() -> Config {
-    let config = Config { build: Path::new(env!("CARGO_MANIFEST_DIR")).join("build").display().to_string(), ..Config::default() };
-    crate::kit::verify(&config).unwrap();
-    config
+pub fn run(config: &Config, study: &str) -> Result<()> {
+    crate::kit::verify(config)?;
+    match study {
+        "solver" => solver_study(config),
+        "cpu" => cpu_per_driver_and_corner(config),
+        "earlier-solver" => cpu_at_the_earlier_solver_settings(config),
+        "elmore" => elmore_margin_of_the_unseen_points(config),
+        "settle" => a_slow_far_end_runs_again_with_a_longer_settle(config),
+        _ => bail!("wire study {study}: one of {}", STUDIES.join(", ")),
+    }
 }
 
 // worst absolute (ps) and relative (%) difference of one measure over the points
@@ -58,7 +67,7 @@ fn worst(candidate: &[Point], tight: &[Point], name: &str) -> (f64, f64) {
 
 // worst change of model minus reference against the tight settings, as a share of the wire bound
 fn worst_difference(candidate: (&[Point], &[Point]), tight: (&[Point], &[Point]), name: &str) -> f64 {
-    let bound = Bound::new(5.0, 2e-12).unwrap();
+    let bound = Bound { pct: 5.0, seconds: 2e-12 };
     let mut found = 0.0f64;
     for index in 0..candidate.0.len() {
         let moved = (candidate.0[index][name] - candidate.1[index][name]) - (tight.0[index][name] - tight.1[index][name]);
@@ -69,10 +78,7 @@ fn worst_difference(candidate: (&[Point], &[Point]), tight: (&[Point], &[Point])
 
 const MEASURES: [&str; 6] = ["near_to_far_rise", "near_to_far_fall", "far_slew_rise", "far_slew_fall", "input_to_far_rise", "input_to_far_fall"];
 
-#[test]
-#[ignore]
-fn solver_study() {
-    let config = config();
+fn solver_study(config: &Config) -> Result<()> {
     let picked = [
         "met1_s70", "met3_s70", "met1_s300", "met2_L150_450", "met4_s1200", "met1_s1200", "met2_L600_200", "met1_s2400",
     ];
@@ -84,22 +90,22 @@ fn solver_study() {
         Solver { reltol: "1e-3", tstep: "50p" },
     ];
     for (cell, pin, corner) in [("sky130_fd_sc_hd__dfrtp_4", "Q", "tt"), ("sky130_fd_sc_hd__sdlclkp_4", "GCLK", "ss")] {
-        let all = set_points(&config, "unseen", cell, pin).unwrap();
+        let all = set_points(config, "unseen", cell, pin)?;
         let points: Vec<(Ladder, f64)> = picked
             .iter()
             .enumerate()
             .map(|(index, wire)| {
                 let load = if index % 2 == 0 { 5e-15 } else { 25e-15 };
-                all.iter().find(|(ladder, found)| ladder.name.ends_with(wire) && (found - load).abs() < 1e-20).unwrap().clone()
+                all.iter().find(|(ladder, found)| ladder.name.ends_with(wire) && (found - load).abs() < 1e-20).cloned().with_context(|| format!("no unseen point {wire} at {load:e} F"))
             })
-            .collect();
-        let nets = models(&points);
-        let root = folder(&format!("solver_{corner}_{cell}"));
-        let tight = both(&bench(&config, cell, pin, corner, TIGHT), &points, &nets, &root.join("tight"));
+            .collect::<Result<_>>()?;
+        let nets = models(config, &points)?;
+        let root = folder(config, &format!("solver_{corner}_{cell}"));
+        let tight = both(&bench(config, cell, pin, corner, TIGHT)?, &points, &nets, &root.join("tight"))?;
         println!("{cell} {pin} at {corner}, {} points; tight settings reltol {} step {}: model {:.1} s, reference {:.1} s", points.len(), TIGHT.reltol, TIGHT.tstep, tight.0.usage.cpu_seconds, tight.1.usage.cpu_seconds);
         println!("reltol\tstep\tmodel_s\treference_s\tmeasure\tmodel_ps\tmodel_pct\treference_ps\treference_pct\tdifference_share");
         for solver in candidates {
-            let found = both(&bench(&config, cell, pin, corner, solver), &points, &nets, &root.join(format!("{}_{}", solver.reltol, solver.tstep)));
+            let found = both(&bench(config, cell, pin, corner, solver)?, &points, &nets, &root.join(format!("{}_{}", solver.reltol, solver.tstep)))?;
             for name in MEASURES {
                 let (model_ps, model_pct) = worst(&found.0.points, &tight.0.points, name);
                 let (reference_ps, reference_pct) = worst(&found.1.points, &tight.1.points, name);
@@ -122,23 +128,21 @@ fn solver_study() {
             );
         }
     }
+    Ok(())
 }
 
 // model and reference of every unseen point, per driver and corner
-#[test]
-#[ignore]
-fn cpu_per_driver_and_corner() {
-    let config = config();
-    let bound = Bound::new(5.0, 2e-12).unwrap();
+fn cpu_per_driver_and_corner(config: &Config) -> Result<()> {
+    let bound = Bound::new(5.0, 2e-12)?;
     println!("driver\tcorner\tpoints\tmodel_s\treference_s\ttotal_s\tmodel_decks\treference_decks\tdelay_share\tslew_share\tinput_to_far_pct");
     for (cell, pin) in [("sky130_fd_sc_hd__dfrtp_4", "Q"), ("sky130_fd_sc_hd__sdlclkp_4", "GCLK")] {
-        let points = set_points(&config, "unseen", cell, pin).unwrap();
-        let nets = models(&points);
+        let points = set_points(config, "unseen", cell, pin)?;
+        let nets = models(config, &points)?;
         for corner in ["tt", "ss", "ff"] {
-            let bench = bench(&config, cell, pin, corner, crate::wire::deck::WIRE_SOLVER);
-            let (model, reference) = both(&bench, &points, &nets, &folder(&format!("cpu_{corner}_{cell}")));
+            let bench = bench(config, cell, pin, corner, crate::wire::deck::WIRE_SOLVER)?;
+            let (model, reference) = both(&bench, &points, &nets, &folder(config, &format!("cpu_{corner}_{cell}")))?;
             let names: Vec<String> = nets.iter().map(|net| net.name.clone()).collect();
-            let figures = check::figures(&names, &model.points, &reference.points, bound).unwrap();
+            let figures = check::figures(&names, &model.points, &reference.points, bound)?;
             println!(
                 "{cell} {pin}\t{corner}\t{}\t{:.1}\t{:.1}\t{:.1}\t{}\t{}\t{:.4}\t{:.4}\t{:.4}",
                 points.len(),
@@ -154,55 +158,48 @@ fn cpu_per_driver_and_corner() {
             println!("{}", figures.describe());
         }
     }
+    Ok(())
 }
 
 // the same 44 points at the solver settings of the earlier deck, reltol 1e-4 and a 5 ps step
-#[test]
-#[ignore]
-fn cpu_at_the_earlier_solver_settings() {
-    let config = config();
+fn cpu_at_the_earlier_solver_settings(config: &Config) -> Result<()> {
     let (cell, pin) = ("sky130_fd_sc_hd__dfrtp_4", "Q");
-    let points = set_points(&config, "unseen", cell, pin).unwrap();
-    let nets = models(&points);
-    let bench = bench(&config, cell, pin, "tt", Solver { reltol: "1e-4", tstep: "5p" });
-    let (model, reference) = both(&bench, &points, &nets, &folder("cpu_earlier_tt"));
+    let points = set_points(config, "unseen", cell, pin)?;
+    let nets = models(config, &points)?;
+    let bench = bench(config, cell, pin, "tt", Solver { reltol: "1e-4", tstep: "5p" })?;
+    let (model, reference) = both(&bench, &points, &nets, &folder(config, "cpu_earlier_tt"))?;
     println!("{cell} {pin} at tt, reltol 1e-4, step 5p: model {:.1} s, reference {:.1} s", model.usage.cpu_seconds, reference.usage.cpu_seconds);
+    Ok(())
 }
 
 // the Elmore margin of every unseen point, and the crossings against a ten times finer step at reltol 1e-8
-#[test]
-#[ignore]
-fn elmore_margin_of_the_unseen_points() {
-    let config = config();
-    let pin = check::tests::clkbuf_8_pin();
-    let decks = Path::new(env!("CARGO_MANIFEST_DIR")).join("decks");
+fn elmore_margin_of_the_unseen_points(config: &Config) -> Result<()> {
+    let pin = receiver_pin(config)?;
+    let decks = std::path::absolute("decks")?;
     for (cell, driver_pin) in [("sky130_fd_sc_hd__dfrtp_4", "Q"), ("sky130_fd_sc_hd__sdlclkp_4", "GCLK")] {
-        let points = set_points(&config, "unseen", cell, driver_pin).unwrap();
-        let margin = crate::wire::elmore::run(&points, pin, &decks, &folder(&format!("elmore_{cell}"))).unwrap();
+        let points = set_points(config, "unseen", cell, driver_pin)?;
+        let margin = crate::wire::elmore::run(&points, pin, &decks, &folder(config, &format!("elmore_{cell}")))?;
         let share = margin.nodes.iter().map(|node| node.margin() / node.elmore).fold(f64::INFINITY, f64::min);
         print!("{cell} {driver_pin}: {}", margin.line());
         println!("least margin at {} node {}, Elmore {:e} s; least margin over Elmore delay {share:.4}; {:.1} CPU s", margin.least.point, margin.least.node, margin.least.elmore, margin.usage.cpu_seconds);
-        let finer = crate::wire::elmore::run_with(&points, pin, &decks, &folder(&format!("elmore_fine_{cell}")), "1e-8", 0.1 * crate::wire::elmore::STEP_SHARE, crate::wire::elmore::STOP_PAST_ELMORE).unwrap();
+        let finer = crate::wire::elmore::run_with(&points, pin, &decks, &folder(config, &format!("elmore_fine_{cell}")), "1e-8", 0.1 * crate::wire::elmore::STEP_SHARE, crate::wire::elmore::STOP_PAST_ELMORE)?;
         let worst = margin.nodes.iter().zip(&finer.nodes).map(|(node, fine)| ((node.crossing - fine.crossing) / fine.crossing).abs()).fold(0.0, f64::max);
         let worst_seconds = margin.nodes.iter().zip(&finer.nodes).map(|(node, fine)| (node.crossing - fine.crossing).abs()).fold(0.0, f64::max);
         println!("crossings against the finer run: at most {:.2e} of the crossing, {worst_seconds:.2e} s; finer run {:.1} CPU s", worst, finer.usage.cpu_seconds);
     }
+    Ok(())
 }
 
 // the weakest driver at ss, whose 2400 um met1 wire needs more than the first settle
-#[test]
-#[ignore]
-fn a_slow_far_end_runs_again_with_a_longer_settle() {
-    let config = config();
+fn a_slow_far_end_runs_again_with_a_longer_settle(config: &Config) -> Result<()> {
     let (cell, pin) = ("sky130_fd_sc_hd__dfxtp_1", "Q");
-    let points: Vec<(Ladder, f64)> = set_points(&config, "unseen", cell, pin)
-        .unwrap()
+    let points: Vec<(Ladder, f64)> = set_points(config, "unseen", cell, pin)?
         .into_iter()
         .filter(|(ladder, load)| (ladder.name.ends_with("met1_s70") && *load < 10e-15) || (ladder.name.ends_with("met1_s2400") && *load > 10e-15))
         .collect();
-    let nets = models(&points);
-    let bench = bench(&config, cell, pin, "ss", crate::wire::deck::WIRE_SOLVER);
-    let (model, reference) = both(&bench, &points, &nets, &folder("settle_ss_dfxtp_1"));
+    let nets = models(config, &points)?;
+    let bench = bench(config, cell, pin, "ss", crate::wire::deck::WIRE_SOLVER)?;
+    let (model, reference) = both(&bench, &points, &nets, &folder(config, "settle_ss_dfxtp_1"))?;
     for (index, net) in nets.iter().enumerate() {
         println!(
             "{}: near_to_far_rise {:.3} / {:.3} ps, far_slew_rise {:.1} / {:.1} ps (model / reference)",
@@ -214,4 +211,5 @@ fn a_slow_far_end_runs_again_with_a_longer_settle() {
         );
     }
     println!("decks: model {}, reference {}; CPU s: model {:.1}, reference {:.1}", model.usage.processes, reference.usage.processes, model.usage.cpu_seconds, reference.usage.cpu_seconds);
+    Ok(())
 }
