@@ -13,7 +13,7 @@ use std::path::{Path, PathBuf};
 pub const SET: &str = "unseen";
 pub const LIMITS: &str = "signoff/igrc.limits.toml";
 
-#[derive(clap::Args, Debug)]
+#[derive(clap::Args, Clone, Debug)]
 pub struct Args {
     #[arg(long)]
     pub cell: String,
@@ -109,7 +109,8 @@ pub fn run_pin(bench: &WireBench, points: &[(Ladder, f64)], spef: &Path, folder:
             (model.join().unwrap_or_else(|_| Err(anyhow::anyhow!("the model deck's thread panicked"))), reference)
         })
     } else {
-        (bench.run_model(&nets, &folder.join("model")), bench.run_reference(points, &folder.join("reference")))
+        let model = bench.run_model(&nets, &folder.join("model"))?;
+        (Ok(model), bench.run_reference(points, &folder.join("reference")))
     };
     let (model, reference) = (model?, reference?);
     keep(&folder.join("model.json"), bench, &names, &model)?;
@@ -204,7 +205,8 @@ fn netlist_holds(text: &str, shown: &str, cell: &crate::model::KitCell) -> Resul
     Ok(())
 }
 
-pub fn run(config: &Config, args: &Args) -> Result<()> {
+// every file is read before the first deck runs
+pub fn measure(config: &Config, args: &Args) -> Result<Vec<PinRun>> {
     let corner = from_env(&args.corner, "SIGNOFF_CORNER", "--corner")?;
     same_corner(config, &corner)?;
     let header = existing(&args.header, "SIGNOFF_HEADER", "--header")?;
@@ -227,11 +229,11 @@ pub fn run(config: &Config, args: &Args) -> Result<()> {
     let spef = config.build_dir().join("spef");
     let root = std::path::absolute(&args.run_dir)?;
 
-    // every file is read before the first deck runs
     let mut prepared = Vec::new();
     for pin in &pins {
         let mut bench = WireBench::new(config, &args.cell, pin, &corner)?;
         bench.models = format!(".include \"{}\"", header.display());
+        bench.decks = std::path::absolute(&bench.decks)?;
         netlist_holds(&netlist_text, &shown, &bench.cell)?;
         netlist_holds(&netlist_text, &shown, &bench.receiver)?;
         bench.cell.netlist = shown.clone();
@@ -251,6 +253,11 @@ pub fn run(config: &Config, args: &Args) -> Result<()> {
         }
         runs.push(run);
     }
+    Ok(runs)
+}
+
+pub fn run(config: &Config, args: &Args) -> Result<()> {
+    let runs = measure(config, args)?;
     let (worst, margin) = worst_over(&runs)?;
     let cpu: f64 = runs.iter().map(PinRun::cpu_seconds).sum();
     print!("{}", lines(&worst, margin, cpu));
@@ -319,6 +326,43 @@ mod tests {
             assert_eq!(found.input_to_far_pct.point, first.input_to_far_pct.point);
         }
         assert!(worst_over(&[]).is_err());
+    }
+
+    // every file is read before a deck runs, so nothing is left in the run folder
+    #[test]
+    fn the_bench_stops_on_a_missing_or_garbled_file_before_any_deck() {
+        use crate::wire::check::tests::{bench_args, prepared};
+        let prepared = prepared("bench_files", &[("met1", vec![70.0])]);
+        let (config, build) = (&prepared.config, &prepared.build);
+        let args = bench_args(&prepared);
+        let fails = |args: &Args| format!("{:#}", measure(config, args).err().expect("the bench must fail"));
+
+        let error = fails(&Args { header: Some(build.join("nokit.spice")), ..args.clone() });
+        assert!(error.contains("nokit.spice: missing (--header)"), "{error}");
+        let error = fails(&Args { netlist: Some(build.join("kit/cells/sky130_fd_sc_hd__dfrtp_4.sp")), ..args.clone() });
+        assert!(error.contains("no .subckt sky130_fd_sc_hd__clkbuf_8"), "{error}");
+        let error = fails(&Args { cell: "nokit".into(), ..args.clone() });
+        assert!(error.contains("nokit drives no wire"), "{error}");
+        let error = fails(&Args { pins: vec!["Q_N".into()], ..args.clone() });
+        assert!(error.contains("sky130_fd_sc_hd__dfrtp_4 Q_N is not a wire driver"), "{error}");
+
+        let spef = build.join("spef/dfrtp_4_Q_met1_s70_c25.rnet.spef");
+        let written = std::fs::read_to_string(&spef).unwrap();
+        std::fs::remove_file(&spef).unwrap();
+        let error = fails(&args);
+        assert!(error.contains("dfrtp_4_Q_met1_s70_c25.rnet.spef: cannot read"), "{error}");
+        let garbled = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/cases/wire_check/garbled.rnet.spef")).unwrap();
+        std::fs::write(&spef, garbled.replace("wire300", "dfrtp_4_Q_met1_s70_c25")).unwrap();
+        let error = fails(&args);
+        assert!(error.contains("dfrtp_4_Q_met1_s70_c25.rnet.spef:29:"), "{error}");
+        std::fs::write(&spef, written).unwrap();
+
+        let ladder = build.join("wires/dfrtp_4_Q_met1_s70.json");
+        std::fs::remove_file(&ladder).unwrap();
+        let error = fails(&args);
+        assert!(error.contains("dfrtp_4_Q_met1_s70.json: cannot read the ladder"), "{error}");
+        assert!(!args.run_dir.exists());
+        let _ = std::fs::remove_dir_all(build);
     }
 
     #[test]

@@ -1,7 +1,7 @@
 use crate::reduce::{self, RcNetwork};
 use crate::spef::{self, ReducedNet, Terminal};
 use crate::spice::measure::Point;
-use crate::wire::deck::{model_values, Measured, WireBench};
+use crate::wire::deck::model_values;
 use crate::wire::ladder::{self, Ladder};
 use anyhow::{bail, ensure, Context, Result};
 use std::path::{Path, PathBuf};
@@ -193,28 +193,11 @@ pub fn set_points(config: &crate::config::Config, set: &str, cell: &str, pin: &s
     Ok(points)
 }
 
-pub struct DriverCheck {
-    pub nets: Vec<ReducedNet>,
-    pub model: Measured,
-    pub reference: Measured,
-    pub figures: Figures,
-}
-
-// both runs and their figures
-pub fn check_driver(bench: &WireBench, points: &[(Ladder, f64)], spef_folder: &Path, folder: &Path, bound: Bound) -> Result<DriverCheck> {
-    let nets = read_models(points, spef_folder)?;
-    let model = bench.run_model(&nets, folder)?;
-    let reference = bench.run_reference(points, folder)?;
-    let names: Vec<String> = nets.iter().map(|net| net.name.clone()).collect();
-    let figures = figures(&names, &model.points, &reference.points, bound)?;
-    Ok(DriverCheck { nets, model, reference, figures })
-}
-
 #[cfg(test)]
 pub(crate) mod tests {
     use super::*;
     use crate::wire::deck::tests::{bent, straight};
-    use crate::wire::deck::MODEL_GAIN_TOLERANCE;
+    use crate::wire::deck::{WireBench, MODEL_GAIN_TOLERANCE};
 
     fn bound() -> Bound {
         Bound::new(5.0, 2e-12).unwrap()
@@ -370,12 +353,12 @@ pub(crate) mod tests {
         let folder = crate::wire::deck::tests::scratch("spef_cases");
         std::fs::create_dir_all(&folder).unwrap();
         let points = vec![(straight(), 25e-15)];
-        let error = format!("{:#}", check_driver(&bench, &points, &folder, &folder.join("run"), bound()).err().expect("a missing file must fail"));
+        let error = format!("{:#}", crate::wire::bench::run_pin(&bench, &points, &folder, &folder.join("run"), bound(), 1, None).err().expect("a missing file must fail"));
         assert!(error.contains("dfrtp_4_Q_met1_s300_c25.rnet.spef: cannot read"), "{error}");
 
         let garbled = std::fs::read_to_string(case("garbled.rnet.spef")).unwrap().replace("wire300", "dfrtp_4_Q_met1_s300_c25");
         std::fs::write(reduced_path(&folder, "dfrtp_4_Q_met1_s300_c25"), garbled).unwrap();
-        let error = format!("{:#}", check_driver(&bench, &points, &folder, &folder.join("run"), bound()).err().expect("a garbled file must fail"));
+        let error = format!("{:#}", crate::wire::bench::run_pin(&bench, &points, &folder, &folder.join("run"), bound(), 1, None).err().expect("a garbled file must fail"));
         assert!(error.contains("dfrtp_4_Q_met1_s300_c25.rnet.spef:29:"), "{error}");
         assert!(!folder.join("run").exists());
         let _ = std::fs::remove_dir_all(&folder);
@@ -433,40 +416,109 @@ pub(crate) mod tests {
         lines.join("\n")
     }
 
-    // The second point runs on altered values only, so a lost alterparam shows there.
-    #[test]
-    fn model_deck_matches_a_hand_built_deck() {
-        let build = crate::wire::deck::tests::scratch("model");
-        let config = crate::config::Config { build: build.display().to_string(), ..Default::default() };
-        crate::kit::run(&config).unwrap();
-        let mut bench = WireBench::new(&config, "sky130_fd_sc_hd__dfrtp_4", "Q", "tt").unwrap();
-        bench.decks = crate::wire::deck::tests::decks();
-        let points = vec![(fixture("dfrtp_4_Q_met1_s70"), 5e-15), (fixture("dfrtp_4_Q_met2_L600_200"), 25e-15)];
-        let written = write_models(&points, &build.join("spef"));
-        let checked = check_driver(&bench, &points, &build.join("spef"), &build.join("run/check"), bound()).unwrap();
-        for (read, written) in checked.nets.iter().zip(&written) {
-            assert!((read.r - written.r).abs() < 1e-8 * written.r && (read.poles[1] - written.poles[1]).abs() < 1e-8 * written.poles[1].abs(), "{read:?}");
-        }
-        let measured = &checked.model;
-        assert_eq!((measured.usage.processes, measured.usage.simulations), (1, 2));
-        assert_eq!((checked.reference.usage.processes, checked.reference.usage.simulations), (1, 2));
-        assert!(checked.figures.passes(), "{}", checked.figures.describe());
+    // A scratch build as CI leaves it for the bench: igrc kit, the ladders of a small unseen set in
+    // build/wires and their reduced SPEF in build/spef, with a model header and a netlist of both
+    // cells as signoff writes them.
+    pub(crate) struct Prepared {
+        pub build: PathBuf,
+        pub config: crate::config::Config,
+        pub header: PathBuf,
+        pub netlist: PathBuf,
+    }
 
+    pub(crate) fn prepared(name: &str, wires: &[(&str, Vec<f64>)]) -> Prepared {
+        use crate::config::{Shapes, WireSet};
+        let build = crate::wire::deck::tests::scratch(name);
+        let mut config = crate::config::Config { build: build.display().to_string(), ..Default::default() };
+        config.wires.unseen = WireSet {
+            loads_ff: vec![5.0, 25.0],
+            shapes: wires.iter().map(|(layer, legs)| Shapes { layers: vec![layer.to_string()], legs_um: vec![legs.clone()] }).collect(),
+        };
+        crate::kit::run(&config).unwrap();
+        let mut points = Vec::new();
+        std::fs::create_dir_all(build.join("wires")).unwrap();
+        for (layer, legs) in wires {
+            let ladder_name = crate::wire::layout::layout_name(FLOP, "Q", layer, legs);
+            let ladder = fixture(&ladder_name);
+            std::fs::write(build.join("wires").join(format!("{ladder_name}.json")), serde_json::to_string(&ladder).unwrap()).unwrap();
+            for load in &config.wires.unseen.loads_ff {
+                points.push((ladder.clone(), load * 1e-15));
+            }
+        }
+        write_models(&points, &build.join("spef"));
+        let models = std::fs::read_to_string(build.join("kit/tt/models.spice")).unwrap();
+        let header = build.join("header.spice");
+        std::fs::write(&header, format!("* tt\n{models}\n.temp 25\n.param vdd=1.8\n")).unwrap();
+        let mut cells = String::from("* the cells of the bench\n");
+        for cell in [FLOP, crate::wire::deck::RECEIVER] {
+            cells.push_str(&std::fs::read_to_string(build.join(format!("kit/cells/{cell}.sp"))).unwrap());
+        }
+        let netlist = build.join("cells.spice");
+        std::fs::write(&netlist, cells).unwrap();
+        Prepared { build, config, header, netlist }
+    }
+
+    pub(crate) fn bench_args(prepared: &Prepared) -> crate::wire::bench::Args {
+        crate::wire::bench::Args {
+            cell: FLOP.into(),
+            pins: Vec::new(),
+            corner: Some("tt".into()),
+            header: Some(prepared.header.clone()),
+            netlist: Some(prepared.netlist.clone()),
+            run_dir: prepared.build.join("run/bench"),
+            jobs: 1,
+            limits: Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::wire::bench::LIMITS),
+        }
+    }
+
+    const FLOP: &str = "sky130_fd_sc_hd__dfrtp_4";
+
+    // The bench as signoff runs it, on the 70 um met1 and the L 600+200 um met2 wire of a real run at
+    // 5 and 25 fF, against decks of the same models written out with numbers. The last point runs on
+    // altered values only, so a lost alterparam shows there.
+    #[test]
+    fn the_bench_matches_a_hand_built_deck() {
+        let prepared = prepared("model", &[("met1", vec![70.0]), ("met2", vec![600.0, 200.0])]);
+        let config = &prepared.config;
+        let runs = crate::wire::bench::measure(config, &bench_args(&prepared)).unwrap();
+        let [checked] = runs.as_slice() else { panic!("{} runs", runs.len()) };
+        let measured = &checked.model;
+        assert_eq!((measured.usage.processes, measured.usage.simulations), (1, 4));
+        assert_eq!((checked.reference.usage.processes, checked.reference.usage.simulations), (1, 4));
+        assert!(checked.figures.passes(), "{}", checked.figures.describe());
+        let margin = checked.elmore.as_ref().unwrap();
+        assert_eq!(margin.nodes.len(), 4 * 42);
+        assert!(margin.least.margin() > 0.0, "{:?}", margin.least);
+        let kept = std::fs::read_to_string(prepared.build.join("run/bench/dfrtp_4_Q/reference.json")).unwrap();
+        assert!(kept.contains("dfrtp_4_Q_met2_L600_200_c25") && kept.contains("far_slew_fall"), "{kept}");
+
+        let mut bench = WireBench::new(config, FLOP, "Q", "tt").unwrap();
+        bench.decks = crate::wire::deck::tests::decks();
+        bench.models = format!(".include \"{}\"", prepared.header.display());
+        bench.cell.netlist = prepared.netlist.display().to_string();
         let nets = &checked.nets;
         let names = ["near_to_far_rise", "far_slew_rise", "input_to_far_rise", "near_to_far_fall", "far_slew_fall", "input_to_far_fall"];
-        for (index, net) in nets.iter().enumerate() {
+        for index in [0, 3] {
+            let net = &nets[index];
             let mut params = bench.model_params(nets, bench.settle).unwrap();
             params.insert("elements".into(), written_out(net));
             let deck = crate::spice::template::render_file(&case("hand_model.sp"), &params).unwrap();
             assert!(!deck.text.contains("{c_near") && !deck.text.contains("{pole") && !deck.text.contains("{residue"), "{}", deck.text);
+            assert!(deck.text.contains("header.spice") && deck.text.contains("cells.spice"), "{}", deck.text);
             let name = format!("hand{index}");
-            let run = crate::spice::runner::run_deck(&build.join("run").join(&name), &name, &deck).unwrap();
+            let run = crate::spice::runner::run_deck(&prepared.build.join("run").join(&name), &name, &deck).unwrap();
             let hand = crate::spice::measure::parse_points(&run.log, "hand_model.sp", &names, 1).unwrap();
             for name in names {
                 let (deck, hand) = (measured.points[index][name], hand[0][name]);
                 assert!((deck - hand).abs() < 1e-3 * hand, "{} {name}: model deck {deck:e} s, hand-built {hand:e} s", net.name);
             }
         }
-        let _ = std::fs::remove_dir_all(&build);
+
+        // a transient that ends before the far end of the 600+200 um wire is up fails its measure
+        bench.settle = 0.05e-9;
+        let outcome = crate::wire::bench::run_pin(&bench, &checked.points[3..], &prepared.build.join("spef"), &prepared.build.join("run/short"), bound(), 1, None);
+        let error = format!("{:#}", outcome.err().expect("a failed measure must fail the bench"));
+        assert!(error.contains("wire_model.sp"), "{error}");
+        let _ = std::fs::remove_dir_all(&prepared.build);
     }
 }
