@@ -514,11 +514,11 @@ pub(crate) mod tests {
             }
         }
 
-        // a transient that ends before the far end of the 600+200 um wire is up fails its measure
+        // a slot too short for the edges of the 600+200 um wire leaves a measure failed
         bench.settle = 0.05e-9;
         let outcome = crate::wire::bench::run_pin(&bench, &checked.points[3..], &prepared.build.join("spef"), &prepared.build.join("run/short"), bound(), 1, None);
         let error = format!("{:#}", outcome.err().expect("a failed measure must fail the bench"));
-        assert!(error.contains("wire_model.sp"), "{error}");
+        assert!(error.contains("wire_model.sp") && error.contains("failed!"), "{error}");
         let _ = std::fs::remove_dir_all(&prepared.build);
     }
 }
