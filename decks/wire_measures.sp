@@ -11,6 +11,6 @@ meas tran input_to_far_fall trig {{fall_trigger}} targ v(far) val={{out_fall}} t
 meas tran far_slew_fall trig v(far) val={{slew_upper_fall}} td={{fall_start}} fall=1 targ v(far) val={{slew_lower_fall}} td={{fall_start}} fall=1
 meas tran far_before_rise find v(far) at={{rise_start}}
 meas tran far_before_fall find v(far) at={{fall_start}}
-meas tran far_at_end find v(far) at={{tstop}}
+meas tran far_at_end find v(far) at={{end_at}}
 {{waveforms}}
 destroy all

@@ -76,6 +76,10 @@ pub struct PinRun {
 }
 
 impl PinRun {
+    pub fn passes(&self) -> bool {
+        self.figures.passes() && self.model.unsettled.is_empty() && self.elmore.as_ref().is_none_or(|margin| margin.least.margin() >= 0.0)
+    }
+
     pub fn cpu_seconds(&self) -> f64 {
         self.model.usage.cpu_seconds + self.reference.usage.cpu_seconds + self.elmore.as_ref().map_or(0.0, |margin| margin.usage.cpu_seconds)
     }
@@ -147,8 +151,10 @@ pub fn worst_over(runs: &[PinRun]) -> Result<(Figures, Option<f64>)> {
     Ok((worst, least))
 }
 
-pub fn lines(figures: &Figures, elmore_margin: Option<f64>, cpu_seconds: f64) -> String {
+// An unsettled model point counts as a miss of its own, so its measures never pass unnoticed.
+pub fn lines(figures: &Figures, elmore_margin: Option<f64>, unsettled: usize, cpu_seconds: f64) -> String {
     let mut text = figures.lines();
+    text.push_str(&format!("wire_unsettled_points = {unsettled}\n"));
     if let Some(margin) = elmore_margin {
         text.push_str(&format!("wire_elmore_margin_ps = {:.6}\n", margin * 1e12));
     }
@@ -248,6 +254,9 @@ pub fn measure(config: &Config, args: &Args) -> Result<Vec<PinRun>> {
         let folder = root.join(format!("{}_{}", crate::wire::layout::short_name(&args.cell), bench.pin));
         let run = run_pin(bench, points, &spef, &folder, bound, args.jobs, Some(elmore_pin))?;
         eprintln!("{} {} at {corner}, {} points:\n{}", args.cell, bench.pin, run.points.len(), run.figures.describe());
+        for level in &run.model.unsettled {
+            eprintln!("model far end not settled: {level}");
+        }
         if let Some(margin) = &run.elmore {
             eprintln!("least Elmore margin {:e} s at {} node {}", margin.least.margin(), margin.least.point, margin.least.node);
         }
@@ -260,7 +269,8 @@ pub fn run(config: &Config, args: &Args) -> Result<()> {
     let runs = measure(config, args)?;
     let (worst, margin) = worst_over(&runs)?;
     let cpu: f64 = runs.iter().map(PinRun::cpu_seconds).sum();
-    print!("{}", lines(&worst, margin, cpu));
+    let unsettled: usize = runs.iter().map(|run| run.model.unsettled.len()).sum();
+    print!("{}", lines(&worst, margin, unsettled, cpu));
     Ok(())
 }
 
@@ -367,10 +377,10 @@ mod tests {
 
     #[test]
     fn the_figures_print_as_name_and_value() {
-        let text = lines(&figures_of(0.25, 0.5, 1.5, "a"), Some(1.406e-13), 81.44);
+        let text = lines(&figures_of(0.25, 0.5, 1.5, "a"), Some(1.406e-13), 2, 81.44);
         assert_eq!(
             text,
-            "wire_delay_share = 0.2500\nwire_slew_share = 0.5000\ninput_to_far_error_pct = 1.5000\nwire_elmore_margin_ps = 0.140600\nwire_bench_cpu_s = 81.4\n"
+            "wire_delay_share = 0.2500\nwire_slew_share = 0.5000\ninput_to_far_error_pct = 1.5000\nwire_unsettled_points = 2\nwire_elmore_margin_ps = 0.140600\nwire_bench_cpu_s = 81.4\n"
         );
     }
 }

@@ -26,6 +26,8 @@ pub const SETTLE_TRIES: usize = 3;
 // share of vdd that the far end may still lie off its rail before the next edge and at the end
 pub const SETTLED_SHARE: f64 = 1e-3;
 
+pub const END_EARLY: f64 = 1e-12;
+
 pub const TIMES: [&str; 8] = [
     "input_to_near_rise",
     "near_to_far_rise",
@@ -68,6 +70,8 @@ pub struct WireBench<'a> {
 pub struct Measured {
     pub points: Vec<Point>,
     pub usage: Usage,
+    // points whose far end was still off its rail after the last try, each with its level
+    pub unsettled: Vec<String>,
 }
 
 impl<'a> WireBench<'a> {
@@ -147,6 +151,9 @@ impl<'a> WireBench<'a> {
         params.insert("rise_start".into(), format!("{:.6e}", stimulus.output_rise.start));
         params.insert("fall_start".into(), format!("{:.6e}", stimulus.output_fall.start));
         params.insert("tstop".into(), format!("{:.6e}", stimulus.tstop));
+        // The last time point can fall short of tstop by rounding, which leaves a find at tstop out of
+        // the interval, so the end level is read one END_EARLY before it.
+        params.insert("end_at".into(), format!("{:.6e}", stimulus.tstop - END_EARLY));
         params.insert("includes".into(), format!(".include \"{driver_netlist}\""));
 
         // the second method reads the near and far end of one point at the simulator's own time points
@@ -201,7 +208,7 @@ impl<'a> WireBench<'a> {
 
     pub fn run_reference(&self, points: &[(Ladder, f64)], folder: &Path) -> Result<Measured> {
         let names: Vec<String> = points.iter().map(|(ladder, load)| format!("{} at {load:e} F", ladder.name)).collect();
-        self.run_settled("wire", folder, &names, |chosen, settle| {
+        self.run_settled("wire", folder, &names, false, |chosen, settle| {
             let picked: Vec<(Ladder, f64)> = chosen.iter().map(|&index| points[index].clone()).collect();
             self.reference_deck(&picked, settle)
         })
@@ -209,14 +216,16 @@ impl<'a> WireBench<'a> {
 
     pub fn run_model(&self, nets: &[ReducedNet], folder: &Path) -> Result<Measured> {
         let names: Vec<String> = nets.iter().map(|net| format!("net {}", net.name)).collect();
-        self.run_settled("wire_model", folder, &names, |chosen, settle| {
+        self.run_settled("wire_model", folder, &names, true, |chosen, settle| {
             let picked: Vec<ReducedNet> = chosen.iter().map(|&index| nets[index].clone()).collect();
             self.model_deck(&picked, settle)
         })
     }
 
-    // Points whose far end has not settled run again in a deck of their own with twice the settle.
-    fn run_settled(&self, name: &str, folder: &Path, names: &[String], render: impl Fn(&[usize], f64) -> Result<Deck>) -> Result<Measured> {
+    // Points whose far end has not settled run again in a deck of their own with twice the settle. A
+    // reference that never settles fails, while a model that never settles keeps the measures of its
+    // last try and is named, because that is an error of the model for the check to judge.
+    fn run_settled(&self, name: &str, folder: &Path, names: &[String], keep_unsettled: bool, render: impl Fn(&[usize], f64) -> Result<Deck>) -> Result<Measured> {
         let mut found: Vec<Option<Point>> = vec![None; names.len()];
         let mut pending: Vec<usize> = (0..names.len()).collect();
         let mut usage = Usage::default();
@@ -240,12 +249,17 @@ impl<'a> WireBench<'a> {
                     Some(level) => {
                         last.push(format!("{}: {level}", names[index]));
                         unsettled.push(index);
+                        if attempt == SETTLE_TRIES && keep_unsettled {
+                            found[index] = Some(point);
+                        }
                     }
                     None => found[index] = Some(point),
                 }
             }
-            if unsettled.is_empty() {
-                return Ok(Measured { points: found.into_iter().map(|point| point.expect("every point settled")).collect(), usage });
+            if unsettled.is_empty() || (attempt == SETTLE_TRIES && keep_unsettled) {
+                let points = found.into_iter().map(|point| point.expect("every point measured")).collect();
+                let unsettled = if unsettled.is_empty() { Vec::new() } else { last.clone() };
+                return Ok(Measured { points, usage, unsettled });
             }
             pending = unsettled;
             settle *= 2.0;
@@ -523,7 +537,7 @@ pub(crate) mod tests {
         let params = bench.reference_params(&points, 4e-9).unwrap();
         let keys: Vec<String> = [
             "models", "includes", "temp", "vdd", "slew", "ramp_rise", "ramp_fall", "receiver_load", "reltol", "sources", "driver",
-            "receiver", "points", "tstep", "tstop", "rise_trigger", "fall_trigger", "rise_start", "fall_start", "saved", "out_rise",
+            "receiver", "points", "tstep", "tstop", "end_at", "rise_trigger", "fall_trigger", "rise_start", "fall_start", "saved", "out_rise",
             "out_fall", "slew_lower_rise", "slew_upper_rise", "slew_lower_fall", "slew_upper_fall", "sections", "last_wire_node", "waveforms",
         ]
         .into_iter()

@@ -64,7 +64,7 @@ pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str
     let missed: Vec<String> = outcomes
         .iter()
         .filter_map(|outcome| outcome.run.as_ref().ok())
-        .filter(|run| !run.figures.passes() || run.elmore.as_ref().is_some_and(|margin| margin.least.margin() < 0.0))
+        .filter(|run| !run.passes())
         .map(|run| format!("{} {} at {}: {}", run.cell, run.pin, run.corner, run.figures.describe().replace('\n', "; ")))
         .collect();
     if !failed.is_empty() || !missed.is_empty() {
@@ -136,7 +136,6 @@ pub fn report(outcomes: &[Outcome], bound: Bound, command: &str) -> String {
             Some(margin) => (format!("{:.4e}", margin.least.margin()), format!("{:.1}", margin.usage.cpu_seconds)),
             None => ("".into(), "".into()),
         };
-        let passes = run.figures.passes() && run.elmore.as_ref().is_none_or(|margin| margin.least.margin() >= 0.0);
         let _ = writeln!(
             text,
             "| {} | {} | {} | {} | {} | {} | {} | {margin} | {:.1}, {:.1}, {elmore_cpu} | {} |",
@@ -149,7 +148,7 @@ pub fn report(outcomes: &[Outcome], bound: Bound, command: &str) -> String {
             at(&run.figures.input_to_far_pct),
             run.model.usage.cpu_seconds,
             run.reference.usage.cpu_seconds,
-            if passes { "pass" } else { "miss" }
+            if run.passes() { "pass".to_string() } else if run.model.unsettled.is_empty() { "miss".to_string() } else { format!("miss, {} model points unsettled", run.model.unsettled.len()) }
         );
     }
     let cpu: f64 = runs.iter().map(|run| run.cpu_seconds()).sum();
