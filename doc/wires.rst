@@ -366,7 +366,7 @@ The flops without reset take an extra cycle because their DC operating point is 
 Settling
 ~~~~~~~~
 
-The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and at the end of the transient. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and the check fails with the point and its level after the third. dfrtp_4 and sdlclkp_4 settle within the first deck on every unseen wire at every corner. dfxtp_1 at ss needed the third deck for the 2400 um met1 wire with 25 fF, whose far-end slew was 3.47 ns.
+The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below). dfrtp_4 and sdlclkp_4 settle within the first deck on every unseen wire at every corner. dfxtp_1 at ss needed the third deck for the 2400 um met1 wire with 25 fF, whose far-end slew was 3.47 ns.
 
 Measures
 ~~~~~~~~
@@ -393,7 +393,7 @@ A point fails when any time is missing or at or below zero. An ngspice error lin
 Solver settings
 ~~~~~~~~~~~~~~~
 
-Both decks run with ``reltol`` 1e-3 and a 20 ps step, with ``method=gear``, ``chgtol`` 1e-16 and ``trtol`` 0.15 as in the table decks. The settings were chosen by ``wire::study::solver_study``, which runs eight unseen points (met1 70 um at 5 fF, met3 70 um at 25 fF, met1 300 um, met2 L 150+450 um, met4 1200 um, met1 1200 um, met2 L 600+200 um and met1 2400 um, alternating 5 and 25 fF) against ``reltol`` 1e-6 with a 0.5 ps step. The table gives the worst error over the points and both edges, and the worst change of model minus reference as a share of the wire bound, which is what the check reads. CPU times are for the eight points of one deck, each with about 8 to 10 s of model loading. The reference settings took 72.9 s (model) and 111.3 s (reference) for dfrtp_4 at tt, and 57.8 s and 100.3 s for sdlclkp_4 at ss.
+Both decks run with ``reltol`` 1e-3 and a 20 ps step, with ``method=gear``, ``chgtol`` 1e-16 and ``trtol`` 0.15 as in the table decks. The settings were chosen by the solver study (``igrc wire-study solver``), which runs eight unseen points (met1 70 um at 5 fF, met3 70 um at 25 fF, met1 300 um, met2 L 150+450 um, met4 1200 um, met1 1200 um, met2 L 600+200 um and met1 2400 um, alternating 5 and 25 fF) against ``reltol`` 1e-6 with a 0.5 ps step. The table gives the worst error over the points and both edges, and the worst change of model minus reference as a share of the wire bound, which is what the check reads. CPU times are for the eight points of one deck, each with about 8 to 10 s of model loading. The reference settings took 72.9 s (model) and 111.3 s (reference) for dfrtp_4 at tt, and 57.8 s and 100.3 s for sdlclkp_4 at ss.
 
 .. list-table::
    :header-rows: 1
@@ -467,7 +467,7 @@ At ``reltol`` 1e-3 and 20 ps the solver moves the compared difference by at most
 CPU time
 ~~~~~~~~
 
-``wire::study::cpu_per_driver_and_corner`` runs both decks on the 44 unseen points (22 wires at 5 and 25 fF) of each CI driver and corner. Each deck ran as a single process, with no point needing a second deck. The times were taken on an 8-core machine shared with other jobs, with the two decks of a driver run side by side.
+The CPU study (``igrc wire-study cpu``) runs both decks on the 44 unseen points (22 wires at 5 and 25 fF) of each CI driver and corner. Each deck ran as a single process, with no point needing a second deck. The times were taken on an 8-core machine shared with other jobs, with the two decks of a driver run side by side.
 
 .. list-table::
    :header-rows: 1
@@ -508,29 +508,67 @@ CPU time
      - 42.5
      - 68.7
 
-The six runs took 455 CPU-seconds (7.6 CPU-minutes). The reference deck before these changes (26.5 ns transient from the characteriser's CLK to Q arc, ``reltol`` 1e-4 and a 5 ps step) took 188 CPU-seconds for the 44 points of dfrtp_4 Q at tt, with no model deck. The shorter stimulus at those solver settings took 124.9 s for the reference and 73.7 s for the model (``wire::study::cpu_at_the_earlier_solver_settings``). About 8 to 10 s of each deck is the loading of the kit's model library.
+The six runs took 455 CPU-seconds (7.6 CPU-minutes). The reference deck before these changes (26.5 ns transient from the characteriser's CLK to Q arc, ``reltol`` 1e-4 and a 5 ps step) took 188 CPU-seconds for the 44 points of dfrtp_4 Q at tt, with no model deck. The shorter stimulus at those solver settings took 124.9 s for the reference and 73.7 s for the model (``igrc wire-study earlier-solver``). About 8 to 10 s of each deck is the loading of the kit's model library.
 
 Wire check
 ----------
 
-``check::figures`` compares the model deck with the reference deck point by point and edge by edge. The near-to-far delay and the far slew of the model are each held to the bound max(wire_pct/100 × reference, wire_ps), which is given to the check as a ``Bound`` from the specification (wire_pct = 5 and wire_ps = 2 in signoff/igrc.limits.toml). The error of each is given as a share of its bound, and the worst share over every point and edge is kept with its point and edge. The check passes when both worst shares are at or below 1. The input-to-far delay error is reported in % and does not gate. ``check::check_driver`` reads the models of a driver's points from build/spef/, runs both decks and returns the figures.
+``check::figures`` compares the model deck with the reference deck point by point and edge by edge. The near-to-far delay and the far slew of the model are each held to the bound max(wire_pct/100 × reference, wire_ps), where wire_pct and wire_ps are read from ``[vars]`` of the specification (5 and 2 in signoff/igrc.limits.toml). The error of each is given as a share of its bound, and the worst share over every point and edge is kept with its point and edge. The check passes when both worst shares are at or below 1. The input-to-far delay error is reported in % and does not gate. A missing, zero, negative or non-finite time in either run fails the check with the point, as does a count of model results or reference results that differs from the count of points.
+
+A model point whose far end is still off its rail after the third settle keeps the measures of its last deck and is counted as unsettled, while a reference point that does not settle fails the run. An unsettled model is an error of the model, so it must show as a miss and never as a failed run (the kOhm fault below is such a model).
+
+Wire bench
+~~~~~~~~~~
+
+``igrc bench wire`` is the command that signoff runs once per corner for each ``[[bench]]`` of a wire driver. It checks every unseen wire and load of the driver's output pins (``--pin`` picks some), runs the model deck, the reference deck and the Elmore deck of each pin, and prints the figures below as ``name = value`` lines. It builds nothing. The ladders come from build/wires/ and the reduced nets from build/spef/, both written by CI's ``wires`` and ``reduce`` steps before signoff (design review U2).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - option
+     - meaning
+   * - ``--cell CELL``
+     - driver cell. Every wire driver pin of the cell in the configuration is checked, or the pins given with ``--pin``.
+   * - ``--corner NAME``
+     - corner, ``$SIGNOFF_CORNER`` when left out. ``$SIGNOFF_VDD`` and ``$SIGNOFF_TEMP``, where set, must equal igrc's corner of that name.
+   * - ``--header FILE``
+     - model header that both decks include, ``$SIGNOFF_HEADER`` when left out
+   * - ``--netlist FILE``
+     - netlist of the driver and of clkbuf_8, ``$SIGNOFF_NETLIST`` when left out. Each ``.subckt`` must carry the ports that ``igrc kit`` recorded.
+   * - ``--run-dir DIR``
+     - run folder, ``$SIGNOFF_DIR`` in signoff. Each pin runs in DIR/CELL_PIN/ (dfrtp_4_Q).
+   * - ``--jobs N``
+     - 1 runs the decks one after the other. 2 or more runs the model and reference decks side by side (design review R9).
+   * - ``--limits FILE``
+     - specification whose ``[vars]`` give the wire bound (signoff/igrc.limits.toml)
+
+signoff lists the driver and clkbuf_8 as the bench's cells, so its netlist holds both, and its header holds the corner's model includes with ``.temp`` and ``.param vdd``. The deck sets ``.temp`` and vdd again after the header, to the same values. Every file is read before the first deck runs, and the bench exits with status 1 on a missing or garbled ladder, reduced net, header or netlist, on an ngspice error or failed measure, and on a reference that does not settle.
 
 .. list-table::
    :header-rows: 1
    :widths: 35 65
 
    * - line
-     - value
+     - value, the worst over the pins
    * - ``wire_delay_share``
      - worst error of near_to_far over its bound
    * - ``wire_slew_share``
      - worst error of far_slew over its bound
    * - ``input_to_far_error_pct``
      - worst error of input_to_far in %
-   * - ``elmore_margin_s``
-     - least Elmore margin in s (below)
+   * - ``wire_unsettled_points``
+     - model points whose far end did not settle
+   * - ``wire_elmore_margin_ps``
+     - least Elmore margin (below) in ps
+   * - ``wire_bench_cpu_s``
+     - CPU time of the bench's ngspice processes
 
-A missing, zero, negative or non-finite time in either run fails the check with the point, as does a count of model results or reference results that differs from the count of points.
+The spec rows of signoff/igrc.toml hold each delay and slew share to at most 1, the unsettled points to 0 and the Elmore margin to at least 0. The detail of each pin goes to stderr, which signoff keeps in the bench's command.log. Each pin's folder keeps the decks and logs of both runs (model/ and reference/) and their results as model.json and reference.json, which name every point. The reference run is made once per bench, so a later model of the driver can be held to the same reference.json and ladder run in the same bench (design review U5).
+
+signoff/igrc.toml holds the CI sample of the driver pins, dfrtp_4 Q and sdlclkp_4 GCLK, which the two faults need. The other six driver pins run only in ``igrc wire-check`` (below), because the whole set would take about 30 CPU-minutes at three corners in CI, whose budget is 60 (design review U5).
+
+In the ``signoff run signoff/igrc.toml --only spec -j 2`` of commit b7d56e1 every row passed at tt, ss and ff.
 
 .. list-table::
    :header-rows: 1
@@ -541,44 +579,82 @@ A missing, zero, negative or non-finite time in either run fails the check with 
      - wire_slew_share
      - input_to_far_error_pct
      - worst slew at
+     - CPU (s)
    * - dfrtp_4 Q
      - tt
      - 0.2717
      - 0.2999
-     - 0.4829
+     - 0.5005
      - met4 70 um, 5 fF, rise
+     - 48.8
    * - dfrtp_4 Q
      - ss
-     - 0.2643
+     - 0.2645
      - 0.3758
-     - 0.4898
+     - 0.4818
      - met2 70 um, 5 fF, rise
+     - 42.4
    * - dfrtp_4 Q
      - ff
      - 0.2340
      - 0.2084
      - 0.4480
      - met2 70 um, 5 fF, rise
+     - 47.0
    * - sdlclkp_4 GCLK
      - tt
      - 0.2753
      - 0.3417
-     - 0.7181
+     - 0.7188
      - met4 70 um, 5 fF, rise
+     - 31.5
    * - sdlclkp_4 GCLK
      - ss
      - 0.2857
      - 0.4556
      - 0.8095
      - met4 70 um, 5 fF, rise
+     - 27.8
    * - sdlclkp_4 GCLK
      - ff
      - 0.2352
      - 0.2224
-     - 0.5984
+     - 0.5979
      - met1 70 um, 5 fF, rise
+     - 31.2
 
-These figures come from models reduced in the test (``check::reduced_net``), not from files written by ``igrc reduce``. The worst slew errors are on the 70 um wires, where the model's fixed pin capacitance stands for the transistor receiver.
+No model point was unsettled, and the Elmore margin was 0.1406 ps for dfrtp_4 Q and 0.1400 ps for sdlclkp_4 GCLK at every corner. The six benches took 228.7 CPU-seconds of ngspice, and signoff's spec check 227 CPU-seconds in all. The worst slew errors are on the 70 um wires, where the model's fixed pin capacitance stands for the transistor receiver.
+
+Faults
+~~~~~~
+
+Two ``[[fault]]`` entries of signoff/igrc.toml plant a bug in a copy of the project, rebuild what it touches and must fail a wire row by value.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 16 30 30 24
+
+   * - fault
+     - patch
+     - build
+     - row it must fail
+   * - spef_kohm
+     - tests/faults/spef_kohm.patch: the SPEF reader takes ``OHM`` as kOhm
+     - ``cargo build``. The files on disk are right, and the bench reads them back through the reader.
+     - wire_slew_dfrtp_4
+   * - pi_swap
+     - tests/faults/pi_swap.patch: the reduction swaps c_near and c_far of every pi
+     - ``cargo build``, then ``igrc reduce --set unseen --cell sky130_fd_sc_hd__sdlclkp_4``, which writes the 44 nets of sdlclkp_4 again
+     - wire_delay_sdlclkp_4
+
+With ``signoff sim`` at tt on the patched copies, the kOhm fault gave a slew share of 15.96 (dfrtp_4 Q on met3 1200 um at 25 fF, rise) and a delay share of 4.70, with 15 model points unsettled. Its pi's R is 1000 times too large, so the driver sees c_near alone and the near end and the far end switch fast (design review R11). The swap gave a delay share of 1.40 and a slew share of 1.55, both on sdlclkp_4 GCLK over the met2 2400 um wire at 25 fF. Its build took 101 CPU-seconds (``cargo build`` and the reduction with the OpenSTA read check of the 44 nets), and the kOhm fault's build 83.
+
+``igrc wire-check``
+~~~~~~~~~~~~~~~~~~~
+
+``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed.
+
+The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. Histograms of the errors per layer and arc class are not built yet (signoff/pending).
 
 Second method
 ~~~~~~~~~~~~~
@@ -631,7 +707,7 @@ The margin of a node is its Elmore delay from ``reduce::reduce`` minus its cross
 
    * - driver
      - points
-     - elmore_margin_s
+     - least margin (s)
      - at
      - least margin over Elmore delay
      - CPU (s)
@@ -650,6 +726,28 @@ The margin of a node is its Elmore delay from ``reduce::reduce`` minus its cross
 
 Against a run at ``reltol`` 1e-8 with a tenth of the step, every crossing agreed within 3.3e-4 of its value (0.1 fs).
 
+Studies
+~~~~~~~
+
+``igrc wire-study STUDY`` runs one of the studies behind the settings above and prints its table. Each reads the unseen ladders that ``igrc wires --set unseen`` left in build/wires/, reduces the models from them as ``igrc reduce`` does, and runs in build/study/. They take minutes of CPU, so they are not among the tests.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 20 80
+
+   * - study
+     - runs
+   * - solver
+     - the eight points of Solver settings at each candidate against ``reltol`` 1e-6 and a 0.5 ps step, for dfrtp_4 Q at tt and sdlclkp_4 GCLK at ss
+   * - cpu
+     - both decks on the 44 unseen points of dfrtp_4 Q and sdlclkp_4 GCLK at each corner, with their figures (CPU time)
+   * - earlier-solver
+     - the same 44 points of dfrtp_4 Q at tt at ``reltol`` 1e-4 and a 5 ps step
+   * - elmore
+     - the Elmore margin of the 44 points of both drivers, and every crossing against ``reltol`` 1e-8 with a tenth of the step
+   * - settle
+     - dfxtp_1 Q at ss on the 70 um met1 wire at 5 fF and the 2400 um met1 wire at 25 fF, which needs the third settle
+
 Tests
 ~~~~~
 
@@ -667,8 +765,12 @@ The ngspice tests use a kit written into a scratch build folder.
      - dfrtp_4 Q at tt over a straight 300 um and an L 150+450 um met1 wire at 5 and 25 fF in one process. The wire delay grows with load and length, and input_to_far equals input_to_near plus near_to_far within 1 fs.
    * - parametric_deck_matches_a_written_out_ladder
      - the same wires written out element by element give near_to_far and far_slew of both edges within 0.1% of the deck. The L wire is the second point, so it runs on altered values only.
-   * - model_deck_matches_a_hand_built_deck
-     - the 70 um met1 wire at 5 fF and the L 600+200 um met2 wire at 25 fF of a real run, reduced, written as SPEF and checked with ``check::check_driver``, pass the wire check. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers.
+   * - the_bench_matches_a_hand_built_deck
+     - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails on its failed measure.
+   * - the_bench_stops_on_a_missing_or_garbled_file_before_any_deck
+     - a missing header, a netlist without clkbuf_8, a cell or pin that drives no wire, a missing reduced net, a garbled one (file and line) and a missing ladder each fail the bench, and no run folder is made
+   * - the_bound_is_read_from_the_specification, subcircuit_ports_are_read_with_continuations, the_worst_over_pins_is_found_in_either_order, the_figures_print_as_name_and_value
+     - the wire bound of signoff/igrc.limits.toml (5% and 2 ps) and a failure for each missing or unreadable value, the ports of a ``.subckt`` with ``+`` lines held to the kit's record, the worst share over two pins in both orders, and the bench's lines
    * - the_exact_response_matches_the_model_deck
      - the second method passes on the 1200 um met1 wire, and the swapped and doubled poles and residues above fail
    * - every_node_of_a_short_ladder_keeps_a_clear_margin

@@ -165,7 +165,9 @@ fn dispatch(cli: Cli) -> Result<()> {
         }
         Command::Report { run, signoff, steps, characterise, out } => {
             run::write(&out.join("kit_median.md"), &report::kit_median(&signoff, &run, &["tt", "ff"])?)?;
-            run::write(&out.join("benchmark.md"), &report::benchmark(&steps, &characterise, &run)?)?;
+            let spec = signoff.parent().map_or_else(|| PathBuf::from("spec"), |folder| folder.join("spec"));
+            let text = format!("{}\n{}", report::benchmark(&steps, &characterise, &run)?, report::wire_benches(&spec)?);
+            run::write(&out.join("benchmark.md"), &text)?;
             run::write(&out.join("between.md"), &report::between(&config.build_dir().join("char"))?)
         }
         Command::Check { run, out, jobs } => {

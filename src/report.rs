@@ -65,6 +65,45 @@ pub fn benchmark(steps_tsv: &Path, characterise_json: &Path, run: &str) -> Resul
     Ok(out)
 }
 
+// CPU of each wire bench that signoff ran, from the wire_bench_cpu_s line in its command.log
+pub fn wire_benches(spec_dir: &Path) -> Result<String> {
+    let mut rows = Vec::new();
+    let listed = std::fs::read_dir(spec_dir).with_context(|| format!("{}: cannot read signoff's benches", spec_dir.display()))?;
+    for bench in listed {
+        let bench = bench?.path();
+        let name = bench.file_name().map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
+        if !name.starts_with("wire_") || !bench.is_dir() {
+            continue;
+        }
+        for corner in std::fs::read_dir(&bench)? {
+            let log = corner?.path().join("command.log");
+            let text = std::fs::read_to_string(&log).with_context(|| format!("{}: cannot read", log.display()))?;
+            let value = text
+                .lines()
+                .find_map(|line| line.strip_prefix("wire_bench_cpu_s = "))
+                .with_context(|| format!("{}: no wire_bench_cpu_s line", log.display()))?;
+            let cpu: f64 = value.trim().parse().with_context(|| format!("{}: wire_bench_cpu_s = {value}", log.display()))?;
+            let corner = log.parent().and_then(|folder| folder.file_name()).map(|name| name.to_string_lossy().to_string()).unwrap_or_default();
+            rows.push((name.clone(), corner, cpu));
+        }
+    }
+    if rows.is_empty() {
+        bail!("{}: signoff ran no wire bench", spec_dir.display());
+    }
+    rows.sort_by(|a, b| (&a.0, &a.1).cmp(&(&b.0, &b.1)));
+    let mut out = String::new();
+    writeln!(out, "ngspice in the wire benches that the signoff step ran, as each bench printed it.\n").unwrap();
+    writeln!(out, "| bench | corner | cpu s |").unwrap();
+    writeln!(out, "| --- | --- | ---: |").unwrap();
+    let mut total = 0.0;
+    for (bench, corner, cpu) in &rows {
+        total += cpu;
+        writeln!(out, "| {bench} | {corner} | {cpu:.1} |").unwrap();
+    }
+    writeln!(out, "| total | | {total:.1} |").unwrap();
+    Ok(out)
+}
+
 pub fn between(char_dir: &Path) -> Result<String> {
     let mut files: Vec<std::path::PathBuf> = Vec::new();
     for corner in std::fs::read_dir(char_dir).with_context(|| format!("{}: cannot read", char_dir.display()))? {
@@ -156,4 +195,33 @@ pub fn checks(checks: &[crate::characterise::second::Check], points: &[crate::ch
         writeln!(out, "| {} | {} | {} |", point.name, point.line(), if point.holds() { "pass" } else { "FAIL" }).unwrap();
     }
     out
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn wire_bench_cpu_is_read_from_each_command_log() {
+        let spec = std::env::temp_dir().join(format!("igrc-report-spec-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&spec);
+        let log = |bench: &str, corner: &str, text: &str| {
+            let folder = spec.join(bench).join(corner);
+            std::fs::create_dir_all(&folder).unwrap();
+            std::fs::write(folder.join("command.log"), text).unwrap();
+        };
+        assert!(wire_benches(&spec).is_err());
+        log("other", "tt", "figure = 1\n");
+        assert!(wire_benches(&spec).unwrap_err().to_string().contains("signoff ran no wire bench"));
+        log("wire_b", "tt", "wire_delay_share = 0.3\nwire_bench_cpu_s = 31.5\n");
+        log("wire_a", "ss", "wire_bench_cpu_s = 42.4\n");
+        log("wire_a", "tt", "wire_bench_cpu_s = 48.8\n");
+        let table = wire_benches(&spec).unwrap();
+        assert!(table.contains("| wire_a | ss | 42.4 |\n| wire_a | tt | 48.8 |\n| wire_b | tt | 31.5 |\n| total | | 122.7 |"), "{table}");
+        log("wire_b", "ff", "igrc: a deck failed\n");
+        assert!(wire_benches(&spec).unwrap_err().to_string().contains("ff/command.log: no wire_bench_cpu_s line"));
+        log("wire_b", "ff", "wire_bench_cpu_s = fast\n");
+        assert!(wire_benches(&spec).is_err());
+        let _ = std::fs::remove_dir_all(&spec);
+    }
 }
