@@ -3,7 +3,7 @@ Design review findings
 
 The plan (igrc architecture) was examined before any code was written, and the eleven findings R1 to R11 are recorded in the Design review of the igrc plan. The plan now carries the fix of each finding. This table gives, for each finding, the case that failed, its severity, the fix and the test or run that covers it in the project.
 
-R1, R2, R3, R4, R8 and R10 are covered now, and R11 in part. Every other finding belongs to a part that is not built yet, and its entry names the step of the order of work (igrc architecture, Order of work) that will build it.
+R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a part that is not built yet, and its entry names the step of the order of work (igrc architecture, Order of work) that will build it.
 
 .. list-table::
    :header-rows: 1
@@ -38,7 +38,7 @@ R1, R2, R3, R4, R8 and R10 are covered now, and R11 in part. Every other finding
      - The wire check measured delay from the cell's input. The 5% bound on a flop's clock-to-Q delay is larger than the whole delay of a short wire, so a reduction that lost the wire would still pass.
      - high
      - The reduction is judged on its own part: the delay from the driving point's 50% crossing to the far end's 50% crossing and the far-end 20 to 80% slew, each within 5% or 2 ps of the ladder run. The delay from the cell's input is reported, and gates the driver-plus-wire check.
-     - Not built yet. Use case 1 (step 3).
+     - ``igrc bench wire`` prints the worst near-to-far delay and far-slew errors as shares of the wire bound, and the input-to-far error in % beside them (reference manual, Wires, Wire check). The spec rows wire_delay_* and wire_slew_* of signoff/igrc.toml bound the shares of dfrtp_4 Q and sdlclkp_4 GCLK at tt, ss and ff, and all passed in the ``signoff run --only spec`` of commit b7d56e1 (worst 0.2857 and 0.4556). The tests ``a_point_just_past_the_bound_fails_and_one_just_inside_passes`` and ``the_worst_point_is_found_in_either_order`` in src/wire/check.rs hold the bound and the picker.
    * - R6
      - Bakoglu's repeater count with clkbuf_1's resistance and capacitance predicts far more repeaters on a long met2 line than the transistor-level sweep puts at its minimum. The clkbufs are two-stage buffers with a delay of their own, and their input capacitance does not scale with size.
      - high
@@ -48,7 +48,7 @@ R1, R2, R3, R4, R8 and R10 are covered now, and R11 in part. Every other finding
      - A two-pole far end built with XSPICE s_xfer stopped ngspice with "Timestep too small" on the short unseen wires, whatever the integration settings.
      - high
      - Each pole is a first-order section in the deck (a VCCS into a capacitor with a conductance in parallel), and a B source sums the sections. igrc's exact response of the poles is a second method at one point.
-     - Not built yet. Use case 1 (step 3).
+     - decks/wire_model.sp builds the two sections and the B source. The test ``the_bench_matches_a_hand_built_deck`` in src/wire/check.rs holds the model deck within 0.1% of the same elements written out with numbers, through ``igrc bench wire``. The 264 model points of dfrtp_4 Q and sdlclkp_4 GCLK at three corners in the spec run of commit b7d56e1 ran with no "Timestep too small", the 70 um wires included. ``the_exact_response_matches_the_model_deck`` in src/wire/second.rs is the second method on the 1200 um met1 wire, and it fails with the poles or residues swapped or doubled.
    * - R8
      - Every wire needs its own netlist, so one deck per table did not apply, and the wire check would have loaded the models in hundreds of ngspice processes per pass.
      - medium
@@ -58,7 +58,7 @@ R1, R2, R3, R4, R8 and R10 are covered now, and R11 in part. Every other finding
      - signoff runs bench commands side by side. Two benches would overwrite each other's run folders, and each would start one worker per core.
      - medium
      - A bench command passes ``--run-dir $SIGNOFF_DIR --jobs 1``, and igrc keeps its run folders under that directory.
-     - Not built yet. The benches (``igrc bench``).
+     - Both wire benches of signoff/igrc.toml run ``igrc bench wire ... --run-dir $SIGNOFF_DIR --jobs 1``, and each pin runs in $SIGNOFF_DIR/CELL_PIN/ with its decks one after the other. The spec run of commit b7d56e1 ran the six benches with ``-j 2`` side by side, each in its own folder. ``the_bench_matches_a_hand_built_deck`` runs the bench into its own run folder.
    * - R10
      - Magic writes the .ext files of placed kit cells into the kit's own folder. Parallel layouts then race on the same files, and a read-only kit fails.
      - medium
@@ -68,7 +68,7 @@ R1, R2, R3, R4, R8 and R10 are covered now, and R11 in part. Every other finding
      - SPEF written in kohm would hide the fault that reads Ohm as kOhm. That fault scales only R1 of the pi, which makes the model faster rather than slower, and the swapped-pi fault stays below the bound on the wires first planned.
      - medium
      - SPEF is written in OHM, FF and PS whatever the Liberty's units. The reader is tested on OHM and KOHM files and on a garbled unit line. The unseen set holds long thin wires, where c_far is several times c_near, and each fault entry names the item it fails.
-     - In part. The writer's units are held by the test ``the_reduced_form_is_in_ohm_ff_and_ps`` in src/spef/writer.rs, and the reader's by ``ohm_and_kohm_fixtures_read_back_the_same_net`` and ``a_garbled_unit_line_fails_at_its_line`` in src/spef/reader.rs. ``opensta_exposes_a_pi_read_in_the_wrong_unit`` in src/spef/sta.rs finds a pi written in OHM and read as KOHM. The unseen set holds met1 and met2 wires of 1200 and 2400 um. The fault entry itself waits for the wire check and stands on signoff/pending as plan:fault-spef-kohm.
+     - The writer's units are held by the test ``the_reduced_form_is_in_ohm_ff_and_ps`` in src/spef/writer.rs, and the reader's by ``ohm_and_kohm_fixtures_read_back_the_same_net`` and ``a_garbled_unit_line_fails_at_its_line`` in src/spef/reader.rs. ``opensta_exposes_a_pi_read_in_the_wrong_unit`` in src/spef/sta.rs finds a pi written in OHM and read as KOHM. The unseen set holds met1 and met2 wires of 1200 and 2400 um. The ``[[fault]]`` entries spef_kohm and pi_swap of signoff/igrc.toml name the rows wire_slew_dfrtp_4 and wire_delay_sdlclkp_4. With ``signoff sim`` at tt on the patched copies, the kOhm fault gave a slew share of 15.96 and the swap a delay share of 1.40 on the met2 2400 um wire (reference manual, Wires, Faults).
 
 Review of the plan, second round
 --------------------------------
@@ -89,7 +89,7 @@ Review of the plan, second round
 Review of use case 1
 --------------------
 
-These findings come from the design review of use case 1. ``igrc wires`` (part 1) and ``igrc reduce`` with its SPEF and OpenSTA read check (part 2) are built. The wire check with its bench (part 3) is not built yet, so U1, U2 and U3 are covered, and U4 and U5 wait for part 3.
+These findings come from the design review of use case 1. ``igrc wires`` (part 1), ``igrc reduce`` with its SPEF and OpenSTA read check (part 2) and the wire check with its bench (part 3) are built, and every finding is covered.
 
 .. list-table::
    :header-rows: 1
@@ -109,7 +109,7 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - On a clean clone the wire benches find no ladders or SPEF.
      - high
      - A CI step before signoff runs ``igrc wires`` and ``igrc reduce`` once on the unseen set of every bench driver.
-     - .ci/run has the step ``wires``, which runs ``igrc wires --set unseen`` on the 176 unseen layouts of the eight driver pins, and right after it the step ``reduce``, which runs ``igrc reduce --set unseen`` on their 352 nets with the OpenSTA read check. Both run before signoff, record their CPU time and stop CI when they fail, and any OpenSTA warning fails the read check.
+     - .ci/run has the step ``wires``, which runs ``igrc wires --set unseen`` on the 176 unseen layouts of the eight driver pins, and right after it the step ``reduce``, which runs ``igrc reduce --set unseen`` on their 352 nets with the OpenSTA read check. Both run before signoff, record their CPU time and stop CI when they fail, and any OpenSTA warning fails the read check. ``igrc bench wire`` reads those ladders and nets, builds nothing and fails on a missing or garbled file before any deck runs (test ``the_bench_stops_on_a_missing_or_garbled_file_before_any_deck`` in src/wire/bench.rs). The spec run of commit b7d56e1 ran on the files of an ``igrc wires`` and ``igrc reduce`` of the unseen set (run prep).
    * - U3
      - OpenSTA cannot link a net whose driver has no Liberty yet.
      - medium
@@ -119,9 +119,9 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - The Elmore row needs a true step. A PULSE with zero rise takes tstep as its rise and leaves the sign of the margin to solver noise.
      - medium
      - The source is at full swing from t = 0 with the capacitors at 0, or rises in under 1/100 of the smallest node Elmore delay with the end of the rise set as a breakpoint.
-     - Not built yet. The reduction gives the Elmore delay of every node (part 2), and the row that sets it against a step in ngspice belongs to the wire check (part 3).
+     - decks/elmore_step.sp holds the source at 1 V from t = 0 and starts the transient with ``uic``, at ``reltol`` 1e-6 with a largest step of 1/100 of the smallest node Elmore delay (reference manual, Wires, Elmore margin). The test ``every_node_of_a_short_ladder_keeps_a_clear_margin`` in src/wire/elmore.rs requires a margin above 0.2 of the Elmore delay at every node of the 70 um met1 ladder at 5 and 25 fF. The spec rows wire_elmore_dfrtp_4 and wire_elmore_sdlclkp_4 passed in the spec run of commit b7d56e1 with 0.1406 and 0.1400 ps over every node of the 44 unseen points.
    * - U5
      - The CPU budget comes to about 47 CPU-minutes after use case 1, and 66 once use case 2 reruns the same references.
      - medium
      - One bench runs each reference once and prints both the wire-check figures and, later, the driver-plus-wire figures.
-     - Not built yet (part 3). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The OpenSTA read check of the same run (the reduction report, section OpenSTA read check) puts the 88 unseen nets of CI at about 15 CPU-seconds.
+     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners would add about 20 CPU-minutes to a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. The six sample benches took 228.7 CPU-seconds of ngspice in the spec run of commit b7d56e1. The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The OpenSTA read check of the same run (the reduction report, section OpenSTA read check) puts the 88 unseen nets of CI at about 15 CPU-seconds.

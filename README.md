@@ -2,7 +2,7 @@
 
 igrc characterises the sky130_fd_sc_hd flops and clock gates in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. Driver models for the output pins are planned to follow. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read only for its header.
 
-The characterisation of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at the tt, ss and ff corners is built, with delays, transitions, pin capacitance, leakage and internal power for both cells and the setup, hold, recovery, removal and pulse width constraints of dfrtp_4. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The clock gates and the other cells in the Liberty, the wire check (part 3 of use case 1, which holds the reduced nets to the ladders in ngspice) and the driver models are not built yet.
+The characterisation of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at the tt, ss and ff corners is built, with delays, transitions, pin capacitance, leakage and internal power for both cells and the setup, hold, recovery, removal and pulse width constraints of dfrtp_4. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The wire check runs each unseen net in ngspice twice from the driver's transistor netlist, once into the reduced model read back from its SPEF and once into the full ladder and clkbuf_8, and holds the model to the specification's wire bound. signoff runs it as `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK, and `igrc wire-check` runs it for all eight driver pins. The clock gates and the other cells in the Liberty and the driver models are not built yet.
 
 ## Requirements
 
@@ -26,15 +26,18 @@ cargo run --release -- run
 cargo test --release
 ```
 
-`igrc run` is the main job. On its built-in defaults it runs `igrc kit`, then `igrc characterise` of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at tt, ss and ff, then `igrc wires` and `igrc reduce` of both wire sets. It writes one library per cell and corner as lib/CORNER/CELL.lib, one merged library per corner in build/merged/, the ladders in build/wires/, the SPEF of every net in build/spef/, and reports/wires.md and reports/reduction.md. `cargo test --release` runs the tests.
+`igrc run` is the main job. On its built-in defaults it runs `igrc kit`, then `igrc characterise` of sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__clkbuf_8 at tt, ss and ff, then `igrc wires` and `igrc reduce` of both wire sets and `igrc wire-check`. It writes one library per cell and corner as lib/CORNER/CELL.lib, one merged library per corner in build/merged/, the ladders in build/wires/, the SPEF of every net in build/spef/, and reports/wires.md, reports/reduction.md and reports/wire_check.md. `cargo test --release` runs the tests.
 
 | command | purpose |
 | --- | --- |
 | `igrc kit` | reads the shipped Liberty headers, the model sections and the cell netlists into build/kit/ |
 | `igrc characterise` | characterises cells at corners (`--cell`, `--corner`, `--out DIR`, `--merge`, `--run NAME`, `--jobs N`), or single pairs with `--pair CELL@CORNER` in place of `--cell` and `--corner`. A pair given twice runs once, and a run name whose folder another igrc holds is refused |
-| `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner, and `igrc wires` and `igrc reduce` of both sets (`--run NAME`, `--jobs N`) |
+| `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner, `igrc wires` and `igrc reduce` of both sets and `igrc wire-check` (`--run NAME`, `--jobs N`) |
 | `igrc wires` | lays out, extracts with Magic and writes the ladder of every wire of the sets given with `--set training` or `--set unseen` (both by default) for every driver pin, and writes DIR/wires.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default) |
-| `igrc reduce` | reduces every ladder of the sets given with `--set` (both by default) with each load of its set, writes the SPEF and netlist of every net to build/spef/, reads them back, runs the OpenSTA read check on the nets of drivers with igrc's Liberty and writes DIR/reduction.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It needs the ladders of `igrc wires` of the same sets |
+| `igrc reduce` | reduces every ladder of the sets given with `--set` (both by default) with each load of its set, writes the SPEF and netlist of every net to build/spef/, reads them back, runs the OpenSTA read check on the nets of drivers with igrc's Liberty and writes DIR/reduction.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default, `--cell CELL` for some drivers only). It needs the ladders of `igrc wires` of the same sets |
+| `igrc bench wire --cell CELL` | the wire check of the cell's driver pins at one corner, run by signoff with `--run-dir $SIGNOFF_DIR --jobs 1` and signoff's corner, model header and netlist. It reads build/wires/ and build/spef/, builds nothing, prints `name = value` lines and exits with status 1 on any failure |
+| `igrc wire-check` | the wire check of every driver pin at every corner, written to DIR/wire_check.md (`--run NAME`, `--jobs N`, `--out DIR`, reports by default, `--cell`, `--corner`). It exits with status 1 when a run fails or a driver pin misses |
+| `igrc wire-study STUDY` | the solver, CPU, Elmore and settle studies of the wire decks (solver, cpu, earlier-solver, elmore, settle) |
 | `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of every constraint table of dfrtp_4, each at one point, written to DIR/checks.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
 | `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
 | `igrc report --run NAME --characterise FILE` | writes the short reports of a CI run (kit median, CPU time per step, error between grid points) |
@@ -47,7 +50,7 @@ cargo test --release
 | --- | --- |
 | build/kit/ | header facts and model section per corner, and each cell's subcircuit and record |
 | build/char/ | CORNER/CELL.json with the tables, constraints, leakage and internal power, the load search and the usage of ngspice |
-| build/run/ | one folder per run name, build/run/RUN/, with its lock and a folder per deck, build/run/RUN/characterise/CORNER/CELL/DECK/ build/run/RUN/check/CORNER/CELL/DECK/ and one Magic folder per layout, build/run/RUN/wires/NAME/ |
+| build/run/ | one folder per run name, build/run/RUN/, with its lock and a folder per deck, build/run/RUN/characterise/CORNER/CELL/DECK/ build/run/RUN/check/CORNER/CELL/DECK/, one Magic folder per layout, build/run/RUN/wires/NAME/, and the wire check's decks and results, build/run/RUN/wire_check/CORNER/CELL_PIN/ |
 | build/bench/ | characterise-RUN.json (ngspice usage per step, written only when a cell and corner succeeded) and CI's CPU time per step |
 | build/wires/ | NAME.json, the ladder of each layout, and NAME.spice, Magic's extracted netlist beside it |
 | build/spef/ | NAME.rnet.spef, NAME.dnet.spef and NAME.v of each net, and the OpenSTA sessions and logs of the nets that were read |
@@ -61,26 +64,27 @@ cargo test --release
 
 Nothing under build/ is committed.
 
-Each committed report names the run that made it. reports/between.md comes from the `igrc run` that wrote lib/, reports/wires.md and reports/reduction.md from one run of `igrc wires` and `igrc reduce` of both sets, and the others from one run of .ci/run:
+Each committed report names the run that made it. reports/between.md comes from the `igrc run` that wrote lib/, reports/wires.md and reports/reduction.md from one run of `igrc wires` and `igrc reduce` of both sets, reports/wire_check.md from one run of `igrc wire-check`, and the others from one run of .ci/run:
 
 | report | contents |
 | --- | --- |
 | reports/kit_median.md | signoff's median error against the kit's tables at tt and ff (ss is marked unlike_kit) |
-| reports/benchmark.md | CPU and wall time of every CI step, and ngspice processes, simulations and model loading per characterise step |
+| reports/benchmark.md | CPU and wall time of every CI step, ngspice processes, simulations and model loading per characterise step, and the CPU time of each wire bench inside the sign-off |
 | reports/between.md | worst error of every table between its grid points, and the output slew at the end load, for every cell and corner in lib/ |
 | reports/checks.md | second simulations: each figure against its second method and bound, and each constraint of dfrtp_4 at its value and 1 ps below it |
 | reports/wires.md | Magic's resistance and capacitance of every layer and wire shape of both sets over the driver pins, per um too, and Magic's CPU time (from `igrc wires`) |
 | reports/reduction.md | Elmore delay, poles and pi against the uniform line for every layer and wire shape, the refused nets, the read-back, the OpenSTA read check with its CPU time, and the benchmark of the reduction (from `igrc reduce`) |
+| reports/wire_check.md | the worst case, a line per driver pin and corner, and the near-to-far delay and far slew of the model and the reference with their errors for every driver pin, corner, wire and load (from `igrc wire-check`) |
 
 ## Sign-off
 
-The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
+The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Its `[[bench]]` entries run `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK at every corner, whose `[[spec]]` rows hold the wire delay and slew errors to at most 1 of the wire bound, the unsettled model points to 0 and the Elmore margin to at least 0. Its `[[fault]]` entries plant the SPEF resistance unit read as kOhm and the pi's capacitances swapped, each of which must fail a wire row by value. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
 In CI run ci-20261220T020045Z the sign-off ended with SIGNOFF OPEN: rebuilt, logic, arcs (135 of 135 items, delays, transitions, constraints, capacitance, leakage and energy at the three corners) and reference passed, and liberty failed only on the nine cells that are not characterised yet, each listed on signoff/pending. The lock check had nothing to compare in that run's clone. The kit median error of delays and transitions was 19.8% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 29.6 CPU-minutes of the 60 allowed, on an 8-core machine that was running other simulations at the same time (reports/benchmark.md).
 
 ## CI
 
-CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests and runs `igrc kit`. It then rebuilds a fixed sample of the Liberty (dfrtp_4 at tt and clkbuf_8 at ff) in full with `igrc characterise --pair` into build/lib, and signoff's rebuilt check holds the two committed files to it. The other committed Liberty is judged as committed. CI then runs `igrc check`, `igrc wires` and `igrc reduce` on the unseen set of every driver pin (the later wire benches read those ladders and SPEF files, design review U2) and the sign-off, and prints signoff/pending, the reports and the CPU time of every step. The CPU and wall time of each step are written to build/bench/ci-steps.tsv, also for a step that fails, and a failed step other than the sign-off stops CI with that step's exit status. CI fails when a second simulation disagrees, when OpenSTA warns or disagrees on a net, on `SIGNOFF FAIL` or `SIGNOFF ERROR`, where the message gives the sign-off's exit status, and when an accuracy row stands on signoff/pending.
+CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests and runs `igrc kit`. It then rebuilds a fixed sample of the Liberty (dfrtp_4 at tt and clkbuf_8 at ff) in full with `igrc characterise --pair` into build/lib, and signoff's rebuilt check holds the two committed files to it. The other committed Liberty is judged as committed. CI then runs `igrc check`, `igrc wires` and `igrc reduce` on the unseen set of every driver pin (the wire benches of the sign-off read those ladders and SPEF files, design review U2) and the sign-off, which runs the wire benches of dfrtp_4 Q and sdlclkp_4 GCLK at tt, ss and ff and plants the faults, and prints signoff/pending, the reports and the CPU time of every step. The CPU and wall time of each step are written to build/bench/ci-steps.tsv, also for a step that fails, and a failed step other than the sign-off stops CI with that step's exit status. CI fails when a second simulation disagrees, when OpenSTA warns or disagrees on a net, on `SIGNOFF FAIL` or `SIGNOFF ERROR`, where the message gives the sign-off's exit status, and when an accuracy row stands on signoff/pending.
 
 ## Packages
 
