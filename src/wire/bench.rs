@@ -96,14 +96,29 @@ struct Kept<'a> {
 }
 
 fn keep(path: &Path, bench: &WireBench, names: &[String], measured: &Measured) -> Result<()> {
-    let kept = Kept { cell: &bench.cell.name, pin: &bench.pin, corner: &bench.corner.name, points: names.to_vec(), results: &measured.points, usage: &measured.usage };
+    let kept = Kept {
+        cell: &bench.cell.name,
+        pin: &bench.pin,
+        corner: &bench.corner.name,
+        points: names.to_vec(),
+        results: &measured.points,
+        usage: &measured.usage,
+    };
     crate::run::write(path, &serde_json::to_string_pretty(&kept)?)
 }
 
 // Both decks of one driver pin and corner, and the Elmore margin when a receiver pin is given. The
 // reference results stay in FOLDER/reference.json beside the deck and log, so that a later model
 // of the driver can be held to the same run.
-pub fn run_pin(bench: &WireBench, points: &[(Ladder, f64)], spef: &Path, folder: &Path, bound: Bound, jobs: usize, elmore_pin: Option<f64>) -> Result<PinRun> {
+pub fn run_pin(
+    bench: &WireBench,
+    points: &[(Ladder, f64)],
+    spef: &Path,
+    folder: &Path,
+    bound: Bound,
+    jobs: usize,
+    elmore_pin: Option<f64>,
+) -> Result<PinRun> {
     let nets = check::read_models(points, spef)?;
     let names: Vec<String> = nets.iter().map(|net| net.name.clone()).collect();
     let (model, reference) = if jobs > 1 {
@@ -124,7 +139,17 @@ pub fn run_pin(bench: &WireBench, points: &[(Ladder, f64)], spef: &Path, folder:
         Some(pin) => Some(elmore::run(points, pin, &bench.decks, &folder.join("elmore"))?),
         None => None,
     };
-    Ok(PinRun { cell: bench.cell.name.clone(), pin: bench.pin.clone(), corner: bench.corner.name.clone(), points: points.to_vec(), nets, model, reference, figures, elmore })
+    Ok(PinRun {
+        cell: bench.cell.name.clone(),
+        pin: bench.pin.clone(),
+        corner: bench.corner.name.clone(),
+        points: points.to_vec(),
+        nets,
+        model,
+        reference,
+        figures,
+        elmore,
+    })
 }
 
 // the larger of two worst values, the first on a tie
@@ -225,7 +250,11 @@ pub fn measure(config: &Config, args: &Args) -> Result<Vec<PinRun>> {
     };
     ensure!(!pins.is_empty(), "{} drives no wire of the configuration", args.cell);
     for pin in &pins {
-        ensure!(config.wires.drivers.iter().any(|driver| driver.cell == args.cell && &driver.pin == pin), "{} {pin} is not a wire driver of the configuration", args.cell);
+        ensure!(
+            config.wires.drivers.iter().any(|driver| driver.cell == args.cell && &driver.pin == pin),
+            "{} {pin} is not a wire driver of the configuration",
+            args.cell
+        );
     }
     let bound = bound_from(&args.limits)?;
     crate::kit::verify(config)?;
@@ -313,7 +342,10 @@ mod tests {
         assert_eq!(subckt_ports(text, "other").unwrap(), ["A", "Y"]);
         assert!(subckt_ports(text, "nokit").is_none());
         let cell = crate::model::KitCell { name: "other".into(), ports: vec!["Y".into(), "A".into()], area_um2: 1.0, netlist: String::new() };
-        assert!(netlist_holds(text, "cells.spice", &cell).unwrap_err().to_string().contains("cells.spice: .subckt other has ports A Y, where igrc kit recorded Y A"));
+        assert!(netlist_holds(text, "cells.spice", &cell)
+            .unwrap_err()
+            .to_string()
+            .contains("cells.spice: .subckt other has ports A Y, where igrc kit recorded Y A"));
         let missing = crate::model::KitCell { name: "nokit".into(), ..cell };
         assert!(netlist_holds(text, "cells.spice", &missing).unwrap_err().to_string().contains("no .subckt nokit"));
     }

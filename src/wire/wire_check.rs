@@ -60,7 +60,12 @@ pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str
 
     let command = format!("igrc wire-check --run {run_name}");
     crate::run::write(&report_path, &report(&outcomes, bound, &command))?;
-    let failed: Vec<String> = outcomes.iter().filter_map(|outcome| outcome.run.as_ref().err().map(|error| format!("{} {} at {}: {error:#}", outcome.driver.cell, outcome.driver.pin, outcome.corner))).collect();
+    let failed: Vec<String> = outcomes
+        .iter()
+        .filter_map(|outcome| {
+            outcome.run.as_ref().err().map(|error| format!("{} {} at {}: {error:#}", outcome.driver.cell, outcome.driver.pin, outcome.corner))
+        })
+        .collect();
     let missed: Vec<String> = outcomes
         .iter()
         .filter_map(|outcome| outcome.run.as_ref().ok())
@@ -68,7 +73,14 @@ pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str
         .map(|run| format!("{} {} at {}: {}", run.cell, run.pin, run.corner, run.figures.describe().replace('\n', "; ")))
         .collect();
     if !failed.is_empty() || !missed.is_empty() {
-        bail!("the wire check failed on {} and missed on {} of {} driver pins and corners (see {}):\n{}", failed.len(), missed.len(), outcomes.len(), report_path.display(), [failed, missed].concat().join("\n"));
+        bail!(
+            "the wire check failed on {} and missed on {} of {} driver pins and corners (see {}):\n{}",
+            failed.len(),
+            missed.len(),
+            outcomes.len(),
+            report_path.display(),
+            [failed, missed].concat().join("\n")
+        );
     }
     Ok(())
 }
@@ -107,8 +119,16 @@ pub fn report(outcomes: &[Outcome], bound: Bound, command: &str) -> String {
     let _ = writeln!(text, "## Worst case\n");
     match (overall(&runs, |run| &run.figures.delay), overall(&runs, |run| &run.figures.slew)) {
         (Some((delay_run, delay)), Some((slew_run, slew))) => {
-            let _ = writeln!(text, "The worst near-to-far delay share is {:.4}, on {} {} at {} ({} {}).", delay.value, delay_run.cell, delay_run.pin, delay_run.corner, delay.point, delay.edge);
-            let _ = writeln!(text, "The worst far-slew share is {:.4}, on {} {} at {} ({} {}).", slew.value, slew_run.cell, slew_run.pin, slew_run.corner, slew.point, slew.edge);
+            let _ = writeln!(
+                text,
+                "The worst near-to-far delay share is {:.4}, on {} {} at {} ({} {}).",
+                delay.value, delay_run.cell, delay_run.pin, delay_run.corner, delay.point, delay.edge
+            );
+            let _ = writeln!(
+                text,
+                "The worst far-slew share is {:.4}, on {} {} at {} ({} {}).",
+                slew.value, slew_run.cell, slew_run.pin, slew_run.corner, slew.point, slew.edge
+            );
         }
         _ => {
             let _ = writeln!(text, "No driver pin and corner ran.");
@@ -117,7 +137,11 @@ pub fn report(outcomes: &[Outcome], bound: Bound, command: &str) -> String {
     let margins: Vec<(&PinRun, f64)> = runs.iter().filter_map(|run| run.elmore.as_ref().map(|margin| (*run, margin.least.margin()))).collect();
     if let Some((run, margin)) = margins.iter().copied().reduce(|held, next| if next.1 < held.1 { next } else { held }) {
         let least = &run.elmore.as_ref().expect("a margin was found").least;
-        let _ = writeln!(text, "The least Elmore margin is {:.4e} s, at {} node {} (Elmore delay {:.4e} s).", margin, least.point, least.node, least.elmore);
+        let _ = writeln!(
+            text,
+            "The least Elmore margin is {:.4e} s, at {} node {} (Elmore delay {:.4e} s).",
+            margin, least.point, least.node, least.elmore
+        );
     }
     let failed: Vec<&Outcome> = outcomes.iter().filter(|outcome| outcome.run.is_err()).collect();
     if !failed.is_empty() {
@@ -148,7 +172,13 @@ pub fn report(outcomes: &[Outcome], bound: Bound, command: &str) -> String {
             at(&run.figures.input_to_far_pct),
             run.model.usage.cpu_seconds,
             run.reference.usage.cpu_seconds,
-            if run.passes() { "pass".to_string() } else if run.model.unsettled.is_empty() { "miss".to_string() } else { format!("miss, {} model points unsettled", run.model.unsettled.len()) }
+            if run.passes() {
+                "pass".to_string()
+            } else if run.model.unsettled.is_empty() {
+                "miss".to_string()
+            } else {
+                format!("miss, {} model points unsettled", run.model.unsettled.len())
+            }
         );
     }
     let cpu: f64 = runs.iter().map(|run| run.cpu_seconds()).sum();
