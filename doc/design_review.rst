@@ -124,4 +124,4 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - The CPU budget comes to about 47 CPU-minutes after use case 1, and 66 once use case 2 reruns the same references.
      - medium
      - One bench runs each reference once and prints both the wire-check figures and, later, the driver-plus-wire figures.
-     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners would add about 20 CPU-minutes to a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. The six sample benches took 228.7 CPU-seconds of ngspice in the spec run of commit b7d56e1. The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The OpenSTA read check of the same run (the reduction report, section OpenSTA read check) puts the 88 unseen nets of CI at about 15 CPU-seconds.
+     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. The six sample benches took 228.7 CPU-seconds of ngspice in the spec run of commit b7d56e1. The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The OpenSTA read check of the same run (the reduction report, section OpenSTA read check) puts the 88 unseen nets of CI at about 15 CPU-seconds.
