@@ -68,7 +68,7 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
      - SPEF written in kohm would hide the fault that reads Ohm as kOhm. That fault scales only R1 of the pi, which makes the model faster rather than slower, and the swapped-pi fault stays below the bound on the wires first planned.
      - medium
      - SPEF is written in OHM, FF and PS whatever the Liberty's units. The reader is tested on OHM and KOHM files and on a garbled unit line. The unseen set holds long thin wires, where c_far is several times c_near, and each fault entry names the item it fails.
-     - The writer's units are held by the test ``the_reduced_form_is_in_ohm_ff_and_ps`` in src/spef/writer.rs, and the reader's by ``ohm_and_kohm_fixtures_read_back_the_same_net`` and ``a_garbled_unit_line_fails_at_its_line`` in src/spef/reader.rs. ``opensta_exposes_a_pi_read_in_the_wrong_unit`` in src/spef/sta.rs finds a pi written in OHM and read as KOHM. The unseen set holds met1 and met2 wires of 1200 and 2400 um. The ``[[fault]]`` entries spef_kohm and pi_swap of signoff/igrc.toml name the rows wire_slew_dfrtp_4 and wire_delay_sdlclkp_4. With ``signoff sim`` at tt on the patched copies, the kOhm fault gave a slew share of 15.96 and the swap a delay share of 1.40 on the met2 2400 um wire (reference manual, Wires, Faults).
+     - The writer's units are held by the test ``the_reduced_form_is_in_ohm_ff_and_ps`` in src/spef/writer.rs, and the reader's by ``ohm_and_kohm_fixtures_read_back_the_same_net`` and ``a_garbled_unit_line_fails_at_its_line`` in src/spef/reader.rs. ``opensta_exposes_a_pi_read_in_the_wrong_unit`` in src/spef/sta.rs finds a pi written in OHM and read as KOHM. The unseen set holds met1 and met2 wires of 1200 and 2400 um. The ``[[fault]]`` entries spef_kohm and pi_swap of signoff/igrc.toml name the rows wire_slew_dfrtp_4 and wire_delay_sdlclkp_4. In the sign-off of run ci-20261220T100051Z the faults check caught both at every corner, the kOhm fault with slew shares of 15.615 to 16.276 and the swap with delay shares of 1.315 to 1.6246, the swap's worst on the met2 2400 um wire (reference manual, Wires, Faults).
 
 Review of the plan, second round
 --------------------------------
@@ -124,4 +124,4 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - The CPU budget comes to about 47 CPU-minutes after use case 1, and 66 once use case 2 reruns the same references.
      - medium
      - One bench runs each reference once and prints both the wire-check figures and, later, the driver-plus-wire figures.
-     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. The six sample benches took 228.7 CPU-seconds of ngspice in the spec run of commit b7d56e1. The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The OpenSTA read check of the same run (the reduction report, section OpenSTA read check) puts the 88 unseen nets of CI at about 15 CPU-seconds.
+     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. In run ci-20261220T100051Z, .ci/run on two cores with ``--jobs 2``, the six sample benches took 194.9 CPU-seconds of ngspice and the benches of the two wire faults 251.2, and the whole run 39.9 CPU-minutes with an incremental build (a clean build took 247 CPU-seconds in run ci-20261220T020045Z). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The OpenSTA read check of the same run (the reduction report, section OpenSTA read check) puts the 88 unseen nets of CI at about 15 CPU-seconds.

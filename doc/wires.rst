@@ -568,7 +568,7 @@ The spec rows of signoff/igrc.toml hold each delay and slew share to at most 1, 
 
 signoff/igrc.toml holds the CI sample of the driver pins, dfrtp_4 Q and sdlclkp_4 GCLK, which the two faults need. The other six driver pins run only in ``igrc wire-check`` (below), because the whole set would take about 30 CPU-minutes at three corners in CI, whose budget is 60 (design review U5).
 
-In the ``signoff run signoff/igrc.toml --only spec -j 2`` of commit b7d56e1 every row passed at tt, ss and ff.
+In the ``signoff run signoff/igrc.toml --only spec -j 2`` of commit b7d56e1 every row passed at tt, ss and ff, with the figures below. The same rows passed with the same shares in the sign-off of run ci-20261220T100051Z (below), where the six benches took 194.9 CPU-seconds of ngspice.
 
 .. list-table::
    :header-rows: 1
@@ -647,7 +647,9 @@ Two ``[[fault]]`` entries of signoff/igrc.toml plant a bug in a copy of the proj
      - ``cargo build``, then ``igrc reduce --set unseen --cell sky130_fd_sc_hd__sdlclkp_4``, which writes the 44 nets of sdlclkp_4 again
      - wire_delay_sdlclkp_4
 
-With ``signoff sim`` at tt on the patched copies, the kOhm fault gave a slew share of 15.96 (dfrtp_4 Q on met3 1200 um at 25 fF, rise) and a delay share of 4.70, with 15 model points unsettled. Its pi's R is 1000 times too large, so the driver sees c_near alone and the near end and the far end switch fast (design review R11). The swap gave a delay share of 1.40 and a slew share of 1.55, both on sdlclkp_4 GCLK over the met2 2400 um wire at 25 fF. Its build took 101 CPU-seconds (``cargo build`` and the reduction with the OpenSTA read check of the 44 nets), and the kOhm fault's build 83.
+In the sign-off of run ci-20261220T100051Z, a run of .ci/run on two cores with ``--jobs 2`` and ``signoff run -j 2``, the faults check caught both at every corner. spef_kohm gave wire_slew_dfrtp_4 shares of 15.615 to 16.276 and pi_swap gave wire_delay_sdlclkp_4 shares of 1.315 to 1.6246, the largest at ff. With ``signoff sim`` at tt on the patched copies, the kOhm fault's worst slew share was on dfrtp_4 Q over the met3 1200 um wire at 25 fF (rise), with a delay share of 4.70 and 15 model points unsettled. Its pi's R is 1000 times too large, so the driver sees c_near alone and the near end and the far end switch fast (design review R11). The swap's worst delay and slew shares (1.40 and 1.55 at tt) were both on sdlclkp_4 GCLK over the met2 2400 um wire at 25 fF.
+
+In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm and 71.3 for pi_swap over the three corners. Their builds took 86 CPU-seconds (``cargo build``) and 106 CPU-seconds (``cargo build`` and the reduction with the OpenSTA read check of the 44 nets of sdlclkp_4) when run by hand on the same tree.
 
 ``igrc wire-check``
 ~~~~~~~~~~~~~~~~~~~
