@@ -232,8 +232,13 @@ impl<'a> WireBench<'a> {
         let mut settle = self.settle;
         let mut last = Vec::new();
         for attempt in 1..=SETTLE_TRIES {
+            let deck = render(&pending, settle)?;
             let label = if attempt == 1 { name.to_string() } else { format!("{name}_settle{attempt}") };
-            let (points, shown) = self.run_points(&label, folder, &pending, settle, &render, &mut usage)?;
+            let run = run_deck(&folder.join(&label), &label, &deck)?;
+            usage.add(&run.usage);
+            let shown = run.deck.display().to_string();
+            let measures: Vec<&str> = TIMES.iter().chain(&LEVELS).copied().collect();
+            let points = parse_points(&run.log, &shown, &measures, pending.len())?;
 
             let stimulus = self.stimulus(settle);
             last.clear();
@@ -261,50 +266,6 @@ impl<'a> WireBench<'a> {
         }
         bail!("{name}: the far end did not settle within {SETTLED_SHARE} of vdd after {SETTLE_TRIES} tries, the last with a settle of {:e} s: {}", settle / 2.0, last.join("; "))
     }
-}
-
-impl WireBench<'_> {
-    // ngspice carries its solver state from one point to the next across reset, and has stopped with
-    // "Timestep too small" on a point that runs in a deck of its own. The points before the one it
-    // stopped on and the points from it on then run again as two decks. A point that stops a deck
-    // as its first point fails. The CPU time of a stopped deck is not counted.
-    fn run_points(
-        &self,
-        label: &str,
-        folder: &Path,
-        chosen: &[usize],
-        settle: f64,
-        render: &impl Fn(&[usize], f64) -> Result<Deck>,
-        usage: &mut Usage,
-    ) -> Result<(Vec<Point>, String)> {
-        let deck = render(chosen, settle)?;
-        let measures: Vec<&str> = TIMES.iter().chain(&LEVELS).copied().collect();
-        match run_deck(&folder.join(label), label, &deck) {
-            Ok(run) => {
-                usage.add(&run.usage);
-                let shown = run.deck.display().to_string();
-                Ok((parse_points(&run.log, &shown, &measures, chosen.len())?, shown))
-            }
-            Err(error) => {
-                let log = std::fs::read_to_string(folder.join(label).join(format!("{label}.log"))).unwrap_or_default();
-                let stopped = format!("{error:#}").contains("Timestep too small");
-                match stopped_at(&log) {
-                    Some(point) if stopped && point > 1 && point <= chosen.len() => {
-                        let (mut points, _) = self.run_points(&format!("{label}_a"), folder, &chosen[..point - 1], settle, render, usage)?;
-                        let (rest, shown) = self.run_points(&format!("{label}_b"), folder, &chosen[point - 1..], settle, render, usage)?;
-                        points.extend(rest);
-                        Ok((points, shown))
-                    }
-                    _ => Err(error),
-                }
-            }
-        }
-    }
-}
-
-// the deck's number of the last point that began, from its igrc_point line
-pub fn stopped_at(log: &str) -> Option<usize> {
-    log.lines().filter_map(|line| line.trim().strip_prefix("igrc_point ")).filter_map(|number| number.trim().parse().ok()).last()
 }
 
 fn absolute(path: &str) -> Result<String> {
@@ -729,14 +690,6 @@ pub(crate) mod tests {
         let mut missing = good_times();
         missing.remove("far_slew_rise");
         assert!(check_times(&missing).is_err());
-    }
-
-    #[test]
-    fn the_point_a_deck_stopped_on_is_its_last_igrc_point() {
-        let log = "Circuit: wire\nigrc_point 1\nnear_to_far_rise = 1e-12\nigrc_point 2\nigrc_point 43\nNo. of Data Rows : 100\ndoAnalyses: TRAN:  Timestep too small\n";
-        assert_eq!(stopped_at(log), Some(43));
-        assert_eq!(stopped_at("Circuit: wire\n"), None);
-        assert_eq!(stopped_at("igrc_point 1\nigrc_point x\n"), Some(1));
     }
 
     #[test]
