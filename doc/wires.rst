@@ -566,7 +566,7 @@ signoff lists the driver and clkbuf_8 as the bench's cells, so its netlist holds
 
 The spec rows of signoff/igrc.toml hold each delay and slew share to at most 1, the unsettled points to 0 and the Elmore margin to at least 0. The detail of each pin goes to stderr, which signoff keeps in the bench's command.log. Each pin's folder keeps the decks and logs of both runs (model/ and reference/) and their results as model.json and reference.json, which name every point. The reference run is made once per bench, so a later model of the driver can be held to the same reference.json and ladder run in the same bench (design review U5).
 
-signoff/igrc.toml holds the CI sample of the driver pins, dfrtp_4 Q and sdlclkp_4 GCLK, which the two faults need. The other six driver pins run only in ``igrc wire-check`` (below), because the whole set would take about 30 CPU-minutes at three corners in CI, whose budget is 60 (design review U5).
+signoff/igrc.toml holds the CI sample of the driver pins, dfrtp_4 Q and sdlclkp_4 GCLK, which the two faults need. The other six driver pins run only in ``igrc wire-check`` (below), because the whole set at three corners took 25.2 CPU-minutes of ngspice in ``igrc wire-check`` run local-20261220T094231Z, which does not fit beside the rest of CI in its budget of 60 (design review U5).
 
 In the ``signoff run signoff/igrc.toml --only spec -j 2`` of commit b7d56e1 every row passed at tt, ss and ff, with the figures below. The same rows passed with the same shares in the sign-off of run ci-20261220T100051Z (below), where the six benches took 194.9 CPU-seconds of ngspice.
 
