@@ -1,8 +1,8 @@
 # Reduction
 
-Written by `igrc reduce` (src/reduce/ and src/spef/) in run local-20261220T024753Z.
+Written by `igrc reduce` (src/reduce/ and src/spef/) in run local-20261220T1036Z.
 
-1024 nets were reduced, 672 of the training set (loads 0, 10 and 50 fF) and 352 of the unseen set (loads 5 and 25 fF), each a ladder of build/wires/ with one load at its far end. The *R_NET form also carries the sky130_fd_sc_hd__clkbuf_8 A pin capacitance of 3.417 fF (rise_capacitance in igrc's Liberty at tt), and the *D_NET form leaves it to OpenSTA. 1024 nets were written as SPEF and 0 were refused for their poles. Reduction, writing and reading back took 1.91 CPU-seconds of igrc.
+1024 nets were reduced, 672 of the training set (loads 0, 10 and 50 fF) and 352 of the unseen set (loads 5 and 25 fF), each a ladder of build/wires/ with one load at its far end. The *R_NET form also carries the sky130_fd_sc_hd__clkbuf_8 A pin capacitance of 3.417 fF (rise_capacitance in igrc's Liberty at tt), and the *D_NET form leaves it to OpenSTA. 1024 nets were written as SPEF and 0 were refused for their poles. Reduction, writing and reading back took 1.15 CPU-seconds of igrc.
 
 Each row gives the least and the greatest value over the driver pins and loads of one wire, for the nets written. Elmore is the delay at the receiver pin, and p1 (the dominant pole) and p2 are the poles of its two-pole response. The pi is set against the values of a uniform line, C/6, 12R/25 and 5C/6, where R and C are Magic's totals of the wire alone, so the load and the pin move the ratios away from 1.
 
@@ -154,37 +154,36 @@ Both files of each of the 1024 nets written were read back with igrc's SPEF read
 
 ## OpenSTA read check
 
-Nets driven by sky130_fd_sc_hd__dfrtp_4 Q and sky130_fd_sc_hd__clkbuf_8 X were read by OpenSTA, each form in its own session with igrc's Liberty at tt, and every session passed. That is 256 nets and 512 sessions, which took 45.0 CPU-seconds of OpenSTA and 26.9 s of wall time.
-The nets of sky130_fd_sc_hd__dlclkp_2 GCLK, sky130_fd_sc_hd__sdlclkp_4 GCLK, sky130_fd_sc_hd__dfxtp_1 Q, sky130_fd_sc_hd__dlxtp_1 Q, sky130_fd_sc_hd__dfxbp_1 Q and sky130_fd_sc_hd__dfxbp_1 Q_N are not read, because their cells have no Liberty of igrc's yet, so OpenSTA cannot link them.
+Nets driven by sky130_fd_sc_hd__dlclkp_2 GCLK, sky130_fd_sc_hd__sdlclkp_4 GCLK, sky130_fd_sc_hd__dfxtp_1 Q, sky130_fd_sc_hd__dfrtp_4 Q, sky130_fd_sc_hd__dlxtp_1 Q, sky130_fd_sc_hd__dfxbp_1 Q, sky130_fd_sc_hd__dfxbp_1 Q_N and sky130_fd_sc_hd__clkbuf_8 X were read by OpenSTA, each form in its own session with igrc's Liberty at tt, and every session passed. That is 1024 nets and 2048 sessions, which took 135.6 CPU-seconds of OpenSTA and 36.8 s of wall time.
 
 The first calculator of each form gates it, and the others are reported only. Delays are the wire delays from the driver pin to the receiver pin.
 
 | form | calculator | gates | rising pi shown | wire rise least (ps) | wire rise greatest (ps) | wire fall least (ps) | wire fall greatest (ps) |
 | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |
-| R_NET | dmp_ceff_elmore | yes | 256 of 256 | 0.2030 | 264.3 | 0 | 0 |
-| R_NET | dmp_ceff_two_pole | no | 256 of 256 | 0 | 0 | 0 | 0 |
-| R_NET | arnoldi | no | 0 of 256 | 0 | 0 | 0 | 0 |
-| D_NET | dmp_ceff_two_pole | yes | 256 of 256 | 0.2030 | 274.4 | 0.2030 | 238.4 |
-| D_NET | dmp_ceff_elmore | no | 256 of 256 | 0.2030 | 264.3 | 0.2030 | 252.1 |
+| R_NET | dmp_ceff_elmore | yes | 1024 of 1024 | 0.1940 | 277.3 | 0 | 0 |
+| R_NET | dmp_ceff_two_pole | no | 1024 of 1024 | 0 | 0 | 0 | 0 |
+| R_NET | arnoldi | no | 0 of 1024 | 0 | 0 | 0 | 0 |
+| D_NET | dmp_ceff_two_pole | yes | 1024 of 1024 | 0.1940 | 282.6 | 0.1940 | 280.9 |
+| D_NET | dmp_ceff_elmore | no | 1024 of 1024 | 0.1940 | 277.3 | 0.1940 | 273.4 |
 
 The total that report_net gives against the load igrc wrote (the pi of the *R_NET, and the network of the *D_NET plus the greater Liberty pin capacitance):
 
 | form | written least (fF) | written greatest (fF) | largest difference (fF) |
 | --- | ---: | ---: | ---: |
-| R_NET | 6.646 | 234.5 | 0.000496 |
-| D_NET | 6.646 | 234.5 | 0.000496 |
+| R_NET | 6.319 | 234.5 | 0.000504 |
+| D_NET | 6.319 | 234.5 | 0.000506 |
 
 ## Benchmark
 
-reduce::bench::benchmark() ran after the nets, on a machine with 8 processors (Intel(R) Xeon(R) Processor @ 2.00GHz). The one-minute load average was 4.35 before it and 5.38 after it, so the times depend on what else ran.
+reduce::bench::benchmark() ran after the nets, on a machine with 8 processors (AMD EPYC). The one-minute load average was 6.66 before it and 5.94 after it, so the times depend on what else ran.
 
 | net | nodes | method | median (ms) | dense LU over method |
 | --- | ---: | --- | ---: | ---: |
-| tree | 10000 | path traversal | 2.720 | - |
-| tree | 10000 | sparse Cholesky | 17.933 | - |
-| mesh | 10000 | sparse Cholesky | 64.407 | - |
-| tree | 1000 | path traversal | 0.264 | 1421.5 |
-| tree | 1000 | sparse Cholesky | 1.465 | 256.2 |
-| tree | 1000 | dense LU | 375.488 | 1.0 |
-| mesh | 1000 | sparse Cholesky | 4.121 | 78.9 |
-| mesh | 1000 | dense LU | 325.083 | 1.0 |
+| tree | 10000 | path traversal | 1.647 | - |
+| tree | 10000 | sparse Cholesky | 9.870 | - |
+| mesh | 10000 | sparse Cholesky | 32.877 | - |
+| tree | 1000 | path traversal | 0.124 | 1095.6 |
+| tree | 1000 | sparse Cholesky | 0.825 | 165.4 |
+| tree | 1000 | dense LU | 136.384 | 1.0 |
+| mesh | 1000 | sparse Cholesky | 1.459 | 88.5 |
+| mesh | 1000 | dense LU | 129.164 | 1.0 |

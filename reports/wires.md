@@ -1,8 +1,8 @@
 # Wires
 
-Written by `igrc wires` (src/wire/ and magic/wire.tcl) in run local-20261220T024753Z, with Magic 8.3.629.
+Written by `igrc wires` (src/wire/ and magic/wire.tcl) in run local-20261220T1036Z, with Magic 8.3.629.
 
-400 layouts were extracted, 8 driver pins each with 28 training wires and 22 unseen wires. Magic took 341.8 CPU-seconds (5.70 CPU-minutes) in all.
+400 layouts were extracted, 8 driver pins each with 28 training wires and 22 unseen wires. Magic took 220.7 CPU-seconds (3.68 CPU-minutes) in all.
 
 R is Magic's resistance between the two pins and C its capacitance on the nodes between them. Each gives the least and the greatest value over the driver pins. R per um is the resistance of the legs alone over the wire length. C per um is the whole of C over the wire length, because Magic gives the ground capacitance of a net as one figure, so the pads and the cells' pins weigh most on the short wires. Both per um figures are means over the driver pins.
 
