@@ -1,6 +1,7 @@
 use crate::config::{Config, Driver};
 use crate::reduce::bench::Row;
 use crate::reduce::{pick, reduce, RcNetwork, ReduceError, Reduction};
+use crate::report::figure;
 use crate::spef::sta::{self, DetailedCheck, NetFiles, ReducedCheck};
 use crate::spef::{reader, DetailedNet, Node, ReducedNet, Terminal};
 use crate::wire::ladder::{self, Ladder};
@@ -162,7 +163,10 @@ pub struct Entry {
 }
 
 pub fn net_files(folder: &Path, name: &str) -> Vec<PathBuf> {
-    ["v", "rnet.spef", "dnet.spef", "rnet.tcl", "rnet.log", "dnet.tcl", "dnet.log"].iter().map(|suffix| folder.join(format!("{name}.{suffix}"))).collect()
+    ["v", "rnet.spef", "dnet.spef", "rnet.tcl", "rnet.log", "dnet.tcl", "dnet.log"]
+        .iter()
+        .map(|suffix| folder.join(format!("{name}.{suffix}")))
+        .collect()
 }
 
 // a net whose poles are not both real and negative gets no file and no other model
@@ -245,7 +249,8 @@ pub fn read_back(files: &NetFiles, reduced: &ReducedNet, detailed: &DetailedNet)
     let [read] = file.detailed()[..] else { bail!("{place}: holds {} nets where one *D_NET was written", file.nets.len()) };
     ensure!(file.nets.len() == 1, "{place}: holds {} nets where one *D_NET was written", file.nets.len());
     ensure!(
-        (&read.name, &read.driver, &read.driver_cell, &read.receiver) == (&detailed.name, &detailed.driver, &detailed.driver_cell, &detailed.receiver),
+        (&read.name, &read.driver, &read.driver_cell, &read.receiver)
+            == (&detailed.name, &detailed.driver, &detailed.driver_cell, &detailed.receiver),
         "{place}: reads back as net {} from {} ({}) to {}",
         read.name,
         read.driver,
@@ -397,9 +402,14 @@ pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchm
         entries
             .par_iter()
             .map(|entry| match &entry.model {
-                Model::Written { reduced, files, .. } if checked.iter().any(|driver| driver.cell == entry.net.ladder.driver && driver.pin == entry.net.ladder.pin) => Some(
-                    sta::time_files(OPENSTA, files, &liberty, reduced, &entry.net.detailed).map(|(reduced, detailed)| Timing { reduced, detailed }),
-                ),
+                Model::Written { reduced, files, .. }
+                    if checked.iter().any(|driver| driver.cell == entry.net.ladder.driver && driver.pin == entry.net.ladder.pin) =>
+                {
+                    Some(
+                        sta::time_files(OPENSTA, files, &liberty, reduced, &entry.net.detailed)
+                            .map(|(reduced, detailed)| Timing { reduced, detailed }),
+                    )
+                }
                 _ => None,
             })
             .collect()
@@ -436,14 +446,6 @@ pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchm
 }
 
 // report
-
-fn figure(value: f64) -> String {
-    if value == 0.0 || !value.is_finite() {
-        return format!("{value}");
-    }
-    let digits = (3 - value.abs().log10().floor() as i32).max(0) as usize;
-    format!("{value:.digits$}")
-}
 
 fn span(values: &[f64]) -> (String, String) {
     if values.is_empty() {
@@ -525,13 +527,17 @@ pub fn report(summary: &Summary, config: &Config, run_name: &str) -> Result<Stri
         for (layer, legs_um) in wire::set_of(config, set).wires() {
             let models: Vec<(&Ladder, &ReducedNet)> = entries[range.clone()]
                 .iter()
-                .filter(|entry| entry.net.ladder.layer == layer && entry.net.ladder.legs.iter().map(|leg| leg.length_um).collect::<Vec<_>>() == legs_um)
+                .filter(|entry| {
+                    entry.net.ladder.layer == layer && entry.net.ladder.legs.iter().map(|leg| leg.length_um).collect::<Vec<_>>() == legs_um
+                })
                 .filter_map(|entry| match &entry.model {
                     Model::Written { reduced, .. } => Some((&entry.net.ladder, reduced)),
                     Model::Refused { .. } => None,
                 })
                 .collect();
-            let column = |value: &dyn Fn(&Ladder, &ReducedNet) -> f64| span(&models.iter().map(|(ladder, reduced)| value(ladder, reduced)).collect::<Vec<_>>());
+            let column = |value: &dyn Fn(&Ladder, &ReducedNet) -> f64| {
+                span(&models.iter().map(|(ladder, reduced)| value(ladder, reduced)).collect::<Vec<_>>())
+            };
             let elmore = column(&|_, reduced| reduced.elmore * 1e12);
             let dominant = column(&|_, reduced| reduced.poles[0] * 1e-9);
             let other = column(&|_, reduced| reduced.poles[1] * 1e-9);
@@ -565,7 +571,11 @@ pub fn report(summary: &Summary, config: &Config, run_name: &str) -> Result<Stri
         for entry in &refused {
             if let Model::Refused { moments, .. } = &entry.model {
                 let load = figure(entry.net.load * 1e15);
-                writeln!(text, "| {} | {load} | {:.6e} | {:.6e} | {:.6e} | {:.6e} |", entry.net.name, moments[0], moments[1], moments[2], moments[3])?;
+                writeln!(
+                    text,
+                    "| {} | {load} | {:.6e} | {:.6e} | {:.6e} | {:.6e} |",
+                    entry.net.name, moments[0], moments[1], moments[2], moments[3]
+                )?;
             }
         }
     }
@@ -591,7 +601,8 @@ pub fn report(summary: &Summary, config: &Config, run_name: &str) -> Result<Stri
 
 fn opensta(summary: &Summary) -> Result<String> {
     let mut text = String::from("\n## OpenSTA read check\n\n");
-    let timed: Vec<(&Entry, &Timing)> = summary.entries.iter().zip(&summary.timings).filter_map(|(entry, timing)| timing.as_ref().map(|timing| (entry, timing))).collect();
+    let timed: Vec<(&Entry, &Timing)> =
+        summary.entries.iter().zip(&summary.timings).filter_map(|(entry, timing)| timing.as_ref().map(|timing| (entry, timing))).collect();
     let checked: Vec<String> = summary.checked.iter().map(pin_name).collect();
     let unchecked: Vec<String> = summary.unchecked.iter().map(pin_name).collect();
     writeln!(
@@ -605,7 +616,11 @@ fn opensta(summary: &Summary) -> Result<String> {
         summary.sta_wall
     )?;
     if !unchecked.is_empty() {
-        writeln!(text, "The nets of {} are not read, because their cells have no Liberty of igrc's yet, so OpenSTA cannot link them.", listing(&unchecked))?;
+        writeln!(
+            text,
+            "The nets of {} are not read, because their cells have no Liberty of igrc's yet, so OpenSTA cannot link them.",
+            listing(&unchecked)
+        )?;
     }
     if timed.is_empty() {
         return Ok(text);

@@ -6,8 +6,7 @@ use std::path::Path;
 
 pub fn kit_median(signoff_report: &Path, run: &str, corners: &[&str]) -> Result<String> {
     let text = std::fs::read_to_string(signoff_report).with_context(|| format!("{}: cannot read", signoff_report.display()))?;
-    let report: serde_json::Value =
-        serde_json::from_str(&text).with_context(|| format!("{}: garbled", signoff_report.display()))?;
+    let report: serde_json::Value = serde_json::from_str(&text).with_context(|| format!("{}: garbled", signoff_report.display()))?;
     let mut out = String::new();
     writeln!(out, "# Kit median error\n").unwrap();
     writeln!(
@@ -52,10 +51,9 @@ pub fn benchmark(steps_tsv: &Path, characterise_json: &Path, run: &str) -> Resul
         writeln!(out, "| {name} | {cpu:.1} | {wall} |").unwrap();
     }
     writeln!(out, "| total | {total:.1} ({:.1} CPU-minutes) | |\n", total / 60.0).unwrap();
-    let steps: Vec<StepUsage> = serde_json::from_str(
-        &std::fs::read_to_string(characterise_json).with_context(|| format!("{}: cannot read", characterise_json.display()))?,
-    )
-    .with_context(|| format!("{}: garbled", characterise_json.display()))?;
+    let steps: Vec<StepUsage> =
+        serde_json::from_str(&std::fs::read_to_string(characterise_json).with_context(|| format!("{}: cannot read", characterise_json.display()))?)
+            .with_context(|| format!("{}: garbled", characterise_json.display()))?;
     writeln!(
         out,
         "ngspice in the characterise step, by deck kind. Netlist loading is ngspice's own elapsed time for reading the deck with the corner's models, so its share of the CPU time can pass 100% when processes share a core.\n"
@@ -125,10 +123,9 @@ pub fn between(char_dir: &Path) -> Result<String> {
     writeln!(out, "| corner | cell | run | arc | table | slews | worst error | share of bound | end load fF | slew at end load ns |").unwrap();
     writeln!(out, "| --- | --- | --- | --- | --- | ---: | ---: | ---: | ---: | ---: |").unwrap();
     for file in files {
-        let found: crate::characterise::Characterised = serde_json::from_str(
-            &std::fs::read_to_string(&file).with_context(|| format!("{}: cannot read", file.display()))?,
-        )
-        .with_context(|| format!("{}: garbled", file.display()))?;
+        let found: crate::characterise::Characterised =
+            serde_json::from_str(&std::fs::read_to_string(&file).with_context(|| format!("{}: cannot read", file.display()))?)
+                .with_context(|| format!("{}: garbled", file.display()))?;
         let result = &found.result;
         for item in &found.between {
             let slews = result
@@ -195,6 +192,15 @@ pub fn checks(checks: &[crate::characterise::second::Check], points: &[crate::ch
         writeln!(out, "| {} | {} | {} |", point.name, point.line(), if point.holds() { "pass" } else { "FAIL" }).unwrap();
     }
     out
+}
+
+// four significant digits, or the whole number where it has more
+pub fn figure(value: f64) -> String {
+    if value == 0.0 || !value.is_finite() {
+        return format!("{value}");
+    }
+    let digits = (3 - value.abs().log10().floor() as i32).max(0) as usize;
+    format!("{value:.digits$}")
 }
 
 #[cfg(test)]

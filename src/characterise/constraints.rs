@@ -157,11 +157,8 @@ impl Source {
     }
 
     fn render(&self) -> String {
-        let points: Vec<(String, String)> = self
-            .points
-            .iter()
-            .map(|(time, value)| (if time == "0" { time.clone() } else { format!("'{time}'") }, value.clone()))
-            .collect();
+        let points: Vec<(String, String)> =
+            self.points.iter().map(|(time, value)| (if time == "0" { time.clone() } else { format!("'{time}'") }, value.clone())).collect();
         let mut lines = self.params.clone();
         lines.push(pwl(&self.node, &points));
         lines.join("\n")
@@ -198,6 +195,76 @@ impl Search {
     }
 }
 
+// trial times shared by every cell kind
+struct Frame {
+    edge: f64,
+    pulse: f64,
+    preset_end: f64,
+    before: String,
+    after: String,
+    offset_stop: f64,
+    after_stop: f64,
+    pulse_stop: f64,
+}
+
+impl Frame {
+    fn new(layout: &Layout) -> Frame {
+        let edge = layout.related_edge();
+        let pulse = layout.pulse_edge();
+        let offset_stop = edge + layout.ramp + layout.settle;
+        Frame {
+            edge,
+            pulse,
+            preset_end: START + 0.5 * PRESET_TIME,
+            before: format!("{edge:e}-constraint"),
+            after: format!("{edge:e}+constraint"),
+            offset_stop,
+            after_stop: offset_stop + layout.range,
+            // the full-swing width is at most two ramps, and the trailing ramp and Q's settling follow the widest pulse
+            pulse_stop: pulse + layout.range + 3.0 * layout.ramp + layout.settle,
+        }
+    }
+
+    #[allow(clippy::too_many_arguments)]
+    fn search(
+        &self,
+        layout: &Layout,
+        pin: &str,
+        related: (&str, bool),
+        output: &str,
+        timing_type: &'static str,
+        rise: bool,
+        form: Form,
+        expect: Expect,
+        sources: Vec<Source>,
+    ) -> Search {
+        let (stop, low) = match form {
+            Form::Before => (self.offset_stop, format!("{:e}", -layout.range)),
+            Form::After => (self.after_stop, format!("{:e}", -layout.range)),
+            Form::HighPulse | Form::LowPulse => (self.pulse_stop, full_swing(form == Form::HighPulse, Slope::Related, layout)),
+        };
+        Search {
+            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
+            pin: pin.into(),
+            related: related.0.into(),
+            output: output.into(),
+            timing_type,
+            rise,
+            form,
+            expect,
+            sources,
+            related_rising: related.1,
+            timed: None,
+            low,
+            stop,
+        }
+    }
+}
+
+fn at(time: f64) -> String {
+    format!("{time:e}")
+}
+
 pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     match kind {
         Kind::ClockGate { .. } => return gate_searches(kind, layout),
@@ -206,12 +273,8 @@ pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
         _ => {}
     }
     let Kind::FlopClear { clock, data, clear, output } = kind else { return Vec::new() };
-    let edge = layout.related_edge();
-    let pulse = layout.pulse_edge();
-    let preset_end = START + 0.5 * PRESET_TIME;
-    let at = |time: f64| format!("{time:e}");
-    let before = format!("{edge:e}-constraint");
-    let after = format!("{edge:e}+constraint");
+    let frame = Frame::new(layout);
+    let Frame { edge, pulse, preset_end, ref before, ref after, .. } = frame;
 
     let released = || Source::new(clear, false).edge(&at(release(START)), Slope::Side, layout);
     let held = |node: &str, high: bool| Source::new(node, high);
@@ -219,134 +282,118 @@ pub fn searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     // a clock edge with D high leaves Q at one before the trial
     let preset_clock = |then_edge: bool| {
         let source = Source::new(clock, false).edge(&at(START), Slope::Side, layout).edge(&at(preset_end), Slope::Side, layout);
-        if then_edge { source.edge(&at(edge), Slope::Related, layout) } else { source }
+        if then_edge {
+            source.edge(&at(edge), Slope::Related, layout)
+        } else {
+            source
+        }
     };
 
-    let offset_stop = edge + layout.ramp + layout.settle;
-    let after_stop = offset_stop + layout.range;
-    // the full-swing width is at most two ramps, and the trailing ramp and Q's settling follow the widest pulse
-    let pulse_stop = pulse + layout.range + 3.0 * layout.ramp + layout.settle;
     let search = |pin: &String, timing_type: &'static str, rise: bool, form: Form, expect: Expect, sources: Vec<Source>| {
         // a low clock pulse captures on its trailing edge, a low clear pulse clears on its leading edge
-        let trailing = form == Form::LowPulse && pin == clock;
-        let (related, related_rising, stop) = match form {
-            Form::Before => (clock.clone(), true, offset_stop),
-            Form::After => (clock.clone(), true, after_stop),
-            Form::HighPulse => (pin.clone(), true, pulse_stop),
-            Form::LowPulse => (pin.clone(), trailing, pulse_stop),
+        let related = match form {
+            Form::Before | Form::After => (clock.as_str(), true),
+            Form::HighPulse => (pin.as_str(), true),
+            Form::LowPulse => (pin.as_str(), pin == clock),
         };
-        let low = match form {
-            Form::Before | Form::After => format!("{:e}", -layout.range),
-            Form::HighPulse => full_swing(true, Slope::Related, layout),
-            Form::LowPulse => full_swing(false, Slope::Related, layout),
-        };
-        Search {
-            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
-            pin: pin.clone(),
-            related,
-            output: output.clone(),
-            timing_type,
-            rise,
-            form,
-            expect,
-            sources,
-            related_rising,
-            timed: None,
-            low,
-            stop,
-        }
+        frame.search(layout, pin, related, output, timing_type, rise, form, expect, sources)
     };
     let rising = Expect::Switch { rising: true };
     let falling = Expect::Switch { rising: false };
     vec![
-        search(data, "setup_rising", true, Form::Before, rising, vec![
-            released(),
-            held(data, false).edge(&before, Slope::Constrained, layout),
-            clock_edge(),
-        ]),
-        search(data, "setup_rising", false, Form::Before, falling, vec![
-            released(),
-            held(data, true).edge(&before, Slope::Constrained, layout),
-            preset_clock(true),
-        ]),
-        search(data, "hold_rising", true, Form::After, falling, vec![
-            released(),
-            held(data, true).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
-            preset_clock(true),
-        ]),
-        search(data, "hold_rising", false, Form::After, rising, vec![
-            released(),
-            held(data, false).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
-            clock_edge(),
-        ]),
-        search(clear, "recovery_rising", true, Form::Before, rising, vec![
-            held(clear, false).edge(&before, Slope::Constrained, layout),
-            held(data, true),
-            clock_edge(),
-        ]),
-        search(clear, "removal_rising", true, Form::After, Expect::Stay { high: false }, vec![
-            held(clear, false).edge(&after, Slope::Constrained, layout),
-            held(data, true),
-            clock_edge(),
-        ]),
-        search(clock, "min_pulse_width", true, Form::HighPulse, rising, vec![
-            released(),
-            held(data, true),
-            held(clock, false).pulse(pulse, Slope::Related, layout),
-        ]),
-        search(clock, "min_pulse_width", false, Form::LowPulse, rising, vec![
-            released(),
-            held(data, true),
-            held(clock, true).pulse(pulse, Slope::Related, layout),
-        ]),
-        search(clear, "min_pulse_width", false, Form::LowPulse, falling, vec![
-            released().pulse(pulse, Slope::Related, layout),
-            held(data, true),
-            preset_clock(false),
-        ]),
+        search(
+            data,
+            "setup_rising",
+            true,
+            Form::Before,
+            rising,
+            vec![released(), held(data, false).edge(&before, Slope::Constrained, layout), clock_edge()],
+        ),
+        search(
+            data,
+            "setup_rising",
+            false,
+            Form::Before,
+            falling,
+            vec![released(), held(data, true).edge(&before, Slope::Constrained, layout), preset_clock(true)],
+        ),
+        search(
+            data,
+            "hold_rising",
+            true,
+            Form::After,
+            falling,
+            vec![
+                released(),
+                held(data, true).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
+                preset_clock(true),
+            ],
+        ),
+        search(
+            data,
+            "hold_rising",
+            false,
+            Form::After,
+            rising,
+            vec![released(), held(data, false).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout), clock_edge()],
+        ),
+        search(
+            clear,
+            "recovery_rising",
+            true,
+            Form::Before,
+            rising,
+            vec![held(clear, false).edge(&before, Slope::Constrained, layout), held(data, true), clock_edge()],
+        ),
+        search(
+            clear,
+            "removal_rising",
+            true,
+            Form::After,
+            Expect::Stay { high: false },
+            vec![held(clear, false).edge(&after, Slope::Constrained, layout), held(data, true), clock_edge()],
+        ),
+        search(
+            clock,
+            "min_pulse_width",
+            true,
+            Form::HighPulse,
+            rising,
+            vec![released(), held(data, true), held(clock, false).pulse(pulse, Slope::Related, layout)],
+        ),
+        search(
+            clock,
+            "min_pulse_width",
+            false,
+            Form::LowPulse,
+            rising,
+            vec![released(), held(data, true), held(clock, true).pulse(pulse, Slope::Related, layout)],
+        ),
+        search(
+            clear,
+            "min_pulse_width",
+            false,
+            Form::LowPulse,
+            falling,
+            vec![released().pulse(pulse, Slope::Related, layout), held(data, true), preset_clock(false)],
+        ),
     ]
 }
 
 // Without a clear, every trial starts from a clock edge in the preset time that loads Q's old level.
 fn plain_flop_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     let Kind::Flop { clock, data, output, .. } = kind else { return Vec::new() };
-    let edge = layout.related_edge();
-    let pulse = layout.pulse_edge();
-    let preset_end = START + 0.5 * PRESET_TIME;
+    let frame = Frame::new(layout);
+    let Frame { edge, pulse, preset_end, ref before, ref after, .. } = frame;
     let data_set = START + 0.75 * PRESET_TIME;
-    let at = |time: f64| format!("{time:e}");
-    let before = format!("{edge:e}-constraint");
-    let after = format!("{edge:e}+constraint");
-    let offset_stop = edge + layout.ramp + layout.settle;
-    let after_stop = offset_stop + layout.range;
-    let pulse_stop = pulse + layout.range + 3.0 * layout.ramp + layout.settle;
 
     let preset = || Source::new(clock, false).edge(&at(START), Slope::Side, layout);
     let preset_pulse = || preset().edge(&at(preset_end), Slope::Side, layout);
     let clock_edge = || preset_pulse().edge(&at(edge), Slope::Related, layout);
+    // a low clock pulse captures on its trailing edge, and each width is timed from its rising one
     let search = |pin: &String, timing_type: &'static str, rise: bool, form: Form, expect: Expect, sources: Vec<Source>| {
-        let (related, stop, low) = match form {
-            Form::Before => (clock.clone(), offset_stop, format!("{:e}", -layout.range)),
-            Form::After => (clock.clone(), after_stop, format!("{:e}", -layout.range)),
-            Form::HighPulse => (pin.clone(), pulse_stop, full_swing(true, Slope::Related, layout)),
-            Form::LowPulse => (pin.clone(), pulse_stop, full_swing(false, Slope::Related, layout)),
-        };
-        // a low clock pulse captures on its trailing edge
-        Search {
-            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
-            pin: pin.clone(),
-            related,
-            output: output.clone(),
-            timing_type,
-            rise,
-            form,
-            expect,
-            sources,
-            related_rising: true,
-            timed: None,
-            low,
-            stop,
-        }
+        let related = if form == Form::Before || form == Form::After { clock } else { pin };
+        frame.search(layout, pin, (related, true), output, timing_type, rise, form, expect, sources)
     };
     let rising = Expect::Switch { rising: true };
     let falling = Expect::Switch { rising: false };
@@ -356,30 +403,50 @@ fn plain_flop_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
         let expect = if one { rising } else { falling };
         let idle = if high { preset_pulse() } else { preset() };
         let form = if high { Form::HighPulse } else { Form::LowPulse };
-        let mut found = search(clock, "min_pulse_width", high, form, expect, vec![
-            Source::new(data, !one).edge(&at(data_set), Slope::Side, layout),
-            idle.pulse(pulse, Slope::Related, layout),
-        ]);
+        let mut found = search(
+            clock,
+            "min_pulse_width",
+            high,
+            form,
+            expect,
+            vec![Source::new(data, !one).edge(&at(data_set), Slope::Side, layout), idle.pulse(pulse, Slope::Related, layout)],
+        );
         found.name.push_str(if one { "_one" } else { "_zero" });
         found
     };
     vec![
-        search(data, "setup_rising", true, Form::Before, rising, vec![
-            Source::new(data, false).edge(&before, Slope::Constrained, layout),
-            clock_edge(),
-        ]),
-        search(data, "setup_rising", false, Form::Before, falling, vec![
-            Source::new(data, true).edge(&before, Slope::Constrained, layout),
-            clock_edge(),
-        ]),
-        search(data, "hold_rising", true, Form::After, falling, vec![
-            Source::new(data, true).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
-            clock_edge(),
-        ]),
-        search(data, "hold_rising", false, Form::After, rising, vec![
-            Source::new(data, false).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout),
-            clock_edge(),
-        ]),
+        search(
+            data,
+            "setup_rising",
+            true,
+            Form::Before,
+            rising,
+            vec![Source::new(data, false).edge(&before, Slope::Constrained, layout), clock_edge()],
+        ),
+        search(
+            data,
+            "setup_rising",
+            false,
+            Form::Before,
+            falling,
+            vec![Source::new(data, true).edge(&before, Slope::Constrained, layout), clock_edge()],
+        ),
+        search(
+            data,
+            "hold_rising",
+            true,
+            Form::After,
+            falling,
+            vec![Source::new(data, true).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout), clock_edge()],
+        ),
+        search(
+            data,
+            "hold_rising",
+            false,
+            Form::After,
+            rising,
+            vec![Source::new(data, false).edge(&at(preset_end), Slope::Side, layout).edge(&after, Slope::Constrained, layout), clock_edge()],
+        ),
         pulse_search(true, true),
         pulse_search(true, false),
         pulse_search(false, true),
@@ -387,68 +454,69 @@ fn plain_flop_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     ]
 }
 
-
 // The latch shuts on the falling GATE. A D edge ahead of it must reach Q in time through the open latch and stay there,
 // so the judge times Q from D. A D edge after it must leave Q alone.
 fn latch_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     let Kind::Latch { enable, data, output } = kind else { return Vec::new() };
-    let edge = layout.related_edge();
-    let pulse = layout.pulse_edge();
-    let preset_end = START + 0.5 * PRESET_TIME;
-    let at = |time: f64| format!("{time:e}");
-    let before = format!("{edge:e}-constraint");
-    let after = format!("{edge:e}+constraint");
-    let offset_stop = edge + layout.ramp + layout.settle;
-    let after_stop = offset_stop + layout.range;
-    let pulse_stop = pulse + layout.range + 3.0 * layout.ramp + layout.settle;
+    let frame = Frame::new(layout);
+    let Frame { edge, pulse, preset_end, ref before, ref after, .. } = frame;
 
     // GATE is high from the start, so Q holds D's first level from the operating point
     let closing = || Source::new(enable, true).edge(&at(edge), Slope::Related, layout);
     let search = |pin: &String, timing_type: &'static str, rise: bool, form: Form, expect: Expect, sources: Vec<Source>| {
-        let (related, related_rising, stop, low, timed) = match form {
-            Form::Before => (enable.clone(), false, offset_stop, format!("{:e}", -layout.range), Some((pin.clone(), rise))),
-            Form::After => (enable.clone(), false, after_stop, format!("{:e}", -layout.range), None),
-            Form::HighPulse | Form::LowPulse => (pin.clone(), true, pulse_stop, full_swing(true, Slope::Related, layout), None),
-        };
-        Search {
-            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
-            pin: pin.clone(),
-            related,
-            output: output.clone(),
-            timing_type,
-            rise,
-            form,
-            expect,
-            sources,
-            related_rising,
-            timed,
-            low,
-            stop,
+        let related = if form == Form::Before || form == Form::After { (enable.as_str(), false) } else { (pin.as_str(), true) };
+        let mut found = frame.search(layout, pin, related, output, timing_type, rise, form, expect, sources);
+        if form == Form::Before {
+            found.timed = Some((pin.clone(), rise));
         }
+        found
     };
     let mut found = vec![
-        search(data, "setup_falling", true, Form::Before, Expect::Switch { rising: true }, vec![
-            Source::new(data, false).edge(&before, Slope::Constrained, layout),
-            closing(),
-        ]),
-        search(data, "setup_falling", false, Form::Before, Expect::Switch { rising: false }, vec![
-            Source::new(data, true).edge(&before, Slope::Constrained, layout),
-            closing(),
-        ]),
-        search(data, "hold_falling", true, Form::After, Expect::Stay { high: false }, vec![
-            Source::new(data, false).edge(&after, Slope::Constrained, layout),
-            closing(),
-        ]),
-        search(data, "hold_falling", false, Form::After, Expect::Stay { high: true }, vec![
-            Source::new(data, true).edge(&after, Slope::Constrained, layout),
-            closing(),
-        ]),
+        search(
+            data,
+            "setup_falling",
+            true,
+            Form::Before,
+            Expect::Switch { rising: true },
+            vec![Source::new(data, false).edge(&before, Slope::Constrained, layout), closing()],
+        ),
+        search(
+            data,
+            "setup_falling",
+            false,
+            Form::Before,
+            Expect::Switch { rising: false },
+            vec![Source::new(data, true).edge(&before, Slope::Constrained, layout), closing()],
+        ),
+        search(
+            data,
+            "hold_falling",
+            true,
+            Form::After,
+            Expect::Stay { high: false },
+            vec![Source::new(data, false).edge(&after, Slope::Constrained, layout), closing()],
+        ),
+        search(
+            data,
+            "hold_falling",
+            false,
+            Form::After,
+            Expect::Stay { high: true },
+            vec![Source::new(data, true).edge(&after, Slope::Constrained, layout), closing()],
+        ),
     ];
     for one in [true, false] {
-        let mut pulse_search = search(enable, "min_pulse_width", true, Form::HighPulse, Expect::Switch { rising: one }, vec![
-            Source::new(data, !one).edge(&at(preset_end), Slope::Side, layout),
-            Source::new(enable, true).edge(&at(START), Slope::Side, layout).pulse(pulse, Slope::Related, layout),
-        ]);
+        let mut pulse_search = search(
+            enable,
+            "min_pulse_width",
+            true,
+            Form::HighPulse,
+            Expect::Switch { rising: one },
+            vec![
+                Source::new(data, !one).edge(&at(preset_end), Slope::Side, layout),
+                Source::new(enable, true).edge(&at(START), Slope::Side, layout).pulse(pulse, Slope::Related, layout),
+            ],
+        );
         pulse_search.name.push_str(if one { "_one" } else { "_zero" });
         found.push(pulse_search);
     }
@@ -459,79 +527,78 @@ fn latch_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
 // The trials end while CLK is still high, so GCLK is judged to the end of its high phase.
 fn gate_searches(kind: &Kind, layout: &Layout) -> Vec<Search> {
     let Kind::ClockGate { clock, enable, test, output } = kind else { return Vec::new() };
-    let edge = layout.related_edge();
-    let pulse = layout.pulse_edge();
-    let preset_end = START + 0.5 * PRESET_TIME;
-    let at = |time: f64| format!("{time:e}");
-    let before = format!("{edge:e}-constraint");
-    let after = format!("{edge:e}+constraint");
-    let offset_stop = edge + layout.ramp + layout.settle;
-    let after_stop = offset_stop + layout.range;
-    let pulse_stop = pulse + layout.range + 3.0 * layout.ramp + layout.settle;
+    let frame = Frame::new(layout);
+    let Frame { edge, pulse, preset_end, ref before, ref after, .. } = frame;
 
     let enables: Vec<&String> = std::iter::once(enable).chain(test.as_ref()).collect();
     // undriven inputs float in the constraint decks, so every other enable is held low
     let held_low = |pin: &String| enables.iter().filter(|other| **other != pin).map(|other| Source::new(other, false)).collect::<Vec<_>>();
     let clock_edge = || Source::new(clock, false).edge(&at(edge), Slope::Related, layout);
+    // the related edge of a clock pulse is its rising one, leading or trailing
     let search = |pin: &String, timing_type: &'static str, rise: bool, form: Form, expect: Expect, mut sources: Vec<Source>| {
-        let (related, related_rising, stop, low) = match form {
-            Form::Before => (clock.clone(), true, offset_stop, format!("{:e}", -layout.range)),
-            Form::After => (clock.clone(), true, after_stop, format!("{:e}", -layout.range)),
-            // the related edge of a clock pulse is its rising one, leading or trailing
-            Form::HighPulse | Form::LowPulse => (pin.clone(), true, pulse_stop, full_swing(form == Form::HighPulse, Slope::Related, layout)),
-        };
+        let related = if form == Form::Before || form == Form::After { clock } else { pin };
         sources.extend(held_low(if pin == clock { enable } else { pin }));
-        Search {
-            name: format!("{pin}_{timing_type}_{}", if rise { "rise" } else { "fall" }),
-            pin: pin.clone(),
-            related,
-            output: output.clone(),
-            timing_type,
-            rise,
-            form,
-            expect,
-            sources,
-            related_rising,
-            timed: None,
-            low,
-            stop,
-        }
+        frame.search(layout, pin, (related, true), output, timing_type, rise, form, expect, sources)
     };
 
     let passes = Expect::Switch { rising: true };
     let blocked = Expect::Stay { high: false };
     let mut found = Vec::new();
     for pin in enables.iter().copied() {
-        found.push(search(pin, "setup_rising", true, Form::Before, passes, vec![
-            Source::new(pin, false).edge(&before, Slope::Constrained, layout),
-            clock_edge(),
-        ]));
-        found.push(search(pin, "setup_rising", false, Form::Before, blocked, vec![
-            Source::new(pin, true).edge(&before, Slope::Constrained, layout),
-            clock_edge(),
-        ]));
-        found.push(search(pin, "hold_rising", true, Form::After, blocked, vec![
-            Source::new(pin, false).edge(&after, Slope::Constrained, layout),
-            clock_edge(),
-        ]));
-        found.push(search(pin, "hold_rising", false, Form::After, passes, vec![
-            Source::new(pin, true).edge(&after, Slope::Constrained, layout),
-            clock_edge(),
-        ]));
+        found.push(search(
+            pin,
+            "setup_rising",
+            true,
+            Form::Before,
+            passes,
+            vec![Source::new(pin, false).edge(&before, Slope::Constrained, layout), clock_edge()],
+        ));
+        found.push(search(
+            pin,
+            "setup_rising",
+            false,
+            Form::Before,
+            blocked,
+            vec![Source::new(pin, true).edge(&before, Slope::Constrained, layout), clock_edge()],
+        ));
+        found.push(search(
+            pin,
+            "hold_rising",
+            true,
+            Form::After,
+            blocked,
+            vec![Source::new(pin, false).edge(&after, Slope::Constrained, layout), clock_edge()],
+        ));
+        found.push(search(
+            pin,
+            "hold_rising",
+            false,
+            Form::After,
+            passes,
+            vec![Source::new(pin, true).edge(&after, Slope::Constrained, layout), clock_edge()],
+        ));
     }
 
     // GATE moves while CLK is high and the latch is shut, so the low pulse must open the latch long enough to take either level.
     // Both searches give the one fall_constraint, which keeps the larger width.
     let low_pulse = || Source::new(clock, false).edge(&at(START), Slope::Side, layout).pulse(pulse, Slope::Related, layout);
-    let mut enabling = search(clock, "min_pulse_width", false, Form::LowPulse, passes, vec![
-        low_pulse(),
-        Source::new(enable, false).edge(&at(preset_end), Slope::Side, layout),
-    ]);
+    let mut enabling = search(
+        clock,
+        "min_pulse_width",
+        false,
+        Form::LowPulse,
+        passes,
+        vec![low_pulse(), Source::new(enable, false).edge(&at(preset_end), Slope::Side, layout)],
+    );
     enabling.name.push_str("_enable");
-    let mut disabling = search(clock, "min_pulse_width", false, Form::LowPulse, Expect::Settle { high: false }, vec![
-        low_pulse(),
-        Source::new(enable, true).edge(&at(preset_end), Slope::Side, layout),
-    ]);
+    let mut disabling = search(
+        clock,
+        "min_pulse_width",
+        false,
+        Form::LowPulse,
+        Expect::Settle { high: false },
+        vec![low_pulse(), Source::new(enable, true).edge(&at(preset_end), Slope::Side, layout)],
+    );
     disabling.name.push_str("_disable");
     found.extend([enabling, disabling]);
     found
@@ -603,7 +670,15 @@ fn trial_params(common: &Params, search: &Search, layout: &Layout, rule: &Rule, 
     Ok(params)
 }
 
-pub fn search_params(common: &Params, search: &Search, layout: &Layout, rule: &Rule, slews: (&[f64], &[f64]), bounds: &Bounds, load: f64) -> Result<Params> {
+pub fn search_params(
+    common: &Params,
+    search: &Search,
+    layout: &Layout,
+    rule: &Rule,
+    slews: (&[f64], &[f64]),
+    bounds: &Bounds,
+    load: f64,
+) -> Result<Params> {
     let mut params = trial_params(common, search, layout, rule, load)?;
     params.insert("related_slews".into(), list(slews.0));
     // a pulse width has one slew, its own, so the inner loop runs once
@@ -849,8 +924,7 @@ impl<'a> Job<'a> {
     // second simulation at the middle slews
     // each table of this kind at the middle slews, run at the value written in it
     pub fn check_point(&self, kind: &str, written: &[(String, Constraint)]) -> Result<(Vec<PointCheck>, Vec<(String, Usage)>)> {
-        let chosen: Vec<Search> =
-            self.constraint_searches().into_iter().filter(|search| search.name == kind || search.timing_type == kind).collect();
+        let chosen: Vec<Search> = self.constraint_searches().into_iter().filter(|search| search.name == kind || search.timing_type == kind).collect();
         if chosen.is_empty() {
             bail!("{}: no constraint named {kind}", self.cell.name);
         }
@@ -889,7 +963,11 @@ impl<'a> Job<'a> {
         let run = self.simulate_template("constraint_check.sp", &format!("check_{}", search.name), &params)?;
         let shown = run.shown();
 
-        let low = optional_values(&run.log, "search_low").first().copied().flatten().with_context(|| format!("{shown}: the reference trial prints no search_low"))?;
+        let low = optional_values(&run.log, "search_low")
+            .first()
+            .copied()
+            .flatten()
+            .with_context(|| format!("{shown}: the reference trial prints no search_low"))?;
         let far_value = bounds.value(low, bounds.far());
         let at_full_swing = search.width() && (value - low).abs() < bounds.step / 2.0;
         if value < low - bounds.step / 2.0 || value > far_value + bounds.step / 2.0 {
@@ -930,7 +1008,12 @@ fn written_value(written: &[(String, Constraint)], search: &Search, slews: &[f64
     if !same(&table.index_1) || !(search.width() || same(&table.index_2)) {
         bail!("the written table of {name} is not on the configured constraint slews");
     }
-    let value = table.values.get(middle).and_then(|row| row.get(column)).copied().with_context(|| format!("the written table of {name} has no middle point"))?;
+    let value = table
+        .values
+        .get(middle)
+        .and_then(|row| row.get(column))
+        .copied()
+        .with_context(|| format!("the written table of {name} has no middle point"))?;
     if !value.is_finite() {
         bail!("the written table of {name} holds {value} at its middle point");
     }
@@ -945,7 +1028,8 @@ fn shared_tables(searches: &[Search], checks: &mut [PointCheck]) {
             continue;
         }
         let slot = |search: &Search| (search.pin.clone(), search.related.clone(), search.timing_type, search.rise);
-        let setter = (0..checks.len()).find(|&other| other != index && slot(&searches[other]) == slot(&searches[index]) && !checks[other].below.passed);
+        let setter =
+            (0..checks.len()).find(|&other| other != index && slot(&searches[other]) == slot(&searches[index]) && !checks[other].below.passed);
         if let Some(other) = setter {
             checks[index].set_by = Some(checks[other].name.clone());
         }
@@ -1235,39 +1319,41 @@ mod tests {
         }
 
         // constraint 0.2 ns above the low end of -3 ns
-        let setup = stimulus(&named("D_setup_rising_rise"), "3.2e-9", &[
-            ("release", "RESET_B", "rise=1", 0.3e-9),
-            ("data", "D", "rise=1", 7.3e-9),
-            ("related", "CLK", "rise=1", 7.5e-9),
-        ]);
+        let setup = stimulus(
+            &named("D_setup_rising_rise"),
+            "3.2e-9",
+            &[("release", "RESET_B", "rise=1", 0.3e-9), ("data", "D", "rise=1", 7.3e-9), ("related", "CLK", "rise=1", 7.5e-9)],
+        );
         assert!((setup["search_low"] + 3e-9).abs() < 1e-18);
-        stimulus(&named("D_setup_rising_fall"), "3.2e-9", &[
-            ("release", "RESET_B", "rise=1", 0.3e-9),
-            ("data", "D", "fall=1", 7.3e-9),
-            ("preset_rise", "CLK", "rise=1", 1e-9),
-            ("preset_fall", "CLK", "fall=1", 1.5e-9),
-            ("related", "CLK", "rise=2", 7.5e-9),
-        ]);
-        stimulus(&named("D_hold_rising_rise"), "3.2e-9", &[
-            ("data_fall", "D", "fall=1", 1.5e-9),
-            ("data_rise", "D", "rise=1", 7.7e-9),
-            ("preset_rise", "CLK", "rise=1", 1e-9),
-            ("preset_fall", "CLK", "fall=1", 1.5e-9),
-            ("related", "CLK", "rise=2", 7.5e-9),
-        ]);
-        stimulus(&named("D_hold_rising_fall"), "3.2e-9", &[
-            ("data_rise", "D", "rise=1", 1.5e-9),
-            ("data_fall", "D", "fall=1", 7.7e-9),
-            ("related", "CLK", "rise=1", 7.5e-9),
-        ]);
-        stimulus(&named("RESET_B_recovery_rising_rise"), "3.2e-9", &[
-            ("release", "RESET_B", "rise=1", 7.3e-9),
-            ("related", "CLK", "rise=1", 7.5e-9),
-        ]);
-        stimulus(&named("RESET_B_removal_rising_rise"), "3.2e-9", &[
-            ("release", "RESET_B", "rise=1", 7.7e-9),
-            ("related", "CLK", "rise=1", 7.5e-9),
-        ]);
+        stimulus(
+            &named("D_setup_rising_fall"),
+            "3.2e-9",
+            &[
+                ("release", "RESET_B", "rise=1", 0.3e-9),
+                ("data", "D", "fall=1", 7.3e-9),
+                ("preset_rise", "CLK", "rise=1", 1e-9),
+                ("preset_fall", "CLK", "fall=1", 1.5e-9),
+                ("related", "CLK", "rise=2", 7.5e-9),
+            ],
+        );
+        stimulus(
+            &named("D_hold_rising_rise"),
+            "3.2e-9",
+            &[
+                ("data_fall", "D", "fall=1", 1.5e-9),
+                ("data_rise", "D", "rise=1", 7.7e-9),
+                ("preset_rise", "CLK", "rise=1", 1e-9),
+                ("preset_fall", "CLK", "fall=1", 1.5e-9),
+                ("related", "CLK", "rise=2", 7.5e-9),
+            ],
+        );
+        stimulus(
+            &named("D_hold_rising_fall"),
+            "3.2e-9",
+            &[("data_rise", "D", "rise=1", 1.5e-9), ("data_fall", "D", "fall=1", 7.7e-9), ("related", "CLK", "rise=1", 7.5e-9)],
+        );
+        stimulus(&named("RESET_B_recovery_rising_rise"), "3.2e-9", &[("release", "RESET_B", "rise=1", 7.3e-9), ("related", "CLK", "rise=1", 7.5e-9)]);
+        stimulus(&named("RESET_B_removal_rising_rise"), "3.2e-9", &[("release", "RESET_B", "rise=1", 7.7e-9), ("related", "CLK", "rise=1", 7.5e-9)]);
     }
 
     // with both thresholds at a third of vdd the high and the low pulse have different full-swing widths
@@ -1277,30 +1363,38 @@ mod tests {
         let high = 4.0 / 3.0 * ramp;
         let low = 2.0 / 3.0 * ramp;
         let clock_high = named("CLK_min_pulse_width_rise");
-        let point = stimulus(&clock_high, "0", &[
-            ("release", "RESET_B", "rise=1", 0.3e-9),
-            ("leading", "CLK", "rise=1", 4.5e-9),
-            ("trailing", "CLK", "fall=1", 4.5e-9 + high),
-            ("peak", "CLK", "max", 1.8),
-        ]);
+        let point = stimulus(
+            &clock_high,
+            "0",
+            &[
+                ("release", "RESET_B", "rise=1", 0.3e-9),
+                ("leading", "CLK", "rise=1", 4.5e-9),
+                ("trailing", "CLK", "fall=1", 4.5e-9 + high),
+                ("peak", "CLK", "max", 1.8),
+            ],
+        );
         assert!((point["search_low"] - high).abs() < 1e-15, "{:e}", point["search_low"]);
         // 1 ps narrower, the ramps meet half a picosecond of ramp below the rail
         stimulus(&clock_high, "-1e-12", &[("trailing", "CLK", "fall=1", 4.5e-9 + high - 1e-12), ("peak", "CLK", "max", 1.8 - 0.5e-12 * 1.8 / ramp)]);
 
-        let point = stimulus(&named("CLK_min_pulse_width_fall"), "0", &[
-            ("leading", "CLK", "fall=1", 4.5e-9),
-            ("trailing", "CLK", "rise=1", 4.5e-9 + low),
-            ("trough", "CLK", "min", 0.0),
-        ]);
+        let point = stimulus(
+            &named("CLK_min_pulse_width_fall"),
+            "0",
+            &[("leading", "CLK", "fall=1", 4.5e-9), ("trailing", "CLK", "rise=1", 4.5e-9 + low), ("trough", "CLK", "min", 0.0)],
+        );
         assert!((point["search_low"] - low).abs() < 1e-15, "{:e}", point["search_low"]);
-        stimulus(&named("RESET_B_min_pulse_width_fall"), "0", &[
-            ("release", "RESET_B", "rise=1", 0.3e-9),
-            ("leading", "RESET_B", "fall=1", 4.5e-9),
-            ("trailing", "RESET_B", "rise=2", 4.5e-9 + low),
-            ("trough", "RESET_B", "min", 0.0),
-            ("preset_rise", "CLK", "rise=1", 1e-9),
-            ("preset_fall", "CLK", "fall=1", 1.5e-9),
-        ]);
+        stimulus(
+            &named("RESET_B_min_pulse_width_fall"),
+            "0",
+            &[
+                ("release", "RESET_B", "rise=1", 0.3e-9),
+                ("leading", "RESET_B", "fall=1", 4.5e-9),
+                ("trailing", "RESET_B", "rise=2", 4.5e-9 + low),
+                ("trough", "RESET_B", "min", 0.0),
+                ("preset_rise", "CLK", "rise=1", 1e-9),
+                ("preset_fall", "CLK", "fall=1", 1.5e-9),
+            ],
+        );
     }
 
     #[test]
@@ -1362,55 +1456,68 @@ mod tests {
             search.name = format!("{}_{name}", if matches!(kind, Kind::Latch { .. }) { "latch" } else { "plain" });
             search
         };
-        stimulus(&find(&plain_flop(), "D_setup_rising_rise"), "3.2e-9", &[
-            ("preset", "CLK", "rise=1", 1e-9),
-            ("preset_end", "CLK", "fall=1", 1.5e-9),
-            ("data", "D", "rise=1", 7.3e-9),
-            ("related", "CLK", "rise=2", 7.5e-9),
-        ]);
-        stimulus(&find(&plain_flop(), "D_hold_rising_rise"), "3.2e-9", &[
-            ("preset", "CLK", "rise=1", 1e-9),
-            ("loaded", "D", "fall=1", 1.5e-9),
-            ("related", "CLK", "rise=2", 7.5e-9),
-            ("data", "D", "rise=1", 7.7e-9),
-        ]);
+        stimulus(
+            &find(&plain_flop(), "D_setup_rising_rise"),
+            "3.2e-9",
+            &[
+                ("preset", "CLK", "rise=1", 1e-9),
+                ("preset_end", "CLK", "fall=1", 1.5e-9),
+                ("data", "D", "rise=1", 7.3e-9),
+                ("related", "CLK", "rise=2", 7.5e-9),
+            ],
+        );
+        stimulus(
+            &find(&plain_flop(), "D_hold_rising_rise"),
+            "3.2e-9",
+            &[
+                ("preset", "CLK", "rise=1", 1e-9),
+                ("loaded", "D", "fall=1", 1.5e-9),
+                ("related", "CLK", "rise=2", 7.5e-9),
+                ("data", "D", "rise=1", 7.7e-9),
+            ],
+        );
         let full_swing = 2.0 * (1.0 - 0.6 / 1.8) * 1.666666667e-10;
-        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_rise_one"), "0", &[
-            ("preset", "CLK", "rise=1", 1e-9),
-            ("data", "D", "rise=1", 1.75e-9),
-            ("leading", "CLK", "rise=2", 4.5e-9),
-            ("trailing", "CLK", "fall=2", 4.5e-9 + full_swing),
-        ]);
-        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_fall_one"), "0", &[
-            ("preset", "CLK", "rise=1", 1e-9),
-            ("data", "D", "rise=1", 1.75e-9),
-            ("leading", "CLK", "fall=1", 4.5e-9),
-        ]);
-        stimulus(&find(&plain_flop(), "CLK_min_pulse_width_fall_zero"), "0", &[
-            ("preset", "CLK", "rise=1", 1e-9),
-            ("data", "D", "fall=1", 1.75e-9),
-            ("leading", "CLK", "fall=1", 4.5e-9),
-        ]);
-        stimulus(&find(&latch(), "D_setup_falling_rise"), "3.2e-9", &[
-            ("open", "GATE", "max", 1.8),
-            ("data", "D", "rise=1", 7.3e-9),
-            ("related", "GATE", "fall=1", 7.5e-9),
-        ]);
-        stimulus(&find(&latch(), "D_hold_falling_fall"), "3.2e-9", &[
-            ("related", "GATE", "fall=1", 7.5e-9),
-            ("data", "D", "fall=1", 7.7e-9),
-        ]);
-        stimulus(&find(&latch(), "GATE_min_pulse_width_rise_zero"), "0", &[
-            ("shut", "GATE", "fall=1", 1e-9),
-            ("data", "D", "fall=1", 1.5e-9),
-            ("leading", "GATE", "rise=1", 4.5e-9),
-        ]);
-        stimulus(&find(&latch(), "GATE_min_pulse_width_rise_one"), "0", &[
-            ("shut", "GATE", "fall=1", 1e-9),
-            ("data", "D", "rise=1", 1.5e-9),
-            ("leading", "GATE", "rise=1", 4.5e-9),
-            ("trailing", "GATE", "fall=2", 4.5e-9 + full_swing),
-        ]);
+        stimulus(
+            &find(&plain_flop(), "CLK_min_pulse_width_rise_one"),
+            "0",
+            &[
+                ("preset", "CLK", "rise=1", 1e-9),
+                ("data", "D", "rise=1", 1.75e-9),
+                ("leading", "CLK", "rise=2", 4.5e-9),
+                ("trailing", "CLK", "fall=2", 4.5e-9 + full_swing),
+            ],
+        );
+        stimulus(
+            &find(&plain_flop(), "CLK_min_pulse_width_fall_one"),
+            "0",
+            &[("preset", "CLK", "rise=1", 1e-9), ("data", "D", "rise=1", 1.75e-9), ("leading", "CLK", "fall=1", 4.5e-9)],
+        );
+        stimulus(
+            &find(&plain_flop(), "CLK_min_pulse_width_fall_zero"),
+            "0",
+            &[("preset", "CLK", "rise=1", 1e-9), ("data", "D", "fall=1", 1.75e-9), ("leading", "CLK", "fall=1", 4.5e-9)],
+        );
+        stimulus(
+            &find(&latch(), "D_setup_falling_rise"),
+            "3.2e-9",
+            &[("open", "GATE", "max", 1.8), ("data", "D", "rise=1", 7.3e-9), ("related", "GATE", "fall=1", 7.5e-9)],
+        );
+        stimulus(&find(&latch(), "D_hold_falling_fall"), "3.2e-9", &[("related", "GATE", "fall=1", 7.5e-9), ("data", "D", "fall=1", 7.7e-9)]);
+        stimulus(
+            &find(&latch(), "GATE_min_pulse_width_rise_zero"),
+            "0",
+            &[("shut", "GATE", "fall=1", 1e-9), ("data", "D", "fall=1", 1.5e-9), ("leading", "GATE", "rise=1", 4.5e-9)],
+        );
+        stimulus(
+            &find(&latch(), "GATE_min_pulse_width_rise_one"),
+            "0",
+            &[
+                ("shut", "GATE", "fall=1", 1e-9),
+                ("data", "D", "rise=1", 1.5e-9),
+                ("leading", "GATE", "rise=1", 4.5e-9),
+                ("trailing", "GATE", "fall=2", 4.5e-9 + full_swing),
+            ],
+        );
     }
 
     fn gate_named(name: &str) -> Search {
@@ -1458,32 +1565,37 @@ mod tests {
             ("SCE_hold_rising_fall", "fall=1", 7.7e-9, "GATE"),
         ] {
             let pin = &name[..name.find('_').unwrap()];
-            let point = stimulus(&gate_named(name), "3.2e-9", &[
-                ("constrained", pin, edge, at),
-                ("related", "CLK", "rise=1", 7.5e-9),
-                ("held", other, "max", 0.0),
-            ]);
+            let point = stimulus(
+                &gate_named(name),
+                "3.2e-9",
+                &[("constrained", pin, edge, at), ("related", "CLK", "rise=1", 7.5e-9), ("held", other, "max", 0.0)],
+            );
             assert!((point["search_low"] + 3e-9).abs() < 1e-18);
         }
 
         // the full-swing width of a low pulse with both thresholds at a third of vdd
         let low = 2.0 / 3.0 * 1.666666667e-10;
         for (name, edge) in [("CLK_min_pulse_width_fall_enable", "rise=1"), ("CLK_min_pulse_width_fall_disable", "fall=1")] {
-            stimulus(&gate_named(name), "0", &[
-                ("clock_high", "CLK", "rise=1", 1e-9),
-                ("enable", "GATE", edge, 1.5e-9),
-                ("leading", "CLK", "fall=1", 4.5e-9),
-                ("trailing", "CLK", "rise=2", 4.5e-9 + low),
-                ("trough", "CLK", "min", 0.0),
-                ("held", "SCE", "max", 0.0),
-            ]);
+            stimulus(
+                &gate_named(name),
+                "0",
+                &[
+                    ("clock_high", "CLK", "rise=1", 1e-9),
+                    ("enable", "GATE", edge, 1.5e-9),
+                    ("leading", "CLK", "fall=1", 4.5e-9),
+                    ("trailing", "CLK", "rise=2", 4.5e-9 + low),
+                    ("trough", "CLK", "min", 0.0),
+                    ("held", "SCE", "max", 0.0),
+                ],
+            );
         }
     }
 
     // GCLK of a disabled gate at ss, with glitches and final levels 1 mV either side of their bounds
     #[test]
     fn disabled_clock_gate_allows_exactly_the_glitch_at_ss() {
-        let mut rules = params(&[("related_threshold", "0.8"), ("trial_start", "1e-9"), ("output", "GCLK"), ("out_rise", "0.8"), ("out_fall", "0.8")]);
+        let mut rules =
+            params(&[("related_threshold", "0.8"), ("trial_start", "1e-9"), ("output", "GCLK"), ("out_rise", "0.8"), ("out_fall", "0.8")]);
         rules.extend(params(&[("vdd", "1.6"), ("tstop", "10e-9"), ("expect_high", "0"), ("related", "GCLK"), ("related_direction", "rise")]));
         rules.extend(params(&[("rail", "0"), ("degradation_pct", "10"), ("glitch_pct", "10"), ("peaks", "0.159 0.161"), ("lasts", "0.799 0.801")]));
         rules.extend(params(&[("start", "0"), ("expect_settle", "0")]));
@@ -1567,7 +1679,8 @@ mod tests {
 
         let width = named("CLK_min_pulse_width_rise");
         let bounds = width.bounds(&layout(), 1e-12).unwrap();
-        let log = LOG.replace("-3.000000e-09", "1.443333e-10").replace("search_lo = 4222", "search_lo = 0").replace("search_hi = 4223", "search_hi = 4096");
+        let log =
+            LOG.replace("-3.000000e-09", "1.443333e-10").replace("search_lo = 4222", "search_lo = 0").replace("search_hi = 4223", "search_hi = 4096");
         let floor = read_search(&log.replace("near_pass = 0", "near_pass = 1"), "s.sp", &width, &bounds, 1).unwrap();
         assert_eq!(floor[0], Found { value: 1.443333e-10, low: 1.443333e-10, at_full_swing: true });
         let bisected = read_search(&log.replace("search_lo = 0", "search_lo = 4095"), "s.sp", &width, &bounds, 1).unwrap();
@@ -1605,7 +1718,12 @@ mod tests {
         let floor = PointCheck { at_full_swing: true, below: trial(149e-12, true), ..check.clone() };
         assert!(floor.holds());
         let line = floor.line();
-        assert!(line.contains("written at the full-swing width 150.0 ps") && line.contains("not judged") && line.ends_with("holds at the full-swing width"), "{line}");
+        assert!(
+            line.contains("written at the full-swing width 150.0 ps")
+                && line.contains("not judged")
+                && line.ends_with("holds at the full-swing width"),
+            "{line}"
+        );
         assert!(!PointCheck { written: trial(150e-12, false), ..floor }.holds());
     }
 
@@ -1633,7 +1751,15 @@ igrc_point 9.9e-11\nlevel_at_limit = 0.7\nlowest_after_limit = 0.6\ntrial_passed
     }
 
     // a written constraint whose every point holds the value at its middle
-    fn written(config: &Config, pin: &str, related: &str, timing_type: &str, rise: Option<f64>, fall: Option<f64>, width: bool) -> (String, Constraint) {
+    fn written(
+        config: &Config,
+        pin: &str,
+        related: &str,
+        timing_type: &str,
+        rise: Option<f64>,
+        fall: Option<f64>,
+        width: bool,
+    ) -> (String, Constraint) {
         let grid = &config.grid;
         let slews = grid::geometric(grid.slew_min_ns * 1e-9, grid.slew_max_ns * 1e-9, grid.constraint_slews).unwrap();
         let table = |value: f64| Table {
@@ -1641,7 +1767,12 @@ igrc_point 9.9e-11\nlevel_at_limit = 0.7\nlowest_after_limit = 0.6\ntrial_passed
             index_2: if width { Vec::new() } else { slews.clone() },
             values: vec![vec![value; if width { 1 } else { slews.len() }]; slews.len()],
         };
-        let constraint = Constraint { related_pin: related.into(), timing_type: timing_type.into(), rise_constraint: rise.map(table), fall_constraint: fall.map(table) };
+        let constraint = Constraint {
+            related_pin: related.into(),
+            timing_type: timing_type.into(),
+            rise_constraint: rise.map(table),
+            fall_constraint: fall.map(table),
+        };
         (pin.into(), constraint)
     }
 
@@ -1721,7 +1852,8 @@ igrc_point 9.9e-11\nlevel_at_limit = 0.7\nlowest_after_limit = 0.6\ntrial_passed
     fn a_shared_table_is_judged_below_only_on_the_search_that_set_it() {
         let config = kit_build("shared-tables");
         let job = Job::new(&config, "sky130_fd_sc_hd__dlclkp_2", "tt", &config.build_dir().join("run")).unwrap();
-        let searches: Vec<Search> = job.constraint_searches().into_iter().filter(|search| search.timing_type == "setup_rising" && search.rise).collect();
+        let searches: Vec<Search> =
+            job.constraint_searches().into_iter().filter(|search| search.timing_type == "setup_rising" && search.rise).collect();
         let twice = [searches[0].clone(), searches[0].clone()];
         let check = |below: bool| PointCheck {
             name: "setup".into(),

@@ -15,6 +15,7 @@ pub mod wire_check;
 use crate::config::{Config, Driver, WireSet};
 use crate::kit;
 use crate::kit::lef::CellLayout;
+use crate::report::figure;
 use crate::run::RunFolder;
 use anyhow::{bail, Context, Result};
 use ladder::Ladder;
@@ -166,14 +167,6 @@ pub fn run(config: &Config, given: &[String], run_name: &str, folder: &RunFolder
     Ok(())
 }
 
-fn figure(value: f64) -> String {
-    if value == 0.0 || !value.is_finite() {
-        return format!("{value}");
-    }
-    let digits = (3 - value.abs().log10().floor() as i32).max(0) as usize;
-    format!("{value:.digits$}")
-}
-
 pub fn shape(legs_um: &[f64]) -> String {
     let lengths: Vec<String> = legs_um.iter().map(|length| format!("{length}")).collect();
     format!("{}{}", if legs_um.len() == 1 { "s" } else { "L" }, lengths.join("_"))
@@ -188,10 +181,7 @@ pub fn report(done: &[Extracted], config: &Config, sets: &[&str], run_name: &str
     let counts: Vec<String> = sets.iter().map(|set| format!("{} {set} wires", set_of(config, set).wires().len())).collect();
 
     let mut text = String::from("# Wires\n\n");
-    text.push_str(&format!(
-        "Written by `igrc wires` (src/wire/ and magic/wire.tcl) in run {run_name}, with Magic {}.\n\n",
-        versions.join(" and ")
-    ));
+    text.push_str(&format!("Written by `igrc wires` (src/wire/ and magic/wire.tcl) in run {run_name}, with Magic {}.\n\n", versions.join(" and ")));
     text.push_str(&format!(
         "{} layouts were extracted, {pins} driver pins each with {}. Magic took {:.1} CPU-seconds ({:.2} CPU-minutes) in all.\n\n",
         done.len(),
@@ -368,7 +358,8 @@ mod tests {
             let ladder = &done.ladder;
             assert!(near(ladder.legs[0].ohm, hand_ohm, 0.02), "{layer}: Magic {} ohm, hand {hand_ohm} ohm", ladder.legs[0].ohm);
             assert!(near(ladder.magic_farad, hand_farad, 0.02), "{layer}: Magic {} F, hand {hand_farad} F", ladder.magic_farad);
-            let contacts: f64 = tech.metals[..=crate::wire::tech::METALS.iter().position(|name| *name == layer).unwrap()].iter().map(|metal| metal.contact_ohm).sum();
+            let contacts: f64 =
+                tech.metals[..=crate::wire::tech::METALS.iter().position(|name| *name == layer).unwrap()].iter().map(|metal| metal.contact_ohm).sum();
             assert!(near(ladder.near_via_ohm, contacts, 0.02), "{layer}: Magic {} ohm, contacts {contacts} ohm", ladder.near_via_ohm);
         }
         let _ = std::fs::remove_dir_all(&root);
@@ -478,7 +469,11 @@ mod tests {
             std::fs::write(path, "left by an earlier run").unwrap();
         }
         let error = format!("{:#}", run(&failing, &unseen, "test", &folder, &out).unwrap_err());
-        assert!(error.contains("1 of 1 layouts failed") && error.contains("dlclkp_2_GCLK_met1_s100.0021: leg = 100.0021 um is not on Magic's 0.005 um grid"), "{error}");
+        assert!(
+            error.contains("1 of 1 layouts failed")
+                && error.contains("dlclkp_2_GCLK_met1_s100.0021: leg = 100.0021 um is not on Magic's 0.005 um grid"),
+            "{error}"
+        );
         assert!(!stale_json.exists() && !stale_spice.exists() && !out.join("wires.md").exists());
         assert!(json.exists(), "a ladder of another layout is kept");
         let _ = std::fs::remove_dir_all(&build);
@@ -513,7 +508,10 @@ mod tests {
         };
         for order in [[0, 1], [1, 0]] {
             let found = [ladder("dlclkp_2", 300.0, 30e-15), ladder("sdlclkp_4", 290.0, 33e-15)];
-            let done: Vec<Extracted> = order.iter().map(|index| Extracted { set: "unseen".into(), ladder: found[*index].clone(), cpu_seconds: 0.5, magic: "8.3.629".into() }).collect();
+            let done: Vec<Extracted> = order
+                .iter()
+                .map(|index| Extracted { set: "unseen".into(), ladder: found[*index].clone(), cpu_seconds: 0.5, magic: "8.3.629".into() })
+                .collect();
             let text = report(&done, &config, &["unseen"], "ci-1");
             assert!(text.contains("2 layouts were extracted, 2 driver pins each with 1 unseen wires. Magic took 1.0 CPU-seconds"), "{text}");
             assert!(text.contains("| met2 | s300 | 290.0 | 300.0 | 30.00 | 33.00 | 0.9167 | 0.1050 |"), "{text}");
