@@ -23,7 +23,7 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
      - With the reduced and the detailed form of a net in one SPEF file, OpenSTA 3.1 keeps only the form read last and gives no warning. A net could then be timed on its pin capacitance alone, or the written pi could never reach timing.
      - high
      - Each net is written to two files (NAME.rnet.spef and NAME.dnet.spef), and each is timed in its own OpenSTA session. The ``*R_NET`` session confirms with report_dcalc that the written pi is used, gates rising arcs only and lists the falling arcs as not timed by OpenSTA 3.1.
-     - ``igrc reduce`` writes the two files of every net and reads each in its own session (reference manual, SPEF, Check). The test ``opensta_reads_both_forms_of_the_example_lines`` in src/spef/sta.rs times both forms of two example lines, and ``a_run_writes_checks_and_reports_every_net_and_a_failed_one_writes_no_report`` in src/nets/tests.rs runs the command on six real nets with two sessions each. The CI step ``reduce`` runs the same check on the 88 unseen nets of dfrtp_4 Q and clkbuf_8 X. The falling wire delay of every ``*R_NET`` is listed as 0 ps in the reduction report (Reduction, section OpenSTA read check).
+     - ``igrc reduce`` writes the two files of every net and reads each in its own session (reference manual, SPEF, Check). The test ``opensta_reads_both_forms_of_the_example_lines`` in src/spef/sta.rs times both forms of two example lines, and ``a_run_writes_checks_and_reports_every_net_and_a_failed_one_writes_no_report`` in src/nets/tests.rs runs the command on six real nets with two sessions each. The CI step ``reduce`` runs the same check on the 352 unseen nets of all eight driver pins, each with igrc's Liberty. The falling wire delay of every ``*R_NET`` is listed as 0 ps in the reduction report (Reduction, section OpenSTA read check).
    * - R3
      - At ss, ngspice on the plain netlists cannot come within the 25% median bound of the kit's tables, because the kit's ss tables are 2.0 to 2.7 times its tt tables while the combined models give 1.6 to 1.7. At tt and ff the median error lies close to the bound.
      - high
@@ -82,9 +82,9 @@ Review of the plan, second round
      - rule that the constraint searches must follow
      - covered by
    * - 1: the one constraint pass rule is wrong for removal and for clock gates, and accepts outputs that fall back
-     - fixed for dfrtp_4, not built yet for clock gates
+     - fixed
      - The expected outcome is defined for each constraint. Where the output must stay, its glitch is bounded and its final state is checked. Where it must change, the 10% delay limit holds and the new value must be held to the end of the cycle. Removal on dfrtp_4 must keep Q at 0, and a disabled clock gate must keep GCLK low.
-     - On dfrtp_4, removal is judged as an output that must stay, with its glitch bounded and its final level checked. An output that must change has to hold its new level to the end of the cycle, so one that crosses and falls back fails. The tests in src/characterise/constraints.rs cover a glitch just inside and just past glitch_pct and an output that crosses and falls back, and ``igrc check`` runs the removal table at its value and 1 ps below it. Clock gates stand as the row plan:clock-gate-outcome on signoff/pending.
+     - On dfrtp_4, removal is judged as an output that must stay, with its glitch bounded and its final level checked. An output that must change has to hold its new level to the end of the cycle, so one that crosses and falls back fails. The tests in src/characterise/constraints.rs cover a glitch just inside and just past glitch_pct and an output that crosses and falls back, and ``igrc check`` runs the removal table at its value and 1 ps below it. On the clock gates, a disabled gate must keep GCLK low through the whole clock pulse (glitch bounded, final level checked) and an enabled one must pass the whole pulse, and ``igrc check`` runs every GATE table and the CLK pulse width of dlclkp_2 at its written value and 1 ps below it (reports/checks.md).
 
 Review of use case 1
 --------------------

@@ -140,7 +140,7 @@ The module is named after the net. The driver's output drives the net, the net g
      - CLK, D
      - CLK to Q or Q_N
 
-Every wire driver has a netlist, so that the SPEF header of each of its nets can list the ports. Only dfrtp_4 and clkbuf_8 have igrc's own Liberty today, so only their nets can be linked and timed in OpenSTA. The receiver is sky130_fd_sc_hd__clkbuf_8 (pin A), whose capacitance is read from igrc's Liberty in lib/CORNER/, never from the kit's.
+Every wire driver has a netlist, so that the SPEF header of each of its nets can list the ports. Every driver cell has igrc's own Liberty, so every net can be linked and timed in OpenSTA. The receiver is sky130_fd_sc_hd__clkbuf_8 (pin A), whose capacitance is read from igrc's Liberty in lib/CORNER/, never from the kit's.
 
 Reader
 ------
