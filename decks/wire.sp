@@ -13,6 +13,7 @@ vgnd VGND 0 0
 vnb VNB 0 0
 {{sources}}
 {{driver}}
+{{nodeset}}
 
 {{include wire_ladder.sp}}
 

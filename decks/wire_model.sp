@@ -15,6 +15,7 @@ vgnd VGND 0 0
 vnb VNB 0 0
 {{sources}}
 {{driver}}
+{{nodeset}}
 
 cnear near 0 {c_near}
 rpi near pi_far {r_pi}

@@ -7,6 +7,7 @@ use crate::spice::measure::{parse_points, Point};
 use crate::spice::runner::{run_deck, Usage};
 use crate::spice::template::{render_file, Deck, Params};
 use crate::wire::ladder::Ladder;
+use crate::wire::nodeset;
 use crate::wire::stimulus::{self, Driver, Edge, Stimulus};
 use anyhow::{bail, ensure, Context, Result};
 use std::path::{Path, PathBuf};
@@ -143,6 +144,7 @@ impl<'a> WireBench<'a> {
         params.insert("tstep".into(), self.solver.tstep.into());
         params.insert("sources".into(), self.sources(&stimulus));
         params.insert("driver".into(), instance("xdriver", &self.cell, &[(&self.pin, "near")]));
+        params.insert("nodeset".into(), self.nodeset()?);
         params.insert("saved".into(), format!("near far {}", stimulus.related));
 
         let (rise, fall) = (trigger(&stimulus.related, stimulus.output_rise, &params)?, trigger(&stimulus.related, stimulus.output_fall, &params)?);
@@ -163,6 +165,16 @@ impl<'a> WireBench<'a> {
         };
         params.insert("waveforms".into(), waveforms);
         Ok(params)
+    }
+
+    // At ff the operating point of dfxbp_1 left Q at 1.157 V, and the transient from there stopped with a
+    // timestep too small on the first clock edge, at a point that changed with the wire. A nodeset of the
+    // slave latch at the level of that edge settles the operating point without changing the circuit.
+    fn nodeset(&self) -> Result<String> {
+        match self.driver.undetermined_start() {
+            Some(pin_high) => nodeset::nodeset_line("xdriver", &self.cell, &self.pin, pin_high, self.corner.vdd),
+            None => Ok(String::new()),
+        }
     }
 
     fn driver_netlist(&self) -> Result<String> {
@@ -537,7 +549,7 @@ pub(crate) mod tests {
         let params = bench.reference_params(&points, 4e-9).unwrap();
         let keys: Vec<String> = [
             "models", "includes", "temp", "vdd", "slew", "ramp_rise", "ramp_fall", "receiver_load", "reltol", "sources", "driver",
-            "receiver", "points", "tstep", "tstop", "end_at", "rise_trigger", "fall_trigger", "rise_start", "fall_start", "saved", "out_rise",
+            "receiver", "nodeset", "points", "tstep", "tstop", "end_at", "rise_trigger", "fall_trigger", "rise_start", "fall_start", "saved", "out_rise",
             "out_fall", "slew_lower_rise", "slew_upper_rise", "slew_lower_fall", "slew_upper_fall", "sections", "last_wire_node", "waveforms",
         ]
         .into_iter()
@@ -556,6 +568,7 @@ pub(crate) mod tests {
         assert!(text.contains("\nr2_20 wire39 wire40 {leg2_ohm/20}\n"), "{text}");
         assert!(text.contains("\nrfar wire40 far {far_via_ohm}\n"), "{text}");
         assert!(text.contains("\nxdriver CLK D RESET_B VGND VNB VPB VPWR near sky130_fd_sc_hd__dfrtp_4\n"), "{text}");
+        assert!(!text.contains(".nodeset"), "a flop with reset needs no nodeset: {text}");
         assert!(text.contains("\nxreceiver far VGND VNB VPB VPWR receiver_x sky130_fd_sc_hd__clkbuf_8\n"), "{text}");
         assert_eq!(text.matches(".include ").count(), 1, "the fixture holds both cells: {text}");
         assert!(text.contains(".param receiver_load=5e-16\n"), "{text}");
@@ -849,6 +862,32 @@ pub(crate) mod tests {
                 assert!(wire > 0.0 && wire < 5e-12, "{short} {edge}: {wire:e} s");
             }
         }
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    // Without the nodeset the operating point of dfxbp_1 at ff leaves its slave latch between the rails,
+    // which a second instance in the same deck shows.
+    #[test]
+    fn a_flop_without_reset_starts_at_the_level_of_its_first_clock_edge() {
+        let build = scratch("nodeset");
+        let config = Config { build: build.display().to_string(), ..Config::default() };
+        kit::run(&config).unwrap();
+        let cell = "sky130_fd_sc_hd__dfxbp_1";
+        let mut bench = WireBench::new(&config, cell, "Q", "ff").unwrap();
+        bench.decks = decks();
+        let vdd = bench.corner.vdd;
+        let set = format!(".nodeset v(xdriver.a_1059_315#)={vdd} v(xdriver.a_891_413#)=0\n");
+        let ladder = met1("dfxbp_1_Q_met1_s100", cell, "Q", &[100.0]);
+        let net = crate::wire::check::reduced_net(&ladder, 5e-15, 1e-15).unwrap();
+        assert!(bench.reference_deck(&[(ladder, 5e-15)], bench.settle).unwrap().text.contains(&set));
+        assert!(bench.model_deck(&[net], bench.settle).unwrap().text.contains(&set));
+
+        let params = bench.common_params(bench.settle, &bench.driver_netlist().unwrap()).unwrap();
+        let deck = render_file(&case("operating_point.sp"), &params).unwrap();
+        let run = run_deck(&build.join("run/operating_point"), "operating_point", &deck).unwrap();
+        let levels = parse_points(&run.log, "operating_point.sp", &["set_q", "set_q_n", "bare_q", "bare_q_n"], 1).unwrap().remove(0);
+        assert!(levels["set_q"].abs() < SETTLED_SHARE * vdd && (levels["set_q_n"] - vdd).abs() < SETTLED_SHARE * vdd, "{levels:?}");
+        assert!(levels["bare_q"] > 0.1 * vdd && levels["bare_q"] < 0.9 * vdd, "{levels:?}");
         let _ = std::fs::remove_dir_all(&build);
     }
 

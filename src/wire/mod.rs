@@ -6,6 +6,7 @@ pub mod extracted;
 pub mod ladder;
 pub mod layout;
 pub mod magic;
+pub mod nodeset;
 pub mod second;
 pub mod stimulus;
 pub mod study;

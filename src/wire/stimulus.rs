@@ -14,6 +14,17 @@ pub enum Driver {
     Buffer { input: String },
 }
 
+impl Driver {
+    // A flop without reset leaves its storage node undetermined at the DC operating point, so the deck
+    // sets it to the level that the first clock edge loads (Q low, Q_N high).
+    pub fn undetermined_start(&self) -> Option<bool> {
+        match self {
+            Driver::Flop { reset: None, inverted, .. } => Some(*inverted),
+            _ => None,
+        }
+    }
+}
+
 // start of a measured input edge, and whether the input rises there
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Edge {

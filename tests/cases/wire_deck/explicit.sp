@@ -12,6 +12,7 @@ vgnd VGND 0 0
 vnb VNB 0 0
 {{sources}}
 {{driver}}
+{{nodeset}}
 
 {{elements}}
 
