@@ -363,6 +363,8 @@ The first clock or data edge is at 0.5 ns. Each measured edge opens a slot, whic
 
 The flops without reset take an extra cycle because their DC operating point is not defined by the inputs. With CLK and D low, ngspice put Q of dfxtp_1 at 1.8 V at tt, at 0 V at ss and at 1.16 V at ff.
 
+Both decks also give such a flop a ``.nodeset`` that holds its slave latch at the level that the first clock edge loads, so that Q starts at 0 V and Q_N at vdd. A transient from the undetermined operating point can fail at the first clock edge. In run a-check, without the nodeset, the reference deck of dfxbp_1 Q at ff started every point with Q at 1.157 V and stopped with "Timestep too small" at 0.583 ns, the end of the first CLK ramp. This happened at its 13th point (met3 300 um at 5 fF), where run local-20261220T094231Z had stopped at its 44th, so the point of the stop depends on the deck and not on one wire. The nodes are taken from the kit netlist (src/wire/nodeset.rs). The walk starts at the output pin and follows the plain inverters that drive it (every pull-up from VPWR, every pull-down to VGND, one gate) back to the first node that no plain inverter drives. For Q of dfxtp_1 and dfxbp_1 this sets a_1059_315# to vdd and a_891_413# to 0 V. A nodeset only guides the operating point and adds no element to the circuit, and the ``reset`` after each point's ``alterparam`` applies it again. A flop without reset whose pin has no such chain fails. The other drivers need no nodeset because their inputs determine the operating point, so their decks are unchanged.
+
 Settling
 ~~~~~~~~
 
@@ -793,6 +795,10 @@ The ngspice tests use a kit written into a scratch build folder.
      - 20 sections per leg, a straight wire with a second leg of 10 mohm and no capacitance, the clock edges of dfrtp_4 and the ``td`` of every measure, and a failure for every missing or unknown template parameter
    * - missing_drivers_pins_receivers_and_corners_fail_by_name
      - a driver outside the kit, a pin the cell lacks, a kit without clkbuf_8 and an unknown corner each fail with the name
+   * - a_flop_without_reset_starts_at_the_level_of_its_first_clock_edge
+     - both decks of dfxbp_1 Q at ff hold the nodeset of a_1059_315# and a_891_413#. In one ngspice operating point at ff with the decks' sources, the instance with the nodeset has Q within 0.1% of vdd of 0 V and Q_N within it of vdd, and a second instance without it has Q between 0.1 and 0.9 of vdd (about 6 CPU-seconds).
+   * - the_chain_of_a_flop_without_reset_ends_at_its_slave_latch, a_walk_stops_at_ports_and_loops, a_pin_without_an_inverter_fails, an_unknown_line_or_device_fails, the_nodeset_names_the_instance_and_the_corner_supply
+     - the inverter chains of Q and Q_N of dfxbp_1 and Q of dfxtp_1 in the kit netlists (tests/fixtures/kit/flops.spice) at both pin levels, a buffer that stops at its input port, two cross-coupled inverters that stop at the pin, and failures for a pass gate, a pull-up alone, two gates, an unknown pin, a short device line, a resistor and a diode
 
 The real ladders are kept in tests/fixtures/wires/, copied from build/wires/ of an ``igrc wires --set unseen`` run. ``every_driver_pin_runs_at_tt`` alone takes about 95 CPU-seconds, most of it the eight loadings of the model library.
 
