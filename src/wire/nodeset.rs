@@ -75,7 +75,8 @@ fn transistors(subckt: &Subckt) -> Result<Vec<Transistor>> {
 fn inverter_input<'a>(devices: &'a [Transistor], node: &str) -> Option<&'a str> {
     let touching: Vec<&Transistor> = devices.iter().filter(|device| device.touches(node)).collect();
     let first = touching.first()?;
-    let plain = touching.iter().all(|device| device.gate.eq_ignore_ascii_case(&first.gate) && device.far_side(node).eq_ignore_ascii_case(device.rail()));
+    let plain =
+        touching.iter().all(|device| device.gate.eq_ignore_ascii_case(&first.gate) && device.far_side(node).eq_ignore_ascii_case(device.rail()));
     let both = touching.iter().any(|device| device.pull_up) && touching.iter().any(|device| !device.pull_up);
     (plain && both).then_some(first.gate.as_str())
 }
@@ -143,7 +144,10 @@ mod tests {
         let slave = [("a_1059_315#", true), ("a_891_413#", false)];
         assert_eq!(named(&inverter_chain(&subckt(DFXBP), "Q", false).unwrap()), slave);
         assert_eq!(named(&inverter_chain(&subckt(DFXTP), "Q", false).unwrap()), slave);
-        assert_eq!(named(&inverter_chain(&subckt(DFXBP), "Q_N", true).unwrap()), [("a_1490_369#", false), ("a_1059_315#", true), ("a_891_413#", false)]);
+        assert_eq!(
+            named(&inverter_chain(&subckt(DFXBP), "Q_N", true).unwrap()),
+            [("a_1490_369#", false), ("a_1059_315#", true), ("a_891_413#", false)]
+        );
         assert_eq!(named(&inverter_chain(&subckt(DFXBP), "Q", true).unwrap()), [("a_1059_315#", false), ("a_891_413#", true)]);
     }
 
@@ -161,7 +165,12 @@ mod tests {
     #[test]
     fn a_walk_stops_at_ports_and_loops() {
         // two inverters from the input pin
-        let buffer = made_up(&["X0 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1", "X1 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1", "X2 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1", "X3 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1"]);
+        let buffer = made_up(&[
+            "X0 Y n1 VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1",
+            "X1 Y n1 VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1",
+            "X2 n1 A VPWR VPB sky130_fd_pr__pfet_01v8_hvt w=1 l=1",
+            "X3 n1 A VGND VNB sky130_fd_pr__nfet_01v8 w=1 l=1",
+        ]);
         assert_eq!(named(&inverter_chain(&buffer, "Y", true).unwrap()), [("n1", false)]);
 
         // a latch of two plain inverters, written with the rail on the drain side and in lower case
