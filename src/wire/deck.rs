@@ -167,9 +167,9 @@ impl<'a> WireBench<'a> {
         Ok(params)
     }
 
-    // At ff the operating point of dfxbp_1 left Q at 1.157 V, and the transient from there stopped with a
-    // timestep too small on the first clock edge, at a point that changed with the wire. A nodeset of the
-    // slave latch at the level of that edge settles the operating point without changing the circuit.
+    // A nodeset holds the slave latch of a flop without reset at the level that its first clock edge loads.
+    // Without it the operating point of dfxbp_1 at ff left Q at 1.157 V, and the transient of some points
+    // stopped with a timestep too small at that edge.
     fn nodeset(&self) -> Result<String> {
         match self.driver.undetermined_start() {
             Some(pin_high) => nodeset::nodeset_line("xdriver", &self.cell, &self.pin, pin_high, self.corner.vdd),

@@ -15,8 +15,7 @@ pub enum Driver {
 }
 
 impl Driver {
-    // A flop without reset leaves its storage node undetermined at the DC operating point, so the deck
-    // sets it to the level that the first clock edge loads (Q low, Q_N high).
+    // starting level of the pin where the inputs leave the operating point open, that of the first clock edge for a flop without reset
     pub fn undetermined_start(&self) -> Option<bool> {
         match self {
             Driver::Flop { reset: None, inverted, .. } => Some(*inverted),
