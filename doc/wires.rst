@@ -660,7 +660,7 @@ In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm an
 
 The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. Histograms of the errors per layer and arc class are not built yet (signoff/pending).
 
-reports/wire_check.md comes from run local-20261220T094231Z with ``--jobs 2``, on the ladders and nets of an ``igrc wires`` and ``igrc reduce`` of the unseen set. 23 of the 24 driver pins and corners passed. The worst delay share was 0.4769 (dfxbp_1 Q_N at ff, met2 1200 um at 5 fF, rise), the worst slew share 0.7330 (dlxtp_1 Q at ss, met4 70 um at 5 fF, fall) and the least Elmore margin 0.1361 ps (dlxtp_1 Q, met1 70 um at 5 fF, node wire0). The reference deck of dfxbp_1 Q at ff stopped with "Timestep too small" at 0.583 ns in the transient of its 44th point (met2 2400 um at 25 fF), where the DC operating point had left Q of the flop at 1.157 V, so that pin and corner is not decided and stands on signoff/pending. The same point ran in a deck of its own, while decks of the first 43 and the first 42 points each stopped the same way on their own last point, and a deck of the 44 points with the first appended as a 45th ran the 44 and stopped on the 45th. The run took 1510 CPU-seconds of ngspice (25.2 CPU-minutes), of which the six driver pins outside the CI sample took about 1224.
+reports/wire_check.md comes from run local-20261220T105223Z with ``--jobs 1``, on the ladders and nets of ``igrc wires`` and ``igrc reduce`` run a-prep of the unseen set. All 24 driver pins and corners passed. The worst delay share was 0.4769 (dfxbp_1 Q_N at ff, met2 1200 um at 5 fF, rise), the worst slew share 0.7330 (dlxtp_1 Q at ss, met4 70 um at 5 fF, fall) and the least Elmore margin 0.1361 ps (dlxtp_1 Q, met1 70 um at 5 fF, node wire0). dfxbp_1 Q at ff, which stopped before the nodeset, gave a delay share of 0.4738 and a slew share of 0.2906. The nodeset changed the figures of dfxtp_1 and dfxbp_1 only. The five other driver pins gave the same tables as in run local-20261220T094231Z, except the met1 L150+450 um wire of dfrtp_4 Q, whose shares moved by at most 0.017. That change comes from the ladders and nets of run a-prep, because the code before the nodeset gave the 44 points of dfrtp_4 Q at tt exactly the same figures on them (run a-before). The run took 1619 CPU-seconds of ngspice (27.0 CPU-minutes), of which the six driver pins outside the CI sample took about 1334.
 
 Second method
 ~~~~~~~~~~~~~
