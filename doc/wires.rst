@@ -363,7 +363,7 @@ The first clock or data edge is at 0.5 ns. Each measured edge opens a slot, whic
 
 The flops without reset take an extra cycle because their DC operating point is not defined by the inputs. With CLK and D low, ngspice put Q of dfxtp_1 at 1.8 V at tt, at 0 V at ss and at 1.16 V at ff.
 
-Both decks also give such a flop a ``.nodeset`` that holds its slave latch at the level that the first clock edge loads, so that Q starts at 0 V and Q_N at vdd. A transient from the undetermined operating point can fail at the first clock edge. In run a-check, without the nodeset, the reference deck of dfxbp_1 Q at ff started every point with Q at 1.157 V and stopped with "Timestep too small" at 0.583 ns, the end of the first CLK ramp. This happened at its 13th point (met3 300 um at 5 fF), where run local-20261220T094231Z had stopped at its 44th, so the point of the stop depends on the deck and not on one wire. The nodes are taken from the kit netlist (src/wire/nodeset.rs). The walk starts at the output pin and follows the plain inverters that drive it (every pull-up from VPWR, every pull-down to VGND, one gate) back to the first node that no plain inverter drives. For Q of dfxtp_1 and dfxbp_1 this sets a_1059_315# to vdd and a_891_413# to 0 V. A nodeset only guides the operating point and adds no element to the circuit, and the ``reset`` after each point's ``alterparam`` applies it again. A flop without reset whose pin has no such chain fails. The other drivers need no nodeset because their inputs determine the operating point, so their decks are unchanged.
+Both decks also give such a flop a ``.nodeset`` that holds its slave latch at the level that the first clock edge loads, so that Q starts at 0 V and Q_N at vdd. A transient from the undetermined operating point can fail at the first clock edge. In run a-check, without the nodeset, the reference deck of dfxbp_1 Q at ff started every point with Q at 1.157 V and stopped with "Timestep too small" at 0.583 ns, the end of the first CLK ramp. It stopped at its 13th point (met3 300 um at 5 fF), also in a deck that looped over that point alone, whereas run local-20261220T094231Z had stopped at its 44th (met2 2400 um at 25 fF), so the stop is tied neither to one wire nor to the last point. The nodes are taken from the kit netlist (src/wire/nodeset.rs). The walk starts at the output pin and follows the plain inverters that drive it (every pull-up from VPWR, every pull-down to VGND, one gate) back to the first node that no plain inverter drives. For Q of dfxtp_1 and dfxbp_1 this sets a_1059_315# to vdd and a_891_413# to 0 V. A nodeset only guides the operating point and adds no element to the circuit, and the ``reset`` after each point's ``alterparam`` applies it again. A flop without reset whose pin has no such chain fails. The other drivers need no nodeset because their inputs determine the operating point, so their decks are unchanged.
 
 Settling
 ~~~~~~~~
