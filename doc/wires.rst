@@ -363,6 +363,8 @@ The first clock or data edge is at 0.5 ns. Each measured edge opens a slot, whic
 
 The flops without reset take an extra cycle because their DC operating point is not defined by the inputs. With CLK and D low, ngspice put Q of dfxtp_1 at 1.8 V at tt, at 0 V at ss and at 1.16 V at ff.
 
+Both decks also give such a flop a ``.nodeset`` that holds its slave latch at the level that the first clock edge loads, so that Q starts at 0 V and Q_N at vdd. A transient from the undetermined operating point can fail at the first clock edge. In run a-check, without the nodeset, the reference deck of dfxbp_1 Q at ff started every point with Q at 1.157 V and stopped with "Timestep too small" at 0.583 ns, the end of the first CLK ramp. It stopped at its 13th point (met3 300 um at 5 fF), also in a deck that looped over that point alone, whereas run local-20261220T094231Z had stopped at its 44th (met2 2400 um at 25 fF), so the stop is tied neither to one wire nor to the last point. The nodes are taken from the kit netlist (src/wire/nodeset.rs). The walk starts at the output pin and follows the plain inverters that drive it (every pull-up from VPWR, every pull-down to VGND, one gate) back to the first node that no plain inverter drives. For Q of dfxtp_1 and dfxbp_1 this sets a_1059_315# to vdd and a_891_413# to 0 V. A nodeset only guides the operating point and adds no element to the circuit, and the ``reset`` after each point's ``alterparam`` applies it again. A flop without reset whose pin has no such chain fails. The other drivers need no nodeset because their inputs determine the operating point, so their decks are unchanged.
+
 Settling
 ~~~~~~~~
 
@@ -658,7 +660,7 @@ In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm an
 
 The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. Histograms of the errors per layer and arc class are not built yet (signoff/pending).
 
-reports/wire_check.md comes from run local-20261220T094231Z with ``--jobs 2``, on the ladders and nets of an ``igrc wires`` and ``igrc reduce`` of the unseen set. 23 of the 24 driver pins and corners passed. The worst delay share was 0.4769 (dfxbp_1 Q_N at ff, met2 1200 um at 5 fF, rise), the worst slew share 0.7330 (dlxtp_1 Q at ss, met4 70 um at 5 fF, fall) and the least Elmore margin 0.1361 ps (dlxtp_1 Q, met1 70 um at 5 fF, node wire0). The reference deck of dfxbp_1 Q at ff stopped with "Timestep too small" at 0.583 ns in the transient of its 44th point (met2 2400 um at 25 fF), where the DC operating point had left Q of the flop at 1.157 V, so that pin and corner is not decided and stands on signoff/pending. The same point ran in a deck of its own, while decks of the first 43 and the first 42 points each stopped the same way on their own last point, and a deck of the 44 points with the first appended as a 45th ran the 44 and stopped on the 45th. The run took 1510 CPU-seconds of ngspice (25.2 CPU-minutes), of which the six driver pins outside the CI sample took about 1224.
+reports/wire_check.md comes from run local-20261220T105223Z with ``--jobs 1``, on the ladders and nets of ``igrc wires`` and ``igrc reduce`` run a-prep of the unseen set. All 24 driver pins and corners passed. The worst delay share was 0.4769 (dfxbp_1 Q_N at ff, met2 1200 um at 5 fF, rise), the worst slew share 0.7330 (dlxtp_1 Q at ss, met4 70 um at 5 fF, fall) and the least Elmore margin 0.1361 ps (dlxtp_1 Q, met1 70 um at 5 fF, node wire0). dfxbp_1 Q at ff, which stopped before the nodeset, gave a delay share of 0.4738 and a slew share of 0.2906. The nodeset changed the figures of dfxtp_1 and dfxbp_1 only. The five other driver pins gave the same tables as in run local-20261220T094231Z, except the met1 L150+450 um wire of dfrtp_4 Q, whose shares moved by at most 0.017. That change comes from the ladders and nets of run a-prep, because the code before the nodeset gave the 44 points of dfrtp_4 Q at tt exactly the same figures on them (run a-before). The run took 1619 CPU-seconds of ngspice (27.0 CPU-minutes), of which the six driver pins outside the CI sample took about 1334.
 
 Second method
 ~~~~~~~~~~~~~
@@ -793,6 +795,10 @@ The ngspice tests use a kit written into a scratch build folder.
      - 20 sections per leg, a straight wire with a second leg of 10 mohm and no capacitance, the clock edges of dfrtp_4 and the ``td`` of every measure, and a failure for every missing or unknown template parameter
    * - missing_drivers_pins_receivers_and_corners_fail_by_name
      - a driver outside the kit, a pin the cell lacks, a kit without clkbuf_8 and an unknown corner each fail with the name
+   * - a_flop_without_reset_starts_at_the_level_of_its_first_clock_edge
+     - both decks of dfxbp_1 Q at ff hold the nodeset of a_1059_315# and a_891_413#. In one ngspice operating point at ff with the decks' sources, the instance with the nodeset has Q within 0.1% of vdd of 0 V and Q_N within it of vdd, and a second instance without it has Q between 0.1 and 0.9 of vdd (about 6 CPU-seconds).
+   * - the_chain_of_a_flop_without_reset_ends_at_its_slave_latch, a_walk_stops_at_ports_and_loops, a_pin_without_an_inverter_fails, an_unknown_line_or_device_fails, the_nodeset_names_the_instance_and_the_corner_supply
+     - the inverter chains of Q and Q_N of dfxbp_1 and Q of dfxtp_1 in the kit netlists (tests/fixtures/kit/flops.spice) at both pin levels, a buffer that stops at its input port, two cross-coupled inverters that stop at the pin, and failures for a pass gate, a pull-up alone, two gates, an unknown pin, a short device line, a resistor and a diode
 
 The real ladders are kept in tests/fixtures/wires/, copied from build/wires/ of an ``igrc wires --set unseen`` run. ``every_driver_pin_runs_at_tt`` alone takes about 95 CPU-seconds, most of it the eight loadings of the model library.
 

@@ -14,6 +14,16 @@ pub enum Driver {
     Buffer { input: String },
 }
 
+impl Driver {
+    // starting level of the pin where the inputs leave the operating point open, that of the first clock edge for a flop without reset
+    pub fn undetermined_start(&self) -> Option<bool> {
+        match self {
+            Driver::Flop { reset: None, inverted, .. } => Some(*inverted),
+            _ => None,
+        }
+    }
+}
+
 // start of a measured input edge, and whether the input rises there
 #[derive(Clone, Copy, Debug, PartialEq)]
 pub struct Edge {
