@@ -4,9 +4,9 @@ use crate::spef::ReducedNet;
 use crate::spice::measure::Point;
 use crate::wire::bench::receiver_pin;
 use crate::wire::check::{self, net_name, reduced_net, set_points, Bound};
-use crate::wire::deck::{Measured, WireBench};
+use crate::wire::deck::{Measured, WireBench, WIRE_SOLVER};
 use crate::wire::ladder::Ladder;
-use anyhow::{bail, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use std::path::{Path, PathBuf};
 
 const TIGHT: Solver = Solver { reltol: "1e-6", tstep: "0.5p" };
@@ -78,38 +78,95 @@ fn worst_difference(candidate: (&[Point], &[Point]), tight: (&[Point], &[Point])
 
 const MEASURES: [&str; 6] = ["near_to_far_rise", "near_to_far_fall", "far_slew_rise", "far_slew_fall", "input_to_far_rise", "input_to_far_fall"];
 
+// the measures that the wire check holds to its bound
+const CHECKED: [&str; 4] = ["near_to_far_rise", "near_to_far_fall", "far_slew_rise", "far_slew_fall"];
+
+// training wires and loads (fF): short to long, thin and thick layers, each load three times
+const SOLVER_POINTS: [(&str, f64); 9] = [
+    ("met1_s25", 0.0),
+    ("met3_s25", 50.0),
+    ("met4_s50", 10.0),
+    ("met2_s100", 50.0),
+    ("met1_s200", 10.0),
+    ("met3_s400", 0.0),
+    ("met4_s800", 10.0),
+    ("met2_s1600", 0.0),
+    ("met1_s1600", 50.0),
+];
+
+const CANDIDATES: [Solver; 5] = [
+    Solver { reltol: "1e-4", tstep: "5p" },
+    Solver { reltol: "1e-4", tstep: "20p" },
+    Solver { reltol: "1e-4", tstep: "50p" },
+    Solver { reltol: "1e-3", tstep: "20p" },
+    Solver { reltol: "1e-3", tstep: "50p" },
+];
+
+// largest change of the checked difference, as a share of the wire bound, that a candidate may bring
+pub const SOLVER_SHARE: f64 = 0.1;
+
+// CPU within this share of the least counts as equal, because the machine is shared
+pub const CPU_TIE: f64 = 0.05;
+
+#[derive(Clone, Debug, PartialEq)]
+pub struct Tried {
+    pub solver: Solver,
+    pub cpu_seconds: f64,
+    pub share: f64,
+}
+
+// The least CPU among the candidates within SOLVER_SHARE. Of those within CPU_TIE of the least,
+// the one with the smallest share is taken, the first on a tie.
+pub fn choose(tried: &[Tried]) -> Result<&Tried> {
+    for found in tried {
+        ensure!(found.cpu_seconds.is_finite() && found.cpu_seconds > 0.0 && found.share.is_finite(), "reltol {} step {}: CPU {} s and share {} must be finite", found.solver.reltol, found.solver.tstep, found.cpu_seconds, found.share);
+    }
+    let within: Vec<&Tried> = tried.iter().filter(|found| found.share <= SOLVER_SHARE).collect();
+    let Some(least) = within.iter().map(|found| found.cpu_seconds).reduce(f64::min) else {
+        bail!("no candidate keeps the solver within {SOLVER_SHARE} of the wire bound")
+    };
+    let mut held: Option<&Tried> = None;
+    for found in within.into_iter().filter(|found| found.cpu_seconds <= least * (1.0 + CPU_TIE)) {
+        if held.is_none_or(|kept| found.share < kept.share) {
+            held = Some(found);
+        }
+    }
+    Ok(held.expect("the least CPU is within the tie"))
+}
+
+pub fn training_points(all: &[(Ladder, f64)]) -> Result<Vec<(Ladder, f64)>> {
+    SOLVER_POINTS
+        .iter()
+        .map(|(wire, load_ff)| {
+            let load = load_ff * 1e-15;
+            let suffix = format!("_{wire}");
+            all.iter()
+                .find(|(ladder, found)| ladder.name.ends_with(&suffix) && (found - load).abs() < 1e-20)
+                .cloned()
+                .with_context(|| format!("no training point {wire} at {load_ff} fF"))
+        })
+        .collect()
+}
+
 fn solver_study(config: &Config) -> Result<()> {
-    let picked = [
-        "met1_s70", "met3_s70", "met1_s300", "met2_L150_450", "met4_s1200", "met1_s1200", "met2_L600_200", "met1_s2400",
-    ];
-    let candidates = [
-        Solver { reltol: "1e-4", tstep: "5p" },
-        Solver { reltol: "1e-4", tstep: "20p" },
-        Solver { reltol: "1e-4", tstep: "50p" },
-        Solver { reltol: "1e-3", tstep: "20p" },
-        Solver { reltol: "1e-3", tstep: "50p" },
-    ];
+    let mut totals: Vec<Tried> = CANDIDATES.iter().map(|solver| Tried { solver: *solver, cpu_seconds: 0.0, share: 0.0 }).collect();
     for (cell, pin, corner) in [("sky130_fd_sc_hd__dfrtp_4", "Q", "tt"), ("sky130_fd_sc_hd__sdlclkp_4", "GCLK", "ss")] {
-        let all = set_points(config, "unseen", cell, pin)?;
-        let points: Vec<(Ladder, f64)> = picked
-            .iter()
-            .enumerate()
-            .map(|(index, wire)| {
-                let load = if index % 2 == 0 { 5e-15 } else { 25e-15 };
-                all.iter().find(|(ladder, found)| ladder.name.ends_with(wire) && (found - load).abs() < 1e-20).cloned().with_context(|| format!("no unseen point {wire} at {load:e} F"))
-            })
-            .collect::<Result<_>>()?;
+        let points = training_points(&set_points(config, "training", cell, pin)?)?;
         let nets = models(config, &points)?;
         let root = folder(config, &format!("solver_{corner}_{cell}"));
         let tight = both(&bench(config, cell, pin, corner, TIGHT)?, &points, &nets, &root.join("tight"))?;
-        println!("{cell} {pin} at {corner}, {} points; tight settings reltol {} step {}: model {:.1} s, reference {:.1} s", points.len(), TIGHT.reltol, TIGHT.tstep, tight.0.usage.cpu_seconds, tight.1.usage.cpu_seconds);
+        println!("{cell} {pin} at {corner}, {} training points; tight settings reltol {} step {}: model {:.1} s, reference {:.1} s", points.len(), TIGHT.reltol, TIGHT.tstep, tight.0.usage.cpu_seconds, tight.1.usage.cpu_seconds);
         println!("reltol\tstep\tmodel_s\treference_s\tmeasure\tmodel_ps\tmodel_pct\treference_ps\treference_pct\tdifference_share");
-        for solver in candidates {
-            let found = both(&bench(config, cell, pin, corner, solver)?, &points, &nets, &root.join(format!("{}_{}", solver.reltol, solver.tstep)))?;
+        for (solver, total) in CANDIDATES.iter().zip(&mut totals) {
+            let found = both(&bench(config, cell, pin, corner, *solver)?, &points, &nets, &root.join(format!("{}_{}", solver.reltol, solver.tstep)))?;
+            total.cpu_seconds += found.0.usage.cpu_seconds + found.1.usage.cpu_seconds;
             for name in MEASURES {
                 let (model_ps, model_pct) = worst(&found.0.points, &tight.0.points, name);
                 let (reference_ps, reference_pct) = worst(&found.1.points, &tight.1.points, name);
                 let share = worst_difference((&found.0.points, &found.1.points), (&tight.0.points, &tight.1.points), name);
+                if CHECKED.contains(&name) {
+                    total.share = total.share.max(share);
+                }
                 println!(
                     "{}\t{}\t{:.1}\t{:.1}\t{name}\t{model_ps:.4}\t{model_pct:.4}\t{reference_ps:.4}\t{reference_pct:.4}\t{share:.4}",
                     solver.reltol, solver.tstep, found.0.usage.cpu_seconds, found.1.usage.cpu_seconds
@@ -128,6 +185,12 @@ fn solver_study(config: &Config) -> Result<()> {
             );
         }
     }
+    println!("reltol\tstep\tcpu_s\tchecked_share");
+    for total in &totals {
+        println!("{}\t{}\t{:.1}\t{:.4}", total.solver.reltol, total.solver.tstep, total.cpu_seconds, total.share);
+    }
+    let chosen = choose(&totals)?;
+    println!("chosen: reltol {} step {} ({:.1} CPU s, share {:.4}); the decks run reltol {} step {}", chosen.solver.reltol, chosen.solver.tstep, chosen.cpu_seconds, chosen.share, WIRE_SOLVER.reltol, WIRE_SOLVER.tstep);
     Ok(())
 }
 
