@@ -276,3 +276,97 @@ fn a_slow_far_end_runs_again_with_a_longer_settle(config: &Config) -> Result<()>
     println!("decks: model {}, reference {}; CPU s: model {:.1}, reference {:.1}", model.usage.processes, reference.usage.processes, model.usage.cpu_seconds, reference.usage.cpu_seconds);
     Ok(())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::wire::deck::tests::met1;
+    use crate::wire::layout::layout_name;
+
+    fn tried(reltol: &'static str, cpu_seconds: f64, share: f64) -> Tried {
+        Tried { solver: Solver { reltol, tstep: "20p" }, cpu_seconds, share }
+    }
+
+    #[test]
+    fn the_cheapest_candidate_within_the_share_is_chosen_in_either_order() {
+        let cheap = tried("1e-3", 50.0, 0.08);
+        let dear = tried("1e-4", 80.0, 0.02);
+        for order in [vec![cheap.clone(), dear.clone()], vec![dear.clone(), cheap.clone()]] {
+            assert_eq!(choose(&order).unwrap(), &cheap);
+        }
+    }
+
+    #[test]
+    fn a_share_just_past_the_limit_is_refused() {
+        let past = tried("1e-3", 50.0, SOLVER_SHARE * (1.0 + 1e-9));
+        let inside = tried("1e-4", 80.0, SOLVER_SHARE);
+        for order in [vec![past.clone(), inside.clone()], vec![inside.clone(), past.clone()]] {
+            assert_eq!(choose(&order).unwrap(), &inside);
+        }
+        let error = choose(&[past]).unwrap_err().to_string();
+        assert_eq!(error, "no candidate keeps the solver within 0.1 of the wire bound");
+        assert!(choose(&[]).is_err());
+    }
+
+    #[test]
+    fn within_the_cpu_tie_the_smaller_share_is_taken() {
+        let least = tried("1e-3", 100.0, 0.07);
+        let tied = tried("5e-4", 100.0 * (1.0 + CPU_TIE), 0.03);
+        let past_tie = tried("1e-4", 100.0 * (1.0 + CPU_TIE) + 0.01, 0.01);
+        for order in [vec![least.clone(), tied.clone(), past_tie.clone()], vec![past_tie.clone(), tied.clone(), least.clone()]] {
+            assert_eq!(choose(&order).unwrap(), &tied);
+        }
+        let equal = tried("1e-2", 100.0, 0.07);
+        assert_eq!(choose(&[least.clone(), equal.clone()]).unwrap(), &least);
+        assert_eq!(choose(&[equal.clone(), least.clone()]).unwrap(), &equal);
+    }
+
+    #[test]
+    fn a_missing_or_non_finite_figure_fails() {
+        for bad in [tried("1e-3", f64::NAN, 0.05), tried("1e-3", 50.0, f64::NAN), tried("1e-3", 0.0, 0.05), tried("1e-3", 50.0, f64::INFINITY)] {
+            let error = choose(&[tried("1e-4", 80.0, 0.02), bad]).unwrap_err().to_string();
+            assert!(error.starts_with("reltol 1e-3 step 20p: CPU"), "{error}");
+        }
+    }
+
+    fn set_of_ladders(set: &crate::config::WireSet) -> Vec<(Ladder, f64)> {
+        let cell = "sky130_fd_sc_hd__dfrtp_4";
+        let mut points = Vec::new();
+        for (layer, legs) in set.wires() {
+            let mut ladder = met1(&layout_name(cell, "Q", &layer, &legs), cell, "Q", &legs);
+            ladder.layer = layer;
+            for load in &set.loads_ff {
+                points.push((ladder.clone(), load * 1e-15));
+            }
+        }
+        points
+    }
+
+    #[test]
+    fn the_solver_points_are_training_points_over_every_layer_and_load() {
+        let config = Config::default();
+        let points = training_points(&set_of_ladders(&config.wires.training)).unwrap();
+        assert_eq!(points.len(), SOLVER_POINTS.len());
+        let unseen = config.wires.unseen.wires();
+        for (ladder, _) in &points {
+            let legs: Vec<f64> = ladder.legs.iter().map(|leg| leg.length_um).collect();
+            assert!(!unseen.contains(&(ladder.layer.clone(), legs)), "{}", ladder.name);
+        }
+        for layer in ["met1", "met2", "met3", "met4"] {
+            assert!(points.iter().any(|(ladder, _)| ladder.layer == layer), "{layer}");
+        }
+        for load in &config.wires.training.loads_ff {
+            assert_eq!(points.iter().filter(|(_, found)| (found - load * 1e-15).abs() < 1e-20).count(), 3, "{load} fF");
+        }
+        let lengths: Vec<f64> = points.iter().map(|(ladder, _)| ladder.length_um()).collect();
+        assert_eq!(lengths.iter().cloned().fold(f64::INFINITY, f64::min), 25.0);
+        assert_eq!(lengths.iter().cloned().fold(0.0, f64::max), 1600.0);
+
+        let error = format!("{:#}", training_points(&set_of_ladders(&config.wires.unseen)).unwrap_err());
+        assert_eq!(error, "no training point met1_s25 at 0 fF");
+        let mut short = set_of_ladders(&config.wires.training);
+        short.retain(|(ladder, load)| !(ladder.name.ends_with("_met1_s1600") && *load > 40e-15));
+        let error = format!("{:#}", training_points(&short).unwrap_err());
+        assert_eq!(error, "no training point met1_s1600 at 50 fF");
+    }
+}
