@@ -3,6 +3,7 @@ pub mod check;
 pub mod deck;
 pub mod elmore;
 pub mod extracted;
+pub mod histogram;
 pub mod ladder;
 pub mod layout;
 pub mod magic;

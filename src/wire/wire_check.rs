@@ -3,8 +3,9 @@ use crate::run::RunFolder;
 use crate::wire::bench::{bound_from, receiver_pin, run_pin, PinRun, SET};
 use crate::wire::check::{self, Bound, Worst, EDGES};
 use crate::wire::deck::WireBench;
+use crate::wire::histogram::{self, Class, Compared, BIN, BINS};
 use crate::wire::layout::short_name;
-use anyhow::{bail, Result};
+use anyhow::{bail, ensure, Result};
 use rayon::prelude::*;
 use std::fmt::Write as _;
 use std::path::Path;
@@ -15,10 +16,52 @@ pub struct Outcome {
     pub run: Result<PinRun>,
 }
 
+// folder of the histograms beside the report
+pub const HISTOGRAMS: &str = "wire_check";
+
+// layers of the unseen set, in the order of the metal stack
+pub fn layers(config: &Config) -> Vec<String> {
+    let wires = config.wires.unseen.wires();
+    crate::wire::tech::METALS.iter().filter(|metal| wires.iter().any(|(layer, _)| layer == *metal)).map(|metal| metal.to_string()).collect()
+}
+
+pub fn histogram_classes(outcomes: &[Outcome], layers: &[String], bound: Bound) -> Result<Vec<Class>> {
+    let mut compared = Vec::new();
+    for run in outcomes.iter().filter_map(|outcome| outcome.run.as_ref().ok()) {
+        ensure!(
+            run.nets.len() == run.points.len() && run.model.points.len() == run.points.len() && run.reference.points.len() == run.points.len(),
+            "{} {} at {}: {} points, {} nets, {} model and {} reference results",
+            run.cell,
+            run.pin,
+            run.corner,
+            run.points.len(),
+            run.nets.len(),
+            run.model.points.len(),
+            run.reference.points.len()
+        );
+        for (index, (ladder, _)) in run.points.iter().enumerate() {
+            compared.push(Compared { layer: &ladder.layer, net: &run.nets[index].name, model: &run.model.points[index], reference: &run.reference.points[index] });
+        }
+    }
+    histogram::classes(&compared, layers, bound)
+}
+
+fn write_histograms(classes: &[Class], layers: &[String], out: &Path) -> Result<()> {
+    for layer in layers {
+        let picked: Vec<&Class> = classes.iter().filter(|class| &class.layer == layer).collect();
+        crate::run::write(&out.join(HISTOGRAMS).join(format!("{layer}.svg")), &histogram::svg(layer, &picked)?)?;
+    }
+    Ok(())
+}
+
 // The Elmore margin does not depend on the corner, so it runs with the first corner only.
 pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str, folder: &RunFolder, out: &Path, limits: &Path) -> Result<()> {
     let report_path = out.join("wire_check.md");
+    let layers = layers(config);
     crate::run::remove(&report_path)?;
+    for layer in &layers {
+        crate::run::remove(&out.join(HISTOGRAMS).join(format!("{layer}.svg")))?;
+    }
     crate::kit::verify(config)?;
     let bound = bound_from(limits)?;
     let elmore_pin = receiver_pin(config)?;
@@ -59,7 +102,9 @@ pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str
     });
 
     let command = format!("igrc wire-check --run {run_name}");
-    crate::run::write(&report_path, &report(&outcomes, bound, &command))?;
+    let classes = histogram_classes(&outcomes, &layers, bound)?;
+    write_histograms(&classes, &layers, out)?;
+    crate::run::write(&report_path, &report(&outcomes, bound, &command, &classes))?;
     let failed: Vec<String> = outcomes
         .iter()
         .filter_map(|outcome| {
@@ -105,7 +150,7 @@ fn overall<'a>(runs: &[&'a PinRun], pick: impl Fn(&PinRun) -> &Worst) -> Option<
     held
 }
 
-pub fn report(outcomes: &[Outcome], bound: Bound, command: &str) -> String {
+pub fn report(outcomes: &[Outcome], bound: Bound, command: &str, classes: &[Class]) -> String {
     let mut text = String::new();
     let runs: Vec<&PinRun> = outcomes.iter().filter_map(|outcome| outcome.run.as_ref().ok()).collect();
     let _ = writeln!(text, "# Wire check\n");
@@ -184,6 +229,29 @@ pub fn report(outcomes: &[Outcome], bound: Bound, command: &str) -> String {
     let cpu: f64 = runs.iter().map(|run| run.cpu_seconds()).sum();
     let _ = writeln!(text, "\nThe runs took {:.1} CPU-seconds of ngspice ({:.1} CPU-minutes).", cpu, cpu / 60.0);
 
+    let _ = writeln!(text, "\n## Error histograms\n");
+    let _ = writeln!(
+        text,
+        "Each histogram counts the points of one layer (every driver pin, corner, wire and load that ran) by their error in one arc class as a share of the bound, in bins of {BIN} up to 1 and one bin past it. A share on a bin edge counts in the bin below.\n"
+    );
+    let _ = writeln!(text, "| layer | arc class | points | past the bound | bin of the worst |");
+    let _ = writeln!(text, "| --- | --- | --- | --- | --- |");
+    for class in classes {
+        let greatest = match class.counts.iter().rposition(|count| *count > 0) {
+            Some(bin) if bin == BINS => "past 1".to_string(),
+            Some(bin) => format!("{:.2} to {:.2}", bin as f64 * BIN, histogram::upper_edge(bin)),
+            None => "none".to_string(),
+        };
+        let measure = if class.measure == "near_to_far" { "delay" } else { "slew" };
+        let _ = writeln!(text, "| {} | {measure} {} | {} | {} | {greatest} |", class.layer, class.edge, class.points(), class.past_bound());
+    }
+    let mut layers: Vec<&str> = classes.iter().map(|class| class.layer.as_str()).collect();
+    layers.dedup();
+    let _ = writeln!(text);
+    for layer in layers {
+        let _ = writeln!(text, "![{layer}]({HISTOGRAMS}/{layer}.svg)\n");
+    }
+
     let _ = writeln!(text, "\n## Every wire and load\n");
     let _ = writeln!(text, "Each cell gives the reference, the model and the error as a share of the bound, for the near-to-far delay and the far slew of the rising and the falling far end.\n");
     for run in &runs {
@@ -211,4 +279,111 @@ pub fn report(outcomes: &[Outcome], bound: Bound, command: &str) -> String {
         let _ = writeln!(text);
     }
     text
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::spice::measure::Point;
+    use crate::spice::runner::Usage;
+    use crate::wire::check::{net_name, reduced_net};
+    use crate::wire::deck::tests::met1;
+    use crate::wire::deck::Measured;
+    use crate::wire::ladder::Ladder;
+
+    fn results(delay: f64, slew: f64) -> Point {
+        let mut pairs = Vec::new();
+        for edge in EDGES {
+            pairs.push((format!("near_to_far_{edge}"), delay));
+            pairs.push((format!("far_slew_{edge}"), slew));
+            pairs.push((format!("input_to_far_{edge}"), delay + 100e-12));
+        }
+        pairs.into_iter().collect()
+    }
+
+    fn measured(points: Vec<Point>) -> Measured {
+        Measured { points, usage: Usage::default(), unsettled: Vec::new() }
+    }
+
+    fn pin_run(points: Vec<(Ladder, f64)>, model: Vec<Point>, reference: Vec<Point>) -> PinRun {
+        let nets: Vec<_> = points.iter().map(|(ladder, load)| reduced_net(ladder, *load, 3.4e-15).unwrap()).collect();
+        let names: Vec<String> = points.iter().map(|(ladder, load)| net_name(ladder, *load)).collect();
+        let bound = Bound::new(5.0, 2e-12).unwrap();
+        let figures = check::figures(&names, &model, &reference, bound).unwrap_or_else(|_| check::figures(&names[..1], &model[..1], &reference[..1], bound).unwrap());
+        PinRun {
+            cell: "sky130_fd_sc_hd__dfrtp_4".into(),
+            pin: "Q".into(),
+            corner: "tt".into(),
+            points,
+            nets,
+            model: measured(model),
+            reference: measured(reference),
+            figures,
+            elmore: None,
+        }
+    }
+
+    fn outcome(run: Result<PinRun>) -> Outcome {
+        Outcome { driver: Driver { cell: "sky130_fd_sc_hd__dfrtp_4".into(), pin: "Q".into() }, corner: "tt".into(), run }
+    }
+
+    fn two_layers() -> Vec<(Ladder, f64)> {
+        let thin = met1("dfrtp_4_Q_met1_s300", "sky130_fd_sc_hd__dfrtp_4", "Q", &[300.0]);
+        let mut thick = met1("dfrtp_4_Q_met3_s300", "sky130_fd_sc_hd__dfrtp_4", "Q", &[300.0]);
+        thick.layer = "met3".into();
+        vec![(thin.clone(), 5e-15), (thin, 25e-15), (thick, 5e-15)]
+    }
+
+    #[test]
+    fn the_report_counts_every_layer_and_links_its_histogram() {
+        let bound = Bound::new(5.0, 2e-12).unwrap();
+        let reference = vec![results(100e-12, 400e-12); 3];
+        // delay shares 0.12, 0.48 and 1.1, slew shares 0.275, 0.02 and 0.575
+        let model = vec![results(100.6e-12, 405.5e-12), results(102.4e-12, 400.4e-12), results(105.5e-12, 411.5e-12)];
+        let outcomes = vec![outcome(Ok(pin_run(two_layers(), model, reference))), outcome(Err(anyhow::anyhow!("no deck")))];
+        let layers: Vec<String> = ["met1", "met2", "met3", "met4"].iter().map(|layer| layer.to_string()).collect();
+        let classes = histogram_classes(&outcomes, &layers, bound).unwrap();
+        assert_eq!(classes.len(), 16);
+
+        let text = report(&outcomes, bound, "igrc wire-check --run test", &classes);
+        for row in [
+            "| met1 | delay rise | 2 | 0 | 0.45 to 0.50 |",
+            "| met1 | slew fall | 2 | 0 | 0.25 to 0.30 |",
+            "| met2 | delay fall | 0 | 0 | none |",
+            "| met3 | delay rise | 1 | 1 | past 1 |",
+            "| met3 | slew rise | 1 | 0 | 0.55 to 0.60 |",
+            "| met4 | slew fall | 0 | 0 | none |",
+            "![met1](wire_check/met1.svg)",
+            "![met4](wire_check/met4.svg)",
+        ] {
+            assert!(text.contains(row), "{row}\n{text}");
+        }
+
+        let out = std::env::temp_dir().join(format!("igrc-wire-check-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&out);
+        write_histograms(&classes, &layers, &out).unwrap();
+        let mut total = 0;
+        for layer in &layers {
+            let svg = std::fs::read_to_string(out.join(HISTOGRAMS).join(format!("{layer}.svg"))).unwrap();
+            assert!(svg.starts_with("<svg") && svg.contains(&format!("{layer}: error as a share of the wire bound")), "{layer}");
+            total += svg.len();
+        }
+        assert!(total < 40_000, "{total} bytes");
+        let _ = std::fs::remove_dir_all(&out);
+    }
+
+    #[test]
+    fn a_run_with_a_result_short_fails_the_histograms() {
+        let bound = Bound::new(5.0, 2e-12).unwrap();
+        let layers = vec!["met1".to_string(), "met3".to_string()];
+        let run = pin_run(two_layers(), vec![results(100e-12, 400e-12); 3], vec![results(100e-12, 400e-12); 2]);
+        let error = histogram_classes(&[outcome(Ok(run))], &layers, bound).unwrap_err().to_string();
+        assert_eq!(error, "sky130_fd_sc_hd__dfrtp_4 Q at tt: 3 points, 3 nets, 3 model and 2 reference results");
+
+        let mut reference = vec![results(100e-12, 400e-12); 3];
+        reference[2].remove("far_slew_fall");
+        let run = pin_run(two_layers(), vec![results(100e-12, 400e-12); 3], reference);
+        let error = format!("{:#}", histogram_classes(&[outcome(Ok(run))], &layers, bound).unwrap_err());
+        assert_eq!(error, "dfrtp_4_Q_met3_s300_c5: the reference gives no far_slew_fall");
+    }
 }
