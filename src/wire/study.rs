@@ -113,15 +113,18 @@ pub struct Tried {
     pub solver: Solver,
     pub cpu_seconds: f64,
     pub share: f64,
+    // the first deck that failed, which rules the candidate out
+    pub failed: Option<String>,
 }
 
-// The least CPU among the candidates within SOLVER_SHARE. Of those within CPU_TIE of the least,
-// the one with the smallest share is taken, the first on a tie.
+// The least CPU among the candidates that ran everywhere within SOLVER_SHARE. Of those within CPU_TIE
+// of the least, the one with the smallest share is taken, the first on a tie.
 pub fn choose(tried: &[Tried]) -> Result<&Tried> {
-    for found in tried {
+    let tried: Vec<&Tried> = tried.iter().filter(|found| found.failed.is_none()).collect();
+    for found in &tried {
         ensure!(found.cpu_seconds.is_finite() && found.cpu_seconds > 0.0 && found.share.is_finite(), "reltol {} step {}: CPU {} s and share {} must be finite", found.solver.reltol, found.solver.tstep, found.cpu_seconds, found.share);
     }
-    let within: Vec<&Tried> = tried.iter().filter(|found| found.share <= SOLVER_SHARE).collect();
+    let within: Vec<&Tried> = tried.into_iter().filter(|found| found.share <= SOLVER_SHARE).collect();
     let Some(least) = within.iter().map(|found| found.cpu_seconds).reduce(f64::min) else {
         bail!("no candidate keeps the solver within {SOLVER_SHARE} of the wire bound")
     };
@@ -149,7 +152,7 @@ pub fn training_points(all: &[(Ladder, f64)]) -> Result<Vec<(Ladder, f64)>> {
 }
 
 fn solver_study(config: &Config) -> Result<()> {
-    let mut totals: Vec<Tried> = CANDIDATES.iter().map(|solver| Tried { solver: *solver, cpu_seconds: 0.0, share: 0.0 }).collect();
+    let mut totals: Vec<Tried> = CANDIDATES.iter().map(|solver| Tried { solver: *solver, cpu_seconds: 0.0, share: 0.0, failed: None }).collect();
     for (cell, pin, corner) in [("sky130_fd_sc_hd__dfrtp_4", "Q", "tt"), ("sky130_fd_sc_hd__sdlclkp_4", "GCLK", "ss")] {
         let points = training_points(&set_points(config, "training", cell, pin)?)?;
         let nets = models(config, &points)?;
@@ -158,7 +161,14 @@ fn solver_study(config: &Config) -> Result<()> {
         println!("{cell} {pin} at {corner}, {} training points; tight settings reltol {} step {}: model {:.1} s, reference {:.1} s", points.len(), TIGHT.reltol, TIGHT.tstep, tight.0.usage.cpu_seconds, tight.1.usage.cpu_seconds);
         println!("reltol\tstep\tmodel_s\treference_s\tmeasure\tmodel_ps\tmodel_pct\treference_ps\treference_pct\tdifference_share");
         for (solver, total) in CANDIDATES.iter().zip(&mut totals) {
-            let found = both(&bench(config, cell, pin, corner, *solver)?, &points, &nets, &root.join(format!("{}_{}", solver.reltol, solver.tstep)))?;
+            let found = match both(&bench(config, cell, pin, corner, *solver)?, &points, &nets, &root.join(format!("{}_{}", solver.reltol, solver.tstep))) {
+                Ok(found) => found,
+                Err(error) => {
+                    println!("{}\t{}\tfailed: {error:#}", solver.reltol, solver.tstep);
+                    total.failed.get_or_insert(format!("{cell} {pin} at {corner}: {error:#}"));
+                    continue;
+                }
+            };
             total.cpu_seconds += found.0.usage.cpu_seconds + found.1.usage.cpu_seconds;
             for name in MEASURES {
                 let (model_ps, model_pct) = worst(&found.0.points, &tight.0.points, name);
@@ -187,7 +197,10 @@ fn solver_study(config: &Config) -> Result<()> {
     }
     println!("reltol\tstep\tcpu_s\tchecked_share");
     for total in &totals {
-        println!("{}\t{}\t{:.1}\t{:.4}", total.solver.reltol, total.solver.tstep, total.cpu_seconds, total.share);
+        match &total.failed {
+            Some(error) => println!("{}\t{}\tfailed\t{error}", total.solver.reltol, total.solver.tstep),
+            None => println!("{}\t{}\t{:.1}\t{:.4}", total.solver.reltol, total.solver.tstep, total.cpu_seconds, total.share),
+        }
     }
     let chosen = choose(&totals)?;
     println!("chosen: reltol {} step {} ({:.1} CPU s, share {:.4}); the decks run reltol {} step {}", chosen.solver.reltol, chosen.solver.tstep, chosen.cpu_seconds, chosen.share, WIRE_SOLVER.reltol, WIRE_SOLVER.tstep);
@@ -284,7 +297,7 @@ mod tests {
     use crate::wire::layout::layout_name;
 
     fn tried(reltol: &'static str, cpu_seconds: f64, share: f64) -> Tried {
-        Tried { solver: Solver { reltol, tstep: "20p" }, cpu_seconds, share }
+        Tried { solver: Solver { reltol, tstep: "20p" }, cpu_seconds, share, failed: None }
     }
 
     #[test]
@@ -319,6 +332,16 @@ mod tests {
         let equal = tried("1e-2", 100.0, 0.07);
         assert_eq!(choose(&[least.clone(), equal.clone()]).unwrap(), &least);
         assert_eq!(choose(&[equal.clone(), least.clone()]).unwrap(), &equal);
+    }
+
+    #[test]
+    fn a_candidate_whose_deck_failed_is_never_chosen() {
+        let failed = Tried { failed: Some("Timestep too small".into()), ..tried("1e-3", 10.0, 0.01) };
+        let ran = tried("1e-4", 80.0, 0.02);
+        for order in [vec![failed.clone(), ran.clone()], vec![ran.clone(), failed.clone()]] {
+            assert_eq!(choose(&order).unwrap(), &ran);
+        }
+        assert!(choose(&[failed]).is_err());
     }
 
     #[test]
