@@ -656,7 +656,7 @@ In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm an
 
 ``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed.
 
-The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. Histograms of the errors per layer and arc class are not built yet (signoff/pending).
+The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. The report ends its summary with the error histograms, one SVG file per layer of the unseen set in the folder wire_check/ beside the report (reports/wire_check/met1.svg to met4.svg), each linked from the report. A file holds four histograms, one per arc class: the near-to-far delay and the far slew, each for the rising and the falling far end. Each counts the points of its layer and arc class over every driver pin and corner that ran by their error as a share of the wire bound. The bins are 0.05 wide up to 1, and one more bin in red holds every share past 1, that is every miss. A share on a bin edge counts in the bin below, so a share of exactly 1 lands in the last bin that passes. A table in the report gives, for every layer and arc class, the points, those past the bound and the bin of the worst share, and a class without points is drawn empty and listed with none. A missing or non-finite result of a run that passed its figures, or a count of results that differs from its points, stops the command before the report is written. The histograms are drawn with plotters (src/wire/histogram.rs), and the four files of a full run take about 35 KB.
 
 reports/wire_check.md comes from run local-20261220T094231Z with ``--jobs 2``, on the ladders and nets of an ``igrc wires`` and ``igrc reduce`` of the unseen set. 23 of the 24 driver pins and corners passed. The worst delay share was 0.4769 (dfxbp_1 Q_N at ff, met2 1200 um at 5 fF, rise), the worst slew share 0.7330 (dlxtp_1 Q at ss, met4 70 um at 5 fF, fall) and the least Elmore margin 0.1361 ps (dlxtp_1 Q, met1 70 um at 5 fF, node wire0). The reference deck of dfxbp_1 Q at ff stopped with "Timestep too small" at 0.583 ns in the transient of its 44th point (met2 2400 um at 25 fF), where the DC operating point had left Q of the flop at 1.157 V, so that pin and corner is not decided and stands on signoff/pending. The same point ran in a deck of its own, while decks of the first 43 and the first 42 points each stopped the same way on their own last point, and a deck of the 44 points with the first appended as a 45th ran the 44 and stopped on the 45th. The run took 1510 CPU-seconds of ngspice (25.2 CPU-minutes), of which the six driver pins outside the CI sample took about 1224.
 
@@ -793,6 +793,16 @@ The ngspice tests use a kit written into a scratch build folder.
      - 20 sections per leg, a straight wire with a second leg of 10 mohm and no capacitance, the clock edges of dfrtp_4 and the ``td`` of every measure, and a failure for every missing or unknown template parameter
    * - missing_drivers_pins_receivers_and_corners_fail_by_name
      - a driver outside the kit, a pin the cell lacks, a kit without clkbuf_8 and an unknown corner each fail with the name
+   * - a_share_on_a_bin_edge_lands_below_it, a_negative_or_non_finite_share_fails
+     - a share on the upper edge of every bin counts in that bin and the next value above it in the next, 1 in the last bin below the bound and the value just past 1 in the red bin, and a NaN, infinite or negative share fails
+   * - points_are_counted_per_layer_and_arc_class, a_missing_or_non_finite_error_fails
+     - three points on two of three layers with unequal errors in each arc class, one just inside and one past the bound, and an empty layer drawn with no bar. A missing, infinite or NaN result of the model or the reference, and a layer without a histogram, each fail with the net.
+   * - the_report_counts_every_layer_and_links_its_histogram, a_run_with_a_result_short_fails_the_histograms
+     - the report's histogram table and links over four layers, two of them without points, with a failed run left out, and the four files under 40 KB in all. A run with a reference result short or missing fails.
+   * - the_cheapest_candidate_within_the_share_is_chosen_in_either_order, a_share_just_past_the_limit_is_refused, within_the_cpu_tie_the_smaller_share_is_taken, a_candidate_whose_deck_failed_is_never_chosen, a_missing_or_non_finite_figure_fails
+     - the rule of the solver study (Solver settings) on candidates given in both orders, a share just past 0.1, a CPU just past the tie, a failed candidate and a NaN, infinite or zero figure
+   * - the_solver_points_are_training_points_over_every_layer_and_load
+     - the nine points of the solver study are training wires on all four layers from 25 to 1600 um with each load three times, none is an unseen wire, and a missing point fails with its name
 
 The real ladders are kept in tests/fixtures/wires/, copied from build/wires/ of an ``igrc wires --set unseen`` run. ``every_driver_pin_runs_at_tt`` alone takes about 95 CPU-seconds, most of it the eight loadings of the model library.
 

@@ -266,27 +266,41 @@ fn elmore_margin_of_the_unseen_points(config: &Config) -> Result<()> {
     Ok(())
 }
 
-// the weakest driver at ss, whose 2400 um met1 wire needs more than the first settle
+// every training point of the weakest driver at ss, whose longest met1 wires need more than the first settle
 fn a_slow_far_end_runs_again_with_a_longer_settle(config: &Config) -> Result<()> {
     let (cell, pin) = ("sky130_fd_sc_hd__dfxtp_1", "Q");
-    let points: Vec<(Ladder, f64)> = set_points(config, "unseen", cell, pin)?
-        .into_iter()
-        .filter(|(ladder, load)| (ladder.name.ends_with("met1_s70") && *load < 10e-15) || (ladder.name.ends_with("met1_s2400") && *load > 10e-15))
-        .collect();
+    let points = set_points(config, "training", cell, pin)?;
     let nets = models(config, &points)?;
-    let bench = bench(config, cell, pin, "ss", crate::wire::deck::WIRE_SOLVER)?;
-    let (model, reference) = both(&bench, &points, &nets, &folder(config, "settle_ss_dfxtp_1"))?;
+    let bench = bench(config, cell, pin, "ss", WIRE_SOLVER)?;
+    let root = folder(config, "settle_ss_dfxtp_1");
+    let (model, reference) = both(&bench, &points, &nets, &root)?;
+    println!("net\tnear_to_far_rise_model_ps\tnear_to_far_rise_reference_ps\tfar_slew_rise_model_ps\tfar_slew_rise_reference_ps\tfar_slew_fall_reference_ps");
     for (index, net) in nets.iter().enumerate() {
+        let value = |run: &Measured, name: &str| run.points[index][name] * 1e12;
         println!(
-            "{}: near_to_far_rise {:.3} / {:.3} ps, far_slew_rise {:.1} / {:.1} ps (model / reference)",
+            "{}\t{:.3}\t{:.3}\t{:.1}\t{:.1}\t{:.1}",
             net.name,
-            model.points[index]["near_to_far_rise"] * 1e12,
-            reference.points[index]["near_to_far_rise"] * 1e12,
-            model.points[index]["far_slew_rise"] * 1e12,
-            reference.points[index]["far_slew_rise"] * 1e12
+            value(&model, "near_to_far_rise"),
+            value(&reference, "near_to_far_rise"),
+            value(&model, "far_slew_rise"),
+            value(&reference, "far_slew_rise"),
+            value(&reference, "far_slew_fall")
         );
     }
-    println!("decks: model {}, reference {}; CPU s: model {:.1}, reference {:.1}", model.usage.processes, reference.usage.processes, model.usage.cpu_seconds, reference.usage.cpu_seconds);
+    for (name, run) in [("model", &model), ("reference", &reference)] {
+        let mut decks: Vec<String> = Vec::new();
+        for label in ["wire", "wire_model"] {
+            for attempt in 1..=crate::wire::deck::SETTLE_TRIES {
+                let deck = if attempt == 1 { label.to_string() } else { format!("{label}_settle{attempt}") };
+                let log = root.join(name).join(&deck).join(format!("{deck}.log"));
+                if let Ok(text) = std::fs::read_to_string(&log) {
+                    let count = text.lines().filter(|line| line.starts_with("igrc_point ")).count();
+                    decks.push(format!("{deck} {count} points"));
+                }
+            }
+        }
+        println!("{name}: {} decks ({}), {} unsettled, {:.1} CPU s", run.usage.processes, decks.join(", "), run.unsettled.len(), run.usage.cpu_seconds);
+    }
     Ok(())
 }
 

@@ -36,7 +36,7 @@ cargo test --release
 | `igrc wires` | lays out, extracts with Magic and writes the ladder of every wire of the sets given with `--set training` or `--set unseen` (both by default) for every driver pin, and writes DIR/wires.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default) |
 | `igrc reduce` | reduces every ladder of the sets given with `--set` (both by default) with each load of its set, writes the SPEF and netlist of every net to build/spef/, reads them back, runs the OpenSTA read check on the nets of drivers with igrc's Liberty and writes DIR/reduction.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default, `--cell CELL` for some drivers only). It needs the ladders of `igrc wires` of the same sets |
 | `igrc bench wire --cell CELL` | the wire check of the cell's driver pins at one corner, run by signoff with `--run-dir $SIGNOFF_DIR --jobs 1` and signoff's corner, model header and netlist. It reads build/wires/ and build/spef/, builds nothing, prints `name = value` lines and exits with status 1 on any failure |
-| `igrc wire-check` | the wire check of every driver pin at every corner, written to DIR/wire_check.md (`--run NAME`, `--jobs N`, `--out DIR`, reports by default, `--cell`, `--corner`). It exits with status 1 when a run fails or a driver pin misses |
+| `igrc wire-check` | the wire check of every driver pin at every corner, written to DIR/wire_check.md with its error histograms in DIR/wire_check/ (`--run NAME`, `--jobs N`, `--out DIR`, reports by default, `--cell`, `--corner`). It exits with status 1 when a run fails or a driver pin misses |
 | `igrc wire-study STUDY` | the solver, CPU, Elmore and settle studies of the wire decks (solver, cpu, earlier-solver, elmore, settle) |
 | `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of the constraint tables of dfrtp_4 and dlclkp_2 at the values that `igrc characterise` wrote to build/char/tt/, each at one point, written to DIR/checks.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
 | `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
@@ -74,7 +74,7 @@ Each committed report names the run that made it. reports/between.md comes from 
 | reports/checks.md | second simulations: each figure against its second method and bound, and each constraint of dfrtp_4 at its value and 1 ps below it |
 | reports/wires.md | Magic's resistance and capacitance of every layer and wire shape of both sets over the driver pins, per um too, and Magic's CPU time (from `igrc wires`) |
 | reports/reduction.md | Elmore delay, poles and pi against the uniform line for every layer and wire shape, the refused nets, the read-back, the OpenSTA read check with its CPU time, and the benchmark of the reduction (from `igrc reduce`) |
-| reports/wire_check.md | the worst case, a line per driver pin and corner, and the near-to-far delay and far slew of the model and the reference with their errors for every driver pin, corner, wire and load (from `igrc wire-check`) |
+| reports/wire_check.md | the worst case, a line per driver pin and corner, the error histograms per layer and arc class (reports/wire_check/met1.svg to met4.svg), and the near-to-far delay and far slew of the model and the reference with their errors for every driver pin, corner, wire and load (from `igrc wire-check`) |
 
 ## Sign-off
 
@@ -90,7 +90,7 @@ CI is `.ci/run`. It installs the tools that Debian packages where they are missi
 
 ## Packages
 
-All crates come from crates.io. The plan also names plotters, for the histograms, which are not built yet, so the crate does not use it.
+All crates come from crates.io.
 
 | crate | use |
 | --- | --- |
@@ -104,3 +104,4 @@ All crates come from crates.io. The plan also names plotters, for the histograms
 | libc | process groups, the run folder lock and the resource usage of ngspice, Magic and OpenSTA |
 | sha2 | the kit record |
 | indicatif | progress on a terminal |
+| plotters | the error histograms of the wire check, drawn as SVG. Only its SVG backend is built (default features off), so no font or bitmap library is linked |
