@@ -393,7 +393,11 @@ A point fails when any time is missing or at or below zero. An ngspice error lin
 Solver settings
 ~~~~~~~~~~~~~~~
 
-Both decks run with ``reltol`` 1e-3 and a 20 ps step, with ``method=gear``, ``chgtol`` 1e-16 and ``trtol`` 0.15 as in the table decks. The settings were chosen by the solver study (``igrc wire-study solver``), which runs eight unseen points (met1 70 um at 5 fF, met3 70 um at 25 fF, met1 300 um, met2 L 150+450 um, met4 1200 um, met1 1200 um, met2 L 600+200 um and met1 2400 um, alternating 5 and 25 fF) against ``reltol`` 1e-6 with a 0.5 ps step. The table gives the worst error over the points and both edges, and the worst change of model minus reference as a share of the wire bound, which is what the check reads. CPU times are for the eight points of one deck, each with about 8 to 10 s of model loading. The reference settings took 72.9 s (model) and 111.3 s (reference) for dfrtp_4 at tt, and 57.8 s and 100.3 s for sdlclkp_4 at ss.
+Both decks run with ``reltol`` 1e-3 and a 50 ps step (``WIRE_SOLVER``), with ``method=gear``, ``chgtol`` 1e-16 and ``trtol`` 0.15 as in the table decks. The settings are chosen by the solver study (``igrc wire-study solver``) on nine points of the training set, so that nothing is tuned on the unseen set. The points span short and long wires, the thin and the thick layers and each load three times: met1 25 um at 0 fF, met3 25 um at 50 fF, met4 50 um at 10 fF, met2 100 um at 50 fF, met1 200 um at 10 fF, met3 400 um at 0 fF, met4 800 um at 10 fF, met2 1600 um at 0 fF and met1 1600 um at 50 fF. Each candidate runs both decks of dfrtp_4 Q at tt and of sdlclkp_4 GCLK at ss on them, and is compared with ``reltol`` 1e-6 and a 0.5 ps step.
+
+The rule is as follows. A candidate must run every deck, and its worst change of model minus reference against the tight settings, as a share of the wire bound over every point, both edges, the near-to-far delay and the far slew, must be at most 0.1 (``SOLVER_SHARE``). Of those candidates, the one with the least CPU of both decks summed over both drivers is taken. CPU within 5% of the least counts as equal (``CPU_TIE``), because the machine is shared, and of equal candidates the one with the smaller share is taken. The study prints the candidate that the rule picks.
+
+The table gives the worst error over the points and both edges against the tight settings, and the share. CPU times are for the nine points of one deck, each with about 8 to 10 s of model loading. The tight settings took 48.3 s (model) and 80.5 s (reference) for dfrtp_4 at tt, and 41.3 s and 74.1 s for sdlclkp_4 at ss.
 
 .. list-table::
    :header-rows: 1
@@ -407,62 +411,78 @@ Both decks run with ``reltol`` 1e-3 and a 20 ps step, with ``method=gear``, ``ch
      - share of the bound
    * - dfrtp_4 Q, tt
      - 1e-4, 5 ps
-     - 16.4, 26.3
-     - 0.043, 0.041
-     - 0.135, 0.078
-     - 0.073, 0.076
-     - 0.012
-   * -
+     - 12.3, 17.7
+     - 0.054, 0.053
+     - 0.118, 0.061
+     - 0.084, 0.083
+     - 0.015
+   * - 
      - 1e-4, 20 ps
-     - 17.9, 22.1
-     - 0.121, 0.116
-     - 0.166, 0.077
-     - 0.197, 0.193
-     - 0.020
-   * -
+     - 9.1, 12.6
+     - 0.127, 0.087
+     - 0.139, 0.065
+     - 0.186, 0.156
+     - 0.016
+   * - 
+     - 1e-4, 50 ps
+     - failed
+     - 
+     - 
+     - 
+     - 
+   * - 
      - 1e-3, 20 ps
-     - 12.5, 16.6
-     - 0.587, 0.606
-     - 0.714, 0.294
-     - 0.906, 0.929
-     - 0.069
-   * -
+     - 9.0, 11.0
+     - 0.604, 0.448
+     - 0.627, 0.331
+     - 0.843, 0.728
+     - 0.071
+   * - 
      - 1e-3, 50 ps
-     - 14.2, 17.9
-     - 0.913, 0.638
-     - 0.862, 0.334
-     - 0.925, 0.959
-     - 0.069
+     - 8.2, 11.8
+     - 0.631, 0.438
+     - 0.930, 0.331
+     - 0.868, 0.720
+     - 0.068
    * - sdlclkp_4 GCLK, ss
      - 1e-4, 5 ps
-     - 14.3, 22.6
-     - 0.067, 0.045
-     - 0.100, 0.060
-     - 0.042, 0.041
-     - 0.016
-   * -
+     - 12.8, 17.8
+     - 0.054, 0.052
+     - 0.109, 0.049
+     - 0.045, 0.042
+     - 0.015
+   * - 
      - 1e-4, 20 ps
-     - 12.3, 17.0
-     - 0.259, 0.167
-     - 0.225, 0.074
-     - 0.227, 0.157
-     - 0.017
-   * -
+     - 8.5, 14.6
+     - 0.172, 0.166
+     - 0.164, 0.064
+     - 0.160, 0.138
+     - 0.016
+   * - 
+     - 1e-4, 50 ps
+     - failed
+     - 
+     - 
+     - 
+     - 
+   * - 
      - 1e-3, 20 ps
-     - 11.8, 14.0
-     - 0.479, 0.518
-     - 0.860, 0.380
-     - 0.360, 0.408
-     - 0.069
-   * -
+     - 8.5, 10.0
+     - 0.488, 0.492
+     - 0.659, 0.301
+     - 0.480, 0.459
+     - 0.068
+   * - 
      - 1e-3, 50 ps
-     - 10.3, 11.9
-     - 1.073, 0.872
-     - 0.957, 0.380
-     - 0.933, 0.781
-     - 0.074
+     - 7.2, 10.1
+     - 0.994, 0.573
+     - 0.939, 0.305
+     - 0.888, 0.468
+     - 0.065
 
-At ``reltol`` 1e-3 and 20 ps the solver moves the compared difference by at most 0.069 of the wire bound, against worst shares of 0.21 to 0.46 in the unseen runs below. The largest errors are on the 70 um wires, where the near-to-far delay is about 1 ps, and on the far slews of the long wires. A tighter ``reltol`` of 1e-4 would keep the solver within 0.02 of the bound but costs about 1.5 times the CPU, which does not fit the CI budget. ``trtol`` was also varied on the reference deck of dfrtp_4 at tt. Raising it to 1 or 7 at ``reltol`` 1e-4 and 20 ps saved less CPU than ``reltol`` 1e-3 and gave errors of up to 0.73 and 1.14 ps.
+Summed over both drivers, the candidates took 60.6 CPU-seconds (1e-4, 5 ps), 44.7 (1e-4, 20 ps), 38.6 (1e-3, 20 ps) and 37.5 (1e-3, 50 ps), with shares of 0.015, 0.016, 0.071 and 0.068. Every candidate that ran kept the solver within 0.1 of the bound. 1e-3 with 50 ps took the least CPU, 1e-3 with 20 ps lay within 5% of it with a larger share, so the rule picks ``reltol`` 1e-3 and a 50 ps step. At ``reltol`` 1e-4 a 50 ps step failed on both drivers: the reference deck stopped with "Timestep too small" at 3.16 ns on met2 100 um at 50 fF for dfrtp_4, and at 0.5 ns on met3 400 um at 0 fF for sdlclkp_4. The figures come from ``igrc wire-study solver`` at commit 331e854 on the ladders of ``igrc wires --set training`` run study-training-wires, and took 7.8 CPU-minutes in all.
+
+The wire decks ran at a 20 ps step until these settings were chosen again on training points, because they had first been chosen on eight unseen points. Every wire figure below that names a run from before that change was made at ``reltol`` 1e-3 and a 20 ps step.
 
 CPU time
 ~~~~~~~~
@@ -733,7 +753,7 @@ Against a run at ``reltol`` 1e-8 with a tenth of the step, every crossing agreed
 Studies
 ~~~~~~~
 
-``igrc wire-study STUDY`` runs one of the studies behind the settings above and prints its table. Each reads the unseen ladders that ``igrc wires --set unseen`` left in build/wires/, reduces the models from them as ``igrc reduce`` does, and runs in build/study/. They take minutes of CPU, so they are not among the tests.
+``igrc wire-study STUDY`` runs one of the studies behind the settings above and prints its table. Each reads the ladders that ``igrc wires`` left in build/wires/, reduces the models from them as ``igrc reduce`` does, and runs in build/study/. The studies that choose a setting (solver and settle) read the training ladders of ``igrc wires --set training``. The others read the unseen ladders and set nothing, since they measure CPU time or report the unseen points. They take minutes of CPU, so they are not among the tests.
 
 .. list-table::
    :header-rows: 1
@@ -742,7 +762,7 @@ Studies
    * - study
      - runs
    * - solver
-     - the eight points of Solver settings at each candidate against ``reltol`` 1e-6 and a 0.5 ps step, for dfrtp_4 Q at tt and sdlclkp_4 GCLK at ss
+     - the nine training points of Solver settings at each candidate against ``reltol`` 1e-6 and a 0.5 ps step, for dfrtp_4 Q at tt and sdlclkp_4 GCLK at ss, and the candidate that the rule picks
    * - cpu
      - both decks on the 44 unseen points of dfrtp_4 Q and sdlclkp_4 GCLK at each corner, with their figures (CPU time)
    * - earlier-solver
@@ -750,7 +770,7 @@ Studies
    * - elmore
      - the Elmore margin of the 44 points of both drivers, and every crossing against ``reltol`` 1e-8 with a tenth of the step
    * - settle
-     - dfxtp_1 Q at ss on the 70 um met1 wire at 5 fF and the 2400 um met1 wire at 25 fF, which needs the third settle
+     - both decks of dfxtp_1 Q at ss on the 84 training points, with the decks that each needed
 
 Tests
 ~~~~~
