@@ -103,7 +103,7 @@ enum Command {
         #[arg(long, default_value = wire::bench::LIMITS)]
         limits: PathBuf,
     },
-    /// solver, CPU and Elmore studies of the wire decks on the unseen ladders in build/wires
+    /// solver, settle, CPU and Elmore studies of the wire decks on the ladders in build/wires
     WireStudy {
         /// solver, cpu, earlier-solver, elmore or settle
         study: String,
