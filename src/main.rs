@@ -105,8 +105,11 @@ enum Command {
     },
     /// solver, settle, CPU and Elmore studies of the wire decks on the ladders in build/wires
     WireStudy {
-        /// solver, cpu, earlier-solver, elmore or settle
+        /// solver, cpu, earlier-solver, elmore, settle or every-driver
         study: String,
+        /// decks run side by side in every-driver
+        #[arg(long)]
+        jobs: Option<usize>,
     },
     /// the whole flow on the built-in defaults (or --config): kit, characterise, wires, reduce and the wire check
     Run {
@@ -194,7 +197,12 @@ fn dispatch(cli: Cli) -> Result<()> {
             config.jobs = args.jobs;
             wire::bench::run(&config, &args)
         }
-        Command::WireStudy { study } => wire::study::run(&config, &study),
+        Command::WireStudy { study, jobs } => {
+            if let Some(jobs) = jobs {
+                config.jobs = jobs;
+            }
+            wire::study::run(&config, &study)
+        }
         Command::WireCheck { run, jobs, cells, corners, out, limits } => {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;

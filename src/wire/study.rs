@@ -11,7 +11,7 @@ use std::path::{Path, PathBuf};
 
 const TIGHT: Solver = Solver { reltol: "1e-6", tstep: "0.5p" };
 
-pub const STUDIES: [&str; 5] = ["solver", "cpu", "earlier-solver", "elmore", "settle"];
+pub const STUDIES: [&str; 6] = ["solver", "cpu", "earlier-solver", "elmore", "settle", "every-driver"];
 
 fn folder(config: &Config, name: &str) -> PathBuf {
     let path = config.build_dir().join("study").join(name);
@@ -50,6 +50,7 @@ pub fn run(config: &Config, study: &str) -> Result<()> {
         "earlier-solver" => cpu_at_the_earlier_solver_settings(config),
         "elmore" => elmore_margin_of_the_unseen_points(config),
         "settle" => a_slow_far_end_runs_again_with_a_longer_settle(config),
+        "every-driver" => reference_of_every_driver_and_corner(config),
         _ => bail!("wire study {study}: one of {}", STUDIES.join(", ")),
     }
 }
@@ -300,6 +301,39 @@ fn a_slow_far_end_runs_again_with_a_longer_settle(config: &Config) -> Result<()>
             }
         }
         println!("{name}: {} decks ({}), {} unsettled, {:.1} CPU s", run.usage.processes, decks.join(", "), run.unsettled.len(), run.usage.cpu_seconds);
+    }
+    Ok(())
+}
+
+// the reference deck of every driver pin and corner on the training points, at each candidate of reltol 1e-3
+fn reference_of_every_driver_and_corner(config: &Config) -> Result<()> {
+    let mut tasks = Vec::new();
+    for solver in CANDIDATES.iter().filter(|solver| solver.reltol == "1e-3") {
+        for driver in &config.wires.drivers {
+            for corner in &config.corners {
+                tasks.push((*solver, driver.clone(), corner.name.clone()));
+            }
+        }
+    }
+    let pool = rayon::ThreadPoolBuilder::new().num_threads(config.jobs()).build()?;
+    let outcomes: Vec<Result<Measured>> = pool.install(|| {
+        use rayon::prelude::*;
+        tasks
+            .par_iter()
+            .map(|(solver, driver, corner)| {
+                let points = set_points(config, "training", &driver.cell, &driver.pin)?;
+                let root = folder(config, &format!("every_{}_{}_{corner}_{}_{}", solver.reltol, solver.tstep, driver.cell, driver.pin));
+                bench(config, &driver.cell, &driver.pin, corner, *solver)?.run_reference(&points, &root)
+            })
+            .collect()
+    });
+    println!("reltol\tstep\tdriver\tpin\tcorner\treference_s\tdecks\toutcome");
+    for ((solver, driver, corner), outcome) in tasks.iter().zip(&outcomes) {
+        let (cpu, decks, text) = match outcome {
+            Ok(run) => (format!("{:.1}", run.usage.cpu_seconds), run.usage.processes.to_string(), "ran".to_string()),
+            Err(error) => (String::new(), String::new(), format!("failed: {error:#}")),
+        };
+        println!("{}\t{}\t{}\t{}\t{corner}\t{cpu}\t{decks}\t{text}", solver.reltol, solver.tstep, driver.cell, driver.pin);
     }
     Ok(())
 }
