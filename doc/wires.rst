@@ -366,7 +366,7 @@ The flops without reset take an extra cycle because their DC operating point is 
 Settling
 ~~~~~~~~
 
-The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below). dfrtp_4 and sdlclkp_4 settle within the first deck on every unseen wire at every corner. dfxtp_1 at ss needed the third deck for the 2400 um met1 wire with 25 fF, whose far-end slew was 3.47 ns.
+The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below). The first settle, its doubling and the three tries were not tuned on any figure. A point is measured only once its far end lies within 0.1% of vdd of its rail, whatever the settle, so these settings set the number of decks and their CPU time, and a reference point still off its rail after the last try fails its run rather than giving a figure. The settle study (``igrc wire-study settle``) runs both decks of dfxtp_1 Q, the weakest driver, at ss on the 84 training points. At ``reltol`` 1e-3 and a 50 ps step, 68 points settled in the first deck, 15 in the second and one in the third, met1 1600 um at 50 fF, whose far-end rise slew was 2.81 ns in the reference. Both decks took the same three decks, with no model point left unsettled, in 55.0 CPU-seconds (model) and 90.0 (reference). In the CPU study (below), at a 20 ps step, dfrtp_4 and sdlclkp_4 settled within the first deck on every unseen wire at every corner.
 
 Measures
 ~~~~~~~~
@@ -482,7 +482,7 @@ The table gives the worst error over the points and both edges against the tight
 
 Summed over both drivers, the candidates took 60.6 CPU-seconds (1e-4, 5 ps), 44.7 (1e-4, 20 ps), 38.6 (1e-3, 20 ps) and 37.5 (1e-3, 50 ps), with shares of 0.015, 0.016, 0.071 and 0.068. Every candidate that ran kept the solver within 0.1 of the bound. 1e-3 with 50 ps took the least CPU, 1e-3 with 20 ps lay within 5% of it with a larger share, so the rule picks ``reltol`` 1e-3 and a 50 ps step. At ``reltol`` 1e-4 a 50 ps step failed on both drivers: the reference deck stopped with "Timestep too small" at 3.16 ns on met2 100 um at 50 fF for dfrtp_4, and at 0.5 ns on met3 400 um at 0 fF for sdlclkp_4. The figures come from ``igrc wire-study solver`` at commit 331e854 on the ladders of ``igrc wires --set training`` run study-training-wires, and took 7.8 CPU-minutes in all.
 
-The wire decks ran at a 20 ps step until these settings were chosen again on training points, because they had first been chosen on eight unseen points. Every wire figure below that names a run from before that change was made at ``reltol`` 1e-3 and a 20 ps step.
+The wire decks ran at a 20 ps step until these settings were chosen again on training points, because they had first been chosen on eight unseen points. Every wire figure in this manual that names a run from before that change, and the CPU study, were made at ``reltol`` 1e-3 and a 20 ps step.
 
 CPU time
 ~~~~~~~~
@@ -676,7 +676,7 @@ In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm an
 
 ``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed.
 
-The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. The report ends its summary with the error histograms, one SVG file per layer of the unseen set in the folder wire_check/ beside the report (reports/wire_check/met1.svg to met4.svg), each linked from the report. A file holds four histograms, one per arc class: the near-to-far delay and the far slew, each for the rising and the falling far end. Each counts the points of its layer and arc class over every driver pin and corner that ran by their error as a share of the wire bound. The bins are 0.05 wide up to 1, and one more bin in red holds every share past 1, that is every miss. A share on a bin edge counts in the bin below, so a share of exactly 1 lands in the last bin that passes. A table in the report gives, for every layer and arc class, the points, those past the bound and the bin of the worst share, and a class without points is drawn empty and listed with none. A missing or non-finite result of a run that passed its figures, or a count of results that differs from its points, stops the command before the report is written. The histograms are drawn with plotters (src/wire/histogram.rs), and the four files of a full run take about 35 KB.
+The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. The report ends its summary with the error histograms, one SVG file per layer of the unseen set in the folder wire_check/ beside the report (reports/wire_check/met1.svg to met4.svg), each linked from the report. A file holds four histograms, one per arc class: the near-to-far delay and the far slew, each for the rising and the falling far end. Each counts the points of its layer and arc class over every driver pin and corner that ran by their error as a share of the wire bound. The bins are 0.05 wide up to 1, and one more bin in red holds every share past 1, that is every miss. A share on a bin edge counts in the bin below, so a share of exactly 1 lands in the last bin that passes. A table in the report gives, for every layer and arc class, the points, those past the bound and the bin of the worst share, and a class without points is drawn empty and listed with none. A missing or non-finite result of a run that passed its figures, or a count of results that differs from its points, stops the command before the report is written. The histograms are drawn with plotters (src/wire/histogram.rs), and the four files of ``igrc wire-check`` run wirestudy-b-20261220T1110Z took 39 KB.
 
 reports/wire_check.md comes from run local-20261220T094231Z with ``--jobs 2``, on the ladders and nets of an ``igrc wires`` and ``igrc reduce`` of the unseen set. 23 of the 24 driver pins and corners passed. The worst delay share was 0.4769 (dfxbp_1 Q_N at ff, met2 1200 um at 5 fF, rise), the worst slew share 0.7330 (dlxtp_1 Q at ss, met4 70 um at 5 fF, fall) and the least Elmore margin 0.1361 ps (dlxtp_1 Q, met1 70 um at 5 fF, node wire0). The reference deck of dfxbp_1 Q at ff stopped with "Timestep too small" at 0.583 ns in the transient of its 44th point (met2 2400 um at 25 fF), where the DC operating point had left Q of the flop at 1.157 V, so that pin and corner is not decided and stands on signoff/pending. The same point ran in a deck of its own, while decks of the first 43 and the first 42 points each stopped the same way on their own last point, and a deck of the 44 points with the first appended as a 45th ran the 44 and stopped on the 45th. The run took 1510 CPU-seconds of ngspice (25.2 CPU-minutes), of which the six driver pins outside the CI sample took about 1224.
 
