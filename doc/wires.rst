@@ -366,7 +366,7 @@ The flops without reset take an extra cycle because their DC operating point is 
 Settling
 ~~~~~~~~
 
-The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below). The first settle, its doubling and the three tries were not tuned on any figure. A point is measured only once its far end lies within 0.1% of vdd of its rail, whatever the settle, so these settings set the number of decks and their CPU time, and a reference point still off its rail after the last try fails its run rather than giving a figure. The settle study (``igrc wire-study settle``) runs both decks of dfxtp_1 Q, the weakest driver, at ss on the 84 training points. At ``reltol`` 1e-3 and a 50 ps step, 68 points settled in the first deck, 15 in the second and one in the third, met1 1600 um at 50 fF, whose far-end rise slew was 2.81 ns in the reference. Both decks took the same three decks, with no model point left unsettled, in 55.0 CPU-seconds (model) and 90.0 (reference). In the CPU study (below), at a 20 ps step, dfrtp_4 and sdlclkp_4 settled within the first deck on every unseen wire at every corner.
+The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below). The first settle, its doubling and the three tries were not tuned on any figure. A point is measured only once its far end lies within 0.1% of vdd of its rail, whatever the settle, so these settings set the number of decks and their CPU time, and a reference point still off its rail after the last try fails its run rather than giving a figure. The settle study (``igrc wire-study settle``) runs both decks of dfxtp_1 Q, a weak driver, at ss on the 84 training points. At ``reltol`` 1e-3 and a 50 ps step, 68 points settled in the first deck, 15 in the second and one in the third, met1 1600 um at 50 fF, whose far-end rise slew was 2.81 ns in the reference. Both decks took the same three decks, with no model point left unsettled, in 55.0 CPU-seconds (model) and 90.0 (reference). In the CPU study (below), at a 20 ps step, dfrtp_4 and sdlclkp_4 settled within the first deck on every unseen wire at every corner.
 
 Measures
 ~~~~~~~~
@@ -678,7 +678,7 @@ In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm an
 
 The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. The report ends its summary with the error histograms, one SVG file per layer of the unseen set in the folder wire_check/ beside the report (reports/wire_check/met1.svg to met4.svg), each linked from the report. A file holds four histograms, one per arc class: the near-to-far delay and the far slew, each for the rising and the falling far end. Each counts the points of its layer and arc class over every driver pin and corner that ran by their error as a share of the wire bound. The bins are 0.05 wide up to 1, and one more bin in red holds every share past 1, that is every miss. A share on a bin edge counts in the bin below, so a share of exactly 1 lands in the last bin that passes. A table in the report gives, for every layer and arc class, the points, those past the bound and the bin of the worst share, and a class without points is drawn empty and listed with none. A missing or non-finite result of a run that passed its figures, or a count of results that differs from its points, stops the command before the report is written. The histograms are drawn with plotters (src/wire/histogram.rs), and the four files of ``igrc wire-check`` run wirestudy-b-20261220T1110Z took 39 KB.
 
-reports/wire_check.md comes from run local-20261220T094231Z with ``--jobs 2``, on the ladders and nets of an ``igrc wires`` and ``igrc reduce`` of the unseen set. 23 of the 24 driver pins and corners passed. The worst delay share was 0.4769 (dfxbp_1 Q_N at ff, met2 1200 um at 5 fF, rise), the worst slew share 0.7330 (dlxtp_1 Q at ss, met4 70 um at 5 fF, fall) and the least Elmore margin 0.1361 ps (dlxtp_1 Q, met1 70 um at 5 fF, node wire0). The reference deck of dfxbp_1 Q at ff stopped with "Timestep too small" at 0.583 ns in the transient of its 44th point (met2 2400 um at 25 fF), where the DC operating point had left Q of the flop at 1.157 V, so that pin and corner is not decided and stands on signoff/pending. The same point ran in a deck of its own, while decks of the first 43 and the first 42 points each stopped the same way on their own last point, and a deck of the 44 points with the first appended as a 45th ran the 44 and stopped on the 45th. The run took 1510 CPU-seconds of ngspice (25.2 CPU-minutes), of which the six driver pins outside the CI sample took about 1224.
+reports/wire_check.md and its histograms come from run wirestudy-b-20261220T1110Z with ``--jobs 2``, at ``reltol`` 1e-3 and a 50 ps step, on the ladders and nets of ``igrc wires`` run study-unseen-wires and ``igrc reduce`` run study-unseen-reduce of the unseen set. 19 of the 24 driver pins and corners passed and none missed. The worst delay share was 0.4767 (dlxtp_1 Q at ff, met1 L 600+200 um at 5 fF, rise), the worst slew share 0.7356 (dlxtp_1 Q at ss, met2 70 um at 5 fF, fall) and the least Elmore margin 0.1366 ps (dfxbp_1 Q_N, met1 70 um at 5 fF, node wire0). Five driver pins and corners are not decided, because their reference deck stopped with "Timestep too small" on the 300 um met1 and met2 wires and stand on signoff/pending: dfxtp_1 Q at tt (met2 300 um at 25 fF, at 3.07 ns) and at ff (met1 300 um at 5 fF and met2 300 um at 5 and 25 fF, at 8.30 ns), dlxtp_1 Q at tt (met2 300 um at 25 fF, at 5.79 ns), dfxbp_1 Q at ff (the same three points as dfxtp_1 at ff, at 3.07, 5.64 and 3.07 ns) and dfxbp_1 Q_N at ff (met2 300 um at 5 and 25 fF, at 8.30 ns). At the earlier 20 ps step, in run local-20261220T094231Z, only dfxbp_1 Q at ff had stopped, on its 44th point (met2 2400 um at 25 fF). The 19 runs that finished took 1131 CPU-seconds of ngspice (18.8 CPU-minutes), and the whole command 1456 CPU-seconds.
 
 Second method
 ~~~~~~~~~~~~~
