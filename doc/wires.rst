@@ -771,6 +771,8 @@ Studies
      - the Elmore margin of the 44 points of both drivers, and every crossing against ``reltol`` 1e-8 with a tenth of the step
    * - settle
      - both decks of dfxtp_1 Q at ss on the 84 training points, with the decks that each needed
+   * - every-driver
+     - the reference deck of every driver pin at every corner on the 84 training points, at ``reltol`` 1e-3 with a 20 and a 50 ps step, with the decks that ran and those that failed (``--jobs N`` runs N decks side by side)
 
 Tests
 ~~~~~
@@ -788,7 +790,7 @@ The ngspice tests use a kit written into a scratch build folder.
    * - wire_deck_runs_in_ngspice
      - dfrtp_4 Q at tt over a straight 300 um and an L 150+450 um met1 wire at 5 and 25 fF in one process. The wire delay grows with load and length, and input_to_far equals input_to_near plus near_to_far within 1 fs.
    * - parametric_deck_matches_a_written_out_ladder
-     - the same wires written out element by element give near_to_far and far_slew of both edges within 0.1% of the deck. The L wire is the second point, so it runs on altered values only.
+     - the same wires written out element by element give near_to_far and far_slew of both edges within 0.1% of the deck. The L wire is the second point, so it runs on altered values only. At the 50 ps step this test fails: the straight wire's near_to_far_fall was 6.5223 ps in the deck and 6.5293 ps written out, 0.107% apart.
    * - the_bench_matches_a_hand_built_deck
      - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails on its failed measure.
    * - the_bench_stops_on_a_missing_or_garbled_file_before_any_deck
