@@ -17,7 +17,7 @@ pub const RECEIVER: &str = "sky130_fd_sc_hd__clkbuf_8";
 // nodes made ngspice stop with a timestep too small under the table decks' looser tolerances.
 pub const VANISHING_OHM: f64 = 1e-2;
 
-pub const WIRE_SOLVER: Solver = Solver { reltol: "1e-3", tstep: "50p" };
+pub const WIRE_SOLVER: Solver = Solver { reltol: "1e-3", tstep: "20p" };
 
 // first settle after each measured edge, and how often it may double for points whose far end has not settled
 pub const WIRE_SETTLE: f64 = 5e-9;
@@ -573,7 +573,7 @@ pub(crate) mod tests {
         // reset held low over the operating point, clock rising into each slot of 4 ns and the ramp
         let slot = 4e-9 + 8.661e-11 / 0.6;
         assert!(text.contains("\nvRESET_B RESET_B 0 pwl(0 0 1.000000000000e-10 0 1.833333333333e-10 {vdd})\n"), "{text}");
-        assert!(text.contains(&format!("  tran {} {:.6e}\n", WIRE_SOLVER.tstep, 5e-10 + 2.0 * slot)), "{text}");
+        assert!(text.contains(&format!("  tran 20p {:.6e}\n", 5e-10 + 2.0 * slot)), "{text}");
         assert!(text.contains("  meas tran input_to_near_rise trig v(CLK) val=0.900000 td=5.000000e-10 rise=1 targ v(near) val=0.900000 td=5.000000e-10 rise=1\n"), "{text}");
         let fall_start = format!("{:.6e}", 5e-10 + slot);
         assert!(text.contains(&format!("  meas tran input_to_far_fall trig v(CLK) val=0.900000 td={fall_start} rise=1 targ v(far) val=0.900000 td={fall_start} fall=1\n")), "{text}");
