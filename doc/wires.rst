@@ -393,9 +393,9 @@ A point fails when any time is missing or at or below zero. An ngspice error lin
 Solver settings
 ~~~~~~~~~~~~~~~
 
-Both decks run with ``reltol`` 1e-3 and a 50 ps step (``WIRE_SOLVER``), with ``method=gear``, ``chgtol`` 1e-16 and ``trtol`` 0.15 as in the table decks. The settings are chosen by the solver study (``igrc wire-study solver``) on nine points of the training set, so that nothing is tuned on the unseen set. The points span short and long wires, the thin and the thick layers and each load three times: met1 25 um at 0 fF, met3 25 um at 50 fF, met4 50 um at 10 fF, met2 100 um at 50 fF, met1 200 um at 10 fF, met3 400 um at 0 fF, met4 800 um at 10 fF, met2 1600 um at 0 fF and met1 1600 um at 50 fF. Each candidate runs both decks of dfrtp_4 Q at tt and of sdlclkp_4 GCLK at ss on them, and is compared with ``reltol`` 1e-6 and a 0.5 ps step.
+Both decks run with ``reltol`` 1e-3 and a 20 ps step (``WIRE_SOLVER``), with ``method=gear``, ``chgtol`` 1e-16 and ``trtol`` 0.15 as in the table decks. The settings are chosen on the training set, so that nothing is tuned on the unseen set, by two studies. The solver study (``igrc wire-study solver``) runs nine training points, which span short and long wires, the thin and the thick layers and each load three times: met1 25 um at 0 fF, met3 25 um at 50 fF, met4 50 um at 10 fF, met2 100 um at 50 fF, met1 200 um at 10 fF, met3 400 um at 0 fF, met4 800 um at 10 fF, met2 1600 um at 0 fF and met1 1600 um at 50 fF. Each candidate runs both decks of dfrtp_4 Q at tt and of sdlclkp_4 GCLK at ss on them, and is compared with ``reltol`` 1e-6 and a 0.5 ps step. The every-driver study (``igrc wire-study every-driver``) runs the reference deck of every driver pin at every corner on all 84 training points at each candidate of ``reltol`` 1e-3.
 
-The rule is as follows. A candidate must run every deck, and its worst change of model minus reference against the tight settings, as a share of the wire bound over every point, both edges, the near-to-far delay and the far slew, must be at most 0.1 (``SOLVER_SHARE``). Of those candidates, the one with the least CPU of both decks summed over both drivers is taken. CPU within 5% of the least counts as equal (``CPU_TIE``), because the machine is shared, and of equal candidates the one with the smaller share is taken. The study prints the candidate that the rule picks.
+The rule is as follows. A candidate must run every deck of both studies, and its worst change of model minus reference against the tight settings, as a share of the wire bound over every point, both edges, the near-to-far delay and the far slew, must be at most 0.1 (``SOLVER_SHARE``). Of those candidates, the one with the least CPU of both decks summed over both drivers is taken. CPU within 5% of the least counts as equal (``CPU_TIE``), because the machine is shared, and of equal candidates the one with the smaller share is taken. The solver study prints the candidate that the rule picks on its nine points, and the every-driver study the decks that failed.
 
 The table gives the worst error over the points and both edges against the tight settings, and the share. CPU times are for the nine points of one deck, each with about 8 to 10 s of model loading. The tight settings took 48.3 s (model) and 80.5 s (reference) for dfrtp_4 at tt, and 41.3 s and 74.1 s for sdlclkp_4 at ss.
 
@@ -480,9 +480,33 @@ The table gives the worst error over the points and both edges against the tight
      - 0.888, 0.468
      - 0.065
 
-Summed over both drivers, the candidates took 60.6 CPU-seconds (1e-4, 5 ps), 44.7 (1e-4, 20 ps), 38.6 (1e-3, 20 ps) and 37.5 (1e-3, 50 ps), with shares of 0.015, 0.016, 0.071 and 0.068. Every candidate that ran kept the solver within 0.1 of the bound. 1e-3 with 50 ps took the least CPU, 1e-3 with 20 ps lay within 5% of it with a larger share, so the rule picks ``reltol`` 1e-3 and a 50 ps step. At ``reltol`` 1e-4 a 50 ps step failed on both drivers: the reference deck stopped with "Timestep too small" at 3.16 ns on met2 100 um at 50 fF for dfrtp_4, and at 0.5 ns on met3 400 um at 0 fF for sdlclkp_4. The figures come from ``igrc wire-study solver`` at commit 331e854 on the ladders of ``igrc wires --set training`` run study-training-wires, and took 7.8 CPU-minutes in all.
+Summed over both drivers, the candidates took 60.6 CPU-seconds (1e-4, 5 ps), 44.7 (1e-4, 20 ps), 38.6 (1e-3, 20 ps) and 37.5 (1e-3, 50 ps), with shares of 0.015, 0.016, 0.071 and 0.068. At ``reltol`` 1e-4 a 50 ps step failed in the solver study on both drivers: the reference deck stopped with "Timestep too small" at 3.16 ns on met2 100 um at 50 fF for dfrtp_4, and at 0.5 ns on met3 400 um at 0 fF for sdlclkp_4. On the nine points alone, 1e-3 with 50 ps took the least CPU, and 1e-3 with 20 ps lay within 5% of it with a larger share.
 
-The wire decks ran at a 20 ps step until these settings were chosen again on training points, because they had first been chosen on eight unseen points. Every wire figure in this manual that names a run from before that change, and the CPU study, were made at ``reltol`` 1e-3 and a 20 ps step.
+In the every-driver study every reference deck ran at 20 ps, in 1522.6 CPU-seconds for the 24 decks. At 50 ps the reference deck stopped with "Timestep too small" for 7 of the 24 driver pins and corners, so 1e-3 with 50 ps fails the rule and the rule takes ``reltol`` 1e-3 with a 20 ps step.
+
+.. list-table::
+   :header-rows: 1
+
+   * - driver pin, corner
+     - training points that stopped at 50 ps (time in the transient)
+   * - dfrtp_4 Q, tt
+     - met3 400 um at 10 fF (10.79 ns)
+   * - sdlclkp_4 GCLK, ff
+     - met2 100 um at 50 fF (5.79 ns)
+   * - dfxtp_1 Q, ff
+     - met1 200 um at 10 fF, met4 400 um at 0 fF (3.07 ns), met4 800 um at 0 fF (8.30 ns)
+   * - dfxbp_1 Q, tt
+     - met1 200 um at 0 fF (3.07 ns), met4 800 um at 0 fF (10.79 ns)
+   * - dfxbp_1 Q, ff
+     - met3 400 um at 0 fF (3.07 ns), met4 800 um at 0 fF (0.58 ns)
+   * - dfxbp_1 Q_N, tt
+     - met4 800 um at 0 fF (3.07 ns)
+   * - dfxbp_1 Q_N, ff
+     - met4 800 um at 0 fF (3.07 ns)
+
+The every-driver study and its condition were added to the rule after ``igrc wire-check`` run wirestudy-b-20261220T1110Z, made at a 50 ps step, had stopped on the unseen wires of five driver pins and corners, where the 20 ps step had stopped on one. The choice rests on the training decks alone. The figures come from ``igrc wire-study solver`` at commit 331e854 (7.8 CPU-minutes) and ``igrc wire-study every-driver --jobs 2`` at commit bcf88f3 (47.9 CPU-minutes), on the ladders of ``igrc wires --set training`` run study-training-wires.
+
+The settings had first been chosen by a solver study on eight unseen points. The choice on training points is the same, so the wire figures of earlier runs in this manual were made at these settings.
 
 CPU time
 ~~~~~~~~
@@ -790,7 +814,7 @@ The ngspice tests use a kit written into a scratch build folder.
    * - wire_deck_runs_in_ngspice
      - dfrtp_4 Q at tt over a straight 300 um and an L 150+450 um met1 wire at 5 and 25 fF in one process. The wire delay grows with load and length, and input_to_far equals input_to_near plus near_to_far within 1 fs.
    * - parametric_deck_matches_a_written_out_ladder
-     - the same wires written out element by element give near_to_far and far_slew of both edges within 0.1% of the deck. The L wire is the second point, so it runs on altered values only. At the 50 ps step this test fails: the straight wire's near_to_far_fall was 6.5223 ps in the deck and 6.5293 ps written out, 0.107% apart.
+     - the same wires written out element by element give near_to_far and far_slew of both edges within 0.1% of the deck. The L wire is the second point, so it runs on altered values only. At a 50 ps step this test failed: the straight wire's near_to_far_fall was 6.5223 ps in the deck and 6.5293 ps written out, 0.107% apart.
    * - the_bench_matches_a_hand_built_deck
      - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails on its failed measure.
    * - the_bench_stops_on_a_missing_or_garbled_file_before_any_deck

@@ -204,7 +204,10 @@ fn solver_study(config: &Config) -> Result<()> {
         }
     }
     let chosen = choose(&totals)?;
-    println!("chosen: reltol {} step {} ({:.1} CPU s, share {:.4}); the decks run reltol {} step {}", chosen.solver.reltol, chosen.solver.tstep, chosen.cpu_seconds, chosen.share, WIRE_SOLVER.reltol, WIRE_SOLVER.tstep);
+    println!(
+        "chosen on these points: reltol {} step {} ({:.1} CPU s, share {:.4}), which must also run every deck of every-driver; the decks run reltol {} step {}",
+        chosen.solver.reltol, chosen.solver.tstep, chosen.cpu_seconds, chosen.share, WIRE_SOLVER.reltol, WIRE_SOLVER.tstep
+    );
     Ok(())
 }
 
