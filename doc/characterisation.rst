@@ -3,7 +3,7 @@ Characterisation
 
 igrc characterises each cell at each corner from the kit's transistor netlist and the combined sky130 device models. The index grids, the stimulus and every table value are igrc's own. The shipped Liberty of a corner gives only its header, that is the thresholds, units and slew derate, and these are written back unchanged into the Liberty that igrc produces.
 
-The characterisation is run with the commands below. ``igrc wires`` is described in the Wires manual.
+The characterisation is run with the commands below. The wire commands are described in their own manuals.
 
 .. list-table::
    :header-rows: 1
@@ -16,7 +16,7 @@ The characterisation is run with the commands below. ``igrc wires`` is described
    * - ``igrc characterise``
      - runs ngspice on decks rendered from the templates in decks/ and writes the Liberty of every cell and corner selected with ``--cell`` and ``--corner`` (all of the configuration by default). ``--pair CELL@CORNER`` names one cell at one corner in place of both options and can be repeated, which is how CI rebuilds its fixed sample.
    * - ``igrc run``
-     - ``igrc kit``, then ``igrc characterise --merge`` of every cell and corner of the configuration, then ``igrc wires`` of both wire sets
+     - ``igrc kit``, then ``igrc characterise --merge`` of every cell and corner of the configuration, then ``igrc wires`` and ``igrc reduce`` of both wire sets and ``igrc wire-check``
    * - ``igrc check``
      - runs the second simulations described below and writes their results to checks.md in ``--out`` (build/reports by default)
    * - ``igrc bench-report FILE``
@@ -24,7 +24,11 @@ The characterisation is run with the commands below. ``igrc wires`` is described
    * - ``igrc report``
      - writes the short reports of a CI run (kit median, CPU time per step, error between grid points)
    * - ``igrc wires``
-     - lays out, extracts and reduces to ladders the wires of the wire sets
+     - lays out, extracts and reduces to ladders the wires of the wire sets (Wires manual)
+   * - ``igrc reduce``
+     - reduces every ladder to its moments, Elmore delays, two poles and pi and writes its SPEF (Reduction of an extracted net)
+   * - ``igrc bench wire``, ``igrc wire-check``, ``igrc wire-study``
+     - the wire check of the reduced nets against the ladders in ngspice, as a signoff bench, for every driver pin, and its studies (Wires manual)
 
 Kit step
 --------

@@ -71,7 +71,7 @@ Each committed report names the run that made it. reports/between.md comes from 
 | reports/kit_median.md | signoff's median error against the kit's tables at tt and ff (ss is marked unlike_kit) |
 | reports/benchmark.md | CPU and wall time of every CI step, ngspice processes, simulations and model loading per characterise step, and the CPU time of each wire bench inside the sign-off |
 | reports/between.md | worst error of every table between its grid points, and the output slew at the end load, for every cell and corner in lib/ |
-| reports/checks.md | second simulations: each figure against its second method and bound, and each constraint of dfrtp_4 at its value and 1 ps below it |
+| reports/checks.md | second simulations: each figure against its second method and bound, and each constraint of dfrtp_4 and dlclkp_2 at its written value and 1 ps below it |
 | reports/wires.md | Magic's resistance and capacitance of every layer and wire shape of both sets over the driver pins, per um too, and Magic's CPU time (from `igrc wires`) |
 | reports/reduction.md | Elmore delay, poles and pi against the uniform line for every layer and wire shape, the refused nets, the read-back, the OpenSTA read check with its CPU time, and the benchmark of the reduction (from `igrc reduce`) |
 | reports/wire_check.md | the worst case, a line per driver pin and corner, the error histograms per layer and arc class (reports/wire_check/met1.svg to met4.svg), and the near-to-far delay and far slew of the model and the reference with their errors for every driver pin, corner, wire and load (from `igrc wire-check`) |
@@ -80,13 +80,13 @@ Each committed report names the run that made it. reports/between.md comes from 
 
 The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Its `[[bench]]` entries run `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK at every corner, whose `[[spec]]` rows hold the wire delay and slew errors to at most 1 of the wire bound, the unsettled model points to 0 and the Elmore margin to at least 0. Its `[[fault]]` entries plant the SPEF resistance unit read as kOhm and the pi's capacitances swapped, each of which must fail a wire row by value. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
-In CI run ci-20261220T020045Z the sign-off ended with SIGNOFF OPEN: rebuilt, logic, arcs (135 of 135 items, delays, transitions, constraints, capacitance, leakage and energy at the three corners) and reference passed, and liberty failed only on the nine cells that are not characterised yet, each listed on signoff/pending. The lock check had nothing to compare in that run's clone. The kit median error of delays and transitions was 19.8% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 29.6 CPU-minutes of the 60 allowed, on an 8-core machine that was running other simulations at the same time (reports/benchmark.md).
+CI_SIGNOFF_PARAGRAPH
 
-The Liberty of dfxtp_1, dfxbp_1 and dlxtp_1 comes from run local-20261220T100414Z, that of clkbuf_1 and of clkbuf_16 at ff from run local-20261220T092913Z, and that of clkbuf_2, clkbuf_4 and of clkbuf_16 at tt and ss from run local-20261220T092153Z. A local sign-off of these files with the committed Liberty of the other four cells passed liberty (111 of 111 items), logic (36 of 36), arcs (691 of 691) and reference, with a kit median error of 22.7% at tt and 22.1% at ff. Its rebuilt check failed only on the leakage and internal power of the three sample cells, because their committed files predate the leakage decks at gmin 1e-15. Their delays, transitions, constraints and capacitances rebuilt unchanged.
+The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md. reports/wire_check.md comes from `igrc wire-check` run WIRECHECK_RUN.
 
 ## CI
 
-CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests and runs `igrc kit`. It then rebuilds a fixed sample of the Liberty (dfrtp_4 at tt and clkbuf_8 at ff) in full with `igrc characterise --pair` into build/lib, and signoff's rebuilt check holds the two committed files to it. The other committed Liberty is judged as committed. CI then runs `igrc check`, `igrc wires` and `igrc reduce` on the unseen set of every driver pin (the wire benches of the sign-off read those ladders and SPEF files, design review U2) and the sign-off, which runs the wire benches of dfrtp_4 Q and sdlclkp_4 GCLK at tt, ss and ff and plants the faults, and prints signoff/pending, the reports and the CPU time of every step. The CPU and wall time of each step are written to build/bench/ci-steps.tsv, also for a step that fails, and a failed step other than the sign-off stops CI with that step's exit status. CI fails when a second simulation disagrees, when OpenSTA warns or disagrees on a net, on `SIGNOFF FAIL` or `SIGNOFF ERROR`, where the message gives the sign-off's exit status, and when an accuracy row stands on signoff/pending.
+CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests and runs `igrc kit`. It then rebuilds a fixed sample of the Liberty (dfrtp_4 and dlclkp_2 at tt and clkbuf_8 at ff) in full with `igrc characterise --pair` into build/lib, and signoff's rebuilt check holds the three committed files to it. The other committed Liberty is judged as committed. CI then runs `igrc check`, `igrc wires` and `igrc reduce` on the unseen set of every driver pin (the wire benches of the sign-off read those ladders and SPEF files, design review U2) and the sign-off, which runs the wire benches of dfrtp_4 Q and sdlclkp_4 GCLK at tt, ss and ff and plants the three faults (the GCLK pull-down of dlclkp_2, the SPEF resistance unit read as kOhm and the pi's capacitances swapped), and prints signoff/pending, the reports and the CPU time of every step. The CPU and wall time of each step are written to build/bench/ci-steps.tsv, also for a step that fails, and a failed step other than the sign-off stops CI with that step's exit status. CI fails when a second simulation disagrees, when OpenSTA warns or disagrees on a net, on `SIGNOFF FAIL` or `SIGNOFF ERROR`, where the message gives the sign-off's exit status, and when an accuracy row stands on signoff/pending.
 
 ## Packages
 
