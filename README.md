@@ -82,7 +82,7 @@ The project's sign-off is `signoff run signoff/igrc.toml`, run from the project 
 
 CI_SIGNOFF_PARAGRAPH
 
-The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md. reports/wire_check.md comes from `igrc wire-check` run WIRECHECK_RUN.
+The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
 
 ## CI
 
