@@ -35,9 +35,7 @@ impl Rules {
     }
 
     fn above(&mut self, (key, value): (&str, f64), (lower_key, lower): (&str, f64), unit: &str) {
-        self.check(!(value.is_finite() && value > lower), || {
-            format!("{key} = {value} {unit} must be finite and above {lower_key} = {lower} {unit}")
-        });
+        self.check(!(value.is_finite() && value > lower), || format!("{key} = {value} {unit} must be finite and above {lower_key} = {lower} {unit}"));
     }
 
     fn percentage(&mut self, key: &str, value: f64, most: f64) {
@@ -164,12 +162,7 @@ impl WireSet {
 
 impl Default for Config {
     fn default() -> Self {
-        let corner = |name: &str, vdd: f64, temp: f64| Corner {
-            name: name.into(),
-            process: name.into(),
-            vdd,
-            temp,
-        };
+        let corner = |name: &str, vdd: f64, temp: f64| Corner { name: name.into(), process: name.into(), vdd, temp };
         Config {
             pdk_root: "$PDK_ROOT/sky130A".into(),
             kit_liberty_dir: "{pdk}/libs.ref/sky130_fd_sc_hd/lib".into(),
@@ -180,11 +173,9 @@ impl Default for Config {
             lib_out: "lib".into(),
             jobs: 0,
             corners: vec![corner("tt", 1.8, 25.0), corner("ss", 1.6, 100.0), corner("ff", 1.95, -40.0)],
-            cells: [
-                "dlclkp_2", "sdlclkp_4", "dfxtp_1", "dfrtp_4", "dlxtp_1", "dfxbp_1", "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16",
-            ]
-            .map(|cell| format!("sky130_fd_sc_hd__{cell}"))
-            .to_vec(),
+            cells: ["dlclkp_2", "sdlclkp_4", "dfxtp_1", "dfrtp_4", "dlxtp_1", "dfxbp_1", "clkbuf_1", "clkbuf_2", "clkbuf_4", "clkbuf_8", "clkbuf_16"]
+                .map(|cell| format!("sky130_fd_sc_hd__{cell}"))
+                .to_vec(),
             grid: Grid {
                 slews: 8,
                 slew_min_ns: 0.005,
@@ -254,10 +245,7 @@ impl Default for Wires {
             },
             unseen: WireSet {
                 loads_ff: vec![5.0, 25.0],
-                shapes: vec![
-                    Shapes { layers: every, legs_um: unseen },
-                    Shapes { layers: layers(&["met1", "met2"]), legs_um: straight(&[2400.0]) },
-                ],
+                shapes: vec![Shapes { layers: every, legs_um: unseen }, Shapes { layers: layers(&["met1", "met2"]), legs_um: straight(&[2400.0]) }],
             },
         }
     }
@@ -289,21 +277,28 @@ impl Wires {
             for (index, load) in set.loads_ff.iter().enumerate() {
                 rules.check(!(load.is_finite() && *load >= 0.0), || format!("{key}.loads_ff[{index}] = {load} fF must be finite and 0 or more"));
                 let first = set.loads_ff.iter().position(|other| other == load);
-                rules.check(first != Some(index), || format!("{key}.loads_ff[{index}] = {load} fF repeats {key}.loads_ff[{}]", first.unwrap_or(index)));
+                rules.check(first != Some(index), || {
+                    format!("{key}.loads_ff[{index}] = {load} fF repeats {key}.loads_ff[{}]", first.unwrap_or(index))
+                });
             }
             rules.check(set.shapes.is_empty(), || format!("{key}.shapes is empty"));
             for (index, shapes) in set.shapes.iter().enumerate() {
                 let key = format!("{key}.shapes[{index}]");
                 rules.check(shapes.layers.is_empty(), || format!("{key}.layers is empty"));
                 for layer in &shapes.layers {
-                    rules.check(!WIRE_LAYERS.contains(&layer.as_str()), || format!("{key}.layers holds {layer}, which is not one of {}", WIRE_LAYERS.join(", ")));
+                    rules.check(!WIRE_LAYERS.contains(&layer.as_str()), || {
+                        format!("{key}.layers holds {layer}, which is not one of {}", WIRE_LAYERS.join(", "))
+                    });
                 }
                 rules.check(shapes.legs_um.is_empty(), || format!("{key}.legs_um is empty"));
                 for (leg_index, legs) in shapes.legs_um.iter().enumerate() {
                     let key = format!("{key}.legs_um[{leg_index}]");
-                    rules.check(!(1..=2).contains(&legs.len()), || format!("{key} has {} legs, and a wire has one (straight) or two (L)", legs.len()));
+                    rules
+                        .check(!(1..=2).contains(&legs.len()), || format!("{key} has {} legs, and a wire has one (straight) or two (L)", legs.len()));
                     for length in legs {
-                        rules.check(!(length.is_finite() && *length >= MIN_LEG_UM), || format!("{key} holds {length} um, and a leg must be finite and {MIN_LEG_UM} um or more"));
+                        rules.check(!(length.is_finite() && *length >= MIN_LEG_UM), || {
+                            format!("{key} holds {length} um, and a leg must be finite and {MIN_LEG_UM} um or more")
+                        });
                     }
                 }
             }
@@ -373,9 +368,7 @@ impl Config {
             rules.positive(&format!("{key}.vdd"), corner.vdd, "V");
             rules.check(!corner.temp.is_finite(), || format!("{key}.temp = {} C must be finite", corner.temp));
             let first = self.corners.iter().position(|other| other.name == corner.name);
-            rules.check(first != Some(index), || {
-                format!("{key}.name = \"{}\" repeats corners[{}].name", corner.name, first.unwrap_or(index))
-            });
+            rules.check(first != Some(index), || format!("{key}.name = \"{}\" repeats corners[{}].name", corner.name, first.unwrap_or(index)));
         }
         rules.check(self.cells.is_empty(), || "cells is empty, so there is nothing to characterise".into());
         for (index, cell) in self.cells.iter().enumerate() {
@@ -433,7 +426,9 @@ impl Config {
             ("grid.constraint_slews", grid.constraint_slews, grid.slew_min_ns, grid.slew_max_ns, "ns", 1e-9),
             ("grid.search_steps", grid.search_steps, grid.load_min_ff, grid.search_load_max_ff, "fF", 1e-15),
         ] {
-            rules.check(collapses(first * scale, last * scale, count), || format!("{key} = {count} repeats a value after rounding to four digits between {first} {unit} and {last} {unit}"));
+            rules.check(collapses(first * scale, last * scale, count), || {
+                format!("{key} = {count} repeats a value after rounding to four digits between {first} {unit} and {last} {unit}")
+            });
         }
         for (cell, steps) in &grid.search_steps_of {
             rules.count(&format!("grid.search_steps_of.{cell}"), *steps, 2);
@@ -655,7 +650,12 @@ mod tests {
         fails("slew_max_ns", &[("slew_max_ns", "0.005")], "grid.slew_max_ns", "ns must be finite and above grid.slew_min_ns = 0.005 ns");
         fails("slew_max_ns", &[("slew_max_ns", "inf")], "grid.slew_max_ns", "ns");
         passes("search_load_max_ff", &[("search_load_max_ff", "0.51")]);
-        fails("search_load_max_ff", &[("search_load_max_ff", "0.5")], "grid.search_load_max_ff", "fF must be finite and above grid.load_min_ff = 0.5 fF");
+        fails(
+            "search_load_max_ff",
+            &[("search_load_max_ff", "0.5")],
+            "grid.search_load_max_ff",
+            "fF must be finite and above grid.load_min_ff = 0.5 fF",
+        );
     }
 
     #[test]
@@ -678,7 +678,8 @@ mod tests {
 
     #[test]
     fn percentages_in_range() {
-        for key in ["grid.between_pct", "grid.degradation_pct", "grid.end_slew_pct", "check.capacitance_pct", "check.leakage_pct", "check.energy_pct"] {
+        for key in ["grid.between_pct", "grid.degradation_pct", "grid.end_slew_pct", "check.capacitance_pct", "check.leakage_pct", "check.energy_pct"]
+        {
             let name = key.split_once('.').unwrap().1;
             passes(name, &[(name, "100.0")]);
             passes(name, &[(name, "0.01")]);
@@ -791,32 +792,60 @@ mod tests {
         wire_passes("sections", &[("sections = 20", "sections = 1")]);
         wire_fails("sections", &[("sections = 20", "sections = 0")], "wires.sections = 0 must be 1 or more");
         wire_passes("leg", &[(LONGEST, "legs_um = [[10.0]]")]);
-        wire_fails("leg", &[(LONGEST, "legs_um = [[9.99]]")], "wires.unseen.shapes[1].legs_um[0] holds 9.99 um, and a leg must be finite and 10 um or more");
+        wire_fails(
+            "leg",
+            &[(LONGEST, "legs_um = [[9.99]]")],
+            "wires.unseen.shapes[1].legs_um[0] holds 9.99 um, and a leg must be finite and 10 um or more",
+        );
         wire_fails("leg", &[(LONGEST, "legs_um = [[nan]]")], "wires.unseen.shapes[1].legs_um[0] holds NaN um");
         wire_fails("legs", &[(LONGEST, "legs_um = [[100.0, 100.0, 100.0]]")], "wires.unseen.shapes[1].legs_um[0] has 3 legs");
         wire_fails("legs", &[(LONGEST, "legs_um = [[]]")], "wires.unseen.shapes[1].legs_um[0] has 0 legs");
         wire_fails("layer", &[("layers = [\"met1\", \"met2\"]", "layers = [\"met1\", \"met5\"]")], "wires.unseen.shapes[1].layers holds met5");
         wire_passes("load", &[("loads_ff = [5.0, 25.0]", "loads_ff = [0.0, 25.0]")]);
-        wire_fails("load", &[("loads_ff = [5.0, 25.0]", "loads_ff = [-0.001, 25.0]")], "wires.unseen.loads_ff[0] = -0.001 fF must be finite and 0 or more");
-        wire_fails("load", &[("loads_ff = [5.0, 25.0]", "loads_ff = [25.0, 25.0]")], "wires.unseen.loads_ff[1] = 25 fF repeats wires.unseen.loads_ff[0]");
+        wire_fails(
+            "load",
+            &[("loads_ff = [5.0, 25.0]", "loads_ff = [-0.001, 25.0]")],
+            "wires.unseen.loads_ff[0] = -0.001 fF must be finite and 0 or more",
+        );
+        wire_fails(
+            "load",
+            &[("loads_ff = [5.0, 25.0]", "loads_ff = [25.0, 25.0]")],
+            "wires.unseen.loads_ff[1] = 25 fF repeats wires.unseen.loads_ff[0]",
+        );
         wire_fails("load", &[("loads_ff = [5.0, 25.0]", "loads_ff = []")], "wires.unseen.loads_ff is empty");
     }
 
     #[test]
     fn wire_drivers_and_sets_are_each_given_once() {
         let flop = "{ cell = \"sky130_fd_sc_hd__dfrtp_4\", pin = \"Q\" }";
-        wire_fails("driver", &[("{ cell = \"sky130_fd_sc_hd__dlxtp_1\", pin = \"Q\" }", flop)], "wires.drivers[4] = sky130_fd_sc_hd__dfrtp_4 Q repeats wires.drivers[3]");
+        wire_fails(
+            "driver",
+            &[("{ cell = \"sky130_fd_sc_hd__dlxtp_1\", pin = \"Q\" }", flop)],
+            "wires.drivers[4] = sky130_fd_sc_hd__dfrtp_4 Q repeats wires.drivers[3]",
+        );
         wire_passes("driver", &[("pin = \"Q_N\"", "pin = \"D\"")]);
         wire_fails("driver", &[("pin = \"Q_N\"", "pin = \"\"")], "wires.drivers[6].pin is empty");
-        wire_fails("receiver", &[("receiver = { cell = \"sky130_fd_sc_hd__clkbuf_8\", pin = \"A\" }", "receiver = { cell = \"\", pin = \"A\" }")], "wires.receiver.cell is empty");
+        wire_fails(
+            "receiver",
+            &[("receiver = { cell = \"sky130_fd_sc_hd__clkbuf_8\", pin = \"A\" }", "receiver = { cell = \"\", pin = \"A\" }")],
+            "wires.receiver.cell is empty",
+        );
         let start = "drivers = [\n";
         let text = std::fs::read_to_string(case("defaults.toml")).unwrap();
         let list = &text[text.find(start).unwrap()..];
         let list = &list[..list.find("]\n").unwrap() + 2];
         wire_fails("drivers", &[(list, "drivers = []\n")], "wires.drivers is empty, so there is no wire to lay out");
 
-        wire_fails("twice", &[(UNSEEN, "legs_um = [[70.0], [70.0], [1200.0], [150.0, 450.0], [600.0, 200.0]]")], "wires.unseen holds the met1 wire [70.0] um twice");
-        wire_fails("seen", &[(UNSEEN, "legs_um = [[70.0], [300.0], [1600.0], [150.0, 450.0], [600.0, 200.0]]")], "wires.unseen holds the met1 wire [1600.0] um of wires.training");
+        wire_fails(
+            "twice",
+            &[(UNSEEN, "legs_um = [[70.0], [70.0], [1200.0], [150.0, 450.0], [600.0, 200.0]]")],
+            "wires.unseen holds the met1 wire [70.0] um twice",
+        );
+        wire_fails(
+            "seen",
+            &[(UNSEEN, "legs_um = [[70.0], [300.0], [1600.0], [150.0, 450.0], [600.0, 200.0]]")],
+            "wires.unseen holds the met1 wire [1600.0] um of wires.training",
+        );
         wire_fails("path", &[("kit_mag = \"{pdk}/libs.ref/sky130_fd_sc_hd/mag\"", "kit_mag = \" \"")], "wires.kit_mag is empty");
     }
 }

@@ -261,7 +261,11 @@ mod tests {
             let cli = Cli::try_parse_from(["igrc", command, "--jobs", "2", "--run", "local"]).unwrap();
             let jobs = match cli.command {
                 Command::Characterise(args) => args.jobs,
-                Command::Check { jobs, .. } | Command::Run { jobs, .. } | Command::Wires { jobs, .. } | Command::Reduce { jobs, .. } | Command::WireCheck { jobs, .. } => jobs,
+                Command::Check { jobs, .. }
+                | Command::Run { jobs, .. }
+                | Command::Wires { jobs, .. }
+                | Command::Reduce { jobs, .. }
+                | Command::WireCheck { jobs, .. } => jobs,
                 _ => None,
             };
             assert_eq!(jobs, Some(2), "{command}");

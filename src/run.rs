@@ -120,9 +120,7 @@ pub struct Registered {
 
 impl Registered {
     pub fn new(pid: i32) -> Option<Registered> {
-        (0..SLOTS)
-            .find(|&slot| CHILDREN[slot].compare_exchange(0, pid, Ordering::SeqCst, Ordering::SeqCst).is_ok())
-            .map(|slot| Registered { slot })
+        (0..SLOTS).find(|&slot| CHILDREN[slot].compare_exchange(0, pid, Ordering::SeqCst, Ordering::SeqCst).is_ok()).map(|slot| Registered { slot })
     }
 }
 
@@ -291,7 +289,10 @@ mod tests {
             assert!(run_root(build, bad).is_err(), "{bad:?}");
         }
         let root = run_root(build, "local").unwrap();
-        assert_eq!(pair_folder(&root.join("characterise"), "tt", "sky130_fd_sc_hd__dfrtp_4"), Path::new("build/run/local/characterise/tt/sky130_fd_sc_hd__dfrtp_4"));
+        assert_eq!(
+            pair_folder(&root.join("characterise"), "tt", "sky130_fd_sc_hd__dfrtp_4"),
+            Path::new("build/run/local/characterise/tt/sky130_fd_sc_hd__dfrtp_4")
+        );
     }
 
     #[test]

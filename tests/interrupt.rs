@@ -8,12 +8,7 @@ const AFTER_EXIT: usize = 20;
 
 fn igrc(folder: &Path, args: &[&str], log: &str) -> Command {
     let mut command = Command::new(env!("CARGO_BIN_EXE_igrc"));
-    command
-        .args(args)
-        .current_dir(folder)
-        .stdin(Stdio::null())
-        .stdout(Stdio::null())
-        .stderr(std::fs::File::create(folder.join(log)).unwrap());
+    command.args(args).current_dir(folder).stdin(Stdio::null()).stdout(Stdio::null()).stderr(std::fs::File::create(folder.join(log)).unwrap());
     command
 }
 

@@ -15,7 +15,8 @@ fn libraries(corner: &Path) -> Vec<PathBuf> {
 fn async_reset_register_maps_to_dfrtp_4_with_every_liberty() {
     let root = Path::new(env!("CARGO_MANIFEST_DIR"));
     let design = root.join("tests/cases/yosys/async_reset.v");
-    let mut corners: Vec<PathBuf> = std::fs::read_dir(root.join("lib")).expect("lib/ holds the written Liberty").map(|entry| entry.unwrap().path()).collect();
+    let mut corners: Vec<PathBuf> =
+        std::fs::read_dir(root.join("lib")).expect("lib/ holds the written Liberty").map(|entry| entry.unwrap().path()).collect();
     corners.sort();
     assert!(!corners.is_empty(), "no corner folders under lib/");
 
@@ -58,7 +59,14 @@ fn gated_clock_maps_and_opensta_times_the_gate_with_every_liberty() {
         let out = std::env::temp_dir().join(format!("igrc-gated-{}-{name}.v", std::process::id()));
         let read: String = libs.iter().map(|lib| format!("read_liberty -lib {}; ", lib.display())).collect();
         let mapped: String = libs.iter().map(|lib| format!(" -liberty {}", lib.display())).collect();
-        yosys(&format!("{read}read_verilog {}; synth -top gated_clock; dfflibmap{mapped}; opt_clean; write_verilog -noattr {}", design.display(), out.display()), &corner);
+        yosys(
+            &format!(
+                "{read}read_verilog {}; synth -top gated_clock; dfflibmap{mapped}; opt_clean; write_verilog -noattr {}",
+                design.display(),
+                out.display()
+            ),
+            &corner,
+        );
         let netlist = std::fs::read_to_string(&out).unwrap();
         assert_eq!(netlist.matches("sky130_fd_sc_hd__dlclkp_2 ").count(), 1, "{name}:\n{netlist}");
         assert_eq!(netlist.matches("sky130_fd_sc_hd__dfrtp_4 ").count(), 5, "{name}:\n{netlist}");
@@ -98,7 +106,14 @@ fn mixed_storage_maps_and_opensta_reads_every_liberty() {
         let out = std::env::temp_dir().join(format!("igrc-mixed-{}-{name}.v", std::process::id()));
         let read: String = libs.iter().map(|lib| format!("read_liberty -lib {}; ", lib.display())).collect();
         let mapped: String = libs.iter().map(|lib| format!(" -liberty {}", lib.display())).collect();
-        yosys(&format!("{read}read_verilog {}; synth -top mixed_storage; dfflibmap{mapped}; opt_clean; write_verilog -noattr {}", design.display(), out.display()), &corner);
+        yosys(
+            &format!(
+                "{read}read_verilog {}; synth -top mixed_storage; dfflibmap{mapped}; opt_clean; write_verilog -noattr {}",
+                design.display(),
+                out.display()
+            ),
+            &corner,
+        );
         let netlist = std::fs::read_to_string(&out).unwrap();
         for (cell, count) in [("dfrtp_4", 2), ("dfxtp_1", 2), ("dlxtp_1", 1), ("clkbuf_4", 1)] {
             assert_eq!(netlist.matches(&format!("sky130_fd_sc_hd__{cell} ")).count(), count, "{name} {cell}:\n{netlist}");

@@ -105,10 +105,7 @@ impl<'a> Job<'a> {
         let mut rows: Vec<Vec<Point>> = Vec::new();
         let mut usage = Vec::new();
         let mut mids = grid::midpoints(&slews);
-        let (table_run, between_run) = rayon::join(
-            || self.run_arc(plan, &slews, loads, "table"),
-            || self.run_arc(plan, &mids, mid_loads, "between"),
-        );
+        let (table_run, between_run) = rayon::join(|| self.run_arc(plan, &slews, loads, "table"), || self.run_arc(plan, &mids, mid_loads, "between"));
         let (points, used) = table_run?;
         usage.push((format!("table {}", plan.name), used));
         for row in points.chunks(loads.len()) {
@@ -157,8 +154,7 @@ impl<'a> Job<'a> {
             mids = new_mids;
             between_points = points_between;
         }
-        let misses: Vec<String> =
-            checked.iter().flat_map(|(_, items)| items).filter(|worst| worst.share_of_bound > 1.0).map(miss_line).collect();
+        let misses: Vec<String> = checked.iter().flat_map(|(_, items)| items).filter(|worst| worst.share_of_bound > 1.0).map(miss_line).collect();
         bail!("the grid misses between points after {} refinements, so no Liberty is written:\n{}", grid.refinements, misses.join("\n"))
     }
 }

@@ -34,11 +34,7 @@ impl<'a> Job<'a> {
                 *wave = wave.clone().to(window, *high, Ramp::Side);
             }
             let wave = waves.get_mut(pin).unwrap();
-            *wave = wave
-                .clone()
-                .to(window, false, Ramp::Side)
-                .to(window + slot, true, Ramp::Measured)
-                .to(window + 2.0 * slot, false, Ramp::Measured);
+            *wave = wave.clone().to(window, false, Ramp::Side).to(window + slot, true, Ramp::Measured).to(window + 2.0 * slot, false, Ramp::Measured);
         }
         let windows = charge_windows(pins.len(), START, slot);
         let column = |pick: fn(&[(f64, f64); 2]) -> f64| times(windows.iter().map(pick));
@@ -161,7 +157,8 @@ mod tests {
     #[test]
     fn pin_charge_turns_into_capacitance_in_pin_order() {
         let pins = vec!["CLK".to_string(), "D".to_string()];
-        let points = vec![point(&[("rise_charge", -3.6e-15), ("fall_charge", 3.24e-15)]), point(&[("rise_charge", -1.8e-15), ("fall_charge", 1.8e-15)])];
+        let points =
+            vec![point(&[("rise_charge", -3.6e-15), ("fall_charge", 3.24e-15)]), point(&[("rise_charge", -1.8e-15), ("fall_charge", 1.8e-15)])];
         let found = capacitance_of(&pins, &points, 1.8).unwrap();
         assert!((found["CLK"].0 - 2e-15).abs() < 1e-27 && (found["CLK"].1 - 1.8e-15).abs() < 1e-27, "{found:?}");
         assert!((found["D"].0 - 1e-15).abs() < 1e-27 && (found["D"].1 - 1e-15).abs() < 1e-27, "{found:?}");

@@ -66,12 +66,7 @@ pub fn characterise_cell(config: &Config, cell: &str, corner: &str, run_root: &P
     // input power subtracts the leakage, so it waits for it
     let plans = job.timed_plans();
     let ((arc_runs, constraint_run), (capacitance_run, power_run)) = rayon::join(
-        || {
-            rayon::join(
-                || plans.par_iter().map(|plan| job.arc_tables(plan, &slews, &loads, &mid_loads)).collect::<Vec<_>>(),
-                || job.constraints(),
-            )
-        },
+        || rayon::join(|| plans.par_iter().map(|plan| job.arc_tables(plan, &slews, &loads, &mid_loads)).collect::<Vec<_>>(), || job.constraints()),
         || {
             rayon::join(
                 || job.pin_capacitance(),
@@ -192,7 +187,8 @@ mod tests {
     use crate::model::Table;
 
     fn transitions(rise: f64, fall: f64) -> Timing {
-        let table = |value: f64| Some(Table { index_1: vec![1e-11, 1e-9], index_2: vec![1e-15, 1e-12], values: vec![vec![0.0, 0.0], vec![0.0, value]] });
+        let table =
+            |value: f64| Some(Table { index_1: vec![1e-11, 1e-9], index_2: vec![1e-15, 1e-12], values: vec![vec![0.0, 0.0], vec![0.0, value]] });
         Timing {
             related_pin: "A".into(),
             timing_type: "combinational".into(),

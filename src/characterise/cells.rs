@@ -2,8 +2,7 @@ use crate::characterise::stimulus::{Ramp, Wave};
 use crate::model::{Flop, KitCell, Latch};
 use anyhow::{bail, Result};
 
-pub const SUPPLIES: [(&str, &str); 4] =
-    [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")];
+pub const SUPPLIES: [(&str, &str); 4] = [("VGND", "primary_ground"), ("VNB", "pwell"), ("VPB", "nwell"), ("VPWR", "primary_power")];
 
 #[derive(Clone, Debug, PartialEq)]
 pub enum Kind {
@@ -26,12 +25,7 @@ pub fn kind_of(cell: &KitCell) -> Result<Kind> {
     }
     match names.as_slice() {
         ["A", "X"] => Ok(Kind::Buffer { input: "A".into(), output: "X".into() }),
-        ["CLK", "D", "RESET_B", "Q"] => Ok(Kind::FlopClear {
-            clock: "CLK".into(),
-            data: "D".into(),
-            clear: "RESET_B".into(),
-            output: "Q".into(),
-        }),
+        ["CLK", "D", "RESET_B", "Q"] => Ok(Kind::FlopClear { clock: "CLK".into(), data: "D".into(), clear: "RESET_B".into(), output: "Q".into() }),
         ["CLK", "D", "Q"] => Ok(Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverted: None }),
         ["CLK", "D", "Q", "Q_N"] => Ok(Kind::Flop { clock: "CLK".into(), data: "D".into(), output: "Q".into(), inverted: Some("Q_N".into()) }),
         ["D", "GATE", "Q"] => Ok(Kind::Latch { enable: "GATE".into(), data: "D".into(), output: "Q".into() }),
@@ -92,13 +86,7 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
     let at = |k: f64| start + k * slot;
     let window = |k: f64| (at(k), at(k + 1.0));
     let delay_measures = vec![
-        "cell_rise",
-        "rise_transition",
-        "cell_fall",
-        "fall_transition",
-        "rise_supply_charge",
-        "rise_bias_charge",
-        "fall_supply_charge",
+        "cell_rise", "rise_transition", "cell_fall", "fall_transition", "rise_supply_charge", "rise_bias_charge", "fall_supply_charge",
         "fall_bias_charge",
     ];
     match kind {
@@ -114,10 +102,7 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
                 waves: vec![
                     Wave::new(clear, false).to(release(start), true, Ramp::Side),
                     Wave::new(data, true).to(at(1.5), false, Ramp::Side),
-                    Wave::new(clock, false)
-                        .to(at(0.0), true, Ramp::Measured)
-                        .to(at(1.0), false, Ramp::Side)
-                        .to(at(2.0), true, Ramp::Measured),
+                    Wave::new(clock, false).to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Side).to(at(2.0), true, Ramp::Measured),
                 ],
                 slots: 3.0,
                 measures: delay_measures,
@@ -208,10 +193,7 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
             vec![transparent, opening]
         }
         Kind::ClockGate { clock, enable, output, .. } => vec![ArcPlan {
-            waves: vec![
-                Wave::new(enable, true),
-                Wave::new(clock, false).to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Measured),
-            ],
+            waves: vec![Wave::new(enable, true), Wave::new(clock, false).to(at(0.0), true, Ramp::Measured).to(at(1.0), false, Ramp::Measured)],
             slots: 2.0,
             measures: delay_measures,
             windows: vec![window(0.0), window(1.0)],
@@ -277,7 +259,10 @@ pub fn capacitance_states(kind: &Kind) -> Vec<(String, Vec<(String, bool)>)> {
         Kind::ClockGate { clock, enable, test, .. } => {
             let mut inputs = vec![clock.clone(), enable.clone()];
             inputs.extend(test.clone());
-            inputs.iter().map(|pin| (pin.clone(), inputs.iter().filter(|other| *other != pin).map(|other| (other.clone(), false)).collect())).collect()
+            inputs
+                .iter()
+                .map(|pin| (pin.clone(), inputs.iter().filter(|other| *other != pin).map(|other| (other.clone(), false)).collect()))
+                .collect()
         }
     }
 }
@@ -347,16 +332,18 @@ mod tests {
     use super::*;
 
     fn cell(ports: &[&str]) -> KitCell {
-        KitCell { name: "sky130_fd_sc_hd__nokit_1".into(), ports: ports.iter().map(|p| p.to_string()).collect(), area_um2: 1.0, netlist: String::new() }
+        KitCell {
+            name: "sky130_fd_sc_hd__nokit_1".into(),
+            ports: ports.iter().map(|p| p.to_string()).collect(),
+            area_um2: 1.0,
+            netlist: String::new(),
+        }
     }
 
     #[test]
     fn kinds_from_ports() {
         assert!(matches!(kind_of(&cell(&["A", "VGND", "VNB", "VPB", "VPWR", "X"])).unwrap(), Kind::Buffer { .. }));
-        assert!(matches!(
-            kind_of(&cell(&["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"])).unwrap(),
-            Kind::FlopClear { .. }
-        ));
+        assert!(matches!(kind_of(&cell(&["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"])).unwrap(), Kind::FlopClear { .. }));
         assert!(kind_of(&cell(&["A", "B", "VGND", "VNB", "VPB", "VPWR", "Y"])).is_err());
     }
 
@@ -423,16 +410,17 @@ mod tests {
     // the node that drives an output pin's inverter
     fn stage_input(found: &[[String; 4]], pin: &str) -> String {
         let stage: Vec<&[String; 4]> = found.iter().filter(|device| device[0] == pin || device[2] == pin).collect();
-        if stage.len() == 2 && stage[0][1] == stage[1][1] { stage[0][1].clone() } else { String::new() }
+        if stage.len() == 2 && stage[0][1] == stage[1][1] {
+            stage[0][1].clone()
+        } else {
+            String::new()
+        }
     }
 
     // nodes that the devices gated by a node drive, supplies aside
     fn driven_by(found: &[[String; 4]], gate: &str) -> Vec<String> {
-        let mut nodes: Vec<String> = gated_by(found, gate)
-            .iter()
-            .flat_map(|device| [device[0].clone(), device[2].clone()])
-            .filter(|node| !node.starts_with('V'))
-            .collect();
+        let mut nodes: Vec<String> =
+            gated_by(found, gate).iter().flat_map(|device| [device[0].clone(), device[2].clone()]).filter(|node| !node.starts_with('V')).collect();
         nodes.sort();
         nodes.dedup();
         nodes
@@ -523,7 +511,10 @@ mod tests {
         assert_eq!(names, ["D_to_Q", "GATE_to_Q"]);
 
         let transparent = &plans[0];
-        assert_eq!((transparent.timing_type, transparent.timing_sense, transparent.template), ("combinational", "positive_unate", "combinational.sp"));
+        assert_eq!(
+            (transparent.timing_type, transparent.timing_sense, transparent.template),
+            ("combinational", "positive_unate", "combinational.sp")
+        );
         let gate = transparent.waves.iter().find(|wave| wave.node == "GATE").unwrap();
         assert!(gate.high && gate.edges.is_empty());
 
@@ -567,10 +558,7 @@ mod tests {
             assert!(flop(&kind).is_none());
         }
         let gating = clock_gate(&crate::characterise::testing::scan_gate()).unwrap();
-        assert_eq!(
-            ["CLK", "GATE", "SCE", "GCLK", "D"].map(|pin| gating.role(pin)),
-            [Some("clock"), Some("enable"), Some("test"), Some("out"), None]
-        );
+        assert_eq!(["CLK", "GATE", "SCE", "GCLK", "D"].map(|pin| gating.role(pin)), [Some("clock"), Some("enable"), Some("test"), Some("out"), None]);
         assert!(clock_gate(&crate::characterise::testing::flop()).is_none());
     }
 

@@ -3,9 +3,9 @@ use super::constraints::PointCheck;
 use super::job::Job;
 use crate::config::Config;
 use crate::kit;
+use crate::model::Constraint;
 use crate::report;
 use crate::run::{self, RunFolder};
-use crate::model::Constraint;
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::path::Path;
@@ -62,7 +62,8 @@ pub fn check(config: &Config, run_name: &str, out: &Path, folder: &RunFolder) ->
 // the constraints that the characterise step wrote for the cell at tt
 fn written_constraints(config: &Config, cell: &str) -> Result<Vec<(String, Constraint)>> {
     let path = config.build_dir().join("char").join(CORNER).join(format!("{cell}.json"));
-    let text = std::fs::read_to_string(&path).with_context(|| format!("{}: missing, run igrc characterise of {cell} at {CORNER} first", path.display()))?;
+    let text =
+        std::fs::read_to_string(&path).with_context(|| format!("{}: missing, run igrc characterise of {cell} at {CORNER} first", path.display()))?;
     let found: Characterised = serde_json::from_str(&text).with_context(|| format!("{}: not a characterised cell", path.display()))?;
     if found.result.name != cell || found.result.corner.name != CORNER {
         bail!("{}: holds {} at {}", path.display(), found.result.name, found.result.corner.name);

@@ -31,11 +31,7 @@ fn pairs(config: &Config, args: &Args) -> Result<Vec<(String, String)>> {
     let mut given = Vec::new();
     if args.pairs.is_empty() {
         let cells = if args.cells.is_empty() { config.cells.clone() } else { args.cells.clone() };
-        let corners = if args.corners.is_empty() {
-            config.corners.iter().map(|corner| corner.name.clone()).collect()
-        } else {
-            args.corners.clone()
-        };
+        let corners = if args.corners.is_empty() { config.corners.iter().map(|corner| corner.name.clone()).collect() } else { args.corners.clone() };
         for cell in &cells {
             if !config.cells.contains(cell) {
                 bail!("unknown cell {cell}");
@@ -93,8 +89,8 @@ pub fn characterise(config: &Config, args: &Args, command_line: &str, folder: &R
                 pairs
                     .par_iter()
                     .map(|(cell, corner)| {
-                        let outcome = characterise_cell(config, cell, corner, &decks, &args.run, command_line)
-                            .with_context(|| format!("{cell} at {corner}"));
+                        let outcome =
+                            characterise_cell(config, cell, corner, &decks, &args.run, command_line).with_context(|| format!("{cell} at {corner}"));
                         run::finish(&run::pair_folder(&decks, corner, cell), outcome.is_ok());
                         outcome
                     })
@@ -185,15 +181,7 @@ mod tests {
     const CLKBUF: &str = "sky130_fd_sc_hd__clkbuf_8";
 
     fn args(cell: &str, corner: &str) -> Args {
-        Args {
-            cells: vec![cell.into()],
-            corners: vec![corner.into()],
-            pairs: vec![],
-            out: None,
-            merge: false,
-            run: "test".into(),
-            jobs: Some(1),
-        }
+        Args { cells: vec![cell.into()], corners: vec![corner.into()], pairs: vec![], out: None, merge: false, run: "test".into(), jobs: Some(1) }
     }
 
     fn paired(pairs: &[&str]) -> Args {
@@ -244,7 +232,8 @@ mod tests {
     fn a_pair_given_twice_runs_once() {
         let config = Config::default();
         let flop = "sky130_fd_sc_hd__dfrtp_4";
-        let found = pairs(&config, &paired(&[&format!("{CLKBUF}@tt"), &format!("{flop}@tt"), &format!("{CLKBUF}@tt"), &format!("{CLKBUF}@ff")])).unwrap();
+        let found =
+            pairs(&config, &paired(&[&format!("{CLKBUF}@tt"), &format!("{flop}@tt"), &format!("{CLKBUF}@tt"), &format!("{CLKBUF}@ff")])).unwrap();
         let expected = [(CLKBUF, "tt"), (flop, "tt"), (CLKBUF, "ff")].map(|(cell, corner)| (cell.to_string(), corner.to_string()));
         assert_eq!(found, expected);
 

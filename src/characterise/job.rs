@@ -49,8 +49,7 @@ impl<'a> Job<'a> {
         let header = kit::load_header(&build, &corner.name)?;
         let kit_cell = kit::load_cell(&build, cell)?;
         let models_file = build.join("kit").join(&corner.name).join("models.spice");
-        let models = std::fs::read_to_string(&models_file)
-            .with_context(|| format!("{}: missing, run igrc kit first", models_file.display()))?;
+        let models = std::fs::read_to_string(&models_file).with_context(|| format!("{}: missing, run igrc kit first", models_file.display()))?;
         let kind = cells::kind_of(&kit_cell)?;
         Ok(Job {
             config,
@@ -92,8 +91,7 @@ impl<'a> Job<'a> {
     // inputs without a wave are tied low
     pub(crate) fn sources(&self, waves: &[Wave]) -> String {
         let side = self.config.grid.side_slew_ns * 1e-9;
-        let mut lines: Vec<String> =
-            waves.iter().map(|wave| wave.source(side * self.ramp_factor(true), side * self.ramp_factor(false))).collect();
+        let mut lines: Vec<String> = waves.iter().map(|wave| wave.source(side * self.ramp_factor(true), side * self.ramp_factor(false))).collect();
         for port in cells::signal_ports(&self.cell) {
             let driven = waves.iter().any(|wave| wave.node == port);
             let output = self.outputs().contains(&port);
@@ -173,8 +171,8 @@ mod tests {
     fn deck_with(header: &Header) -> String {
         let mut params = threshold_params(header, 1.8);
         for key in [
-            "models", "netlist", "temp", "vdd", "ramp_rise", "ramp_fall", "sources", "instance", "output", "related", "slews", "loads",
-            "reltol", "tstep", "tstop", "window1_from", "window1_to", "window2_from", "window2_to",
+            "models", "netlist", "temp", "vdd", "ramp_rise", "ramp_fall", "sources", "instance", "output", "related", "slews", "loads", "reltol",
+            "tstep", "tstop", "window1_from", "window1_to", "window2_from", "window2_to",
         ] {
             params.insert(key.into(), "x".into());
         }

@@ -35,10 +35,9 @@ impl State {
 // reachable states, none with a cleared one
 pub fn states(kind: &Kind) -> Vec<State> {
     match kind {
-        Kind::Buffer { input, output } => [true, false]
-            .iter()
-            .map(|&high| State { levels: vec![(input.clone(), high)], output: (output.clone(), high) })
-            .collect(),
+        Kind::Buffer { input, output } => {
+            [true, false].iter().map(|&high| State { levels: vec![(input.clone(), high)], output: (output.clone(), high) }).collect()
+        }
         Kind::FlopClear { clock, data, clear, output } => {
             let mut found = Vec::new();
             for released in [true, false] {
@@ -331,15 +330,10 @@ mod tests {
     #[test]
     fn state_power_counts_every_source_at_its_level() {
         let state = State { levels: vec![("A".into(), true), ("B".into(), false)], output: ("X".into(), true) };
-        let point: Point = [
-            ("vpwr_current", -10e-12),
-            ("vpb_current", -1e-12),
-            ("vA_current", -2e-12),
-            ("vB_current", 5e-12),
-        ]
-        .into_iter()
-        .map(|(name, value)| (name.to_string(), value))
-        .collect();
+        let point: Point = [("vpwr_current", -10e-12), ("vpb_current", -1e-12), ("vA_current", -2e-12), ("vB_current", 5e-12)]
+            .into_iter()
+            .map(|(name, value)| (name.to_string(), value))
+            .collect();
         let power = state_power(&state, &point, 2.0).unwrap();
         assert!((power - 26e-12).abs() < 1e-24, "{power:e}");
         let mut missing = point.clone();
@@ -510,10 +504,7 @@ mod tests {
         let text = needs_each("leakage.sp", &params, &keys);
         assert!(text.contains("foreach source vpwr vpb vRESET_B vCLK vD\n"), "{text}");
         assert!(text.contains("reltol=1e-4 abstol=1e-16 chgtol=1e-18"), "{text}");
-        assert_eq!(
-            measure_names(&found),
-            ["vpwr_current", "vpb_current", "vRESET_B_current", "vCLK_current", "vD_current", "output_level"]
-        );
+        assert_eq!(measure_names(&found), ["vpwr_current", "vpb_current", "vRESET_B_current", "vCLK_current", "vD_current", "output_level"]);
 
         let held = bare_job(&config, buffer()).leakage_held_params(&states(&buffer())).unwrap();
         assert_eq!((held["states"].as_str(), held["input_sources"].as_str()), ("A1_X1 A0_X0", "vA"));

@@ -12,7 +12,11 @@ pub struct Wave {
 }
 
 pub fn rail(high: bool) -> &'static str {
-    if high { "{vdd}" } else { "0" }
+    if high {
+        "{vdd}"
+    } else {
+        "0"
+    }
 }
 
 // times and levels are written as given, so a caller quotes its own expressions

@@ -48,9 +48,7 @@ impl<'a> Job<'a> {
 }
 
 fn table(points: &[Point], measure: &str, slews: &[f64], loads: &[f64], scale: f64) -> Table {
-    let values = (0..slews.len())
-        .map(|i| (0..loads.len()).map(|j| points[i * loads.len() + j][measure] * scale).collect())
-        .collect();
+    let values = (0..slews.len()).map(|i| (0..loads.len()).map(|j| points[i * loads.len() + j][measure] * scale).collect()).collect();
     Table { index_1: slews.to_vec(), index_2: loads.to_vec(), values }
 }
 
@@ -130,7 +128,9 @@ mod tests {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit/tt_025C_1v80_header.lib");
         let header = parse_header(&std::fs::read_to_string(&path).unwrap(), &path.display().to_string()).unwrap();
         let mut params = threshold_params(&header, 1.8);
-        for key in ["models", "netlist", "temp", "vdd", "ramp_rise", "ramp_fall", "sources", "instance", "output", "related", "slews", "loads", "tstop"] {
+        for key in
+            ["models", "netlist", "temp", "vdd", "ramp_rise", "ramp_fall", "sources", "instance", "output", "related", "slews", "loads", "tstop"]
+        {
             params.insert(key.into(), "x".into());
         }
         for index in 1..=4 {

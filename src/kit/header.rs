@@ -107,12 +107,7 @@ impl Source<'_> {
 
 // the header is cut at the first cell, so only the library group (depth 1)
 // may run to the end of the text
-fn statements<'a>(
-    source: &Source,
-    mut input: &'a str,
-    depth: usize,
-    opened: usize,
-) -> Result<(&'a str, Vec<Statement>)> {
+fn statements<'a>(source: &Source, mut input: &'a str, depth: usize, opened: usize) -> Result<(&'a str, Vec<Statement>)> {
     let mut list = Vec::new();
     loop {
         input = blank(input).map(|(rest, _)| rest).unwrap_or(input);
@@ -458,8 +453,7 @@ mod tests {
         let error = parse_header(&over, "over.lib").unwrap_err().to_string();
         assert!(error.starts_with("over.lib:148:"), "{error}");
 
-        let crossed =
-            text.replace("slew_lower_threshold_pct_rise : 20.000000000;", "slew_lower_threshold_pct_rise : 90.0;");
+        let crossed = text.replace("slew_lower_threshold_pct_rise : 20.000000000;", "slew_lower_threshold_pct_rise : 90.0;");
         let error = parse_header(&crossed, "crossed.lib").unwrap_err().to_string();
         assert!(error.starts_with("crossed.lib:158:"), "{error}");
     }

@@ -73,8 +73,7 @@ pub fn run(config: &Config) -> Result<()> {
         let area_um2 = cell_area(&lef, name, &lef_path.display().to_string())?;
         let layout = cell_layout(&lef, name, &lef_path.display().to_string())?;
         let netlist = kit.join("cells").join(format!("{name}.sp"));
-        let cell =
-            KitCell { name: name.clone(), ports: subckt.ports, area_um2, netlist: netlist.display().to_string() };
+        let cell = KitCell { name: name.clone(), ports: subckt.ports, area_um2, netlist: netlist.display().to_string() };
         cells.push((cell, subckt.text, layout));
     }
 
@@ -89,10 +88,7 @@ pub fn run(config: &Config) -> Result<()> {
     let mut sources: Vec<PathBuf> = sources.iter().map(|path| record::normal(path)).collect();
     sources.sort();
     sources.dedup();
-    let sources = sources
-        .iter()
-        .map(|path| Ok(Hashed { path: path.display().to_string(), sha256: hash_file(path)? }))
-        .collect::<Result<Vec<_>>>()?;
+    let sources = sources.iter().map(|path| Ok(Hashed { path: path.display().to_string(), sha256: hash_file(path)? })).collect::<Result<Vec<_>>>()?;
 
     // the record goes first and comes back last, so an interrupted step leaves none
     remove_record(&kit)?;
@@ -154,8 +150,7 @@ mod tests {
         assert_eq!(cell.ports, ["A", "VGND", "VNB", "VPB", "VPWR", "X"]);
         assert!((cell.area_um2 - 13.7632).abs() < 1e-9);
         let netlist = std::fs::read_to_string(&cell.netlist).unwrap();
-        let fixture =
-            std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit/cells.spice"));
+        let fixture = std::fs::read_to_string(Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit/cells.spice"));
         assert!(fixture.unwrap().contains(&netlist));
 
         let flop = load_cell(&build, "sky130_fd_sc_hd__dfrtp_4").unwrap();

@@ -141,9 +141,7 @@ pub fn write_record(kit: &Path, record: &Record) -> Result<()> {
 pub fn remove_record(kit: &Path) -> Result<()> {
     let path = record_path(kit);
     match std::fs::remove_file(&path) {
-        Err(error) if error.kind() != std::io::ErrorKind::NotFound => {
-            Err(error).with_context(|| format!("{}: cannot remove", path.display()))
-        }
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => Err(error).with_context(|| format!("{}: cannot remove", path.display())),
         _ => Ok(()),
     }
 }
@@ -216,8 +214,7 @@ pub fn verify(config: &Config) -> Result<()> {
         }
         Err(error) => return Err(error).with_context(|| format!("{}: cannot read; run igrc kit again", path.display())),
     };
-    let record: Record = serde_json::from_str(&text)
-        .with_context(|| format!("{}: not a valid kit record; run igrc kit again", path.display()))?;
+    let record: Record = serde_json::from_str(&text).with_context(|| format!("{}: not a valid kit record; run igrc kit again", path.display()))?;
 
     let mut problems = Vec::new();
     compare_made_for(&kit, &record.made_for, &made_for(config)?, &mut problems);

@@ -16,11 +16,7 @@ pub fn check(table: &Table) -> Result<()> {
     );
     for (row, values) in table.values.iter().enumerate() {
         if one_variable {
-            ensure!(
-                values.len() == 1,
-                "row {row} of the table has {} values, but a table without index_2 holds one per row",
-                values.len()
-            );
+            ensure!(values.len() == 1, "row {row} of the table has {} values, but a table without index_2 holds one per row", values.len());
         } else {
             ensure!(
                 values.len() == table.index_2.len(),
@@ -37,21 +33,12 @@ pub fn check(table: &Table) -> Result<()> {
 }
 
 fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
-    ensure!(
-        axis.len() >= 2,
-        "{name} has {} points, at least 2 are needed",
-        axis.len()
-    );
+    ensure!(axis.len() >= 2, "{name} has {} points, at least 2 are needed", axis.len());
     if let Some(position) = axis.iter().position(|value| !value.is_finite()) {
         bail!("{name}[{position}] is {}", axis[position]);
     }
     if let Some(position) = axis.windows(2).position(|pair| pair[1] <= pair[0]) {
-        bail!(
-            "{name} does not increase at point {}: {} after {}",
-            position + 1,
-            axis[position + 1],
-            axis[position]
-        );
+        bail!("{name} does not increase at point {}: {} after {}", position + 1, axis[position + 1], axis[position]);
     }
     Ok(())
 }
@@ -63,10 +50,7 @@ fn check_axis(name: &str, axis: &[f64]) -> Result<()> {
 pub fn interpolate(table: &Table, x: f64, y: f64) -> Result<f64> {
     check(table)?;
     let one_variable = table.index_2.is_empty();
-    ensure!(
-        x.is_finite() && (one_variable || y.is_finite()),
-        "cannot interpolate at ({x}, {y})"
-    );
+    ensure!(x.is_finite() && (one_variable || y.is_finite()), "cannot interpolate at ({x}, {y})");
 
     let row = interval(&table.index_1, x);
     let dx = (x - table.index_1[row]) / (table.index_1[row + 1] - table.index_1[row]);
@@ -78,10 +62,7 @@ pub fn interpolate(table: &Table, x: f64, y: f64) -> Result<f64> {
 
     let column = interval(&table.index_2, y);
     let dy = (y - table.index_2[column]) / (table.index_2[column + 1] - table.index_2[column]);
-    Ok((1.0 - dx) * (1.0 - dy) * low[column]
-        + (1.0 - dx) * dy * low[column + 1]
-        + dx * (1.0 - dy) * high[column]
-        + dx * dy * high[column + 1])
+    Ok((1.0 - dx) * (1.0 - dy) * low[column] + (1.0 - dx) * dy * low[column + 1] + dx * (1.0 - dy) * high[column] + dx * dy * high[column + 1])
 }
 
 fn interval(axis: &[f64], value: f64) -> usize {
@@ -94,37 +75,19 @@ mod tests {
     use super::*;
 
     fn corners() -> Table {
-        Table {
-            index_1: vec![1.0e-10, 3.0e-10],
-            index_2: vec![1.0e-15, 5.0e-15],
-            values: vec![vec![10.0e-12, 30.0e-12], vec![20.0e-12, 70.0e-12]],
-        }
+        Table { index_1: vec![1.0e-10, 3.0e-10], index_2: vec![1.0e-15, 5.0e-15], values: vec![vec![10.0e-12, 30.0e-12], vec![20.0e-12, 70.0e-12]] }
     }
 
     fn grid() -> Table {
         let index_1 = vec![1.0e-11, 5.0e-11, 2.0e-10, 6.0e-10];
         let index_2 = vec![1.0e-15, 4.0e-15, 1.6e-14];
-        let values = index_1
-            .iter()
-            .map(|slew| {
-                index_2
-                    .iter()
-                    .map(|load| 2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load)
-                    .collect()
-            })
-            .collect();
-        Table {
-            index_1,
-            index_2,
-            values,
-        }
+        let values =
+            index_1.iter().map(|slew| index_2.iter().map(|load| 2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load).collect()).collect();
+        Table { index_1, index_2, values }
     }
 
     fn close(actual: f64, expected: f64) {
-        assert!(
-            (actual - expected).abs() <= 1e-9 * expected.abs().max(1e-15),
-            "got {actual:e}, expected {expected:e}"
-        );
+        assert!((actual - expected).abs() <= 1e-9 * expected.abs().max(1e-15), "got {actual:e}, expected {expected:e}");
     }
 
     #[test]
@@ -132,10 +95,7 @@ mod tests {
         let table = grid();
         for (i, slew) in table.index_1.iter().enumerate() {
             for (j, load) in table.index_2.iter().enumerate() {
-                close(
-                    interpolate(&table, *slew, *load).unwrap(),
-                    table.values[i][j],
-                );
+                close(interpolate(&table, *slew, *load).unwrap(), table.values[i][j]);
             }
         }
     }
@@ -161,10 +121,7 @@ mod tests {
         // result is exact for a function bilinear in slew and load
         let table = grid();
         let (slew, load) = (5.0e-10, 1.0e-14);
-        close(
-            interpolate(&table, slew, load).unwrap(),
-            2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load,
-        );
+        close(interpolate(&table, slew, load).unwrap(), 2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load);
 
         // hand value on a grid whose cells are not bilinear: row 2 at y is
         // 100 + 0.5 * (160 - 100) = 130, row 3 at y is 200 + 0.5 * (400 - 200) = 300,
@@ -172,12 +129,7 @@ mod tests {
         let table = Table {
             index_1: vec![1.0, 2.0, 3.0, 7.0],
             index_2: vec![1.0, 2.0, 4.0],
-            values: vec![
-                vec![1.0, 2.0, 3.0],
-                vec![5.0, 6.0, 9.0],
-                vec![40.0, 100.0, 160.0],
-                vec![50.0, 200.0, 400.0],
-            ],
+            values: vec![vec![1.0, 2.0, 3.0], vec![5.0, 6.0, 9.0], vec![40.0, 100.0, 160.0], vec![50.0, 200.0, 400.0]],
         };
         close(interpolate(&table, 6.0, 3.0).unwrap(), 257.5);
     }
@@ -188,10 +140,7 @@ mod tests {
         // interval in x and a whole one in y
         // row 0 at y = 9e-15: 10 + 2 * 20 = 50 ps, row 1: 20 + 2 * 50 = 120 ps
         // at x = 4e-10: 50 + 1.5 * 70 = 155 ps
-        close(
-            interpolate(&corners(), 4.0e-10, 9.0e-15).unwrap(),
-            155.0e-12,
-        );
+        close(interpolate(&corners(), 4.0e-10, 9.0e-15).unwrap(), 155.0e-12);
 
         // below both axes the first interval is extended
         // row 0 at y = 0: 10 - 0.25 * 20 = 5 ps, row 1: 20 - 0.25 * 50 = 7.5 ps
@@ -204,10 +153,7 @@ mod tests {
 
         let table = grid();
         let (slew, load) = (1.0e-9, 3.0e-14);
-        close(
-            interpolate(&table, slew, load).unwrap(),
-            2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load,
-        );
+        close(interpolate(&table, slew, load).unwrap(), 2.0e-11 + 0.3 * slew + 4.0e3 * load + 1.0e13 * slew * load);
     }
 
     // a setup_falling table of the latch on the constraint grid, GATE's slew by D's, every value different
@@ -277,11 +223,7 @@ mod tests {
     }
 
     fn pulse() -> Table {
-        Table {
-            index_1: vec![1.0e-11, 5.0e-11, 2.0e-10],
-            index_2: Vec::new(),
-            values: vec![vec![2.0e-10], vec![2.4e-10], vec![3.9e-10]],
-        }
+        Table { index_1: vec![1.0e-11, 5.0e-11, 2.0e-10], index_2: Vec::new(), values: vec![vec![2.0e-10], vec![2.4e-10], vec![3.9e-10]] }
     }
 
     #[test]

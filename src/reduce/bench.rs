@@ -107,11 +107,7 @@ pub fn dense(network: &RcNetwork) -> Result<Moments, ReduceError> {
     let failed = || ReduceError::Factor { net: network.name.clone(), detail: "dense LU is singular".into() };
     let m0 = lu.solve(&drive).ok_or_else(failed)?;
     if let Some(unknown) = m0.iter().position(|value: &f64| !((value - 1.0).abs() <= mna::UNITY)) {
-        return Err(ReduceError::Accuracy {
-            net: network.name.clone(),
-            node: network.nodes[unknown + 1].clone(),
-            m0: m0[unknown],
-        });
+        return Err(ReduceError::Accuracy { net: network.name.clone(), node: network.nodes[unknown + 1].clone(), m0: m0[unknown] });
     }
 
     let mut transfer = vec![[1.0, 0.0, 0.0, 0.0]; network.nodes.len()];
@@ -154,11 +150,7 @@ pub fn tree_net(count: usize, seed: u64) -> RcNetwork {
     let mut capacitors = Vec::with_capacity(count);
     let mut has_child = vec![false; count];
     for node in 1..count {
-        let parent = if random.uniform(0.0, 1.0) < 0.8 {
-            node - 1
-        } else {
-            (random.next() % node as u64) as usize
-        };
+        let parent = if random.uniform(0.0, 1.0) < 0.8 { node - 1 } else { (random.next() % node as u64) as usize };
         has_child[parent] = true;
         resistors.push((parent, node, random.uniform(1.0, 50.0)));
         capacitors.push((node, random.uniform(0.05e-15, 2e-15)));

@@ -43,10 +43,9 @@ impl fmt::Display for ReduceError {
                 write!(f, "net {net}: node {node} has no resistive path to the driving point, so G is singular")
             }
             ReduceError::Factor { net, detail } => write!(f, "net {net}: {detail}"),
-            ReduceError::Accuracy { net, node, m0 } => write!(
-                f,
-                "net {net}: the solve gives m0 = {m0} at node {node} where 1 is exact, so G is too ill-conditioned to reduce"
-            ),
+            ReduceError::Accuracy { net, node, m0 } => {
+                write!(f, "net {net}: the solve gives m0 = {m0} at node {node} where 1 is exact, so G is too ill-conditioned to reduce")
+            }
             ReduceError::Overflow { net, node } => {
                 write!(f, "net {net}: the moments at node {node} are not finite, so R and C are out of range")
             }
@@ -91,11 +90,7 @@ pub struct Reduction {
 // a connected net with one resistor fewer than nodes is a tree and takes the traversal,
 // any other net the solves
 pub fn reduce(network: &RcNetwork) -> Result<Reduction, ReduceError> {
-    let moments = if network.resistors.len() + 1 == network.nodes.len() {
-        tree::moments(network)?
-    } else {
-        mna::moments(network)?
-    };
+    let moments = if network.resistors.len() + 1 == network.nodes.len() { tree::moments(network)? } else { mna::moments(network)? };
     Reduction::new(network, moments)
 }
 

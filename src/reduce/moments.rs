@@ -31,7 +31,11 @@ pub fn largest_difference(first: &Moments, second: &Moments) -> f64 {
     }
     let relative = |a: f64, b: f64, scale: f64| {
         let difference = if a == b { 0.0 } else { (a - b).abs() / scale };
-        if difference.is_nan() { f64::INFINITY } else { difference }
+        if difference.is_nan() {
+            f64::INFINITY
+        } else {
+            difference
+        }
     };
 
     let mut largest: f64 = 0.0;

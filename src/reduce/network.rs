@@ -33,27 +33,16 @@ impl RcNetwork {
                 });
             }
             if from == to {
-                return Err(ReduceError::Input {
-                    net: net(),
-                    detail: format!("resistor {index} joins node {} to itself", self.nodes[from]),
-                });
+                return Err(ReduceError::Input { net: net(), detail: format!("resistor {index} joins node {} to itself", self.nodes[from]) });
             }
             if !(ohm.is_finite() && ohm > 0.0 && (1.0 / ohm).is_finite()) {
-                return Err(ReduceError::Resistor {
-                    net: net(),
-                    from: self.nodes[from].clone(),
-                    to: self.nodes[to].clone(),
-                    ohm,
-                });
+                return Err(ReduceError::Resistor { net: net(), from: self.nodes[from].clone(), to: self.nodes[to].clone(), ohm });
             }
         }
 
         for &(node, farad) in &self.capacitors {
             if node >= count {
-                return Err(ReduceError::Input {
-                    net: net(),
-                    detail: format!("capacitor at node {node}, past the {count} nodes"),
-                });
+                return Err(ReduceError::Input { net: net(), detail: format!("capacitor at node {node}, past the {count} nodes") });
             }
             if !(farad.is_finite() && farad > 0.0) {
                 return Err(ReduceError::Capacitor { net: net(), node: self.nodes[node].clone(), farad });
@@ -65,16 +54,10 @@ impl RcNetwork {
         }
         for &sink in &self.sinks {
             if sink >= count {
-                return Err(ReduceError::Input {
-                    net: net(),
-                    detail: format!("sink {sink} is past the {count} nodes"),
-                });
+                return Err(ReduceError::Input { net: net(), detail: format!("sink {sink} is past the {count} nodes") });
             }
             if sink == 0 {
-                return Err(ReduceError::Input {
-                    net: net(),
-                    detail: format!("sink {} is the driving point", self.nodes[0]),
-                });
+                return Err(ReduceError::Input { net: net(), detail: format!("sink {} is the driving point", self.nodes[0]) });
             }
         }
 

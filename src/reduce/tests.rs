@@ -144,18 +144,9 @@ fn mesh_reduces_by_solves_and_traversal_refuses_it() {
     assert!(matches!(tree::moments(&parallel), Err(ReduceError::Mesh { net, .. }) if net == "parallel"));
 
     // a square of four resistors
-    let square = net(
-        "square",
-        4,
-        &[(0, 1, 10.0), (1, 3, 40.0), (0, 2, 25.0), (2, 3, 15.0)],
-        &[(1, 5.0 * FF), (2, 8.0 * FF), (3, 3.0 * FF)],
-        &[3],
-    );
+    let square = net("square", 4, &[(0, 1, 10.0), (1, 3, 40.0), (0, 2, 25.0), (2, 3, 15.0)], &[(1, 5.0 * FF), (2, 8.0 * FF), (3, 3.0 * FF)], &[3]);
     let error = tree::moments(&square).unwrap_err();
-    assert_eq!(
-        error,
-        ReduceError::Mesh { net: "square".into(), from: "square:2".into(), to: "square:3".into() }
-    );
+    assert_eq!(error, ReduceError::Mesh { net: "square".into(), from: "square:2".into(), to: "square:3".into() });
     assert!(error.to_string().contains("square:2 to square:3"));
 
     let reduced = reduce(&square).unwrap();

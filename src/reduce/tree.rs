@@ -23,11 +23,7 @@ pub fn moments(network: &RcNetwork) -> Result<Moments, ReduceError> {
             }
             if visited[next] {
                 let (from, to, _) = network.resistors[resistor];
-                return Err(ReduceError::Mesh {
-                    net: network.name.clone(),
-                    from: network.nodes[from].clone(),
-                    to: network.nodes[to].clone(),
-                });
+                return Err(ReduceError::Mesh { net: network.name.clone(), from: network.nodes[from].clone(), to: network.nodes[to].clone() });
             }
             visited[next] = true;
             parent[next] = node;

@@ -113,11 +113,20 @@ impl DetailedNet {
         for &(a, b, value) in &self.resistors {
             ensure!(a < count && b < count, "net {net}: resistor between nodes {a} and {b}, but the net has {count} nodes");
             ensure!(a != b, "net {net}: resistor from node {} to itself", self.node_name(a));
-            ensure!(value.is_finite() && value > 0.0, "net {net}: resistor {} to {} of {value:e} ohm must be finite and positive", self.node_name(a), self.node_name(b));
+            ensure!(
+                value.is_finite() && value > 0.0,
+                "net {net}: resistor {} to {} of {value:e} ohm must be finite and positive",
+                self.node_name(a),
+                self.node_name(b)
+            );
         }
         for &(node, value) in &self.capacitors {
             ensure!(node < count, "net {net}: capacitor at node {node}, but the net has {count} nodes");
-            ensure!(value.is_finite() && value >= 0.0, "net {net}: capacitor at {} of {value:e} F must be finite and not negative", self.node_name(node));
+            ensure!(
+                value.is_finite() && value >= 0.0,
+                "net {net}: capacitor at {} of {value:e} F must be finite and not negative",
+                self.node_name(node)
+            );
         }
         ensure!(!self.resistors.is_empty(), "net {net}: no resistor joins the driver to the receiver");
         Ok(())

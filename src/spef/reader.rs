@@ -176,7 +176,9 @@ impl<'a> Parser<'a> {
         let token = self.next(what)?;
         match number_text(&token.text) {
             Some(value) if !token.quoted => Ok(value),
-            _ if is_triplet(&token) => Err(self.error(token.line, format!("expected {what}, found the triplet '{}', and igrc reads single values", token.text))),
+            _ if is_triplet(&token) => {
+                Err(self.error(token.line, format!("expected {what}, found the triplet '{}', and igrc reads single values", token.text)))
+            }
             _ => Err(self.error(token.line, format!("expected {what}, found '{}'", token.text))),
         }
     }
@@ -206,7 +208,15 @@ const INDUCTANCE_UNITS: [(&str, f64); 3] = [("HENRY", 1.0), ("MH", 1e-3), ("UH",
 // a unit line must be whole: a positive scale and a known unit, both on the keyword's line.
 fn unit(parser: &mut Parser, keyword: &Token, known: &[(&str, f64)]) -> Result<f64> {
     let names: Vec<&str> = known.iter().map(|(name, _)| *name).collect();
-    let garbled = |found: &str| anyhow!("{}:{}: garbled unit line: {} needs a positive scale and one of {}, found {found}", parser.file, keyword.line, keyword.text, names.join(", "));
+    let garbled = |found: &str| {
+        anyhow!(
+            "{}:{}: garbled unit line: {} needs a positive scale and one of {}, found {found}",
+            parser.file,
+            keyword.line,
+            keyword.text,
+            names.join(", ")
+        )
+    };
     let scale = match parser.peek() {
         Some(token) if token.line == keyword.line && is_number(token) => number_text(&token.text).unwrap_or_default(),
         Some(token) if token.line == keyword.line => return Err(garbled(&format!("'{}'", token.text))),
@@ -242,7 +252,10 @@ pub fn parse(text: &str, file: &str) -> Result<SpefFile> {
         return Err(parser.error(first.line, format!("a SPEF file starts with *SPEF, found '{}'", first.text)));
     }
     parser.quoted(&first)?;
-    let header = ["*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT", "*R_UNIT", "*L_UNIT"];
+    let header = [
+        "*DESIGN", "*DATE", "*VENDOR", "*PROGRAM", "*VERSION", "*DESIGN_FLOW", "*DIVIDER", "*DELIMITER", "*BUS_DELIMITER", "*T_UNIT", "*C_UNIT",
+        "*R_UNIT", "*L_UNIT",
+    ];
     let mut seen = BTreeSet::new();
     while let Some(token) = parser.peek().cloned() {
         if !header.iter().any(|keyword| token.is(keyword)) {
@@ -311,7 +324,9 @@ pub fn parse(text: &str, file: &str) -> Result<SpefFile> {
                     let name = parser.word("a port name")?;
                     let direction = parser.word(&format!("the direction of port {}", name.text))?;
                     if !["I", "O", "B"].contains(&direction.text.as_str()) {
-                        return Err(parser.error(direction.line, format!("port {}: direction must be I, O or B, found '{}'", name.text, direction.text)));
+                        return Err(
+                            parser.error(direction.line, format!("port {}: direction must be I, O or B, found '{}'", name.text, direction.text))
+                        );
                     }
                     connection_attributes(&mut parser)?;
                     ports.push((name.text, direction.text));
@@ -387,7 +402,12 @@ fn end_of_net(parser: &mut Parser, opened: &Token, name: &str) -> Result<()> {
             Err(parser.error(token.line, format!("net {name} of line {} has no *END before {}", opened.line, token.text)))
         }
         Some(token) => Err(parser.error(token.line, format!("net {name}: expected *END, found '{}'", token.text))),
-        None => bail!("{}:{}: the file ends inside net {name} of line {}, which has no *END (truncated file?)", parser.file, parser.last_line, opened.line),
+        None => bail!(
+            "{}:{}: the file ends inside net {name} of line {}, which has no *END (truncated file?)",
+            parser.file,
+            parser.last_line,
+            opened.line
+        ),
     }
 }
 
@@ -431,8 +451,14 @@ fn detailed_net(parser: &mut Parser, opened: &Token, units: &Units, delimiter: c
             match direction.text.as_str() {
                 "O" if driver.is_none() => driver = Some((pin, cell)),
                 "I" if receiver.is_none() => receiver = Some(pin),
-                "O" | "I" => return Err(parser.error(pin_token.line, format!("net {name}: igrc reads one driver and one receiver, and {} is a second", pin_token.text))),
-                _ => return Err(parser.error(direction.line, format!("net {name}: direction of {} must be I or O, found '{}'", pin_token.text, direction.text))),
+                "O" | "I" => {
+                    return Err(parser
+                        .error(pin_token.line, format!("net {name}: igrc reads one driver and one receiver, and {} is a second", pin_token.text)))
+                }
+                _ => {
+                    return Err(parser
+                        .error(direction.line, format!("net {name}: direction of {} must be I or O, found '{}'", pin_token.text, direction.text)))
+                }
             }
         }
         while parser.peek_is("*N") {
@@ -463,7 +489,8 @@ fn detailed_net(parser: &mut Parser, opened: &Token, units: &Units, delimiter: c
         if let Some(id) = token.text.rsplit_once(delimiter).and_then(|(net, id)| if net == name { integer_text(id) } else { None }) {
             return Ok(Node::Internal(id));
         }
-        Err(parser.error(token.line, format!("net {name}: unknown node {} (neither a *CONN pin nor an internal node {name}{delimiter}N)", token.text)))
+        Err(parser
+            .error(token.line, format!("net {name}: unknown node {} (neither a *CONN pin nor an internal node {name}{delimiter}N)", token.text)))
     };
 
     let mut capacitors = Vec::new();
@@ -475,7 +502,8 @@ fn detailed_net(parser: &mut Parser, opened: &Token, units: &Units, delimiter: c
             let node = resolve(parser, &node_token)?;
             if parser.peek().is_some_and(|next| !is_number(next) && !is_triplet(next) && !next.is_keyword()) {
                 let other = parser.word("a node")?;
-                return Err(parser.error(other.line, format!("net {name}: coupling capacitor from {} to {} is not read by igrc", node_token.text, other.text)));
+                return Err(parser
+                    .error(other.line, format!("net {name}: coupling capacitor from {} to {} is not read by igrc", node_token.text, other.text)));
             }
             let value = parser.number(&format!("a capacitance at {} in net {name}", node_token.text))?;
             capacitors.push((node, value * units.capacitance));
@@ -516,7 +544,10 @@ fn detailed_net(parser: &mut Parser, opened: &Token, units: &Units, delimiter: c
         nodes,
     };
     if !total_agrees(total, net.capacitance()) {
-        return Err(parser.error(opened.line, format!("net {name}: total capacitance {total:e} F differs from the sum {:e} F of its *CAP section", net.capacitance())));
+        return Err(parser.error(
+            opened.line,
+            format!("net {name}: total capacitance {total:e} F differs from the sum {:e} F of its *CAP section", net.capacitance()),
+        ));
     }
     net.check().map_err(|error| parser.error(opened.line, error))?;
     Ok(net)
@@ -598,7 +629,10 @@ mod tests {
     }
 
     fn same_reduced(found: &ReducedNet, expected: &ReducedNet) {
-        assert_eq!((&found.name, &found.driver, &found.driver_cell, &found.receiver), (&expected.name, &expected.driver, &expected.driver_cell, &expected.receiver));
+        assert_eq!(
+            (&found.name, &found.driver, &found.driver_cell, &found.receiver),
+            (&expected.name, &expected.driver, &expected.driver_cell, &expected.receiver)
+        );
         let pairs = [
             (found.c_near, expected.c_near),
             (found.r, expected.r),
@@ -615,7 +649,10 @@ mod tests {
     }
 
     fn same_detailed(found: &DetailedNet, expected: &DetailedNet) {
-        assert_eq!((&found.name, &found.driver, &found.driver_cell, &found.receiver, &found.nodes), (&expected.name, &expected.driver, &expected.driver_cell, &expected.receiver, &expected.nodes));
+        assert_eq!(
+            (&found.name, &found.driver, &found.driver_cell, &found.receiver, &found.nodes),
+            (&expected.name, &expected.driver, &expected.driver_cell, &expected.receiver, &expected.nodes)
+        );
         assert_eq!(found.resistors.len(), expected.resistors.len());
         for (a, b) in found.resistors.iter().zip(&expected.resistors) {
             assert_eq!((a.0, a.1), (b.0, b.1));
@@ -713,7 +750,8 @@ mod tests {
     fn written_nets_read_back() {
         for (name, driver, length) in [("wire300", DFRTP_4, 300.0), ("wire2000", CLKBUF_8, 2000.0)] {
             let example = example::line(name, driver, length, 20, 3.417017e-15);
-            let design = verilog::netlist(name, &example.detailed.driver, &example.detailed.driver_cell, &example.detailed.receiver, RECEIVER_CELL).unwrap();
+            let design =
+                verilog::netlist(name, &example.detailed.driver, &example.detailed.driver_cell, &example.detailed.receiver, RECEIVER_CELL).unwrap();
             let reduced = parse(&writer::reduced(&example.reduced, &design).unwrap(), "reduced").unwrap();
             assert_eq!(reduced.design, name);
             assert_eq!(reduced.ports.len(), design.ports.len());

@@ -65,7 +65,8 @@ impl NetFiles {
 // detailed parasitics in OpenSTA and reading a *D_NET deletes its reduced ones.
 pub fn write_net(folder: &Path, reduced: &ReducedNet, detailed: &DetailedNet, receiver_cell: &str) -> Result<NetFiles> {
     ensure!(
-        (&reduced.name, &reduced.driver, &reduced.driver_cell, &reduced.receiver) == (&detailed.name, &detailed.driver, &detailed.driver_cell, &detailed.receiver),
+        (&reduced.name, &reduced.driver, &reduced.driver_cell, &reduced.receiver)
+            == (&detailed.name, &detailed.driver, &detailed.driver_cell, &detailed.receiver),
         "the reduced net {} ({} to {}) and the detailed net {} ({} to {}) are not the same net",
         reduced.name,
         reduced.driver,
@@ -481,7 +482,11 @@ pub struct DetailedCheck {
 }
 
 fn gating<'a>(session: &'a Session, calculator: &str) -> Result<&'a Calculation> {
-    session.calculations.first().filter(|found| found.calculator == calculator).with_context(|| format!("the session was not timed with {calculator} first"))
+    session
+        .calculations
+        .first()
+        .filter(|found| found.calculator == calculator)
+        .with_context(|| format!("the session was not timed with {calculator} first"))
 }
 
 // a single pole driven by a ramp delays the 50% point by between ln 2 RC (a step) and RC (a slow ramp).
@@ -519,14 +524,7 @@ pub fn check_reduced(session: &Session, net: &ReducedNet) -> Result<ReducedCheck
         failures.push(format!("report_net gives a total of {load_reported:e} F and the pi holds {load_written:e} F"));
     }
     ensure!(failures.is_empty(), "net {} (*R_NET): {}", net.name, failures.join("; "));
-    Ok(ReducedCheck {
-        net: net.name.clone(),
-        written,
-        elmore: net.elmore,
-        load_written,
-        load_reported,
-        calculations: session.calculations.clone(),
-    })
+    Ok(ReducedCheck { net: net.name.clone(), written, elmore: net.elmore, load_written, load_reported, calculations: session.calculations.clone() })
 }
 
 // OpenSTA adds the receiver's Liberty pin capacitance per edge to the written network
@@ -577,14 +575,27 @@ pub struct NetTiming {
 }
 
 #[cfg(test)]
-pub fn time_net(program: &str, folder: &Path, liberty_folder: &Path, reduced: &ReducedNet, detailed: &DetailedNet, receiver_cell: &str) -> Result<NetTiming> {
+pub fn time_net(
+    program: &str,
+    folder: &Path,
+    liberty_folder: &Path,
+    reduced: &ReducedNet,
+    detailed: &DetailedNet,
+    receiver_cell: &str,
+) -> Result<NetTiming> {
     let files = write_net(folder, reduced, detailed, receiver_cell)?;
     let (reduced_check, detailed_check) = time_files(program, &files, liberty_folder, reduced, detailed)?;
     Ok(NetTiming { reduced: reduced_check, detailed: detailed_check })
 }
 
 // the sessions of a net whose files write_net has made
-pub fn time_files(program: &str, files: &NetFiles, liberty_folder: &Path, reduced: &ReducedNet, detailed: &DetailedNet) -> Result<(ReducedCheck, DetailedCheck)> {
+pub fn time_files(
+    program: &str,
+    files: &NetFiles,
+    liberty_folder: &Path,
+    reduced: &ReducedNet,
+    detailed: &DetailedNet,
+) -> Result<(ReducedCheck, DetailedCheck)> {
     let liberty = liberty_files(liberty_folder, files)?;
     let receiver_cell = &files.receiver_cell;
     let pin = pin_capacitance(&liberty_folder.join(format!("{receiver_cell}.lib")), receiver_cell, &reduced.receiver.pin)?;
@@ -610,7 +621,10 @@ impl NetTiming {
         let reduced = &self.reduced;
         let detailed = &self.detailed;
         let mut text = String::new();
-        let _ = writeln!(text, "| net | form | calculator | rising pi (fF / ohm / fF) | falling pi | wire rise (ps) | wire fall (ps) | report_net total (fF) |");
+        let _ = writeln!(
+            text,
+            "| net | form | calculator | rising pi (fF / ohm / fF) | falling pi | wire rise (ps) | wire fall (ps) | report_net total (fF) |"
+        );
         let _ = writeln!(text, "| --- | --- | --- | --- | --- | --- | --- | --- |");
         for (form, name, calculations) in [("R_NET", &reduced.net, &reduced.calculations), ("D_NET", &detailed.net, &detailed.calculations)] {
             for found in calculations {

@@ -118,7 +118,14 @@ mod tests {
 
     #[test]
     fn a_flop_drives_clkbuf_8_through_the_net() {
-        let design = netlist("wire300", &Terminal::new("driver", "Q"), "sky130_fd_sc_hd__dfrtp_4", &Terminal::new("receiver", "A"), "sky130_fd_sc_hd__clkbuf_8").unwrap();
+        let design = netlist(
+            "wire300",
+            &Terminal::new("driver", "Q"),
+            "sky130_fd_sc_hd__dfrtp_4",
+            &Terminal::new("receiver", "A"),
+            "sky130_fd_sc_hd__clkbuf_8",
+        )
+        .unwrap();
         let expected = "module wire300 (driver_CLK, driver_D, driver_RESET_B, receiver_X);\n  input driver_CLK;\n  input driver_D;\n  input driver_RESET_B;\n  output receiver_X;\n  wire wire300;\n\n  sky130_fd_sc_hd__dfrtp_4 driver (.CLK(driver_CLK), .D(driver_D), .RESET_B(driver_RESET_B), .Q(wire300));\n  sky130_fd_sc_hd__clkbuf_8 receiver (.A(wire300), .X(receiver_X));\nendmodule\n";
         assert_eq!(design.text, expected);
         assert_eq!(design.ports.len(), 4);
@@ -131,7 +138,10 @@ mod tests {
         let receiver = Terminal::new("receiver", "A");
         let clkbuf = "sky130_fd_sc_hd__clkbuf_8";
         netlist("n1", &driver, clkbuf, &receiver, clkbuf).unwrap();
-        assert!(netlist("n1", &Terminal::new("driver", "A"), clkbuf, &receiver, clkbuf).unwrap_err().to_string().contains("is not an output of sky130_fd_sc_hd__clkbuf_8 (X)"));
+        assert!(netlist("n1", &Terminal::new("driver", "A"), clkbuf, &receiver, clkbuf)
+            .unwrap_err()
+            .to_string()
+            .contains("is not an output of sky130_fd_sc_hd__clkbuf_8 (X)"));
         assert!(netlist("n1", &driver, clkbuf, &Terminal::new("receiver", "X"), clkbuf).unwrap_err().to_string().contains("is not an input"));
         assert!(netlist("n1", &driver, "sky130_fd_sc_hd__nokit_1", &receiver, clkbuf).unwrap_err().to_string().contains("has no pin list"));
         assert!(netlist("receiver_X", &driver, clkbuf, &receiver, clkbuf).unwrap_err().to_string().contains("name of a port"));
@@ -140,11 +150,24 @@ mod tests {
 
     #[test]
     fn a_second_output_of_the_driver_becomes_a_port() {
-        let design = netlist("n1", &Terminal::new("driver", "Q_N"), "sky130_fd_sc_hd__dfxbp_1", &Terminal::new("receiver", "A"), "sky130_fd_sc_hd__clkbuf_8").unwrap();
-        assert!(design.text.contains("  sky130_fd_sc_hd__dfxbp_1 driver (.CLK(driver_CLK), .D(driver_D), .Q(driver_Q), .Q_N(n1));\n"), "{}", design.text);
+        let design =
+            netlist("n1", &Terminal::new("driver", "Q_N"), "sky130_fd_sc_hd__dfxbp_1", &Terminal::new("receiver", "A"), "sky130_fd_sc_hd__clkbuf_8")
+                .unwrap();
+        assert!(
+            design.text.contains("  sky130_fd_sc_hd__dfxbp_1 driver (.CLK(driver_CLK), .D(driver_D), .Q(driver_Q), .Q_N(n1));\n"),
+            "{}",
+            design.text
+        );
         let outputs: Vec<&str> = design.ports.iter().filter(|port| port.direction == Direction::Output).map(|port| port.name.as_str()).collect();
         assert_eq!(outputs, ["driver_Q", "receiver_X"]);
-        assert!(netlist("n1", &Terminal::new("driver", "D"), "sky130_fd_sc_hd__dfxbp_1", &Terminal::new("receiver", "A"), "sky130_fd_sc_hd__clkbuf_8").is_err());
+        assert!(netlist(
+            "n1",
+            &Terminal::new("driver", "D"),
+            "sky130_fd_sc_hd__dfxbp_1",
+            &Terminal::new("receiver", "A"),
+            "sky130_fd_sc_hd__clkbuf_8"
+        )
+        .is_err());
     }
 
     // the table against the subcircuit ports of the kit's netlist, less the supply pins
@@ -164,7 +187,14 @@ mod tests {
             assert!(pins.inputs.contains(&pins.arc_from), "{}", driver.cell);
         }
         for driver in &config.wires.drivers {
-            netlist("n1", &Terminal::new("driver", &driver.pin), &driver.cell, &Terminal::new("receiver", &config.wires.receiver.pin), &config.wires.receiver.cell).unwrap();
+            netlist(
+                "n1",
+                &Terminal::new("driver", &driver.pin),
+                &driver.cell,
+                &Terminal::new("receiver", &config.wires.receiver.pin),
+                &config.wires.receiver.cell,
+            )
+            .unwrap();
         }
     }
 }

@@ -47,9 +47,7 @@ pub fn reduced(net: &ReducedNet, design: &Design) -> Result<String> {
     text.push_str(&format!("*RC {} {}\n", net.receiver, number(net.elmore / TIME_UNIT)?));
 
     // poles and residues are per time unit
-    let per_unit = |values: [f64; 2]| -> Result<String> {
-        Ok(format!("{} {}", number(values[0] * TIME_UNIT)?, number(values[1] * TIME_UNIT)?))
-    };
+    let per_unit = |values: [f64; 2]| -> Result<String> { Ok(format!("{} {}", number(values[0] * TIME_UNIT)?, number(values[1] * TIME_UNIT)?)) };
     text.push_str(&format!("*Q 2 {}\n", per_unit(net.poles)?));
     text.push_str(&format!("*K 2 {}\n", per_unit(net.residues)?));
     text.push_str("*END\n");
@@ -110,7 +108,12 @@ mod tests {
     fn the_detailed_form_names_internal_nodes_after_the_net() {
         let example = example::line("wire300", DFRTP_4, 300.0, 20, 3.417017e-15);
         let text = detailed(&example.detailed, &design(&example.detailed)).unwrap();
-        assert!(text.contains("\n*D_NET wire300 30\n*CONN\n*I driver:Q O *D sky130_fd_sc_hd__dfrtp_4\n*I receiver:A I\n*CAP\n1 driver:Q 0.75\n2 wire300:1 1.5\n"), "{text}");
+        assert!(
+            text.contains(
+                "\n*D_NET wire300 30\n*CONN\n*I driver:Q O *D sky130_fd_sc_hd__dfrtp_4\n*I receiver:A I\n*CAP\n1 driver:Q 0.75\n2 wire300:1 1.5\n"
+            ),
+            "{text}"
+        );
         assert!(text.contains("\n21 receiver:A 0.75\n*RES\n1 driver:Q wire300:1 13.5\n"), "{text}");
         assert!(text.ends_with("\n20 wire300:19 receiver:A 13.5\n*END\n"), "{text}");
     }

@@ -166,7 +166,8 @@ igrc_point 5e-12 2e-15\ncell_rise = 1.3e-10\nrise_transition = 2.5e-11 targ= 1 t
 
     #[test]
     fn optional_values_per_point() {
-        let log = "d0 = 9\nigrc_point 1\nd0 = 2.5e-10 targ= 1\nigrc_point 2\nd0x = 3\nigrc_point 3\nD0 = 4e-10\nigrc_point 4\nd0 = 4x-10\nigrc_done\n";
+        let log =
+            "d0 = 9\nigrc_point 1\nd0 = 2.5e-10 targ= 1\nigrc_point 2\nd0x = 3\nigrc_point 3\nD0 = 4e-10\nigrc_point 4\nd0 = 4x-10\nigrc_done\n";
         assert_eq!(optional_values(log, "d0"), [Some(2.5e-10), None, Some(4e-10), None]);
         assert!(optional_values("d0 = 1\n", "d0").is_empty());
     }

@@ -82,17 +82,14 @@ pub fn first_error(log: &str, rendered: &Deck, deck: &Path) -> Option<String> {
     let lines: Vec<&str> = log.lines().collect();
     let index = lines.iter().position(|line| error_line(line))?;
     let shown: Vec<&str> = lines[index..].iter().take(2).map(|line| line.trim()).filter(|line| !line.is_empty()).collect();
-    let measure = lines[index..]
-        .iter()
-        .take(3)
-        .find_map(|line| {
-            let words: Vec<&str> = line.split_whitespace().collect();
-            match words.as_slice() {
-                ["Error:", "measure", name, ..] => Some(name.trim_end_matches(':').to_string()),
-                [command, _, name, ..] if command.eq_ignore_ascii_case("meas") => Some(name.to_string()),
-                _ => None,
-            }
-        });
+    let measure = lines[index..].iter().take(3).find_map(|line| {
+        let words: Vec<&str> = line.split_whitespace().collect();
+        match words.as_slice() {
+            ["Error:", "measure", name, ..] => Some(name.trim_end_matches(':').to_string()),
+            [command, _, name, ..] if command.eq_ignore_ascii_case("meas") => Some(name.to_string()),
+            _ => None,
+        }
+    });
     let place = match measure.as_deref().and_then(|name| rendered.measure_origin(name)) {
         Some((deck_line, origin)) => format!("{}:{} (generated as {}:{deck_line})", origin.file, origin.line, deck.display()),
         None => deck.display().to_string(),

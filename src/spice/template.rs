@@ -30,7 +30,11 @@ impl Deck {
                 if (command.eq_ignore_ascii_case("meas") || command.eq_ignore_ascii_case(".meas")
                     || command.eq_ignore_ascii_case("measure") || command.eq_ignore_ascii_case(".measure"))
                     && measure.eq_ignore_ascii_case(name));
-            if found { self.origin(index).map(|origin| (index + 1, origin)) } else { None }
+            if found {
+                self.origin(index).map(|origin| (index + 1, origin))
+            } else {
+                None
+            }
         })
     }
 }

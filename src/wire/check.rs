@@ -17,7 +17,10 @@ pub struct Bound {
 
 impl Bound {
     pub fn new(pct: f64, seconds: f64) -> Result<Bound> {
-        ensure!(pct.is_finite() && pct > 0.0 && seconds.is_finite() && seconds > 0.0, "a wire bound of {pct}% or {seconds:e} s must be finite and positive");
+        ensure!(
+            pct.is_finite() && pct > 0.0 && seconds.is_finite() && seconds > 0.0,
+            "a wire bound of {pct}% or {seconds:e} s must be finite and positive"
+        );
         Ok(Bound { pct, seconds })
     }
 
@@ -58,7 +61,8 @@ impl Figures {
 
     pub fn describe(&self) -> String {
         let row = |label: &str, worst: &Worst| format!("{label} {:.4} at {} {}", worst.value, worst.point, worst.edge);
-        [row("worst delay share", &self.delay), row("worst slew share", &self.slew), row("worst input-to-far error (%)", &self.input_to_far_pct)].join("\n")
+        [row("worst delay share", &self.delay), row("worst slew share", &self.slew), row("worst input-to-far error (%)", &self.input_to_far_pct)]
+            .join("\n")
     }
 }
 
@@ -185,7 +189,14 @@ pub fn set_points(config: &crate::config::Config, set: &str, cell: &str, pin: &s
         let (path, _) = crate::wire::ladder_paths(&config.build_dir(), &name);
         let text = std::fs::read_to_string(&path).with_context(|| format!("{}: cannot read the ladder, run igrc wires first", path.display()))?;
         let ladder: Ladder = serde_json::from_str(&text).with_context(|| format!("{}: not a ladder", path.display()))?;
-        ensure!(ladder.name == name && ladder.driver == cell && ladder.pin == pin, "{}: holds ladder {} of {} {}", path.display(), ladder.name, ladder.driver, ladder.pin);
+        ensure!(
+            ladder.name == name && ladder.driver == cell && ladder.pin == pin,
+            "{}: holds ladder {} of {} {}",
+            path.display(),
+            ladder.name,
+            ladder.driver,
+            ladder.pin
+        );
         for load in &wires.loads_ff {
             points.push((ladder.clone(), load * 1e-15));
         }
@@ -307,7 +318,10 @@ pub(crate) mod tests {
     fn a_ladder_reduces_as_igrc_reduce_writes_it() {
         let pin = 3.417e-15;
         let net = reduced_net(&straight(), 25e-15, pin).unwrap();
-        assert_eq!((net.name.as_str(), net.driver.to_string().as_str(), net.receiver.to_string().as_str()), ("dfrtp_4_Q_met1_s300_c25", "driver:Q", "receiver:A"));
+        assert_eq!(
+            (net.name.as_str(), net.driver.to_string().as_str(), net.receiver.to_string().as_str()),
+            ("dfrtp_4_Q_met1_s300_c25", "driver:Q", "receiver:A")
+        );
         let total = 30e-15 + 0.4e-15 + 0.6e-15 + 25e-15 + pin;
         assert!((net.c_near + net.c_far - total).abs() < 1e-9 * total, "{net:?}");
         let gain: f64 = net.poles.iter().zip(net.residues).map(|(pole, residue)| -residue / pole).sum();
@@ -323,7 +337,10 @@ pub(crate) mod tests {
     #[test]
     fn a_reduced_file_reads_back_in_si() {
         let net = read_model(&case("wire300.rnet.spef"), "wire300").unwrap();
-        assert!((net.c_near - 5.58378277e-15).abs() < 1e-24 && (net.r - 144.289831).abs() < 1e-9 && (net.c_far - 27.8332342e-15).abs() < 1e-24, "{net:?}");
+        assert!(
+            (net.c_near - 5.58378277e-15).abs() < 1e-24 && (net.r - 144.289831).abs() < 1e-9 && (net.c_far - 27.8332342e-15).abs() < 1e-24,
+            "{net:?}"
+        );
         assert!((net.poles[0] + 0.245991388e12).abs() < 1.0 && (net.residues[1] + 0.437480394e12).abs() < 1.0, "{net:?}");
         assert_eq!(net.driver_cell, "sky130_fd_sc_hd__dfrtp_4");
     }
@@ -353,12 +370,18 @@ pub(crate) mod tests {
         let folder = crate::wire::deck::tests::scratch("spef_cases");
         std::fs::create_dir_all(&folder).unwrap();
         let points = vec![(straight(), 25e-15)];
-        let error = format!("{:#}", crate::wire::bench::run_pin(&bench, &points, &folder, &folder.join("run"), bound(), 1, None).err().expect("a missing file must fail"));
+        let error = format!(
+            "{:#}",
+            crate::wire::bench::run_pin(&bench, &points, &folder, &folder.join("run"), bound(), 1, None).err().expect("a missing file must fail")
+        );
         assert!(error.contains("dfrtp_4_Q_met1_s300_c25.rnet.spef: cannot read"), "{error}");
 
         let garbled = std::fs::read_to_string(case("garbled.rnet.spef")).unwrap().replace("wire300", "dfrtp_4_Q_met1_s300_c25");
         std::fs::write(reduced_path(&folder, "dfrtp_4_Q_met1_s300_c25"), garbled).unwrap();
-        let error = format!("{:#}", crate::wire::bench::run_pin(&bench, &points, &folder, &folder.join("run"), bound(), 1, None).err().expect("a garbled file must fail"));
+        let error = format!(
+            "{:#}",
+            crate::wire::bench::run_pin(&bench, &points, &folder, &folder.join("run"), bound(), 1, None).err().expect("a garbled file must fail")
+        );
         assert!(error.contains("dfrtp_4_Q_met1_s300_c25.rnet.spef:29:"), "{error}");
         assert!(!folder.join("run").exists());
         let _ = std::fs::remove_dir_all(&folder);
@@ -405,7 +428,8 @@ pub(crate) mod tests {
     // those of decks/wire_model.sp, so that both decks give ngspice the same matrix.
     fn written_out(net: &ReducedNet) -> String {
         let unit = 1e-12;
-        let mut lines = vec![format!("cnear near 0 {:e}", net.c_near), format!("rpi near pi_far {:e}", net.r), format!("cfar pi_far 0 {:e}", net.c_far)];
+        let mut lines =
+            vec![format!("cnear near 0 {:e}", net.c_near), format!("rpi near pi_far {:e}", net.r), format!("cfar pi_far 0 {:e}", net.c_far)];
         for (index, (pole, residue)) in net.poles.iter().zip(net.residues).enumerate() {
             let number = index + 1;
             lines.push(format!("gsection{number} 0 section{number} near 0 {:e}", residue * unit));
@@ -516,7 +540,15 @@ pub(crate) mod tests {
 
         // a slot too short for the edges of the 600+200 um wire leaves a measure failed
         bench.settle = 0.05e-9;
-        let outcome = crate::wire::bench::run_pin(&bench, &checked.points[3..], &prepared.build.join("spef"), &prepared.build.join("run/short"), bound(), 1, None);
+        let outcome = crate::wire::bench::run_pin(
+            &bench,
+            &checked.points[3..],
+            &prepared.build.join("spef"),
+            &prepared.build.join("run/short"),
+            bound(),
+            1,
+            None,
+        );
         let error = format!("{:#}", outcome.err().expect("a failed measure must fail the bench"));
         assert!(error.contains("wire_model.sp") && error.contains("failed!"), "{error}");
         let _ = std::fs::remove_dir_all(&prepared.build);

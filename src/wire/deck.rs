@@ -30,13 +30,7 @@ pub const SETTLED_SHARE: f64 = 1e-3;
 pub const END_EARLY: f64 = 1e-12;
 
 pub const TIMES: [&str; 8] = [
-    "input_to_near_rise",
-    "near_to_far_rise",
-    "input_to_far_rise",
-    "far_slew_rise",
-    "input_to_near_fall",
-    "near_to_far_fall",
-    "input_to_far_fall",
+    "input_to_near_rise", "near_to_far_rise", "input_to_far_rise", "far_slew_rise", "input_to_near_fall", "near_to_far_fall", "input_to_far_fall",
     "far_slew_fall",
 ];
 
@@ -82,7 +76,9 @@ impl<'a> WireBench<'a> {
         let corner = config.corner(corner).with_context(context)?.clone();
         let header = kit::load_header(&build, &corner.name).with_context(context)?;
         let models_file = build.join("kit").join(&corner.name).join("models.spice");
-        let models = std::fs::read_to_string(&models_file).with_context(|| format!("{}: missing, run igrc kit first", models_file.display())).with_context(context)?;
+        let models = std::fs::read_to_string(&models_file)
+            .with_context(|| format!("{}: missing, run igrc kit first", models_file.display()))
+            .with_context(context)?;
         let kit_cell = kit::load_cell(&build, cell).with_context(context)?;
         if !kit_cell.ports.iter().any(|port| port == pin) {
             bail!("wire driver {cell} has no pin {pin}");
@@ -123,7 +119,8 @@ impl<'a> WireBench<'a> {
 
     fn sources(&self, stimulus: &Stimulus) -> String {
         let side = self.config.grid.side_slew_ns * 1e-9;
-        let mut lines: Vec<String> = stimulus.waves.iter().map(|wave| wave.source(side * self.ramp_factor(true), side * self.ramp_factor(false))).collect();
+        let mut lines: Vec<String> =
+            stimulus.waves.iter().map(|wave| wave.source(side * self.ramp_factor(true), side * self.ramp_factor(false))).collect();
         for (pin, high) in &stimulus.held {
             lines.push(format!("v{pin} {pin} 0 {}", if *high { "{vdd}" } else { "0" }));
         }
@@ -190,7 +187,8 @@ impl<'a> WireBench<'a> {
         let netlist = self.driver_netlist()?;
         let mut params = self.common_params(settle, &netlist)?;
         params.extend(ladder_params(points)?);
-        let receiver_netlist = absolute(&self.receiver.netlist).with_context(|| format!("{}: receiver netlist missing, run igrc kit first", self.receiver.netlist))?;
+        let receiver_netlist =
+            absolute(&self.receiver.netlist).with_context(|| format!("{}: receiver netlist missing, run igrc kit first", self.receiver.netlist))?;
         if receiver_netlist != netlist {
             params.insert("includes".into(), format!(".include \"{netlist}\"\n.include \"{receiver_netlist}\""));
         }
@@ -202,7 +200,14 @@ impl<'a> WireBench<'a> {
     pub fn model_params(&self, nets: &[ReducedNet], settle: f64) -> Result<Params> {
         for net in nets {
             if net.driver_cell != self.cell.name || net.driver.pin != self.pin {
-                bail!("net {}: driven from {} {}, where this deck drives from {} {}", net.name, net.driver_cell, net.driver.pin, self.cell.name, self.pin);
+                bail!(
+                    "net {}: driven from {} {}, where this deck drives from {} {}",
+                    net.name,
+                    net.driver_cell,
+                    net.driver.pin,
+                    self.cell.name,
+                    self.pin
+                );
             }
         }
         let mut params = self.common_params(settle, &self.driver_netlist()?)?;
@@ -237,7 +242,14 @@ impl<'a> WireBench<'a> {
     // Points whose far end has not settled run again in a deck of their own with twice the settle. A
     // reference that never settles fails, while a model that never settles keeps the measures of its
     // last try and is named, because that is an error of the model for the check to judge.
-    fn run_settled(&self, name: &str, folder: &Path, names: &[String], keep_unsettled: bool, render: impl Fn(&[usize], f64) -> Result<Deck>) -> Result<Measured> {
+    fn run_settled(
+        &self,
+        name: &str,
+        folder: &Path,
+        names: &[String],
+        keep_unsettled: bool,
+        render: impl Fn(&[usize], f64) -> Result<Deck>,
+    ) -> Result<Measured> {
         let mut found: Vec<Option<Point>> = vec![None; names.len()];
         let mut pending: Vec<usize> = (0..names.len()).collect();
         let mut usage = Usage::default();
@@ -276,7 +288,11 @@ impl<'a> WireBench<'a> {
             pending = unsettled;
             settle *= 2.0;
         }
-        bail!("{name}: the far end did not settle within {SETTLED_SHARE} of vdd after {SETTLE_TRIES} tries, the last with a settle of {:e} s: {}", settle / 2.0, last.join("; "))
+        bail!(
+            "{name}: the far end did not settle within {SETTLED_SHARE} of vdd after {SETTLE_TRIES} tries, the last with a settle of {:e} s: {}",
+            settle / 2.0,
+            last.join("; ")
+        )
     }
 }
 
@@ -297,11 +313,8 @@ pub fn middle_slew(grid: &Grid) -> Result<f64> {
 
 // ports keep their own names as nodes unless mapped
 fn instance(name: &str, cell: &KitCell, mapped: &[(&str, &str)]) -> String {
-    let nodes: Vec<&str> = cell
-        .ports
-        .iter()
-        .map(|port| mapped.iter().find(|(pin, _)| pin == port).map_or(port.as_str(), |(_, node)| *node))
-        .collect();
+    let nodes: Vec<&str> =
+        cell.ports.iter().map(|port| mapped.iter().find(|(pin, _)| pin == port).map_or(port.as_str(), |(_, node)| *node)).collect();
     format!("{name} {} {}", nodes.join(" "), cell.name)
 }
 
@@ -484,7 +497,12 @@ pub(crate) mod tests {
         let path = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit/tt_025C_1v80_header.lib");
         let header = parse_header(&std::fs::read_to_string(&path).unwrap(), &path.display().to_string()).unwrap();
         let fixture = Path::new(env!("CARGO_MANIFEST_DIR")).join("tests/fixtures/kit/cells.spice").display().to_string();
-        let kit_cell = |name: &str, ports: &[&str]| KitCell { name: name.into(), ports: ports.iter().map(|port| port.to_string()).collect(), area_um2: 1.0, netlist: fixture.clone() };
+        let kit_cell = |name: &str, ports: &[&str]| KitCell {
+            name: name.into(),
+            ports: ports.iter().map(|port| port.to_string()).collect(),
+            area_um2: 1.0,
+            netlist: fixture.clone(),
+        };
         let cell = kit_cell(cell, ports);
         WireBench {
             config,
@@ -548,8 +566,8 @@ pub(crate) mod tests {
         let points = smoke_points();
         let params = bench.reference_params(&points, 4e-9).unwrap();
         let keys: Vec<String> = [
-            "models", "includes", "temp", "vdd", "slew", "ramp_rise", "ramp_fall", "receiver_load", "reltol", "sources", "driver",
-            "receiver", "nodeset", "points", "tstep", "tstop", "end_at", "rise_trigger", "fall_trigger", "rise_start", "fall_start", "saved", "out_rise",
+            "models", "includes", "temp", "vdd", "slew", "ramp_rise", "ramp_fall", "receiver_load", "reltol", "sources", "driver", "receiver",
+            "nodeset", "points", "tstep", "tstop", "end_at", "rise_trigger", "fall_trigger", "rise_start", "fall_start", "saved", "out_rise",
             "out_fall", "slew_lower_rise", "slew_upper_rise", "slew_lower_fall", "slew_upper_fall", "sections", "last_wire_node", "waveforms",
         ]
         .into_iter()
@@ -587,10 +605,25 @@ pub(crate) mod tests {
         let slot = 4e-9 + 8.661e-11 / 0.6;
         assert!(text.contains("\nvRESET_B RESET_B 0 pwl(0 0 1.000000000000e-10 0 1.833333333333e-10 {vdd})\n"), "{text}");
         assert!(text.contains(&format!("  tran 20p {:.6e}\n", 5e-10 + 2.0 * slot)), "{text}");
-        assert!(text.contains("  meas tran input_to_near_rise trig v(CLK) val=0.900000 td=5.000000e-10 rise=1 targ v(near) val=0.900000 td=5.000000e-10 rise=1\n"), "{text}");
+        assert!(
+            text.contains(
+                "  meas tran input_to_near_rise trig v(CLK) val=0.900000 td=5.000000e-10 rise=1 targ v(near) val=0.900000 td=5.000000e-10 rise=1\n"
+            ),
+            "{text}"
+        );
         let fall_start = format!("{:.6e}", 5e-10 + slot);
-        assert!(text.contains(&format!("  meas tran input_to_far_fall trig v(CLK) val=0.900000 td={fall_start} rise=1 targ v(far) val=0.900000 td={fall_start} fall=1\n")), "{text}");
-        assert!(text.contains(&format!("  meas tran far_slew_fall trig v(far) val=1.440000 td={fall_start} fall=1 targ v(far) val=0.360000 td={fall_start} fall=1\n")), "{text}");
+        assert!(
+            text.contains(&format!(
+                "  meas tran input_to_far_fall trig v(CLK) val=0.900000 td={fall_start} rise=1 targ v(far) val=0.900000 td={fall_start} fall=1\n"
+            )),
+            "{text}"
+        );
+        assert!(
+            text.contains(&format!(
+                "  meas tran far_slew_fall trig v(far) val=1.440000 td={fall_start} fall=1 targ v(far) val=0.360000 td={fall_start} fall=1\n"
+            )),
+            "{text}"
+        );
         assert!(text.contains(&format!("  meas tran far_before_fall find v(far) at={fall_start}\n")), "{text}");
         assert!(text.contains("  save near far CLK\n"), "{text}");
         for name in TIMES.iter().chain(&LEVELS) {
@@ -639,7 +672,11 @@ pub(crate) mod tests {
         let bench = bare_bench(&config, "sky130_fd_sc_hd__sdlclkp_4", &["CLK", "GATE", "SCE", "VGND", "VNB", "VPB", "VPWR", "GCLK"], "GCLK");
         let params = bench.common_params(4e-9, "stand-in.sp").unwrap();
         assert_eq!(params["sources"].lines().collect::<Vec<_>>()[1..], ["vGATE GATE 0 {vdd}", "vSCE SCE 0 0"]);
-        assert!(params["sources"].starts_with("vCLK CLK 0 pwl(0 0 5.000000000000e-10 0 '5.000000000000e-10+slew*ramp_rise' {vdd} "), "{}", params["sources"]);
+        assert!(
+            params["sources"].starts_with("vCLK CLK 0 pwl(0 0 5.000000000000e-10 0 '5.000000000000e-10+slew*ramp_rise' {vdd} "),
+            "{}",
+            params["sources"]
+        );
         assert_eq!(params["driver"], "xdriver CLK GATE SCE VGND VNB VPB VPWR near sky130_fd_sc_hd__sdlclkp_4");
         assert_eq!(params["fall_trigger"], "v(CLK) val=0.900000 td=4.644350e-9 fall=1");
     }
@@ -711,7 +748,9 @@ pub(crate) mod tests {
         let stimulus = stimulus::stimulus(&driver, 4e-9);
         let vdd = 1.8;
         let limit = SETTLED_SHARE * vdd;
-        let levels = |before_rise: f64, before_fall: f64, end: f64| point(&[("far_before_rise", before_rise), ("far_before_fall", before_fall), ("far_at_end", end)]);
+        let levels = |before_rise: f64, before_fall: f64, end: f64| {
+            point(&[("far_before_rise", before_rise), ("far_before_fall", before_fall), ("far_at_end", end)])
+        };
         assert_eq!(unsettled_level(&levels(0.0, vdd, 0.0), &stimulus, vdd), None);
         assert_eq!(unsettled_level(&levels(0.999 * limit, vdd - 0.999 * limit, -0.999 * limit), &stimulus, vdd), None);
         let found = unsettled_level(&levels(1.001 * limit, vdd, 0.0), &stimulus, vdd).unwrap();
@@ -751,10 +790,17 @@ pub(crate) mod tests {
     fn missing_drivers_pins_receivers_and_corners_fail_by_name() {
         let build = scratch("kinds");
         let clock_gate = "sky130_fd_sc_hd__dlclkp_2";
-        small_kit(&build, &[(clock_gate, &["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]), (FLOP, &["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"])]);
+        small_kit(
+            &build,
+            &[
+                (clock_gate, &["CLK", "GATE", "VGND", "VNB", "VPB", "VPWR", "GCLK"]),
+                (FLOP, &["CLK", "D", "RESET_B", "VGND", "VNB", "VPB", "VPWR", "Q"]),
+            ],
+        );
         let config = Config { build: build.display().to_string(), ..Config::default() };
 
-        let error = format!("{:#}", WireBench::new(&config, "sky130_fd_sc_hd__dfxtp_1", "Q", "tt").err().expect("a driver outside the kit must fail"));
+        let error =
+            format!("{:#}", WireBench::new(&config, "sky130_fd_sc_hd__dfxtp_1", "Q", "tt").err().expect("a driver outside the kit must fail"));
         assert!(error.contains("wire driver sky130_fd_sc_hd__dfxtp_1 Q at tt"), "{error}");
         let error = format!("{:#}", WireBench::new(&config, clock_gate, "Q", "tt").err().expect("a pin the cell lacks must fail"));
         assert!(error.contains("wire driver sky130_fd_sc_hd__dlclkp_2 has no pin Q"), "{error}");
@@ -895,8 +941,15 @@ pub(crate) mod tests {
     fn written_out(ladder: &Ladder, load: f64) -> String {
         let network = crate::wire::ladder::expand(ladder).unwrap();
         let node = |index: usize| network.nodes[index].clone();
-        let mut lines: Vec<String> = network.resistors.iter().enumerate().map(|(index, resistor)| format!("r{index} {} {} {:e}", node(resistor.from), node(resistor.to), resistor.ohm)).collect();
-        lines.extend(network.capacitors.iter().enumerate().map(|(index, capacitor)| format!("c{index} {} 0 {:e}", node(capacitor.node), capacitor.farad)));
+        let mut lines: Vec<String> = network
+            .resistors
+            .iter()
+            .enumerate()
+            .map(|(index, resistor)| format!("r{index} {} {} {:e}", node(resistor.from), node(resistor.to), resistor.ohm))
+            .collect();
+        lines.extend(
+            network.capacitors.iter().enumerate().map(|(index, capacitor)| format!("c{index} {} 0 {:e}", node(capacitor.node), capacitor.farad)),
+        );
         lines.push(format!("cload far 0 {load:e}"));
         lines.join("\n")
     }
@@ -926,7 +979,11 @@ pub(crate) mod tests {
             let written = parse_points(&run.log, "explicit.sp", &names, 1).unwrap();
             for name in names {
                 let (parametric, explicit) = (found[index][name], written[0][name]);
-                assert!((parametric - explicit).abs() < 1e-3 * explicit, "{} {name}: parametric {parametric:e} s, written out {explicit:e} s", ladder.name);
+                assert!(
+                    (parametric - explicit).abs() < 1e-3 * explicit,
+                    "{} {name}: parametric {parametric:e} s, written out {explicit:e} s",
+                    ladder.name
+                );
             }
         }
         let _ = std::fs::remove_dir_all(&build);

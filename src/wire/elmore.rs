@@ -92,7 +92,14 @@ fn elmore_of(ladder: &Ladder, load: f64, pin: f64) -> Result<(String, Vec<(Strin
 pub fn least(nodes: &[NodeMargin]) -> Result<NodeMargin> {
     let mut held: Option<&NodeMargin> = None;
     for node in nodes {
-        ensure!(node.margin().is_finite(), "point {} node {}: Elmore delay {:e} s and crossing {:e} s", node.point, node.node, node.elmore, node.crossing);
+        ensure!(
+            node.margin().is_finite(),
+            "point {} node {}: Elmore delay {:e} s and crossing {:e} s",
+            node.point,
+            node.node,
+            node.elmore,
+            node.crossing
+        );
         if held.is_none_or(|least| node.margin() < least.margin()) {
             held = Some(node);
         }
@@ -120,7 +127,15 @@ pub fn run(points: &[(Ladder, f64)], pin: f64, decks: &Path, folder: &Path) -> R
     run_with(points, pin, decks, folder, ELMORE_RELTOL, STEP_SHARE, STOP_PAST_ELMORE)
 }
 
-pub fn run_with(points: &[(Ladder, f64)], pin: f64, decks: &Path, folder: &Path, reltol: &str, step_share: f64, stop_past: f64) -> Result<ElmoreMargin> {
+pub fn run_with(
+    points: &[(Ladder, f64)],
+    pin: f64,
+    decks: &Path,
+    folder: &Path,
+    reltol: &str,
+    step_share: f64,
+    stop_past: f64,
+) -> Result<ElmoreMargin> {
     ensure!(pin.is_finite() && pin > 0.0, "receiver pin capacitance {pin:e} F must be positive");
     let loaded: Vec<(Ladder, f64)> = points.iter().map(|(ladder, load)| (ladder.clone(), load + pin)).collect();
     let mut params = ladder_params(&loaded)?;
@@ -140,7 +155,8 @@ pub fn run_with(points: &[(Ladder, f64)], pin: f64, decks: &Path, folder: &Path,
     }
     let nodes: Vec<String> = delays[0].1.iter().map(|(node, _)| node.clone()).collect();
     let measures: Vec<String> = nodes.iter().map(|node| format!("half_{node}")).collect();
-    let crossings: Vec<String> = nodes.iter().zip(&measures).map(|(node, measure)| format!("  meas tran {measure} when v({node})=0.5 rise=1")).collect();
+    let crossings: Vec<String> =
+        nodes.iter().zip(&measures).map(|(node, measure)| format!("  meas tran {measure} when v({node})=0.5 rise=1")).collect();
     params.insert("reltol".into(), reltol.into());
     params.insert("tmax_values".into(), tmax.join(" "));
     params.insert("tstop_values".into(), tstop.join(" "));

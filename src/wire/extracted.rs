@@ -176,7 +176,8 @@ fn reach<'a>(graph: &BTreeMap<&'a str, Vec<&'a str>>, start: &'a str, walls: &[&
 
 // effective resistance, with `to` grounded
 pub fn resistance_between(nodes: &[String], resistors: &[Element], from: &str, to: &str) -> Result<f64> {
-    let index: BTreeMap<&str, usize> = nodes.iter().filter(|node| node.as_str() != to).enumerate().map(|(index, node)| (node.as_str(), index)).collect();
+    let index: BTreeMap<&str, usize> =
+        nodes.iter().filter(|node| node.as_str() != to).enumerate().map(|(index, node)| (node.as_str(), index)).collect();
     let Some(&source) = index.get(from) else { bail!("no node {from} in the network") };
     if !nodes.iter().any(|node| node == to) {
         bail!("no node {to} in the network");
@@ -267,7 +268,9 @@ pub fn wire_net(netlist: &Netlist, file: &str, turned: bool) -> Result<WireNet> 
         .map_err(|error| error.context(file.to_string()))?;
     let sum: f64 = pieces_ohm.iter().sum();
     if (sum - magic_ohm).abs() > 1e-9 * magic_ohm {
-        bail!("{file}: the pieces between the labelled nodes add up to {sum} ohm, not to the {magic_ohm} ohm between the pins, so a label is bypassed");
+        bail!(
+            "{file}: the pieces between the labelled nodes add up to {sum} ohm, not to the {magic_ohm} ohm between the pins, so a label is bypassed"
+        );
     }
     let magic_farad = capacitors.iter().map(|capacitor| capacitor.value).sum();
     Ok(WireNet { nodes, resistors, capacitors, magic_ohm, magic_farad, pieces_ohm })

@@ -83,7 +83,11 @@ fn title(class: &Class) -> String {
 
 // the four arc classes of one layer, delay above slew and rise left of fall
 pub fn svg(layer: &str, classes: &[&Class]) -> Result<String> {
-    ensure!(classes.len() == CLASSES.len() && classes.iter().all(|class| class.layer == layer), "{layer}: a histogram needs the {} arc classes of its layer", CLASSES.len());
+    ensure!(
+        classes.len() == CLASSES.len() && classes.iter().all(|class| class.layer == layer),
+        "{layer}: a histogram needs the {} arc classes of its layer",
+        CLASSES.len()
+    );
     let mut text = String::new();
     {
         let root = SVGBackend::with_string(&mut text, (WIDTH, HEIGHT)).into_drawing_area();
@@ -171,7 +175,9 @@ mod tests {
         ];
         let found = classes(&compared, &layers, bound()).unwrap();
         assert_eq!(found.len(), 12);
-        let class = |layer: &str, measure: &str, edge: &str| found.iter().find(|class| class.layer == layer && class.measure == measure && class.edge == edge).unwrap();
+        let class = |layer: &str, measure: &str, edge: &str| {
+            found.iter().find(|class| class.layer == layer && class.measure == measure && class.edge == edge).unwrap()
+        };
 
         let met1 = class("met1", "near_to_far", "rise");
         assert_eq!((met1.points(), met1.counts[4]), (1, 1));

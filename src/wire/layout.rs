@@ -402,8 +402,16 @@ mod tests {
         // the pad (34, 248) of the unturned buffer lands on the far end
         let (bx, by) = layout.receiver_at;
         assert_eq!((bx + 544 - 248, by + 34), far);
-        let legs: Vec<&Area> = layout.paint.iter().filter(|paint| paint.layer == "metal3" && paint.area.x1 - paint.area.x0 != 98 && paint.area.x1 - paint.area.x0 != 66).map(|paint| &paint.area).collect();
-        assert_eq!(legs, [&Area { x0: 2071, y0: 242, x1: corner.0 + 30, y1: 302 }, &Area { x0: corner.0 - 30, y0: 242, x1: corner.0 + 30, y1: far.1 }]);
+        let legs: Vec<&Area> = layout
+            .paint
+            .iter()
+            .filter(|paint| paint.layer == "metal3" && paint.area.x1 - paint.area.x0 != 98 && paint.area.x1 - paint.area.x0 != 66)
+            .map(|paint| &paint.area)
+            .collect();
+        assert_eq!(
+            legs,
+            [&Area { x0: 2071, y0: 242, x1: corner.0 + 30, y1: 302 }, &Area { x0: corner.0 - 30, y0: 242, x1: corner.0 + 30, y1: far.1 }]
+        );
         let contacts: Vec<&str> = layout.paint.iter().rev().take(3).map(|paint| paint.layer).collect();
         assert_eq!(contacts, ["via2", "via1", "mcon"]);
         assert_eq!(layout.pads_um, [("met1".to_string(), 0.32), ("met2".to_string(), 0.37), ("met3".to_string(), 0.33)]);

@@ -56,8 +56,16 @@ pub fn read_waveforms(path: &Path) -> Result<Waveforms> {
     let text = std::fs::read_to_string(path).with_context(|| format!("{shown}: cannot read the waveforms"))?;
     let mut waveforms = Waveforms { times: Vec::new(), near: Vec::new(), far: Vec::new() };
     for (index, line) in text.lines().enumerate() {
-        let values: Vec<f64> = line.split_whitespace().map(|word| word.parse::<f64>()).collect::<Result<_, _>>().ok().filter(|values: &Vec<f64>| values.iter().all(|value| value.is_finite())).with_context(|| format!("{shown}:{}: unreadable line '{line}'", index + 1))?;
-        let [time, near, far] = values[..] else { bail!("{shown}:{}: {} columns, where time, v(near) and v(far) are written", index + 1, values.len()) };
+        let values: Vec<f64> = line
+            .split_whitespace()
+            .map(|word| word.parse::<f64>())
+            .collect::<Result<_, _>>()
+            .ok()
+            .filter(|values: &Vec<f64>| values.iter().all(|value| value.is_finite()))
+            .with_context(|| format!("{shown}:{}: unreadable line '{line}'", index + 1))?;
+        let [time, near, far] = values[..] else {
+            bail!("{shown}:{}: {} columns, where time, v(near) and v(far) are written", index + 1, values.len())
+        };
         if let Some(last) = waveforms.times.last() {
             ensure!(time > *last, "{shown}:{}: time {time:e} s does not follow {last:e} s", index + 1);
         }
@@ -157,7 +165,8 @@ pub fn second_method(bench: &WireBench, net: &ReducedNet, folder: &Path) -> Resu
         slew_from: [volts(header.slew_lower_threshold_pct_rise), volts(header.slew_upper_threshold_pct_fall)],
         slew_to: [volts(header.slew_upper_threshold_pct_rise), volts(header.slew_lower_threshold_pct_fall)],
     };
-    let exact = exact_measures(net, &waveforms, [stimulus.output_rise.start, stimulus.output_fall.start], &levels).with_context(|| format!("net {}", net.name))?;
+    let exact = exact_measures(net, &waveforms, [stimulus.output_rise.start, stimulus.output_fall.start], &levels)
+        .with_context(|| format!("net {}", net.name))?;
     let point = &measured.points[0];
     let rows = exact.into_iter().map(|(measure, exact)| Row { deck: point[&measure], measure, exact }).collect();
     Ok((SecondMethod { net: net.name.clone(), rows }, waveforms))
@@ -167,8 +176,8 @@ pub fn second_method(bench: &WireBench, net: &ReducedNet, folder: &Path) -> Resu
 mod tests {
     use super::*;
     use crate::spef::Terminal;
-    use crate::wire::check::tests::{clkbuf_8_pin, fixture};
     use crate::wire::check::reduced_net;
+    use crate::wire::check::tests::{clkbuf_8_pin, fixture};
     use crate::wire::deck::tests::{decks, scratch};
 
     fn net(poles: [f64; 2], residues: [f64; 2]) -> ReducedNet {
@@ -311,7 +320,8 @@ mod tests {
             match exact_measures(&faulty, &waveforms, [stimulus.output_rise.start, stimulus.output_fall.start], &levels) {
                 Err(error) => format!("no result ({error:#})"),
                 Ok(exact) => {
-                    let rows: Vec<Row> = exact.into_iter().zip(&found.rows).map(|((measure, exact), row)| Row { measure, deck: row.deck, exact }).collect();
+                    let rows: Vec<Row> =
+                        exact.into_iter().zip(&found.rows).map(|((measure, exact), row)| Row { measure, deck: row.deck, exact }).collect();
                     let shown: Vec<String> = rows.iter().map(|row| format!("{} {:.2}%", row.measure, row.error_pct())).collect();
                     assert!(!SecondMethod { net: net.name.clone(), rows }.passes(), "{faulty:?}: {shown:?}");
                     shown.join(", ")

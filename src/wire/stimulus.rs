@@ -51,12 +51,7 @@ impl Stimulus {
 pub fn driver_of(cell: &KitCell, pin: &str) -> Result<Driver> {
     let ports = signal_ports(cell);
     let names: Vec<&str> = ports.iter().map(String::as_str).collect();
-    let flop = |reset: Option<&str>, inverted: bool| Driver::Flop {
-        clock: "CLK".into(),
-        data: "D".into(),
-        reset: reset.map(String::from),
-        inverted,
-    };
+    let flop = |reset: Option<&str>, inverted: bool| Driver::Flop { clock: "CLK".into(), data: "D".into(), reset: reset.map(String::from), inverted };
     let driver = match (names.as_slice(), pin) {
         (["CLK", "D", "RESET_B", "Q"], "Q") => flop(Some("RESET_B"), false),
         (["CLK", "D", "Q"], "Q") | (["CLK", "D", "Q", "Q_N"], "Q") => flop(None, false),
@@ -90,10 +85,8 @@ pub fn stimulus(driver: &Driver, slot: f64) -> Stimulus {
                     data_wave = data_wave.to(at(0.5), true, Ramp::Side);
                 }
             }
-            clock_wave = clock_wave
-                .to(at(first), true, Ramp::Measured)
-                .to(at(first + 0.5), false, Ramp::Side)
-                .to(at(first + 1.0), true, Ramp::Measured);
+            clock_wave =
+                clock_wave.to(at(first), true, Ramp::Measured).to(at(first + 0.5), false, Ramp::Side).to(at(first + 1.0), true, Ramp::Measured);
             data_wave = data_wave.to(at(first + 0.5), false, Ramp::Side);
             waves.push(data_wave);
             waves.push(clock_wave);
@@ -159,7 +152,8 @@ mod tests {
         for (cell, pin, related) in pins {
             let stimulus = stimulus(&driver_of(&cell, pin).unwrap(), 4e-9);
             assert_eq!(stimulus.related, related, "{} {pin}", cell.name);
-            let driven: Vec<&str> = stimulus.waves.iter().map(|wave| wave.node.as_str()).chain(stimulus.held.iter().map(|(pin, _)| pin.as_str())).collect();
+            let driven: Vec<&str> =
+                stimulus.waves.iter().map(|wave| wave.node.as_str()).chain(stimulus.held.iter().map(|(pin, _)| pin.as_str())).collect();
             for port in signal_ports(&cell).iter().filter(|port| !["Q", "Q_N", "GCLK", "X"].contains(&port.as_str())) {
                 assert_eq!(driven.iter().filter(|node| *node == port).count(), 1, "{} {pin}: {port}", cell.name);
             }

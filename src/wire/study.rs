@@ -123,7 +123,14 @@ pub struct Tried {
 pub fn choose(tried: &[Tried]) -> Result<&Tried> {
     let tried: Vec<&Tried> = tried.iter().filter(|found| found.failed.is_none()).collect();
     for found in &tried {
-        ensure!(found.cpu_seconds.is_finite() && found.cpu_seconds > 0.0 && found.share.is_finite(), "reltol {} step {}: CPU {} s and share {} must be finite", found.solver.reltol, found.solver.tstep, found.cpu_seconds, found.share);
+        ensure!(
+            found.cpu_seconds.is_finite() && found.cpu_seconds > 0.0 && found.share.is_finite(),
+            "reltol {} step {}: CPU {} s and share {} must be finite",
+            found.solver.reltol,
+            found.solver.tstep,
+            found.cpu_seconds,
+            found.share
+        );
     }
     let within: Vec<&Tried> = tried.into_iter().filter(|found| found.share <= SOLVER_SHARE).collect();
     let Some(least) = within.iter().map(|found| found.cpu_seconds).reduce(f64::min) else {
@@ -159,17 +166,25 @@ fn solver_study(config: &Config) -> Result<()> {
         let nets = models(config, &points)?;
         let root = folder(config, &format!("solver_{corner}_{cell}"));
         let tight = both(&bench(config, cell, pin, corner, TIGHT)?, &points, &nets, &root.join("tight"))?;
-        println!("{cell} {pin} at {corner}, {} training points; tight settings reltol {} step {}: model {:.1} s, reference {:.1} s", points.len(), TIGHT.reltol, TIGHT.tstep, tight.0.usage.cpu_seconds, tight.1.usage.cpu_seconds);
+        println!(
+            "{cell} {pin} at {corner}, {} training points; tight settings reltol {} step {}: model {:.1} s, reference {:.1} s",
+            points.len(),
+            TIGHT.reltol,
+            TIGHT.tstep,
+            tight.0.usage.cpu_seconds,
+            tight.1.usage.cpu_seconds
+        );
         println!("reltol\tstep\tmodel_s\treference_s\tmeasure\tmodel_ps\tmodel_pct\treference_ps\treference_pct\tdifference_share");
         for (solver, total) in CANDIDATES.iter().zip(&mut totals) {
-            let found = match both(&bench(config, cell, pin, corner, *solver)?, &points, &nets, &root.join(format!("{}_{}", solver.reltol, solver.tstep))) {
-                Ok(found) => found,
-                Err(error) => {
-                    println!("{}\t{}\tfailed: {error:#}", solver.reltol, solver.tstep);
-                    total.failed.get_or_insert(format!("{cell} {pin} at {corner}: {error:#}"));
-                    continue;
-                }
-            };
+            let found =
+                match both(&bench(config, cell, pin, corner, *solver)?, &points, &nets, &root.join(format!("{}_{}", solver.reltol, solver.tstep))) {
+                    Ok(found) => found,
+                    Err(error) => {
+                        println!("{}\t{}\tfailed: {error:#}", solver.reltol, solver.tstep);
+                        total.failed.get_or_insert(format!("{cell} {pin} at {corner}: {error:#}"));
+                        continue;
+                    }
+                };
             total.cpu_seconds += found.0.usage.cpu_seconds + found.1.usage.cpu_seconds;
             for name in MEASURES {
                 let (model_ps, model_pct) = worst(&found.0.points, &tight.0.points, name);
@@ -261,11 +276,26 @@ fn elmore_margin_of_the_unseen_points(config: &Config) -> Result<()> {
         let margin = crate::wire::elmore::run(&points, pin, &decks, &folder(config, &format!("elmore_{cell}")))?;
         let share = margin.nodes.iter().map(|node| node.margin() / node.elmore).fold(f64::INFINITY, f64::min);
         print!("{cell} {driver_pin}: {}", margin.line());
-        println!("least margin at {} node {}, Elmore {:e} s; least margin over Elmore delay {share:.4}; {:.1} CPU s", margin.least.point, margin.least.node, margin.least.elmore, margin.usage.cpu_seconds);
-        let finer = crate::wire::elmore::run_with(&points, pin, &decks, &folder(config, &format!("elmore_fine_{cell}")), "1e-8", 0.1 * crate::wire::elmore::STEP_SHARE, crate::wire::elmore::STOP_PAST_ELMORE)?;
-        let worst = margin.nodes.iter().zip(&finer.nodes).map(|(node, fine)| ((node.crossing - fine.crossing) / fine.crossing).abs()).fold(0.0, f64::max);
+        println!(
+            "least margin at {} node {}, Elmore {:e} s; least margin over Elmore delay {share:.4}; {:.1} CPU s",
+            margin.least.point, margin.least.node, margin.least.elmore, margin.usage.cpu_seconds
+        );
+        let finer = crate::wire::elmore::run_with(
+            &points,
+            pin,
+            &decks,
+            &folder(config, &format!("elmore_fine_{cell}")),
+            "1e-8",
+            0.1 * crate::wire::elmore::STEP_SHARE,
+            crate::wire::elmore::STOP_PAST_ELMORE,
+        )?;
+        let worst =
+            margin.nodes.iter().zip(&finer.nodes).map(|(node, fine)| ((node.crossing - fine.crossing) / fine.crossing).abs()).fold(0.0, f64::max);
         let worst_seconds = margin.nodes.iter().zip(&finer.nodes).map(|(node, fine)| (node.crossing - fine.crossing).abs()).fold(0.0, f64::max);
-        println!("crossings against the finer run: at most {:.2e} of the crossing, {worst_seconds:.2e} s; finer run {:.1} CPU s", worst, finer.usage.cpu_seconds);
+        println!(
+            "crossings against the finer run: at most {:.2e} of the crossing, {worst_seconds:.2e} s; finer run {:.1} CPU s",
+            worst, finer.usage.cpu_seconds
+        );
     }
     Ok(())
 }
@@ -303,7 +333,13 @@ fn a_slow_far_end_runs_again_with_a_longer_settle(config: &Config) -> Result<()>
                 }
             }
         }
-        println!("{name}: {} decks ({}), {} unsettled, {:.1} CPU s", run.usage.processes, decks.join(", "), run.unsettled.len(), run.usage.cpu_seconds);
+        println!(
+            "{name}: {} decks ({}), {} unsettled, {:.1} CPU s",
+            run.usage.processes,
+            decks.join(", "),
+            run.unsettled.len(),
+            run.usage.cpu_seconds
+        );
     }
     Ok(())
 }

@@ -40,7 +40,12 @@ pub fn histogram_classes(outcomes: &[Outcome], layers: &[String], bound: Bound) 
             run.reference.points.len()
         );
         for (index, (ladder, _)) in run.points.iter().enumerate() {
-            compared.push(Compared { layer: &ladder.layer, net: &run.nets[index].name, model: &run.model.points[index], reference: &run.reference.points[index] });
+            compared.push(Compared {
+                layer: &ladder.layer,
+                net: &run.nets[index].name,
+                model: &run.model.points[index],
+                reference: &run.reference.points[index],
+            });
         }
     }
     histogram::classes(&compared, layers, bound)
@@ -309,7 +314,8 @@ mod tests {
         let nets: Vec<_> = points.iter().map(|(ladder, load)| reduced_net(ladder, *load, 3.4e-15).unwrap()).collect();
         let names: Vec<String> = points.iter().map(|(ladder, load)| net_name(ladder, *load)).collect();
         let bound = Bound::new(5.0, 2e-12).unwrap();
-        let figures = check::figures(&names, &model, &reference, bound).unwrap_or_else(|_| check::figures(&names[..1], &model[..1], &reference[..1], bound).unwrap());
+        let figures = check::figures(&names, &model, &reference, bound)
+            .unwrap_or_else(|_| check::figures(&names[..1], &model[..1], &reference[..1], bound).unwrap());
         PinRun {
             cell: "sky130_fd_sc_hd__dfrtp_4".into(),
             pin: "Q".into(),
