@@ -695,7 +695,7 @@ Two ``[[fault]]`` entries of signoff/igrc.toml plant a bug in a copy of the proj
 
 In the sign-off of run ci-20261220T100051Z, a run of .ci/run on two cores with ``--jobs 2`` and ``signoff run -j 2``, the faults check caught both at every corner. spef_kohm gave wire_slew_dfrtp_4 shares of 15.615 to 16.276 and pi_swap gave wire_delay_sdlclkp_4 shares of 1.315 to 1.6246, the largest at ff. With ``signoff sim`` at tt on the patched copies, the kOhm fault's worst slew share was on dfrtp_4 Q over the met3 1200 um wire at 25 fF (rise), with a delay share of 4.70 and 15 model points unsettled. Its pi's R is 1000 times too large, so the driver sees c_near alone and the near end and the far end switch fast (design review R11). The swap's worst delay and slew shares (1.40 and 1.55 at tt) were both on sdlclkp_4 GCLK over the met2 2400 um wire at 25 fF.
 
-In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm and 71.3 for pi_swap over the three corners. Their builds took 86 CPU-seconds (``cargo build``) and 106 CPU-seconds (``cargo build`` and the reduction with the OpenSTA read check of the 44 nets of sdlclkp_4) when run by hand on the same tree.
+In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm and 71.3 for pi_swap over the three corners. Their builds took 86 CPU-seconds (``cargo build``) and 106 CPU-seconds (``cargo build`` and the reduction with the OpenSTA read check of the 44 nets of sdlclkp_4) when run outside signoff on the same tree.
 
 ``igrc wire-check``
 ~~~~~~~~~~~~~~~~~~~
