@@ -215,7 +215,7 @@ pub(crate) mod tests {
     }
 
     // delays and slews of both edges, the input-to-far delay 100 ps above the wire delay
-    fn results(delay: f64, slew: f64) -> Point {
+    pub(crate) fn results(delay: f64, slew: f64) -> Point {
         let mut pairs = Vec::new();
         for edge in EDGES {
             pairs.push((format!("near_to_far_{edge}"), delay));

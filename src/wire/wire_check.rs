@@ -291,20 +291,11 @@ mod tests {
     use super::*;
     use crate::spice::measure::Point;
     use crate::spice::runner::Usage;
+    use crate::wire::check::tests::results;
     use crate::wire::check::{net_name, reduced_net};
     use crate::wire::deck::tests::met1;
     use crate::wire::deck::Measured;
     use crate::wire::ladder::Ladder;
-
-    fn results(delay: f64, slew: f64) -> Point {
-        let mut pairs = Vec::new();
-        for edge in EDGES {
-            pairs.push((format!("near_to_far_{edge}"), delay));
-            pairs.push((format!("far_slew_{edge}"), slew));
-            pairs.push((format!("input_to_far_{edge}"), delay + 100e-12));
-        }
-        pairs.into_iter().collect()
-    }
 
     fn measured(points: Vec<Point>) -> Measured {
         Measured { points, usage: Usage::default(), unsettled: Vec::new() }
