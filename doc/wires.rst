@@ -368,7 +368,7 @@ Both decks also give such a flop a ``.nodeset`` that holds its slave latch at th
 Settling
 ~~~~~~~~
 
-The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below). The first settle, its doubling and the three tries were not tuned on any figure. A point is measured only once its far end lies within 0.1% of vdd of its rail, whatever the settle, so these settings set the number of decks and their CPU time, and a reference point still off its rail after the last try fails its run rather than giving a figure. The settle study (``igrc wire-study settle``) runs both decks of dfxtp_1 Q, a weak driver, at ss on the 84 training points. 68 points settled in the first deck, 15 in the second and one in the third, met1 1600 um at 50 fF, whose far-end rise slew was 2.81 ns in the reference. The model deck took the same three decks, with no point left unsettled. The study took 41.4 CPU-seconds (model) and 73.3 (reference) at commit c9e4315, and a run at a 50 ps step gave the same decks. In the CPU study (below), dfrtp_4 and sdlclkp_4 settled within the first deck on every unseen wire at every corner.
+The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below). The first settle, its doubling and the three tries were not tuned on any figure. A point is measured only once its far end lies within 0.1% of vdd of its rail, whatever the settle, so these settings set the number of decks and their CPU time, and a reference point still off its rail after the last try fails its run rather than giving a figure. The settle study (``igrc wire-study settle``) runs both decks of dfxtp_1 Q, a weak driver, at ss on the 84 training points. 68 points settled in the first deck, 15 in the second and one in the third, met1 1600 um at 50 fF, whose far-end rise slew was 2.81 ns in the reference. The model deck took the same three decks, with no point left unsettled. The study took 41.4 CPU-seconds (model) and 73.3 (reference) at commit 93b5efa, and a run at a 50 ps step gave the same decks. In the CPU study (below), dfrtp_4 and sdlclkp_4 settled within the first deck on every unseen wire at every corner.
 
 Measures
 ~~~~~~~~
