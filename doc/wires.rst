@@ -779,7 +779,7 @@ Against a run at ``reltol`` 1e-8 with a tenth of the step, every crossing agreed
 Studies
 ~~~~~~~
 
-``igrc wire-study STUDY`` runs one of the studies behind the settings above and prints its table. Each reads the ladders that ``igrc wires`` left in build/wires/, reduces the models from them as ``igrc reduce`` does, and runs in build/study/. The studies that choose a setting (solver and settle) read the training ladders of ``igrc wires --set training``. The others read the unseen ladders and set nothing, since they measure CPU time or report the unseen points. They take minutes of CPU, so they are not among the tests.
+``igrc wire-study STUDY`` runs one of the studies behind the settings above and prints its table. Each reads the ladders that ``igrc wires`` left in build/wires/, reduces the models from them as ``igrc reduce`` does, and runs in build/study/. The studies behind a setting (solver, every-driver and settle) read the training ladders of ``igrc wires --set training``. The others read the unseen ladders and set nothing, since they measure CPU time or report the unseen points. They take minutes of CPU, so they are not among the tests.
 
 .. list-table::
    :header-rows: 1
