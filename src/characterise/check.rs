@@ -70,3 +70,23 @@ fn written_constraints(config: &Config, cell: &str) -> Result<Vec<(String, Const
     }
     Ok(found.result.pins.iter().flat_map(|pin| pin.constraints.iter().map(|constraint| (pin.name.clone(), constraint.clone()))).collect())
 }
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+
+    #[test]
+    fn a_missing_or_garbled_characterised_file_fails_with_its_path() {
+        let build = std::env::temp_dir().join(format!("igrc-check-{}-written", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        let config = Config { build: build.display().to_string(), ..Config::default() };
+        let refusal = || format!("{:#}", written_constraints(&config, FLOP).unwrap_err());
+        let path = build.join("char/tt").join(format!("{FLOP}.json"));
+
+        assert!(refusal().contains("missing, run igrc characterise of sky130_fd_sc_hd__dfrtp_4 at tt first"), "{}", refusal());
+        std::fs::create_dir_all(path.parent().unwrap()).unwrap();
+        std::fs::write(&path, "{\"result\": ").unwrap();
+        assert!(refusal().contains("not a characterised cell"), "{}", refusal());
+        let _ = std::fs::remove_dir_all(&build);
+    }
+}
