@@ -18,7 +18,7 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
      - Doubling the length of the GCLK pull-down devices in dlclkp_2 slows the CLK to GCLK arcs enough to be caught, but the plan had no fault entry for it.
      - high
      - A fourth fault entry doubles l of the two pull-down fingers in the netlist that igrc prepares, recharacterises dlclkp_2 at tt and must fail signoff's arcs check on the CLK to GCLK fall arc. signoff keeps simulating the kit's own netlist.
-     - The ``[[fault]]`` entry of signoff/igrc.toml. Its patch, tests/faults/gclk_pulldown.patch, doubles l of X4 and X14 (the two nfets between GCLK and VGND) in the netlist that ``igrc kit`` writes, and its build recharacterises dlclkp_2 at tt into the copy's lib/. In the sign-off of CI run ci-20261220T120353Z, the faults check caught it on arcs item sky130_fd_sc_hd__dlclkp_2/tt/delay/CLK-GCLK/fall, where the table gives 141.2 ps at a slew of 11.29 ps and a load of 7.575 fF and ngspice 114.9 ps (+22.9%, 5.74 ps allowed). The build took 440 CPU-seconds (cargo build of the patched crate, ``igrc kit`` and the one cell and corner).
+     - The ``[[fault]]`` entry of signoff/igrc.toml. Its patch, tests/faults/gclk_pulldown.patch, doubles l of X4 and X14 (the two nfets between GCLK and VGND) in the netlist that ``igrc kit`` writes, and its build recharacterises dlclkp_2 at tt into the copy's lib/. In the sign-off of CI run ci-20261220T121850Z, the faults check caught it on arcs item sky130_fd_sc_hd__dlclkp_2/tt/delay/CLK-GCLK/fall, where the table gives 141.2 ps at a slew of 11.29 ps and a load of 7.575 fF and ngspice 114.9 ps (+22.9%, 5.74 ps allowed). The build took 440 CPU-seconds (cargo build of the patched crate, ``igrc kit`` and the one cell and corner).
    * - R2
      - With the reduced and the detailed form of a net in one SPEF file, OpenSTA 3.1 keeps only the form read last and gives no warning. A net could then be timed on its pin capacitance alone, or the written pi could never reach timing.
      - high
@@ -28,12 +28,12 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
      - At ss, ngspice on the plain netlists cannot come within the 25% median bound of the kit's tables, because the kit's ss tables are 2.0 to 2.7 times its tt tables while the combined models give 1.6 to 1.7. At tt and ff the median error lies close to the bound.
      - high
      - The specification marks ss ``unlike_kit`` with the measured ratio as its reason. At ss the Liberty and the driver models are not compared with the kit, and they are still held to ngspice. The median pools the delays and slews of a corner.
-     - signoff's reference check at tt and ff (18.1% and 13.9% in CI run ci-20261220T120353Z, with all eleven cells, reports/kit_median.md), and the ``unlike_kit`` mark on ss in the specification's locked file (signoff/igrc.limits.toml).
+     - signoff's reference check at tt and ff (18.1% and 13.9% in CI run ci-20261220T121850Z, with all eleven cells, reports/kit_median.md), and the ``unlike_kit`` mark on ss in the specification's locked file (signoff/igrc.limits.toml).
    * - R4
      - All eleven cells at three corners with constraint searches, the studies run twice and the fault copies need about 335 CPU-minutes, far beyond the 60 minutes that CI is allowed.
      - high
      - CI rebuilds a fixed sample of the Liberty, and signoff's rebuilt check holds the committed Liberty to it. The studies run only as signoff's benches, each table or search table is one deck, and the budget is 60 CPU-minutes, recorded per step.
-     - The benchmark in reports/benchmark.md: 49.6 CPU-minutes for the whole of CI run ci-20261220T120353Z, of which the characterisation of the sample took 13.8 and the sign-off, with the six wire benches and the three faults, 21.9. CI rebuilds the fixed sample (dfrtp_4 and dlclkp_2 at tt, clkbuf_8 at ff), and signoff's rebuilt check holds the three committed files to it (3 of 3 in that run). The whole library, all eleven cells at three corners, is characterised by ``igrc run`` outside CI (run local-20261220T1036Z).
+     - The benchmark in reports/benchmark.md: 37.9 CPU-minutes for the whole of CI run ci-20261220T121850Z on an 8-core machine with nothing else running, of which the characterisation of the sample took 9.3 and the sign-off, with the six wire benches and the three faults, 16.3. An earlier CI run of the same code, ci-20261220T120353Z, took 49.6 CPU-minutes while two other ngspice jobs ran beside it. CI rebuilds the fixed sample (dfrtp_4 and dlclkp_2 at tt, clkbuf_8 at ff), and signoff's rebuilt check holds the three committed files to it (3 of 3 in that run). The whole library, all eleven cells at three corners, is characterised by ``igrc run`` outside CI (run local-20261220T1036Z).
    * - R5
      - The wire check measured delay from the cell's input. The 5% bound on a flop's clock-to-Q delay is larger than the whole delay of a short wire, so a reduction that lost the wire would still pass.
      - high
@@ -68,7 +68,7 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
      - SPEF written in kohm would hide the fault that reads Ohm as kOhm. That fault scales only R1 of the pi, which makes the model faster rather than slower, and the swapped-pi fault stays below the bound on the wires first planned.
      - medium
      - SPEF is written in OHM, FF and PS whatever the Liberty's units. The reader is tested on OHM and KOHM files and on a garbled unit line. The unseen set holds long thin wires, where c_far is several times c_near, and each fault entry names the item it fails.
-     - The writer's units are held by the test ``the_reduced_form_is_in_ohm_ff_and_ps`` in src/spef/writer.rs, and the reader's by ``ohm_and_kohm_fixtures_read_back_the_same_net`` and ``a_garbled_unit_line_fails_at_its_line`` in src/spef/reader.rs. ``opensta_exposes_a_pi_read_in_the_wrong_unit`` in src/spef/sta.rs finds a pi written in OHM and read as KOHM. The unseen set holds met1 and met2 wires of 1200 and 2400 um. The ``[[fault]]`` entries spef_kohm and pi_swap of signoff/igrc.toml name the rows wire_slew_dfrtp_4 and wire_delay_sdlclkp_4. In the sign-off of CI run ci-20261220T120353Z, as in run ci-20261220T100051Z before it, the faults check caught both at every corner, the kOhm fault with slew shares of 15.615 to 16.276 and the swap with delay shares of 1.315 to 1.6246, the swap's worst on the met2 2400 um wire (reference manual, Wires, Faults).
+     - The writer's units are held by the test ``the_reduced_form_is_in_ohm_ff_and_ps`` in src/spef/writer.rs, and the reader's by ``ohm_and_kohm_fixtures_read_back_the_same_net`` and ``a_garbled_unit_line_fails_at_its_line`` in src/spef/reader.rs. ``opensta_exposes_a_pi_read_in_the_wrong_unit`` in src/spef/sta.rs finds a pi written in OHM and read as KOHM. The unseen set holds met1 and met2 wires of 1200 and 2400 um. The ``[[fault]]`` entries spef_kohm and pi_swap of signoff/igrc.toml name the rows wire_slew_dfrtp_4 and wire_delay_sdlclkp_4. In the sign-off of CI run ci-20261220T121850Z, as in run ci-20261220T100051Z before it, the faults check caught both at every corner, the kOhm fault with slew shares of 15.615 to 16.276 and the swap with delay shares of 1.315 to 1.6246, the swap's worst on the met2 2400 um wire (reference manual, Wires, Faults).
 
 Review of the plan, second round
 --------------------------------
@@ -124,4 +124,4 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - The CPU budget comes to about 47 CPU-minutes after use case 1, and 66 once use case 2 reruns the same references.
      - medium
      - One bench runs each reference once and prints both the wire-check figures and, later, the driver-plus-wire figures.
-     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. In run ci-20261220T100051Z, .ci/run on two cores with ``--jobs 2``, the six sample benches took 194.9 CPU-seconds of ngspice and the benches of the two wire faults 251.2, and the whole run 39.9 CPU-minutes with an incremental build. In CI run ci-20261220T120353Z, with a clean build and all eleven cells in lib/, the six benches took 238.5 CPU-seconds and the whole run 49.6 CPU-minutes (reports/benchmark.md). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The reduce step, with the OpenSTA read check of all 352 unseen nets, took 49.8 CPU-seconds in CI run ci-20261220T120353Z.
+     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. In run ci-20261220T100051Z, .ci/run on two cores with ``--jobs 2``, the six sample benches took 194.9 CPU-seconds of ngspice and the benches of the two wire faults 251.2, and the whole run 39.9 CPU-minutes with an incremental build. In CI run ci-20261220T121850Z, with a clean build and all eleven cells in lib/, the six benches took 165.3 CPU-seconds and the whole run 37.9 CPU-minutes (reports/benchmark.md). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The reduce step, with the OpenSTA read check of all 352 unseen nets, took 37.2 CPU-seconds in CI run ci-20261220T121850Z.

@@ -80,7 +80,7 @@ Each committed report names the run that made it. reports/between.md comes from 
 
 The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Its `[[bench]]` entries run `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK at every corner, whose `[[spec]]` rows hold the wire delay and slew errors to at most 1 of the wire bound, the unsettled model points to 0 and the Elmore margin to at least 0. Its `[[fault]]` entries double the length of dlclkp_2's GCLK pull-down devices, which must fail the CLK to GCLK fall arc, and plant the SPEF resistance unit read as kOhm and the pi's capacitances swapped, each of which must fail a wire row by value. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
-In CI run ci-20261220T120353Z the sign-off ended with SIGNOFF PASS: rebuilt (3 of 3 items), liberty (111 of 111), reference, logic (36 of 36), spec (8 of 8 wire rows at tt, ss and ff), arcs (691 of 691 items, delays, transitions, constraints, capacitance, leakage and energy of all eleven cells at the three corners) and faults (3 of 3, each caught by value) passed, and lock and goals had nothing to judge. The kit median error of delays and transitions was 18.1% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 49.6 CPU-minutes of the 60 allowed, on an 8-core machine with nothing else running, of which the sign-off took 21.9 (reports/benchmark.md).
+In CI run ci-20261220T121850Z the sign-off ended with SIGNOFF PASS: rebuilt (3 of 3 items), liberty (111 of 111), reference, logic (36 of 36), spec (8 of 8 wire rows at tt, ss and ff), arcs (691 of 691 items, delays, transitions, constraints, capacitance, leakage and energy of all eleven cells at the three corners) and faults (3 of 3, each caught by value) passed, and lock and goals had nothing to judge. The kit median error of delays and transitions was 18.1% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 37.9 CPU-minutes of the 60 allowed, on an 8-core machine with nothing else running, of which the sign-off took 16.3 (reports/benchmark.md).
 
 The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
 
