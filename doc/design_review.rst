@@ -33,7 +33,7 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
      - All eleven cells at three corners with constraint searches, the studies run twice and the fault copies need about 335 CPU-minutes, far beyond the 60 minutes that CI is allowed.
      - high
      - CI rebuilds a fixed sample of the Liberty, and signoff's rebuilt check holds the committed Liberty to it. The studies run only as signoff's benches, each table or search table is one deck, and the budget is 60 CPU-minutes, recorded per step.
-     - The benchmark in reports/benchmark.md: 37.9 CPU-minutes for the whole of CI run ci-20261220T121850Z on an 8-core machine with nothing else running, of which the characterisation of the sample took 9.3 and the sign-off, with the six wire benches and the three faults, 16.3. An earlier CI run of the same code, ci-20261220T120353Z, took 49.6 CPU-minutes while two other ngspice jobs ran beside it. CI rebuilds the fixed sample (dfrtp_4 and dlclkp_2 at tt, clkbuf_8 at ff), and signoff's rebuilt check holds the three committed files to it (3 of 3 in that run). The whole library, all eleven cells at three corners, is characterised by ``igrc run`` outside CI (run local-20261220T1036Z).
+     - The benchmark in reports/benchmark.md: 37.9 CPU-minutes for the whole of CI run ci-20261220T121850Z on an 8-core machine with nothing else running, of which the characterisation of the sample took 9.3 and the sign-off, with the six wire benches and the three faults, 16.3. An earlier CI run of the same code, ci-20261220T120353Z, took 49.6 CPU-minutes while other simulations ran beside it. CI rebuilds the fixed sample (dfrtp_4 and dlclkp_2 at tt, clkbuf_8 at ff), and signoff's rebuilt check holds the three committed files to it (3 of 3 in that run). The whole library, all eleven cells at three corners, is characterised by ``igrc run`` outside CI (run local-20261220T1036Z).
    * - R5
      - The wire check measured delay from the cell's input. The 5% bound on a flop's clock-to-Q delay is larger than the whole delay of a short wire, so a reduction that lost the wire would still pass.
      - high
