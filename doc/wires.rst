@@ -97,7 +97,7 @@ Extraction
 
 The template and its workarounds were made on Magic 8.3.629, and the tests expect that version. Magic is started as ``magic -dnull -noconsole -rcfile RC wire.tcl`` in the layout's own run folder, where RC is the kit's sky130A.magicrc. igrc renders wire.tcl from magic/wire.tcl with the layout's cells, paint and labels. The script
 
-#. sets Magic's cell search path to the kit's mag folder alone and places the two cells,
+#. turns Magic's file locking off, sets its cell search path to the kit's mag folder alone and places the two cells,
 #. paints the pads and legs and then the contacts, because metal painted over a contact replaces it,
 #. flattens the layout, erases every label and gives the net the one label ``wire`` at the middle of the first leg,
 #. runs ``extract all`` with ``extract path`` set to the run folder, so that nothing is written under the kit,
@@ -129,7 +129,11 @@ The template and its workarounds were made on Magic 8.3.629, and the tests expec
 
 The layout is flattened because, with the cells as subcells, Magic 8.3.629 extracted no resistance for the top-level wire. The node labels are placed after ``extract all`` because ext2spice merges every label that the .ext file lists for a net into one SPICE node. The sticky layer keeps a pin label on li1, so the mcon is part of the via stack and the cell's own li1 network hangs off the pin node. Two ports on one net made ``extresist`` crash, so the labels are plain labels.
 
+Magic locks every cell file that it opens for editing, and layouts that run side by side open the same kit cells. A layout that found a lock printed "is already locked" to its log and opened the cell read-only. One that lost the race between testing for a lock and taking it printed "Resource temporarily unavailable" to stderr, which fails the layout, as happened to met4 1200 um in run repeat-6 below. The template therefore starts with ``locking disable``. Magic never writes a kit cell, so nothing is lost. The test ``layouts_neither_take_nor_heed_the_kit_cells_locks`` holds a lock on dfrtp_4's .mag file while a layout of that cell is extracted and requires a log with no lock in it.
+
 A layout fails with its name when its run folder does not exist, when Magic ends on a signal or with a non-zero status, when Magic writes any line to stderr (Magic reports an unknown cell or layer there and carries on), when the log lacks the script's last line ``igrc_done``, or when wire.spice is missing. A failed layout keeps no ladder from an earlier run, and the run then ends with status 1 and writes no wires.md.
+
+Magic does not give the same capacitance to the last digit on every run. Runs repeat-1 to repeat-7 extracted the 22 unseen layouts of dfrtp_4 Q seven times (``igrc wires --set unseen`` on a configuration with that pin as its only driver, two jobs, while other Magic runs shared the machine). 21 ladders were equal in every field in every run. The met1 L 150+450 um ladder had 52.62108 fF in four runs and 52.62107 fF in three, and its legs and via capacitances moved in the same ratio (1.9e-7). Its resistances were equal in every run. Magic writes capacitance to about seven significant digits, so a rerun gives the same ladder to 2e-7 of its capacitance and the same resistance, and a figure derived from a ladder repeats to that precision. The extracted netlists differ more often than the ladders, in the coupling of the cells' inner nets, which the ladder does not keep.
 
 Reading Magic's SPICE
 ---------------------

@@ -1,4 +1,6 @@
 drc off
+# layouts run side by side and open the same kit cells, which they never write
+locking disable
 path search "{{kit_mag}}"
 cellname create wire_top
 load wire_top

@@ -346,6 +346,26 @@ mod tests {
         let _ = std::fs::remove_dir_all(&root);
     }
 
+    // Magic locks every cell file it opens for editing. In run repeat-6 a layout lost the race for a
+    // lock that another layout had just taken, printed EAGAIN on stderr and failed, so the template
+    // turns locking off. A lock held here makes Magic log that it found one.
+    #[test]
+    fn layouts_neither_take_nor_heed_the_kit_cells_locks() {
+        use std::os::fd::AsRawFd;
+        let root = scratch("locked");
+        let cell = pdk().join("libs.ref/sky130_fd_sc_hd/mag/sky130_fd_sc_hd__dfrtp_4.mag");
+        let held = std::fs::File::open(&cell).unwrap();
+        let lock = libc::flock { l_type: libc::F_RDLCK as i16, l_whence: libc::SEEK_SET as i16, l_start: 0, l_len: 0, l_pid: 0 };
+        assert_eq!(unsafe { libc::fcntl(held.as_raw_fd(), libc::F_SETLK, &lock) }, 0);
+
+        let done = extract(&root, "sky130_fd_sc_hd__dfrtp_4", "Q", "met1", &[70.0]);
+        drop(held);
+        let log = std::fs::read_to_string(root.join(&done.layout.name).join("magic.log")).unwrap();
+        assert!(!log.contains("already locked"), "{log}");
+        assert_eq!(done.ladder.legs.len(), 1);
+        let _ = std::fs::remove_dir_all(&root);
+    }
+
     // Magic's resistance of a leg against the sheet resistance times the squares, and its capacitance
     // against the area and perimeter values times the drawn wire, on long wires where pads and pins weigh least
     #[test]
