@@ -6,7 +6,7 @@ use std::os::fd::AsRawFd;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicI32, AtomicU64, Ordering};
+use std::sync::atomic::{AtomicBool, AtomicI32, AtomicPtr, AtomicU64, Ordering};
 use std::sync::{Mutex, OnceLock};
 
 // run folders
@@ -165,9 +165,54 @@ fn end_groups(slots: &[AtomicI32]) {
     }
 }
 
-extern "C" fn on_signal(signal: libc::c_int) {
+// what an interrupt leaves behind, said in one line before igrc exits
+static NOTE: AtomicPtr<&'static [u8]> = AtomicPtr::new(std::ptr::null_mut());
+
+// signals that arrive while an output is being put in place wait here
+static HOLDING: AtomicBool = AtomicBool::new(false);
+static HELD: AtomicI32 = AtomicI32::new(0);
+
+// The note is leaked, because the handler may still be reading the one it replaces.
+pub fn note_interrupt(note: &str) {
+    let note = if note.is_empty() { std::ptr::null_mut() } else { Box::leak(Box::new(&*Box::leak(note.as_bytes().into()))) as *mut _ };
+    NOTE.store(note, Ordering::SeqCst);
+}
+
+fn say(text: &[u8]) {
+    unsafe { libc::write(libc::STDERR_FILENO, text.as_ptr().cast(), text.len()) };
+}
+
+// runs in the signal handler, so no allocation and no lock
+fn stop(signal: libc::c_int) -> ! {
     end_children();
+    say(if signal == libc::SIGINT { b"igrc: interrupted (SIGINT)" } else { b"igrc: interrupted (SIGTERM)" });
+    let note = NOTE.load(Ordering::SeqCst);
+    if !note.is_null() {
+        say(b"; ");
+        say(unsafe { *note });
+    }
+    say(b"\n");
     unsafe { libc::_exit(128 + signal) };
+}
+
+extern "C" fn on_signal(signal: libc::c_int) {
+    if HOLDING.load(Ordering::SeqCst) {
+        HELD.store(signal, Ordering::SeqCst);
+        return;
+    }
+    stop(signal);
+}
+
+// Steps that must finish together, such as two renames, run with SIGINT and SIGTERM held back.
+pub fn uninterrupted<T>(steps: impl FnOnce() -> T) -> T {
+    HOLDING.store(true, Ordering::SeqCst);
+    let done = steps();
+    HOLDING.store(false, Ordering::SeqCst);
+    let signal = HELD.swap(0, Ordering::SeqCst);
+    if signal != 0 {
+        stop(signal);
+    }
+    done
 }
 
 pub fn end_children_on_signals() -> Result<()> {
