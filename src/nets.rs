@@ -1,16 +1,20 @@
 use crate::config::{Config, Driver};
+use crate::kit::record::hash_bytes;
 use crate::reduce::bench::Row;
 use crate::reduce::{pick, reduce, RcNetwork, ReduceError, Reduction};
 use crate::report::figure;
 use crate::spef::sta::{self, DetailedCheck, NetFiles, ReducedCheck};
 use crate::spef::{reader, DetailedNet, Node, ReducedNet, Terminal};
-use crate::wire::ladder::{self, Ladder};
+use crate::wire::ladder::{self, Ladder, LadderFile};
 use crate::wire::{self, layout};
 use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
+use record::WireRecord;
 use std::fmt::Write as _;
 use std::path::{Path, PathBuf};
 use std::time::Instant;
+
+pub mod record;
 
 // the receiver pin capacitance and the Liberty that OpenSTA links are those of tt
 pub const CORNER: &str = "tt";
@@ -87,14 +91,16 @@ pub fn net(set: &'static str, ladder: &Ladder, load_ff: f64, pin: f64, receiver_
 
 // ladders
 
-pub fn read_ladder(path: &Path, name: &str, driver: &Driver, layer: &str, legs_um: &[f64]) -> Result<Ladder> {
+// a ladder file with the checks that need no set record, and the sha256 of its text
+pub fn read_ladder(path: &Path, name: &str, driver: &Driver, layer: &str, legs_um: &[f64]) -> Result<(LadderFile, String)> {
     let place = path.display();
     let text = match std::fs::read_to_string(path) {
         Ok(text) => text,
         Err(error) if error.kind() == std::io::ErrorKind::NotFound => bail!("{place}: no ladder"),
         Err(error) => return Err(error).with_context(|| format!("{place}: cannot read")),
     };
-    let ladder: Ladder = serde_json::from_str(&text).with_context(|| format!("{place}: not a ladder"))?;
+    let file: LadderFile = serde_json::from_str(&text).with_context(|| format!("{place}: not a ladder"))?;
+    let ladder = &file.ladder;
     let lengths: Vec<f64> = ladder.legs.iter().map(|leg| leg.length_um).collect();
     ensure!(
         ladder.name == name && ladder.driver == driver.cell && ladder.pin == driver.pin && ladder.layer == layer && lengths == legs_um,
@@ -108,7 +114,7 @@ pub fn read_ladder(path: &Path, name: &str, driver: &Driver, layer: &str, legs_u
         driver.pin,
         legs_um
     );
-    let network = ladder::expand(&ladder).with_context(|| place.to_string())?;
+    let network = ladder::expand(ladder).with_context(|| place.to_string())?;
     let (ohm, farad) = (network.total_ohm(), network.total_farad());
     ensure!(
         (ohm - ladder.magic_ohm).abs() <= 1e-9 * ladder.magic_ohm && (farad - ladder.magic_farad).abs() <= 1e-9 * ladder.magic_farad,
@@ -116,7 +122,32 @@ pub fn read_ladder(path: &Path, name: &str, driver: &Driver, layer: &str, legs_u
         ladder.magic_ohm,
         ladder.magic_farad
     );
-    Ok(ladder)
+    Ok((file, hash_bytes(text.as_bytes())))
+}
+
+// the ladder must be the one the set record lists, of the record's run, and still match Magic's netlist beside it
+fn recorded(file: &LadderFile, sha256: &str, json: &Path, record: &WireRecord, record_path: &Path) -> Result<()> {
+    let (place, shown, set) = (json.display(), record_path.display(), &record.set);
+    if file.run.is_empty() {
+        bail!("{place}: names no run, so it was written before igrc wires kept set records (run igrc wires --set {set})");
+    }
+    ensure!(file.run == record.run, "{place}: a ladder of run {}, where the set record {shown} is of run {}", file.run, record.run);
+    let Some(listed) = record.ladders.get(&file.ladder.name) else { bail!("{place}: not in the set record {shown} of run {}", record.run) };
+    ensure!(listed == sha256, "{place}: differs from the ladder that the set record {shown} of run {} lists", record.run);
+
+    let spice = json.with_extension("spice");
+    let netlist = match std::fs::read(&spice) {
+        Ok(bytes) => hash_bytes(&bytes),
+        Err(error) if error.kind() == std::io::ErrorKind::NotFound => bail!("{}: no Magic netlist beside {place}", spice.display()),
+        Err(error) => return Err(error).with_context(|| format!("{}: cannot read", spice.display())),
+    };
+    ensure!(
+        netlist == file.netlist_sha256,
+        "{}: Magic's netlist differs from the one {place} was built from (sha256 {netlist}, where the ladder records {})",
+        spice.display(),
+        file.netlist_sha256
+    );
+    Ok(())
 }
 
 // every ladder of the sets must be there, because build/wires/ comes from igrc wires of the same sets
@@ -126,12 +157,15 @@ pub fn ladders(config: &Config, sets: &[&'static str]) -> Result<Vec<(&'static s
     let mut failed = Vec::new();
     let mut planned = 0;
     for set in sets {
+        let (record_path, record) = record::read_wires(&build, set)?;
         for driver in &config.wires.drivers {
             for (layer, legs_um) in wire::set_of(config, set).wires() {
                 planned += 1;
                 let name = layout::layout_name(&driver.cell, &driver.pin, &layer, &legs_um);
                 let (path, _) = wire::ladder_paths(&build, &name);
-                match read_ladder(&path, &name, driver, &layer, &legs_um) {
+                let checked = read_ladder(&path, &name, driver, &layer, &legs_um)
+                    .and_then(|(file, sha256)| recorded(&file, &sha256, &path, &record, &record_path).map(|_| file.ladder));
+                match checked {
                     Ok(ladder) => found.push((*set, ladder)),
                     Err(error) => failed.push(format!("{error:#}")),
                 }
@@ -338,6 +372,15 @@ pub fn linkable(liberty: &Path, driver: &Driver) -> bool {
 
 pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchmark: impl FnOnce() -> Result<Vec<Row>, ReduceError>) -> Result<()> {
     let sets = wire::sets(given)?;
+    let build = config.build_dir();
+    let folder = record::spef_folder(&build);
+    for set in &sets {
+        crate::run::remove(&record::path(&folder, set))?;
+    }
+    crate::run::note_interrupt(&format!(
+        "the SPEF of {} has no set record, so igrc bench wire and igrc wire-check will refuse it",
+        listing(&sets.iter().map(|set| format!("the {set} set")).collect::<Vec<_>>())
+    ));
     let report_path = out.join("reduction.md");
     crate::run::remove(&report_path)?;
     crate::kit::verify(config)?;
@@ -351,7 +394,6 @@ pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchm
             nets.push(net(set, &ladder, *load_ff, pin, &receiver.pin)?);
         }
     }
-    let folder = config.build_dir().join("spef");
     std::fs::create_dir_all(&folder).with_context(|| format!("{}: cannot make", folder.display()))?;
     let pool = rayon::ThreadPoolBuilder::new().num_threads(config.jobs()).build()?;
 
@@ -441,8 +483,31 @@ pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchm
     let summary = Summary { sets, pin, entries, reductions, timings, checked, unchecked, reduce_cpu, sta_cpu, sta_wall, benchmark: rows, machine };
     let text = report(&summary, config, run_name)?;
     crate::run::write(&report_path, &text)?;
+    for set in &summary.sets {
+        record::write(&record::path(&folder, set), &spef_record(&summary.entries, &build, set, run_name)?)?;
+    }
+    crate::run::note_interrupt("");
     println!("{}", report_path.display());
     Ok(())
+}
+
+// the written files of one set's nets, and the ladders as the wire set record lists them
+pub fn spef_record(entries: &[Entry], build: &Path, set: &str, run_name: &str) -> Result<record::SpefRecord> {
+    let (_, wires) = record::read_wires(build, set)?;
+    let mut ladders = std::collections::BTreeMap::new();
+    let mut names = Vec::new();
+    for entry in entries.iter().filter(|entry| entry.net.set == set) {
+        let ladder = &entry.net.ladder.name;
+        let listed = wires.ladders.get(ladder).with_context(|| format!("{ladder}: not in the wire set record of run {}", wires.run))?;
+        ladders.insert(ladder.clone(), listed.clone());
+        if let Model::Written { files, .. } = &entry.model {
+            for path in [&files.verilog, &files.reduced, &files.detailed] {
+                names.push(path.file_name().context("a net file without a name")?.to_string_lossy().to_string());
+            }
+        }
+    }
+    let files = record::hashes(&record::spef_folder(build), names.iter().map(String::as_str))?;
+    Ok(record::SpefRecord { run: run_name.into(), set: set.into(), wires_run: wires.run, ladders, files })
 }
 
 // report

@@ -1,8 +1,9 @@
 use super::*;
 use crate::config::Shapes;
+use crate::kit::record::hash_bytes;
 use crate::reduce::bench;
 use crate::spef::example::RECEIVER_CELL;
-use crate::wire::ladder::Leg;
+use crate::wire::ladder::{LadderFile, Leg};
 
 fn root() -> PathBuf {
     PathBuf::from(env!("CARGO_MANIFEST_DIR"))
@@ -92,11 +93,28 @@ fn wire_config(build: &Path, drivers: Vec<Driver>, shapes: Vec<Shapes>, loads_ff
     config
 }
 
+// a ladder of run test with a netlist beside it, and the training record of every ladder in the folder
 fn place(build: &Path, ladder: &Ladder) -> PathBuf {
-    let (path, _) = wire::ladder_paths(build, &ladder.name);
+    let (path, spice) = wire::ladder_paths(build, &ladder.name);
     std::fs::create_dir_all(path.parent().unwrap()).unwrap();
-    std::fs::write(&path, serde_json::to_string_pretty(ladder).unwrap()).unwrap();
+    let netlist = format!("* netlist of {}\n", ladder.name);
+    std::fs::write(&spice, &netlist).unwrap();
+    let file = LadderFile { ladder: ladder.clone(), run: "test".into(), netlist_sha256: hash_bytes(netlist.as_bytes()) };
+    std::fs::write(&path, serde_json::to_string_pretty(&file).unwrap()).unwrap();
+    write_record(build, "training");
     path
+}
+
+fn write_record(build: &Path, set: &str) {
+    let folder = record::wires_folder(build);
+    let mut ladders = std::collections::BTreeMap::new();
+    for entry in std::fs::read_dir(&folder).unwrap() {
+        let name = entry.unwrap().file_name().to_string_lossy().to_string();
+        if let Some(ladder) = name.strip_suffix(".json").filter(|ladder| !ladder.ends_with(".set")) {
+            ladders.insert(ladder.to_string(), crate::kit::record::hash_file(&folder.join(&name)).unwrap());
+        }
+    }
+    record::write(&record::path(&folder, set), &record::WireRecord { run: "test".into(), set: set.into(), ladders }).unwrap();
 }
 
 #[test]
@@ -105,7 +123,8 @@ fn a_missing_or_garbled_ladder_fails_with_its_file() {
     let shapes = vec![Shapes { layers: vec!["met1".into()], legs_um: vec![vec![400.0]] }];
     let config = wire_config(&build, vec![driver("dfrtp_4", "Q")], shapes, vec![0.0]);
     let ladder = fixture("dfrtp_4_Q_met1_s400");
-    let path = wire::ladder_paths(&build, &ladder.name).0;
+    let path = place(&build, &ladder);
+    std::fs::remove_file(&path).unwrap();
 
     let error = format!("{:#}", ladders(&config, &["training"]).unwrap_err());
     assert!(error.contains("1 of 1 ladders are missing or garbled") && error.contains(&format!("{}: no ladder", path.display())), "{error}");

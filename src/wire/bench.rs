@@ -275,6 +275,7 @@ pub fn measure(config: &Config, args: &Args) -> Result<Vec<PinRun>> {
         bench.receiver.netlist = shown.clone();
         let points = check::set_points(config, SET, &args.cell, pin)?;
         check::read_models(&points, &spef)?;
+        crate::nets::record::spef_holds(config, SET, &points)?;
         prepared.push((bench, points));
     }
 

@@ -470,6 +470,7 @@ pub(crate) mod tests {
             }
         }
         write_models(&points, &build.join("spef"));
+        write_spef_record(&build, &points);
         let models = std::fs::read_to_string(build.join("kit/tt/models.spice")).unwrap();
         let header = build.join("header.spice");
         std::fs::write(&header, format!("* tt\n{models}\n.temp 25\n.param vdd=1.8\n")).unwrap();
@@ -480,6 +481,21 @@ pub(crate) mod tests {
         let netlist = build.join("cells.spice");
         std::fs::write(&netlist, cells).unwrap();
         Prepared { build, config, header, netlist }
+    }
+
+    // the record that igrc reduce writes last, over the ladders and reduced files of the points
+    pub(crate) fn write_spef_record(build: &Path, points: &[(Ladder, f64)]) {
+        use crate::kit::record::hash_file;
+        use crate::nets::record::{self, SpefRecord};
+        let mut written =
+            SpefRecord { run: "test".into(), set: "unseen".into(), wires_run: "test".into(), ladders: Default::default(), files: Default::default() };
+        for (ladder, load) in points {
+            let json = build.join("wires").join(format!("{}.json", ladder.name));
+            written.ladders.insert(ladder.name.clone(), hash_file(&json).unwrap());
+            let spef = reduced_path(&build.join("spef"), &net_name(ladder, *load));
+            written.files.insert(spef.file_name().unwrap().to_string_lossy().into(), hash_file(&spef).unwrap());
+        }
+        record::write(&record::path(&build.join("spef"), "unseen"), &written).unwrap();
     }
 
     pub(crate) fn bench_args(prepared: &Prepared) -> crate::wire::bench::Args {

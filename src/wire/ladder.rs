@@ -20,6 +20,18 @@ pub struct Ladder {
     pub magic_farad: f64,  // Magic's total on those nodes
 }
 
+// A ladder as igrc wires writes it to build/wires/. The run and the netlist hash are empty in a
+// ladder written before they were kept, so igrc reduce refuses it.
+#[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
+pub struct LadderFile {
+    #[serde(flatten)]
+    pub ladder: Ladder,
+    #[serde(default)]
+    pub run: String,
+    #[serde(default)]
+    pub netlist_sha256: String,
+}
+
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
 pub struct Leg {
     pub length_um: f64,

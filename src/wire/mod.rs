@@ -17,10 +17,12 @@ pub mod wire_check;
 use crate::config::{Config, Driver, WireSet};
 use crate::kit;
 use crate::kit::lef::CellLayout;
+use crate::kit::record::{hash_bytes, hash_file};
+use crate::nets::record;
 use crate::report::figure;
 use crate::run::RunFolder;
 use anyhow::{bail, Context, Result};
-use ladder::Ladder;
+use ladder::{Ladder, LadderFile};
 use layout::Layout;
 use rayon::prelude::*;
 use std::path::{Path, PathBuf};
@@ -49,6 +51,7 @@ struct Setup {
     tech: tech::Tech,
     sections: usize,
     ladders: PathBuf,
+    run: String,
 }
 
 pub fn ladder_paths(build: &Path, name: &str) -> (PathBuf, PathBuf) {
@@ -96,7 +99,9 @@ fn extract_one(setup: &Setup, job: &Job, driver: &CellLayout, receiver: &CellLay
 
     let (json, spice) = ladder_paths(&setup.ladders, name);
     crate::run::write(&spice, &text)?;
-    crate::run::write(&json, &serde_json::to_string_pretty(&ladder)?)?;
+    let file = LadderFile { ladder, run: setup.run.clone(), netlist_sha256: hash_bytes(text.as_bytes()) };
+    crate::run::write(&json, &serde_json::to_string_pretty(&file)?)?;
+    let ladder = file.ladder;
     Ok(Extracted { set: job.set.to_string(), ladder, cpu_seconds: extraction.cpu_seconds, magic: extraction.version })
 }
 
@@ -116,6 +121,7 @@ pub fn run(config: &Config, given: &[String], run_name: &str, folder: &RunFolder
         magic_rc: std::path::absolute(&magic_rc).with_context(|| magic_rc.display().to_string())?,
         sections: wires.sections,
         ladders: config.build_dir(),
+        run: run_name.to_string(),
     };
     let build = config.build_dir();
     let receiver = kit::load_layout(&build, &wires.receiver.cell)?;
@@ -133,6 +139,13 @@ pub fn run(config: &Config, given: &[String], run_name: &str, folder: &RunFolder
         }
     }
     let root = folder.fresh("wires")?;
+
+    // no set record until every ladder of the set is written
+    let records = record::wires_folder(&build);
+    for set in &chosen {
+        crate::run::remove(&record::path(&records, set))?;
+    }
+    crate::run::note_interrupt(&unrecorded(&chosen));
 
     // a layout that fails keeps no ladder from an earlier run
     let pool = rayon::ThreadPoolBuilder::new().num_threads(config.jobs()).build()?;
@@ -165,8 +178,25 @@ pub fn run(config: &Config, given: &[String], run_name: &str, folder: &RunFolder
     }
     let text = report(&done, config, &chosen, run_name);
     crate::run::write(&report_path, &text)?;
+    for (index, set) in chosen.iter().enumerate() {
+        let mut ladders = std::collections::BTreeMap::new();
+        for extracted in done.iter().filter(|extracted| extracted.set == *set) {
+            let name = &extracted.ladder.name;
+            ladders.insert(name.clone(), hash_file(&ladder_paths(&build, name).0)?);
+        }
+        record::write(&record::path(&records, set), &record::WireRecord { run: run_name.to_string(), set: set.to_string(), ladders })?;
+        crate::run::note_interrupt(&unrecorded(&chosen[index + 1..]));
+    }
     println!("{}", report_path.display());
     Ok(())
+}
+
+fn unrecorded(sets: &[&str]) -> String {
+    match sets {
+        [] => String::new(),
+        [set] => format!("the wire set {set} has no set record, so igrc reduce will refuse it"),
+        _ => format!("the wire sets {} have no set record, so igrc reduce will refuse them", sets.join(" and ")),
+    }
 }
 
 pub fn shape(legs_um: &[f64]) -> String {
@@ -268,6 +298,7 @@ mod tests {
             tech: tech::load(&pdk.join("libs.tech/magic/sky130A.tech")).unwrap(),
             sections: 20,
             ladders: ladders.to_path_buf(),
+            run: "test".into(),
         }
     }
 
