@@ -5,7 +5,7 @@ use crate::wire::check::{self, Bound, Worst, EDGES};
 use crate::wire::deck::WireBench;
 use crate::wire::histogram::{self, Class, Compared, BIN, BINS};
 use crate::wire::layout::short_name;
-use anyhow::{bail, ensure, Result};
+use anyhow::{bail, ensure, Context, Result};
 use rayon::prelude::*;
 use std::fmt::Write as _;
 use std::path::Path;
@@ -18,6 +18,7 @@ pub struct Outcome {
 
 // folder of the histograms beside the report
 pub const HISTOGRAMS: &str = "wire_check";
+pub const REPORT: &str = "wire_check.md";
 
 // layers of the unseen set, in the order of the metal stack
 pub fn layers(config: &Config) -> Vec<String> {
@@ -59,14 +60,56 @@ fn write_histograms(classes: &[Class], layers: &[String], out: &Path) -> Result<
     Ok(())
 }
 
+fn remove_folder(folder: &Path) -> Result<()> {
+    match std::fs::remove_dir_all(folder) {
+        Err(error) if error.kind() != std::io::ErrorKind::NotFound => Err(error).with_context(|| format!("{}: cannot remove", folder.display())),
+        _ => Ok(()),
+    }
+}
+
+// the report, the histograms and any staging folder an interrupted run left
+fn clear(out: &Path) -> Result<()> {
+    crate::run::remove(&out.join(REPORT))?;
+    remove_folder(&out.join(HISTOGRAMS))?;
+    let Ok(entries) = std::fs::read_dir(out) else { return Ok(()) };
+    for entry in entries.flatten() {
+        let name = entry.file_name().to_string_lossy().to_string();
+        if name.starts_with(&format!(".{HISTOGRAMS}.")) && name.ends_with(".tmp") {
+            remove_folder(&entry.path())?;
+        }
+    }
+    Ok(())
+}
+
+// Both are written into a staging folder and moved into place with interrupts held back, so the
+// report never stands without its histograms or the other way round.
+fn publish(text: &str, classes: &[Class], layers: &[String], out: &Path) -> Result<()> {
+    let staged = out.join(format!(".{HISTOGRAMS}.{}.tmp", std::process::id()));
+    let moved = (|| {
+        remove_folder(&staged)?;
+        write_histograms(classes, layers, &staged)?;
+        crate::run::write(&staged.join(REPORT), text)?;
+        crate::run::uninterrupted(|| -> Result<()> {
+            for name in [HISTOGRAMS, REPORT] {
+                let target = out.join(name);
+                std::fs::rename(staged.join(name), &target).with_context(|| format!("{}: cannot move into place", target.display()))?;
+            }
+            Ok(())
+        })
+    })();
+    let _ = std::fs::remove_dir_all(&staged);
+    if moved.is_err() {
+        let _ = clear(out);
+    }
+    moved
+}
+
 // The Elmore margin does not depend on the corner, so it runs with the first corner only.
 pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str, folder: &RunFolder, out: &Path, limits: &Path) -> Result<()> {
-    let report_path = out.join("wire_check.md");
+    let report_path = out.join(REPORT);
     let layers = layers(config);
-    crate::run::remove(&report_path)?;
-    for layer in &layers {
-        crate::run::remove(&out.join(HISTOGRAMS).join(format!("{layer}.svg")))?;
-    }
+    clear(out)?;
+    crate::run::note_interrupt(&format!("the wire check left neither its report nor its histograms in {}", out.display()));
     crate::kit::verify(config)?;
     let bound = bound_from(limits)?;
     let elmore_pin = receiver_pin(config)?;
@@ -98,6 +141,7 @@ pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str
                     let mut bench = WireBench::new(config, &driver.cell, &driver.pin, corner)?;
                     bench.decks = std::path::absolute("decks")?;
                     let points = check::set_points(config, SET, &driver.cell, &driver.pin)?;
+                    crate::nets::record::spef_holds(config, SET, &points)?;
                     let folder = root.join(corner).join(format!("{}_{}", short_name(&driver.cell), driver.pin));
                     run_pin(&bench, &points, &spef, &folder, bound, 1, first.then_some(elmore_pin))
                 })();
@@ -108,8 +152,8 @@ pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str
 
     let command = format!("igrc wire-check --run {run_name}");
     let classes = histogram_classes(&outcomes, &layers, bound)?;
-    write_histograms(&classes, &layers, out)?;
-    crate::run::write(&report_path, &report(&outcomes, bound, &command, &classes))?;
+    publish(&report(&outcomes, bound, &command, &classes), &classes, &layers, out)?;
+    crate::run::note_interrupt("");
     let failed: Vec<String> = outcomes
         .iter()
         .filter_map(|outcome| {
