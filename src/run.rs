@@ -437,6 +437,54 @@ mod tests {
         }
     }
 
+    // A forked child takes the handler, so the test process keeps its own. The child empties its copy
+    // of the registry first, because the slots may hold ngspice processes of other tests.
+    fn interrupted_child(note: Option<&str>, steps: fn()) -> (i32, String) {
+        let note = note.map_or(std::ptr::null_mut(), |note| Box::leak(Box::new(&*Box::leak(note.as_bytes().into()))) as *mut _);
+        let mut pipe = [0; 2];
+        assert_eq!(unsafe { libc::pipe(pipe.as_mut_ptr()) }, 0);
+        let pid = unsafe { libc::fork() };
+        if pid == 0 {
+            for slot in &CHILDREN {
+                slot.store(0, Ordering::SeqCst);
+            }
+            NOTE.store(note, Ordering::SeqCst);
+            unsafe { libc::dup2(pipe[1], libc::STDERR_FILENO) };
+            if end_children_on_signals().is_ok() {
+                steps();
+            }
+            unsafe { libc::_exit(0) };
+        }
+        unsafe { libc::close(pipe[1]) };
+        let mut text = String::new();
+        unsafe { <File as std::os::fd::FromRawFd>::from_raw_fd(pipe[0]) }.read_to_string(&mut text).unwrap();
+        let mut status = 0;
+        assert_eq!(unsafe { libc::waitpid(pid, &mut status, 0) }, pid);
+        assert!(libc::WIFEXITED(status), "status {status}");
+        (libc::WEXITSTATUS(status), text)
+    }
+
+    #[test]
+    fn a_signal_inside_uninterrupted_steps_waits_for_their_end() {
+        let (code, text) = interrupted_child(Some("the test note"), || {
+            if uninterrupted(|| 7) == 7 {
+                say(b"quiet\n");
+            }
+            uninterrupted(|| {
+                unsafe { libc::kill(libc::getpid(), libc::SIGINT) };
+                say(b"steps done\n");
+            });
+            say(b"after the steps\n");
+        });
+        assert_eq!((code, text.as_str()), (130, "quiet\nsteps done\nigrc: interrupted (SIGINT); the test note\n"));
+
+        let (code, text) = interrupted_child(None, || {
+            unsafe { libc::kill(libc::getpid(), libc::SIGTERM) };
+            say(b"not reached\n");
+        });
+        assert_eq!((code, text.as_str()), (143, "igrc: interrupted (SIGTERM)\n"));
+    }
+
     // live members of a process group, zombies left out
     fn group_members(group: i32) -> usize {
         let mut count = 0;

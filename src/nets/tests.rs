@@ -162,6 +162,83 @@ fn a_missing_or_garbled_ladder_fails_with_its_file() {
     let _ = std::fs::remove_dir_all(&build);
 }
 
+fn refusal(config: &Config) -> String {
+    format!("{:#}", ladders(config, &["training"]).unwrap_err())
+}
+
+#[test]
+fn a_set_without_its_record_or_with_a_ladder_of_another_run_is_refused() {
+    let build = scratch("records");
+    let shapes = vec![Shapes { layers: vec!["met1".into()], legs_um: vec![vec![400.0], vec![1200.0]] }];
+    let config = wire_config(&build, vec![driver("dfrtp_4", "Q")], shapes, vec![0.0]);
+    place(&build, &fixture("dfrtp_4_Q_met1_s400"));
+    let far = place(&build, &fixture("dfrtp_4_Q_met1_s1200"));
+    let record_path = record::path(&build.join("wires"), "training");
+    assert_eq!(ladders(&config, &["training"]).unwrap().len(), 2);
+
+    // the record missing, cut short or of the other set
+    let kept = std::fs::read_to_string(&record_path).unwrap();
+    std::fs::remove_file(&record_path).unwrap();
+    let error = refusal(&config);
+    assert!(error.starts_with(&format!("{}: no set record, so the wire set training is unfinished", record_path.display())), "{error}");
+    std::fs::write(&record_path, &kept[..kept.len() / 2]).unwrap();
+    assert!(refusal(&config).contains(&format!("{}: not a set record", record_path.display())));
+    std::fs::write(&record_path, kept.replace("\"training\"", "\"unseen\"")).unwrap();
+    assert!(refusal(&config).contains("a record of the unseen set, where it must be of the training set"));
+    std::fs::write(&record_path, &kept).unwrap();
+
+    // a ladder of another run, of no run, changed since, or left out of the record
+    let written = std::fs::read_to_string(&far).unwrap();
+    let mut file: LadderFile = serde_json::from_str(&written).unwrap();
+    file.run = "other".into();
+    std::fs::write(&far, serde_json::to_string_pretty(&file).unwrap()).unwrap();
+    let error = refusal(&config);
+    let expected = format!("{}: a ladder of run other, where the set record {} is of run test", far.display(), record_path.display());
+    assert!(error.contains("1 of 2 ladders") && error.contains(&expected), "{error}");
+    std::fs::write(&far, serde_json::to_string_pretty(&fixture("dfrtp_4_Q_met1_s1200")).unwrap()).unwrap();
+    assert!(refusal(&config).contains(&format!("{}: names no run", far.display())));
+    file.run = "test".into();
+    std::fs::write(&far, serde_json::to_string(&file).unwrap()).unwrap();
+    let error = refusal(&config);
+    assert!(
+        error.contains(&format!("{}: differs from the ladder that the set record {} of run test lists", far.display(), record_path.display())),
+        "{error}"
+    );
+    std::fs::write(&far, &written).unwrap();
+    let mut short: record::WireRecord = serde_json::from_str(&kept).unwrap();
+    short.ladders.remove("dfrtp_4_Q_met1_s1200");
+    record::write(&record_path, &short).unwrap();
+    assert!(refusal(&config).contains(&format!("{}: not in the set record {} of run test", far.display(), record_path.display())));
+    std::fs::write(&record_path, &kept).unwrap();
+    assert_eq!(ladders(&config, &["training"]).unwrap().len(), 2);
+    let _ = std::fs::remove_dir_all(&build);
+}
+
+#[test]
+fn a_ladder_whose_magic_netlist_changed_is_refused_with_both_paths() {
+    let build = scratch("netlists");
+    let shapes = vec![Shapes { layers: vec!["met1".into()], legs_um: vec![vec![400.0]] }];
+    let config = wire_config(&build, vec![driver("dfrtp_4", "Q")], shapes, vec![0.0]);
+    let json = place(&build, &fixture("dfrtp_4_Q_met1_s400"));
+    let spice = json.with_extension("spice");
+    let netlist = std::fs::read_to_string(&spice).unwrap();
+    ladders(&config, &["training"]).unwrap();
+
+    let another = std::fs::read_to_string(root().join("tests/fixtures/wires/dfrtp_4_Q_met3_L150_450.spice")).unwrap();
+    let expected = format!("{}: Magic's netlist differs from the one {} was built from", spice.display(), json.display());
+    for changed in [&netlist[..netlist.len() / 2], &netlist.replace("s400", "s4OO"), &another, ""] {
+        std::fs::write(&spice, changed).unwrap();
+        let error = refusal(&config);
+        assert!(error.contains(&expected), "{error}");
+    }
+    std::fs::remove_file(&spice).unwrap();
+    let error = refusal(&config);
+    assert!(error.contains(&format!("{}: no Magic netlist beside {}", spice.display(), json.display())), "{error}");
+    std::fs::write(&spice, &netlist).unwrap();
+    ladders(&config, &["training"]).unwrap();
+    let _ = std::fs::remove_dir_all(&build);
+}
+
 #[test]
 fn values_read_back_within_the_printed_digits_and_no_further() {
     let mut gaps = Gaps::default();
@@ -403,5 +480,58 @@ fn a_run_writes_checks_and_reports_every_net_and_a_failed_one_writes_no_report()
     config.lib_out = build.join("lib").display().to_string();
     let error = format!("{:#}", run(&config, &training, "test", &out, small).unwrap_err());
     assert!(error.contains("cannot read igrc's Liberty"), "{error}");
+    let _ = std::fs::remove_dir_all(&build);
+}
+
+// the record is written last and accepted by the bench's check, and a failed run takes it away
+#[test]
+fn a_reduce_run_records_its_spef_and_a_failed_one_leaves_no_record() {
+    let build = scratch("spef-record");
+    let shapes = vec![Shapes { layers: vec!["met1".into()], legs_um: vec![vec![400.0]] }];
+    let mut config = wire_config(&build, vec![driver("dfrtp_4", "Q")], shapes, vec![10.0]);
+    config.lib_out = root().join("lib").display().to_string();
+    crate::kit::run(&config).unwrap();
+    let ladder = fixture("dfrtp_4_Q_met1_s400");
+    let path = place(&build, &ladder);
+    let training = vec!["training".to_string()];
+    let small = || bench::run(200, 50, 1);
+    let record_path = record::path(&build.join("spef"), "training");
+    let points = [(ladder.clone(), 10e-15)];
+
+    run(&config, &training, "test", &build.join("reports"), small).unwrap();
+    let written: record::SpefRecord = serde_json::from_str(&std::fs::read_to_string(&record_path).unwrap()).unwrap();
+    assert_eq!((written.run.as_str(), written.set.as_str(), written.wires_run.as_str()), ("test", "training", "test"));
+    let names: Vec<&str> = written.files.keys().map(String::as_str).collect();
+    assert_eq!(names, ["dfrtp_4_Q_met1_s400_c10.dnet.spef", "dfrtp_4_Q_met1_s400_c10.rnet.spef", "dfrtp_4_Q_met1_s400_c10.v"]);
+    record::spef_holds(&config, "training", &points).unwrap();
+
+    // a net file or its ladder changed after the run
+    let spef = build.join("spef/dfrtp_4_Q_met1_s400_c10.rnet.spef");
+    let text = std::fs::read_to_string(&spef).unwrap();
+    std::fs::write(&spef, format!("{text}\n")).unwrap();
+    let error = format!("{:#}", record::spef_holds(&config, "training", &points).unwrap_err());
+    assert!(
+        error.contains(&format!("{}: differs from the file that the set record {} of run test lists", spef.display(), record_path.display())),
+        "{error}"
+    );
+    std::fs::write(&spef, &text).unwrap();
+    let mut edited = ladder.clone();
+    edited.magic_ohm *= 1.0 + 0.5e-9;
+    place(&build, &edited);
+    let error = format!("{:#}", record::spef_holds(&config, "training", &points).unwrap_err());
+    assert!(error.contains(&format!("{}: differs from the ladder that run test reduced", path.display())), "{error}");
+    place(&build, &ladder);
+    record::spef_holds(&config, "training", &points).unwrap();
+
+    // a net of a load the run did not reduce
+    let error = format!("{:#}", record::spef_holds(&config, "training", &[(ladder.clone(), 5e-15)]).unwrap_err());
+    assert!(error.contains("dfrtp_4_Q_met1_s400_c5.rnet.spef: not in the set record"), "{error}");
+
+    // a failed run leaves the earlier SPEF without its record
+    std::fs::remove_file(&path).unwrap();
+    assert!(run(&config, &training, "test", &build.join("reports"), small).is_err());
+    assert!(spef.exists() && !record_path.exists());
+    let error = format!("{:#}", record::spef_holds(&config, "training", &points).unwrap_err());
+    assert!(error.starts_with(&format!("{}: no set record, so the SPEF of the training set is unfinished", record_path.display())), "{error}");
     let _ = std::fs::remove_dir_all(&build);
 }

@@ -69,8 +69,8 @@ fn remove_folder(folder: &Path) -> Result<()> {
 
 // the report, the histograms and any staging folder an interrupted run left
 fn clear(out: &Path) -> Result<()> {
-    crate::run::remove(&out.join(REPORT))?;
     remove_folder(&out.join(HISTOGRAMS))?;
+    crate::run::remove(&out.join(REPORT))?;
     let Ok(entries) = std::fs::read_dir(out) else { return Ok(()) };
     for entry in entries.flatten() {
         let name = entry.file_name().to_string_lossy().to_string();
@@ -410,6 +410,48 @@ mod tests {
             total += svg.len();
         }
         assert!(total < 40_000, "{total} bytes");
+        let _ = std::fs::remove_dir_all(&out);
+    }
+
+    fn entries(folder: &Path) -> Vec<String> {
+        let mut names: Vec<String> = std::fs::read_dir(folder).unwrap().map(|entry| entry.unwrap().file_name().to_string_lossy().into()).collect();
+        names.sort();
+        names
+    }
+
+    #[test]
+    fn report_and_histograms_are_put_in_place_together_or_not_at_all() {
+        let out = std::env::temp_dir().join(format!("igrc-wire-check-publish-{}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&out);
+        let stale = out.join(".wire_check.1.tmp");
+        std::fs::create_dir_all(out.join(HISTOGRAMS)).unwrap();
+        std::fs::create_dir_all(&stale).unwrap();
+        for path in [out.join(REPORT), out.join("wire_check/met1.svg"), out.join("wire_check/met4.svg"), stale.join(REPORT)] {
+            std::fs::write(path, "left by an earlier run").unwrap();
+        }
+        std::fs::write(out.join("kit_median.md"), "another report").unwrap();
+        clear(&out).unwrap();
+        assert_eq!(entries(&out), ["kit_median.md"]);
+
+        let bound = Bound::new(5.0, 2e-12).unwrap();
+        let layers = vec!["met1".to_string(), "met3".to_string()];
+        let outcomes = vec![outcome(Ok(pin_run(two_layers(), vec![results(100e-12, 400e-12); 3], vec![results(100e-12, 400e-12); 3])))];
+        let classes = histogram_classes(&outcomes, &layers, bound).unwrap();
+        publish("# Wire check\n", &classes, &layers, &out).unwrap();
+        assert_eq!(entries(&out), ["kit_median.md", "wire_check", "wire_check.md"]);
+        assert_eq!(entries(&out.join(HISTOGRAMS)), ["met1.svg", "met3.svg"]);
+
+        // a layer without its classes fails the histograms after the first was written
+        clear(&out).unwrap();
+        let error = publish("# Wire check\n", &classes, &["met1".to_string(), "met2".to_string()], &out).unwrap_err().to_string();
+        assert!(error.contains("met2: a histogram needs the 4 arc classes"), "{error}");
+        assert_eq!(entries(&out), ["kit_median.md"]);
+
+        // the report's place taken by a folder fails the second move
+        std::fs::create_dir_all(out.join(REPORT).join("inside")).unwrap();
+        assert!(publish("# Wire check\n", &classes, &layers, &out).is_err());
+        assert_eq!(entries(&out), ["kit_median.md", "wire_check.md"]);
+        assert!(out.join(REPORT).is_dir());
         let _ = std::fs::remove_dir_all(&out);
     }
 
