@@ -918,7 +918,7 @@ Every output and report is first written to a hidden file in the target's folder
 Interrupts
 ~~~~~~~~~~
 
-Each ngspice starts in a process group of its own, so an interrupt typed at the terminal reaches igrc and no ngspice. On SIGINT or SIGTERM, igrc sends SIGKILL to the group of every ngspice that it runs, reaps them and exits with status 128 plus the signal number (130 for SIGINT, 143 for SIGTERM). A command that fails ends any ngspice still running before it exits with status 1. If igrc is killed by a signal that it cannot handle, such as SIGKILL, the kernel kills each ngspice through its parent-death signal.
+Each ngspice starts in a process group of its own, so an interrupt typed at the terminal reaches igrc and no ngspice. On SIGINT or SIGTERM, igrc sends SIGKILL to the group of every ngspice that it runs, reaps them, prints one line that names the signal (``igrc: interrupted (SIGINT)``) and exits with status 128 plus the signal number (130 for SIGINT, 143 for SIGTERM). The wire commands add to the line what the interrupt left (reference manual, Wires, Set record). A command that fails ends any ngspice still running before it exits with status 1. If igrc is killed by a signal that it cannot handle, such as SIGKILL, the kernel kills each ngspice through its parent-death signal.
 
 The cell outputs are written only after every cell and corner has ended, so an interrupt before then leaves the JSON and Liberty of an earlier run in place. The usage record of the run has already been removed by then (see Errors).
 

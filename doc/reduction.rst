@@ -180,11 +180,12 @@ The receiver pin (A of sky130_fd_sc_hd__clkbuf_8) is counted exactly once in eac
 
 The command runs these steps:
 
+#. The SPEF set record of every chosen set is removed from build/spef/ (reference manual, SPEF, Set record), and then reduction.md.
 #. The kit is held to its record, as for the other commands.
-#. Every ladder of the chosen sets is read from build/wires/. A ladder that is missing, is not valid JSON, belongs to another wire, or whose expansion differs from its Magic totals by more than 1e-9 of them fails the command with the file's name, and no net is reduced. build/wires/ must therefore come from ``igrc wires`` of the same sets.
+#. Every ladder of the chosen sets is read from build/wires/ under the set record of its set (reference manual, Wires, Set record). A ladder that is missing, is not valid JSON, belongs to another wire, or whose expansion differs from its Magic totals by more than 1e-9 of them fails the command with the file's name, and no net is reduced. So does a missing record, a ladder of another run or not in the record, and a Magic netlist that differs from the one the ladder was built from. build/wires/ must therefore come from one complete ``igrc wires`` of the same sets.
 #. Each net is reduced, its three files are written to build/spef/ and both SPEF files are read back with igrc's reader. Every value read back must equal the written one within 5e-9 of it (half a unit of the ninth significant digit that the writer prints) plus four units of rounding. A net that fails any of this loses its files, and the command fails.
 #. OpenSTA reads both forms of every net whose driver cell has igrc's Liberty in lib/tt/, each form in its own session (reference manual, SPEF, Check). Every driver pin of the plan has a cell with igrc's Liberty at tt, so the check runs on the nets of all eight. It always runs on these drivers, and any Warning or Error line, a failed session or a failed rule fails the command. A net that fails it keeps its files and session logs for inspection.
-#. The benchmark runs, and reduction.md is written.
+#. The benchmark runs, reduction.md is written, and the SPEF set record of each set is written last.
 
 A driver whose cell had no Liberty of igrc's would be reduced, written and read back, but no OpenSTA session could link its nets, and its cell would stand on signoff/pending as ``plan:sta-read:CELL`` (design review U3). The test ``every_driver_without_liberty_stands_on_signoff_pending`` requires those rows to match the drivers whose Liberty is missing, which today are none.
 
@@ -200,6 +201,8 @@ A net whose two poles at the receiver pin are not both real, negative and distin
      - the two forms and the netlist of each net that was not refused
    * - build/spef/NAME.rnet.tcl, .rnet.log, .dnet.tcl, .dnet.log
      - the OpenSTA sessions of a net whose driver has igrc's Liberty
+   * - build/spef/SET.set.json
+     - the set record of each set, written only when every net passed
    * - DIR/reduction.md
      - the report, written only when every net passed
 
@@ -231,6 +234,12 @@ The tests are in src/nets/tests.rs. Those marked OpenSTA need ``sta`` on PATH, a
      - no kit fails, two ladders at three loads give six nets, twelve sessions and all files, and a missing ladder or a missing Liberty of the receiver fails with its path and leaves no report
    * - every_driver_without_liberty_stands_on_signoff_pending
      - a ``plan:sta-read`` row for each driver cell without Liberty in lib/tt/, and none for the others
+   * - a_set_without_its_record_or_with_a_ladder_of_another_run_is_refused
+     - a record that is missing, cut short or of the other set, and a ladder of another run, of no run, changed since the record or left out of it, each fail with the paths, and the set passes again once restored
+   * - a_ladder_whose_magic_netlist_changed_is_refused_with_both_paths
+     - a netlist cut in half, edited, replaced by another layout's netlist, emptied or removed fails with the netlist's and the ladder's paths
+   * - a_reduce_run_records_its_spef_and_a_failed_one_leaves_no_record (OpenSTA)
+     - the record of a run lists the three files of its net and passes the bench's check. A net file or a ladder changed since, and a load that was not reduced, each fail, and a failed run leaves the files without a record.
 
 Benchmark
 ---------

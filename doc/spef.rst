@@ -27,6 +27,30 @@ Files of a net
 
 Names of nets, instances, pins and cells must be plain identifiers (letters, digits and underscores, not starting with a digit). They are written unescaped into SPEF, Verilog and Tcl, and any other name is refused.
 
+Set record
+----------
+
+build/spef/ can hold the files of several runs, so ``igrc reduce`` keeps one set record for each wire set, build/spef/SET.set.json. It removes the record of every chosen set before it reads a ladder, and writes it again after reduction.md, once every net of the set has been written, read back and checked with OpenSTA. A failed or interrupted run therefore leaves the set without a record. An interrupt prints ``igrc: interrupted (SIGINT); the SPEF of the unseen set has no set record, so igrc bench wire and igrc wire-check will refuse it``.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 75
+
+   * - field
+     - contents
+   * - run
+     - the run of ``igrc reduce``
+   * - set
+     - training or unseen
+   * - wires_run
+     - the run named by the wire set record that the ladders were read under (reference manual, Wires, Set record)
+   * - ladders
+     - every ladder that was reduced, with the sha256 that the wire set record lists for it
+   * - files
+     - NAME.rnet.spef, NAME.dnet.spef and NAME.v of every net that was written, with their sha256
+
+``igrc bench wire`` and ``igrc wire-check`` read the ``*R_NET`` of a net only when the record of the unseen set is there, lists the file with the sha256 it has now, and lists the net's ladder with the sha256 of the ladder file now in build/wires/. Otherwise they fail with the path of the file and of the record before any deck runs. ``igrc reduce --cell`` writes a record of the nets of those drivers only, so the nets of the other drivers are refused until the whole set is reduced again.
+
 Header and units
 ----------------
 

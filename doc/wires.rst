@@ -193,11 +193,27 @@ A ladder expands into explicit elements (``ladder::expand``). Node 0 is the driv
    * - output
      - contents
    * - build/wires/NAME.json
-     - the ladder
+     - the ladder, with the run that wrote it (``run``) and the sha256 of NAME.spice (``netlist_sha256``)
    * - build/wires/NAME.spice
      - Magic's wire.spice as extracted
+   * - build/wires/SET.set.json
+     - the set record: the run, the set, and every ladder of the set with the sha256 of its JSON
    * - build/run/RUN/wires/NAME/
      - wire.tcl, magic.log, magic.err, wire.ext, wire.res.ext and wire.spice
+
+Set record
+~~~~~~~~~~
+
+A wire set in build/wires/ is complete only while its set record is there. ``igrc wires`` removes the record of every chosen set before the first Magic process starts, and writes it again only after every layout of the set has written its ladder and wires.md has been written. An interrupted or failed run therefore leaves the set without a record, whatever ladders it finished. On SIGINT or SIGTERM the command ends its Magic processes, prints one line such as ``igrc: interrupted (SIGINT); the wire set unseen has no set record, so igrc reduce will refuse it`` and exits with 128 plus the signal number.
+
+``igrc reduce`` reads the record of each set before any ladder and refuses the set, naming the file, when
+
+* the record is missing, is not valid JSON or belongs to the other set,
+* a ladder names no run (it was written before ladders kept their run) or another run than the record,
+* a ladder is not in the record, or its JSON differs from the sha256 that the record lists, or
+* the netlist beside a ladder is missing or differs from the sha256 that the ladder keeps. The message names both the netlist and the ladder.
+
+Ladders left by an earlier run beside those of a later one are refused in this way, because the later record names only its own run. The ladders in tests/fixtures/wires/ keep no run, so they are read as ladders by the unit tests and refused by ``igrc reduce``.
 
 Capacitance in Magic 8.3.629
 ----------------------------
@@ -589,7 +605,7 @@ Wire bench
    * - ``--limits FILE``
      - specification whose ``[vars]`` give the wire bound (signoff/igrc.limits.toml)
 
-signoff lists the driver and clkbuf_8 as the bench's cells, so its netlist holds both, and its header holds the corner's model includes with ``.temp`` and ``.param vdd``. The deck sets ``.temp`` and vdd again after the header, to the same values. Every file is read before the first deck runs, and the bench exits with status 1 on a missing or garbled ladder, reduced net, header or netlist, on an ngspice error or failed measure, and on a reference that does not settle.
+signoff lists the driver and clkbuf_8 as the bench's cells, so its netlist holds both, and its header holds the corner's model includes with ``.temp`` and ``.param vdd``. The deck sets ``.temp`` and vdd again after the header, to the same values. Every file is read before the first deck runs, and the bench exits with status 1 on a missing or garbled ladder, reduced net, header or netlist, on an ngspice error or failed measure, and on a reference that does not settle. Every reduced net that the bench reads must be listed with its sha256 in the SPEF set record build/spef/unseen.set.json, and its ladder with the sha256 of the ladder that was reduced (reference manual, SPEF, Set record). SPEF left by a failed or interrupted ``igrc reduce`` is therefore refused with the record's path before any deck runs.
 
 .. list-table::
    :header-rows: 1
@@ -700,7 +716,9 @@ In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm an
 ``igrc wire-check``
 ~~~~~~~~~~~~~~~~~~~
 
-``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed.
+``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed. Each driver pin and corner reads the SPEF of the unseen set under the same set record as the bench, and a refused record fails that job.
+
+The report and the histograms are written together. The command first removes wire_check.md, the folder wire_check/ and any staging folder of an earlier run from ``--out``. At the end it writes both into a hidden staging folder in ``--out`` and moves them into place with SIGINT and SIGTERM held back until both moves are done. A run that fails or is interrupted before then leaves neither, and an interrupt prints ``igrc: interrupted (SIGINT); the wire check left neither its report nor its histograms in DIR``.
 
 The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. The report ends its summary with the error histograms, one SVG file per layer of the unseen set in the folder wire_check/ beside the report (reports/wire_check/met1.svg to met4.svg), each linked from the report. A file holds four histograms, one per arc class: the near-to-far delay and the far slew, each for the rising and the falling far end. Each counts the points of its layer and arc class over every driver pin and corner that ran by their error as a share of the wire bound. The bins are 0.05 wide up to 1, and one more bin in red holds every share past 1, that is every miss. A share on a bin edge counts in the bin below, so a share of exactly 1 lands in the last bin that passes. A table in the report gives, for every layer and arc class, the points, those past the bound and the bin of the worst share, and a class without points is drawn empty and listed with none. A missing or non-finite result of a run that passed its figures, or a count of results that differs from its points, stops the command before the report is written. The histograms are drawn with plotters (src/wire/histogram.rs), and the four files of ``igrc wire-check`` run local-20261220T1157Z took 40 KB.
 
@@ -851,10 +869,33 @@ The ngspice tests use a kit written into a scratch build folder.
      - three points on two of three layers with unequal errors in each arc class, one just inside and one past the bound, and an empty layer drawn with no bar. A missing, infinite or NaN result of the model or the reference, and a layer without a histogram, each fail with the net.
    * - the_report_counts_every_layer_and_links_its_histogram, a_run_with_a_result_short_fails_the_histograms
      - the report's histogram table and links over four layers, two of them without points, with a failed run left out, and the four files under 40 KB in all. A run with a reference result short or missing fails.
+   * - report_and_histograms_are_put_in_place_together_or_not_at_all
+     - an old report, old histograms of two layers and a staging folder left by another process are all removed. A publish puts both in place, one whose second layer has no classes leaves neither, and one whose report cannot be moved takes its histograms away again.
+   * - a_signal_inside_uninterrupted_steps_waits_for_their_end (src/run.rs)
+     - in a forked process, a SIGINT raised inside the held-back steps lets them finish and then exits with 130 and the note, and a SIGTERM outside them exits at once with 143
    * - the_cheapest_candidate_within_the_share_is_chosen_in_either_order, a_share_just_past_the_limit_is_refused, within_the_cpu_tie_the_smaller_share_is_taken, a_candidate_whose_deck_failed_is_never_chosen, a_missing_or_non_finite_figure_fails
      - the rule of the solver study (Solver settings) on candidates given in both orders, a share just past 0.1, a CPU just past the tie, a failed candidate and a NaN, infinite or zero figure
    * - the_solver_points_are_training_points_over_every_layer_and_load
      - the nine points of the solver study are training wires on all four layers from 25 to 1600 um with each load three times, none is an unseen wire, and a missing point fails with its name
+
+The tests in tests/sets.rs run the igrc binary in a project folder of their own on the three unseen met1 wires of dfrtp_4 Q at 5 fF (tests/cases/sets/small.toml), with real Magic, OpenSTA and ngspice runs.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 40 60
+
+   * - test
+     - what must hold
+   * - an_interrupted_wires_run_says_so_and_its_set_is_refused
+     - ``igrc wires`` interrupted by SIGINT to igrc, and then to its process group, once Magic runs, exits with 130, prints its one line and leaves no set record, and ``igrc reduce`` then refuses the set
+   * - a_mixed_wire_set_is_refused
+     - ladders of a complete run beside those of a later run on fewer wires are refused by ``igrc reduce``, each named with both runs
+   * - a_changed_magic_netlist_is_refused_with_both_paths
+     - a Magic netlist cut in half, with one resistor edited, or replaced by another layout's netlist is refused by ``igrc reduce`` with the netlist's and the ladder's paths
+   * - spef_of_a_failed_or_interrupted_reduce_is_refused
+     - ``igrc bench wire`` and ``igrc wire-check`` start ngspice on the SPEF of a complete ``igrc reduce``. An interrupted wire check leaves neither the old report nor the old histograms. After a failed and after an interrupted reduce the bench refuses the SPEF with the record's path.
+   * - a_failed_wire_check_leaves_no_report_or_histograms
+     - a wire check that fails on its specification leaves neither the old report nor old histograms, also of a layer outside the configuration
 
 The real ladders are kept in tests/fixtures/wires/, copied from build/wires/ of an ``igrc wires --set unseen`` run. ``every_driver_pin_runs_at_tt`` alone takes about 95 CPU-seconds, most of it the eight loadings of the model library.
 

@@ -52,8 +52,8 @@ cargo test --release
 | build/char/ | CORNER/CELL.json with the tables, constraints, leakage and internal power, the load search and the usage of ngspice |
 | build/run/ | one folder per run name, build/run/RUN/, with its lock and a folder per deck, build/run/RUN/characterise/CORNER/CELL/DECK/ build/run/RUN/check/CORNER/CELL/DECK/, one Magic folder per layout, build/run/RUN/wires/NAME/, and the wire check's decks and results, build/run/RUN/wire_check/CORNER/CELL_PIN/ |
 | build/bench/ | characterise-RUN.json (ngspice usage per step, written only when a cell and corner succeeded) and CI's CPU time per step |
-| build/wires/ | NAME.json, the ladder of each layout, and NAME.spice, Magic's extracted netlist beside it |
-| build/spef/ | NAME.rnet.spef, NAME.dnet.spef and NAME.v of each net, and the OpenSTA sessions and logs of the nets that were read |
+| build/wires/ | NAME.json, the ladder of each layout with its run and the hash of NAME.spice, Magic's extracted netlist beside it, and SET.set.json, the set record that `igrc wires` writes last and `igrc reduce` requires |
+| build/spef/ | NAME.rnet.spef, NAME.dnet.spef and NAME.v of each net, the OpenSTA sessions and logs of the nets that were read, and SET.set.json, the set record that `igrc reduce` writes last and `igrc bench wire` and `igrc wire-check` require |
 | build/merged/ | one library per corner, igrc_sky130_fd_sc_hd_tt_025C_1v80.lib for example |
 | build/lib/ | the Liberty that CI rebuilds |
 | build/reports/ | the reports of `igrc check`, `igrc wires`, `igrc reduce` and `igrc report` in CI |
@@ -62,7 +62,7 @@ cargo test --release
 | reports/ | committed short reports, each naming the command and run that made it |
 | signoff/pending | everything that is not met yet, a row each with its reason |
 
-Nothing under build/ is committed.
+Nothing under build/ is committed. A set in build/wires/ or build/spef/ without its set record was left by a failed or interrupted run and is refused. An interrupted command prints one line that names the signal and what it left, and exits with 128 plus the signal number (130 for SIGINT).
 
 Each committed report names the run that made it. reports/between.md comes from the `igrc run` that wrote lib/, reports/wires.md and reports/reduction.md from one run of `igrc wires` and `igrc reduce` of both sets, reports/wire_check.md from one run of `igrc wire-check`, and the others from one run of .ci/run:
 
@@ -74,7 +74,7 @@ Each committed report names the run that made it. reports/between.md comes from 
 | reports/checks.md | second simulations: each figure against its second method and bound, and each constraint of dfrtp_4 and dlclkp_2 at its written value and 1 ps below it |
 | reports/wires.md | Magic's resistance and capacitance of every layer and wire shape of both sets over the driver pins, per um too, and Magic's CPU time (from `igrc wires`) |
 | reports/reduction.md | Elmore delay, poles and pi against the uniform line for every layer and wire shape, the refused nets, the read-back, the OpenSTA read check with its CPU time, and the benchmark of the reduction (from `igrc reduce`) |
-| reports/wire_check.md | the worst case, a line per driver pin and corner, the error histograms per layer and arc class (reports/wire_check/met1.svg to met4.svg), and the near-to-far delay and far slew of the model and the reference with their errors for every driver pin, corner, wire and load (from `igrc wire-check`) |
+| reports/wire_check.md | the worst case, a line per driver pin and corner, the error histograms per layer and arc class (reports/wire_check/met1.svg to met4.svg, put in place together with the report), and the near-to-far delay and far slew of the model and the reference with their errors for every driver pin, corner, wire and load (from `igrc wire-check`) |
 
 ## Sign-off
 
