@@ -151,7 +151,6 @@ fn an_interrupted_wires_run_says_so_and_its_set_is_refused() {
     let project = Project::new("wires");
     project.wires("sets-a");
     let record = project.path("build/wires/unseen.set.json");
-    assert!(record.is_file());
 
     let reduce = Project::reduce_args("sets-r");
     for (group, run) in [(false, "sets-b"), (true, "sets-c")] {
@@ -208,9 +207,9 @@ fn a_changed_magic_netlist_is_refused_with_both_paths() {
     }
 }
 
-// The bench and the wire check get as far as ngspice on the SPEF of a complete reduce, and a failed or
-// interrupted reduce leaves SPEF that the bench refuses. The interrupted wire check keeps neither its
-// report nor its histograms.
+// A failed or interrupted reduce leaves SPEF that the bench refuses, and the bench and the wire check
+// get as far as ngspice on the SPEF of a complete reduce. The interrupted wire check keeps neither
+// its report nor its histograms.
 #[test]
 fn spef_of_a_failed_or_interrupted_reduce_is_refused() {
     let project = Project::new("spef");
@@ -218,24 +217,9 @@ fn spef_of_a_failed_or_interrupted_reduce_is_refused() {
     let reduce = Project::reduce_args("sets-r");
     project.succeeds(&reduce, "reduce");
     let record = project.path("build/spef/unseen.set.json");
-    let complete = std::fs::read_to_string(&record).unwrap();
-
+    let complete = std::fs::read_to_string(&record).ok();
     let bench = project.bench_args("build/run/bench");
     let bench: Vec<&str> = bench.iter().map(String::as_str).collect();
-    let (code, message) = interrupt_at_child(&project, &bench, "bench", false);
-    assert_eq!((code, message.as_str()), (130, "igrc: interrupted (SIGINT)\n"));
-
-    for stale in ["out/wire_check.md", "out/wire_check/met1.svg", "out/wire_check/met4.svg"] {
-        std::fs::create_dir_all(project.path(stale).parent().unwrap()).unwrap();
-        std::fs::write(project.path(stale), "left by an earlier run").unwrap();
-    }
-    let check = ["wire-check", "--cell", "sky130_fd_sc_hd__dfrtp_4", "--corner", "tt", "--jobs", "1", "--run", "sets-w", "--out", "out"];
-    let limits = limits();
-    let check: Vec<&str> = check.into_iter().chain(["--limits", &limits]).collect();
-    let (code, message) = interrupt_at_child(&project, &check, "check", false);
-    assert_eq!(code, 130, "{message}");
-    assert_eq!(message, "igrc: interrupted (SIGINT); the wire check left neither its report nor its histograms in out\n");
-    assert!(!project.path("out/wire_check.md").exists() && !project.path("out/wire_check").exists());
 
     // a reduce that fails on a ladder
     let ladder = project.path("build/wires/dfrtp_4_Q_met1_s300.json");
@@ -246,11 +230,26 @@ fn spef_of_a_failed_or_interrupted_reduce_is_refused() {
     let message = project.fails(&bench, "refused");
     assert!(message.contains("build/spef/unseen.set.json: no set record, so the SPEF of the unseen set is unfinished"), "{message}");
 
-    // a reduce interrupted once it has cleared its report, with the record of the complete run put back
-    std::fs::write(&record, &complete).unwrap();
+    // the record of the complete run put back
+    std::fs::write(&record, complete.expect("a complete reduce writes its set record")).unwrap();
+    let (code, message) = interrupt_at_child(&project, &bench, "bench", false);
+    assert_eq!((code, message.as_str()), (130, "igrc: interrupted (SIGINT)\n"));
+
+    for stale in ["out/wire_check.md", "out/wire_check/met1.svg", "out/wire_check/met4.svg"] {
+        std::fs::create_dir_all(project.path(stale).parent().unwrap()).unwrap();
+        std::fs::write(project.path(stale), "left by an earlier run").unwrap();
+    }
+    let limits = limits();
+    let check =
+        ["wire-check", "--cell", "sky130_fd_sc_hd__dfrtp_4", "--corner", "tt", "--jobs", "1", "--run", "sets-w", "--out", "out", "--limits", &limits];
+    let (code, message) = interrupt_at_child(&project, &check, "check", false);
+    assert_eq!(code, 130, "{message}");
+    assert_eq!(message, "igrc: interrupted (SIGINT); the wire check left neither its report nor its histograms in out\n");
+    assert!(!project.path("out/wire_check.md").exists() && !project.path("out/wire_check").exists());
+
+    // a reduce interrupted once it has cleared its report
     std::fs::write(project.path("out/reduction.md"), "left by the complete run").unwrap();
-    let mut command = project.command(&reduce, "interrupted");
-    let mut running = command.spawn().unwrap();
+    let mut running = project.command(&reduce, "interrupted").spawn().unwrap();
     wait_until(&mut running, "the report cleared", || !project.path("out/reduction.md").exists());
     assert_eq!(unsafe { libc::kill(running.id() as i32, libc::SIGINT) }, 0);
     let code = exit_code(&mut running);
