@@ -6,7 +6,7 @@ use std::os::fd::AsRawFd;
 use std::os::unix::process::CommandExt;
 use std::path::{Path, PathBuf};
 use std::process::Command;
-use std::sync::atomic::{AtomicI32, AtomicU64, Ordering};
+use std::sync::atomic::{AtomicBool, AtomicI32, AtomicPtr, AtomicU64, Ordering};
 use std::sync::{Mutex, OnceLock};
 
 // run folders
@@ -165,9 +165,54 @@ fn end_groups(slots: &[AtomicI32]) {
     }
 }
 
-extern "C" fn on_signal(signal: libc::c_int) {
+// what an interrupt leaves behind, said in one line before igrc exits
+static NOTE: AtomicPtr<&'static [u8]> = AtomicPtr::new(std::ptr::null_mut());
+
+// signals that arrive while an output is being put in place wait here
+static HOLDING: AtomicBool = AtomicBool::new(false);
+static HELD: AtomicI32 = AtomicI32::new(0);
+
+// The note is leaked, because the handler may still be reading the one it replaces.
+pub fn note_interrupt(note: &str) {
+    let note = if note.is_empty() { std::ptr::null_mut() } else { Box::leak(Box::new(&*Box::leak(note.as_bytes().into()))) as *mut _ };
+    NOTE.store(note, Ordering::SeqCst);
+}
+
+fn say(text: &[u8]) {
+    unsafe { libc::write(libc::STDERR_FILENO, text.as_ptr().cast(), text.len()) };
+}
+
+// runs in the signal handler, so no allocation and no lock
+fn stop(signal: libc::c_int) -> ! {
     end_children();
+    say(if signal == libc::SIGINT { b"igrc: interrupted (SIGINT)" } else { b"igrc: interrupted (SIGTERM)" });
+    let note = NOTE.load(Ordering::SeqCst);
+    if !note.is_null() {
+        say(b"; ");
+        say(unsafe { *note });
+    }
+    say(b"\n");
     unsafe { libc::_exit(128 + signal) };
+}
+
+extern "C" fn on_signal(signal: libc::c_int) {
+    if HOLDING.load(Ordering::SeqCst) {
+        HELD.store(signal, Ordering::SeqCst);
+        return;
+    }
+    stop(signal);
+}
+
+// Steps that must finish together, such as two renames, run with SIGINT and SIGTERM held back.
+pub fn uninterrupted<T>(steps: impl FnOnce() -> T) -> T {
+    HOLDING.store(true, Ordering::SeqCst);
+    let done = steps();
+    HOLDING.store(false, Ordering::SeqCst);
+    let signal = HELD.swap(0, Ordering::SeqCst);
+    if signal != 0 {
+        stop(signal);
+    }
+    done
 }
 
 pub fn end_children_on_signals() -> Result<()> {
@@ -390,6 +435,54 @@ mod tests {
             assert!(polls < 400, "group {pid} outlived end_children");
             std::thread::sleep(std::time::Duration::from_millis(5));
         }
+    }
+
+    // A forked child takes the handler, so the test process keeps its own. The child empties its copy
+    // of the registry first, because the slots may hold ngspice processes of other tests.
+    fn interrupted_child(note: Option<&str>, steps: fn()) -> (i32, String) {
+        let note = note.map_or(std::ptr::null_mut(), |note| Box::leak(Box::new(&*Box::leak(note.as_bytes().into()))) as *mut _);
+        let mut pipe = [0; 2];
+        assert_eq!(unsafe { libc::pipe(pipe.as_mut_ptr()) }, 0);
+        let pid = unsafe { libc::fork() };
+        if pid == 0 {
+            for slot in &CHILDREN {
+                slot.store(0, Ordering::SeqCst);
+            }
+            NOTE.store(note, Ordering::SeqCst);
+            unsafe { libc::dup2(pipe[1], libc::STDERR_FILENO) };
+            if end_children_on_signals().is_ok() {
+                steps();
+            }
+            unsafe { libc::_exit(0) };
+        }
+        unsafe { libc::close(pipe[1]) };
+        let mut text = String::new();
+        unsafe { <File as std::os::fd::FromRawFd>::from_raw_fd(pipe[0]) }.read_to_string(&mut text).unwrap();
+        let mut status = 0;
+        assert_eq!(unsafe { libc::waitpid(pid, &mut status, 0) }, pid);
+        assert!(libc::WIFEXITED(status), "status {status}");
+        (libc::WEXITSTATUS(status), text)
+    }
+
+    #[test]
+    fn a_signal_inside_uninterrupted_steps_waits_for_their_end() {
+        let (code, text) = interrupted_child(Some("the test note"), || {
+            if uninterrupted(|| 7) == 7 {
+                say(b"quiet\n");
+            }
+            uninterrupted(|| {
+                unsafe { libc::kill(libc::getpid(), libc::SIGINT) };
+                say(b"steps done\n");
+            });
+            say(b"after the steps\n");
+        });
+        assert_eq!((code, text.as_str()), (130, "quiet\nsteps done\nigrc: interrupted (SIGINT); the test note\n"));
+
+        let (code, text) = interrupted_child(None, || {
+            unsafe { libc::kill(libc::getpid(), libc::SIGTERM) };
+            say(b"not reached\n");
+        });
+        assert_eq!((code, text.as_str()), (143, "igrc: interrupted (SIGTERM)\n"));
     }
 
     // live members of a process group, zombies left out
