@@ -13,6 +13,7 @@ vnb VNB 0 0
 {{sources}}
 {{instance}}
 cload {{output}} 0 {load}
+{{pair_load}}
 
 .control
 rusage everything

@@ -47,6 +47,8 @@ pub struct ArcPlan {
     pub windows: Vec<(f64, f64)>,
     // the deck's measures look for crossings after this time
     pub measure_from: f64,
+    // the complementary output, loaded alike in the deck and sharing each event's energy
+    pub pair: Option<String>,
 }
 
 pub const CLEAR_STATES: [&str; 4] = ["clk1_d1", "clk1_d0", "clk0_d1", "clk0_d0"];
@@ -79,6 +81,7 @@ fn arc(related: &str, output: &str, template: &'static str, timing_type: &'stati
         measures: Vec::new(),
         windows: Vec::new(),
         measure_from: 0.0,
+        pair: None,
     }
 }
 
@@ -146,7 +149,7 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
         }
         Kind::Flop { clock, data, output, inverted } => {
             // the first slot loads the level that the first measured edge replaces, as the flop has no clear
-            let plan = |output: &String, loads_one: bool| ArcPlan {
+            let plan = |output: &String, loads_one: bool, pair: Option<&String>| ArcPlan {
                 waves: vec![
                     Wave::new(data, !loads_one).toggled(&[0.75, 2.5].map(at)),
                     Wave::new(clock, false)
@@ -160,10 +163,11 @@ pub fn arcs(kind: &Kind, start: f64, slot: f64) -> Vec<ArcPlan> {
                 measures: delay_measures.clone(),
                 windows: vec![window(1.0), window(3.0)],
                 measure_from: at(0.75),
+                pair: pair.cloned(),
                 ..arc(clock, output, "clock_to_q_preset.sp", "rising_edge", "non_unate")
             };
-            let mut plans = vec![plan(output, true)];
-            plans.extend(inverted.iter().map(|inverted| plan(inverted, false)));
+            let mut plans = vec![plan(output, true, inverted.as_ref())];
+            plans.extend(inverted.iter().map(|inverted| plan(inverted, false, Some(output))));
             plans
         }
         Kind::Latch { enable, data, output } => {
@@ -499,6 +503,8 @@ mod tests {
         let paired = crate::characterise::testing::paired_flop();
         let plans = arcs(&paired, start, slot);
         assert_eq!(plans[1].name, "CLK_to_Q_N");
+        assert_eq!((plans[0].pair.as_deref(), plans[1].pair.as_deref()), (Some("Q_N"), Some("Q")));
+        assert_eq!(arcs(&crate::characterise::testing::plain_flop(), start, slot)[0].pair, None);
         assert_eq!(function(&paired, "Q_N"), "IQ_N");
         assert_eq!(outputs(&paired), ["Q", "Q_N"]);
     }

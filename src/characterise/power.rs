@@ -38,10 +38,19 @@ pub fn output_power(plan: &ArcPlan, slews: &[f64], loads: &[f64], points: &[Poin
         }
         return Ok(InternalPower { related_pin: Some(plan.related.clone()), rise_power: None, fall_power: Some(worst) });
     }
+
+    // Q and Q_N of dfxbp_1 share each event, in which exactly one of them charges its load. Each pin writes half, so a
+    // tool that adds both pins counts the event once.
+    let paired = plan.pair.is_some();
+    let share = if paired { 0.5 } else { 1.0 };
+    let shared = |mut table: Table| {
+        table.values.iter_mut().flatten().for_each(|value| *value *= share);
+        table
+    };
     Ok(InternalPower {
         related_pin: Some(plan.related.clone()),
-        rise_power: Some(energy(0, "rise", "", true)?),
-        fall_power: Some(energy(1, "fall", "", false)?),
+        rise_power: Some(shared(energy(0, "rise", "", true)?)),
+        fall_power: Some(shared(energy(1, "fall", "", paired)?)),
     })
 }
 
@@ -233,7 +242,7 @@ pub fn held_low(swing: f64, vdd: f64, swing_pct: f64) -> Result<()> {
 #[cfg(test)]
 mod tests {
     use super::*;
-    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, latch, needs_each, plain_flop, scan_gate};
+    use crate::characterise::testing::{bare_job, buffer, flop, gate, kit_build, latch, needs_each, paired_flop, plain_flop, scan_gate};
     use crate::config::Config;
 
     #[test]
@@ -243,6 +252,39 @@ mod tests {
         assert!((energy - (1.8e-12 - 1e-17 - 1.62e-12)).abs() < 1e-20, "{energy:e}");
         let falling = internal_energy(-1e-12, -1e-15, 1.8, 0.0, 10e-9, 0.0);
         assert!((falling - 1.8018e-12).abs() < 1e-20, "{falling:e}");
+    }
+
+    // supply charges of one grid point, by window
+    fn charges(rise: f64, fall: f64) -> Point {
+        [("rise_supply_charge", rise), ("rise_bias_charge", -1e-17), ("fall_supply_charge", fall), ("fall_bias_charge", -1e-17)]
+            .into_iter()
+            .map(|(name, value)| (name.to_string(), value))
+            .collect()
+    }
+
+    #[test]
+    fn paired_outputs_count_each_event_once() {
+        let (vdd, leakage, load) = (1.8, 2e-11, 1e-15);
+        let plans = crate::characterise::cells::arcs(&paired_flop(), 1e-9, 1e-8);
+        let slot = plans[0].windows[0].1 - plans[0].windows[0].0;
+        let event = |charge: f64| internal_energy(charge, -1e-17, vdd, leakage, slot, load);
+
+        // Q rising is Q_N falling, so the Q deck's first window and the Q_N deck's second see one kind of event
+        let (q_rises, q_falls) = (-3.1e-14, -2.9e-14);
+        let q = output_power(&plans[0], &[5e-12], &[load], &[charges(q_rises, q_falls)], vdd, leakage).unwrap();
+        let q_n = output_power(&plans[1], &[5e-12], &[load], &[charges(q_falls, q_rises)], vdd, leakage).unwrap();
+        let value = |table: &Option<Table>| table.as_ref().unwrap().values[0][0];
+        let rising = value(&q.rise_power) + value(&q_n.fall_power);
+        let falling = value(&q.fall_power) + value(&q_n.rise_power);
+        assert!((rising - event(q_rises)).abs() < 1e-21, "{rising:e} against {:e}", event(q_rises));
+        assert!((falling - event(q_falls)).abs() < 1e-21, "{falling:e} against {:e}", event(q_falls));
+        assert_eq!(q_n.related_pin.as_deref(), Some("CLK"));
+
+        // a single output keeps the whole event, and charges its load only when it rises
+        let plain = &crate::characterise::cells::arcs(&plain_flop(), 1e-9, 1e-8)[0];
+        let alone = output_power(plain, &[5e-12], &[load], &[charges(q_rises, q_falls)], vdd, leakage).unwrap();
+        assert_eq!(value(&alone.rise_power), event(q_rises));
+        assert_eq!(value(&alone.fall_power), internal_energy(q_falls, -1e-17, vdd, leakage, slot, 0.0));
     }
 
     #[test]

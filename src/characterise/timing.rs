@@ -21,6 +21,8 @@ impl<'a> Job<'a> {
         params.insert("sources".into(), self.sources(&plan.waves));
         params.insert("related".into(), plan.related.clone());
         params.insert("output".into(), plan.output.clone());
+        let pair_load = plan.pair.as_ref().map(|pair| format!("cpair {pair} 0 {{load}}")).unwrap_or_default();
+        params.insert("pair_load".into(), pair_load);
         params.insert("slews".into(), list(slews));
         params.insert("loads".into(), list(loads));
         params.insert("tstop".into(), format!("{:.6e}", START + plan.slots * slot));
@@ -121,6 +123,21 @@ mod tests {
                 assert!(!fine.contains("tran 50p"), "{}", plan.template);
             }
         }
+    }
+
+    #[test]
+    fn paired_flop_decks_load_both_outputs() {
+        let config = Config::default();
+        let loads = |job: &crate::characterise::job::Job, name: &str| -> Vec<String> {
+            let plan = job.timed_plans().into_iter().find(|plan| plan.name == name).unwrap();
+            let deck = job.arc_deck(&plan, &[1e-10], &[1e-14], 6e-9).unwrap().text;
+            deck.lines().filter(|line| line.starts_with('c')).map(String::from).collect()
+        };
+        let paired = bare_job(&config, crate::characterise::testing::paired_flop());
+        assert_eq!(loads(&paired, "CLK_to_Q"), ["cload Q 0 {load}", "cpair Q_N 0 {load}"]);
+        assert_eq!(loads(&paired, "CLK_to_Q_N"), ["cload Q_N 0 {load}", "cpair Q 0 {load}"]);
+        let plain = bare_job(&config, crate::characterise::testing::plain_flop());
+        assert_eq!(loads(&plain, "CLK_to_Q"), ["cload Q 0 {load}"]);
     }
 
     #[test]
