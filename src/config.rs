@@ -106,6 +106,7 @@ pub struct CheckBounds {
     pub capacitance_pct: f64,
     pub leakage_pct: f64,
     pub energy_pct: f64,
+    pub report_power_pct: f64,
 }
 
 #[derive(Clone, Debug, Serialize, Deserialize, PartialEq)]
@@ -209,7 +210,7 @@ impl Default for Config {
                 leakage_level_pct: 10.0,
                 input_swing_pct: 10.0,
             },
-            check: CheckBounds { capacitance_pct: 25.0, leakage_pct: 2.0, energy_pct: 2.0 },
+            check: CheckBounds { capacitance_pct: 25.0, leakage_pct: 2.0, energy_pct: 2.0, report_power_pct: 25.0 },
             wires: Wires::default(),
         }
     }
@@ -416,6 +417,7 @@ impl Config {
         rules.percentage("check.capacitance_pct", self.check.capacitance_pct, 100.0);
         rules.percentage("check.leakage_pct", self.check.leakage_pct, 100.0);
         rules.percentage("check.energy_pct", self.check.energy_pct, 100.0);
+        rules.percentage("check.report_power_pct", self.check.report_power_pct, 100.0);
         if !rules.problems.is_empty() {
             return rules.problems;
         }
@@ -678,8 +680,10 @@ mod tests {
 
     #[test]
     fn percentages_in_range() {
-        for key in ["grid.between_pct", "grid.degradation_pct", "grid.end_slew_pct", "check.capacitance_pct", "check.leakage_pct", "check.energy_pct"]
-        {
+        for key in [
+            "grid.between_pct", "grid.degradation_pct", "grid.end_slew_pct", "check.capacitance_pct", "check.leakage_pct", "check.energy_pct",
+            "check.report_power_pct",
+        ] {
             let name = key.split_once('.').unwrap().1;
             passes(name, &[(name, "100.0")]);
             passes(name, &[(name, "0.01")]);

@@ -1,11 +1,15 @@
 use super::cell::Characterised;
 use super::constraints::PointCheck;
 use super::job::Job;
+use super::second::Check;
+use super::toggling::Toggling;
 use crate::config::Config;
 use crate::kit;
 use crate::model::Constraint;
+use crate::nets::OPENSTA;
 use crate::report;
 use crate::run::{self, RunFolder};
+use crate::spice::runner::Usage;
 use anyhow::{bail, Context, Result};
 use rayon::prelude::*;
 use std::path::Path;
@@ -13,9 +17,11 @@ use std::path::Path;
 const BUFFER: &str = "sky130_fd_sc_hd__clkbuf_8";
 const FLOP: &str = "sky130_fd_sc_hd__dfrtp_4";
 const GATE: &str = "sky130_fd_sc_hd__dlclkp_2";
+const PAIRED: &str = "sky130_fd_sc_hd__dfxbp_1";
 const CORNER: &str = "tt";
 const ENERGY_SLEW: f64 = 1e-10;
 const ENERGY_LOAD: f64 = 10e-15;
+const TOGGLING_PERIOD: f64 = 10e-9;
 const CONSTRAINTS: [&str; 5] = ["setup_rising", "hold_rising", "recovery_rising", "removal_rising", "min_pulse_width"];
 const GATE_CONSTRAINTS: [&str; 3] = ["setup_rising", "hold_rising", "min_pulse_width"];
 
@@ -28,12 +34,14 @@ pub fn check(config: &Config, run_name: &str, out: &Path, folder: &RunFolder) ->
     let pool = rayon::ThreadPoolBuilder::new().num_threads(config.jobs()).build()?;
     let (checks, points) = pool.install(|| -> Result<_> {
         let buffer = Job::new(config, BUFFER, CORNER, &decks)?;
-        let ((capacitance, leakage), energy) = rayon::join(
+        let paired = Job::new(config, PAIRED, CORNER, &decks)?;
+        let ((capacitance, leakage), (energy, report_power)) = rayon::join(
             || rayon::join(|| buffer.check_capacitance("A"), || buffer.check_leakage(0)),
-            || buffer.check_energy(ENERGY_SLEW, ENERGY_LOAD),
+            || rayon::join(|| buffer.check_energy(ENERGY_SLEW, ENERGY_LOAD), || check_report_power(config, &paired)),
         );
         let mut checks = vec![capacitance?.0, leakage?.0];
         checks.extend(energy?.0);
+        checks.push(report_power?.0);
 
         let flop = Job::new(config, FLOP, CORNER, &decks)?;
         let gate = Job::new(config, GATE, CORNER, &decks)?;
@@ -57,6 +65,13 @@ pub fn check(config: &Config, run_name: &str, out: &Path, folder: &RunFolder) ->
         bail!("second simulations disagree: {}", failed.join(", "));
     }
     Ok(())
+}
+
+// CI rebuilds no dfxbp_1, so the committed Liberty is the one judged
+fn check_report_power(config: &Config, job: &Job) -> Result<(Check, Usage)> {
+    let point = Toggling { period: TOGGLING_PERIOD, slew: config.grid.slew_min_ns * 1e-9, load: config.grid.load_min_ff * 1e-15 };
+    let liberty = Path::new("lib").join(CORNER).join(format!("{PAIRED}.lib"));
+    job.check_report_power(OPENSTA, &liberty, &point, config.check.report_power_pct)
 }
 
 // the constraints that the characterise step wrote for the cell at tt

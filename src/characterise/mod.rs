@@ -16,6 +16,7 @@ pub mod stimulus;
 #[cfg(test)]
 pub(crate) mod testing;
 pub mod timing;
+pub mod toggling;
 
 pub use cell::{Characterised, StepUsage};
 pub use job::{ramp_factor, threshold_params, Solver};

@@ -196,7 +196,7 @@ pub fn liberty_files(liberty_folder: &Path, files: &NetFiles) -> Result<Vec<Path
     Ok(found)
 }
 
-fn tcl_word(text: &str) -> Result<String> {
+pub(crate) fn tcl_word(text: &str) -> Result<String> {
     ensure!(!text.contains(['{', '}', '\\', '\n', '"']), "'{text}' cannot be passed to OpenSTA as a Tcl word");
     Ok(format!("{{{text}}}"))
 }
