@@ -255,7 +255,7 @@ The templates in decks/ are rendered by replacing each ``{{name}}`` with its val
    * - clock_to_q.sp
      - a rising_edge arc, and the supply charge of each output edge
    * - clock_to_q_preset.sp
-     - a rising_edge arc after a preset clock edge, with every crossing taken after ``measure_from``, and the supply charge of each output edge
+     - a rising_edge arc after a preset clock edge, with every crossing taken after ``measure_from``, and the supply charge of each output edge. For dfxbp_1 the other output carries the same load
    * - clear_to_q.sp
      - a clear arc in four side states, and the supply charge of each fall
    * - pin_capacitance.sp
@@ -272,6 +272,8 @@ The templates in decks/ are rendered by replacing each ``{{name}}`` with its val
      - the current of VPWR, VPB and the input source of one combinational state at the operating point (``igrc check``)
    * - pin_capacitance_ac.sp
      - the small-signal capacitance of one pin across the swing (``igrc check``)
+   * - toggling_energy.sp
+     - the VPWR and VPB charge over whole clock cycles of a flop whose D toggles once a cycle, and the output's level at the start of that window and one cycle later (``igrc check``)
 
 Every measure is written in its template. Where a deck measures the same figures for several pins, edges or states, igrc hands it their names and the start and end of their windows as lists, and a ``foreach`` loop in the ``.control`` section measures each in turn. The times are written with seven significant digits, composed into vectors with ``compose`` and picked out by a loop index. A measure takes a one-valued vector after ``from=``, ``to=`` or ``at=`` as its value printed with seven significant digits, so it measures over exactly the written times. No time passes through ``$&``, which prints only six. Each composed list ends in an unused 0, because ngspice will not index a vector of length one. A loop that gives one point per pin or state prints ``igrc_point`` with its name before the point's measures.
 
@@ -300,6 +302,10 @@ Every transient deck takes its reltol and its print step as the parameters ``{{r
      - 1e-4
      - 50 ps
      - chgtol 1e-18
+   * - toggling_energy.sp
+     - 1e-4
+     - 50 ps
+     - chgtol 1e-16, that of the charge decks of a flop without clear
    * - leakage.sp
      - 1e-4
      - a tenth of the averaging window
@@ -722,6 +728,10 @@ An output pin's internal_power comes from the table decks of its arcs, with no n
 
 where *P*\ :sub:`leak` is cell_leakage_power, *t*\ :sub:`slot` is the slot length, and the last term applies only when the output rises. index_1 is input_transition_time, the arc's slews including any rows added between grid points, and index_2 is total_output_net_capacitance, the arc's loads.
 
+Q and Q_N of dfxbp_1 switch in the same event, whose energy the supplies give once. Each pin therefore writes half of the event's energy, so that a tool that adds the internal power of every pin, as OpenSTA's report_power does, counts the event once. The decks of both arcs load the other output with the same capacitance as the measured one. One of the two outputs rises in each window, so *C*\ :sub:`load` × vdd² is subtracted on both edges before the energy is halved. With unequal loads the sum of the two pins stays close to the event's energy, because the two output inverters are alike and each pin's share grows with the load as its own inverter's does.
+
+Note that an output's energy includes that of the input edge which switches it, while the related pin's own table holds the energy of the same edge with the output holding. A tool that adds both therefore counts the input's own part twice on an edge that switches the output. This holds for every arc whose related pin has an input table (CLK, GATE and RESET_B).
+
 .. list-table::
    :header-rows: 1
 
@@ -745,14 +755,18 @@ where *P*\ :sub:`leak` is cell_leakage_power, *t*\ :sub:`slot` is the slot lengt
      - CLK
      - CLK rises, GATE high
      - CLK falls, GATE high
-   * - Q of dfxtp_1 and dfxbp_1
+   * - Q of dfxtp_1
      - CLK
      - first measured CLK edge, D high
      - second measured CLK edge, D low
+   * - Q of dfxbp_1
+     - CLK
+     - half of the first measured CLK edge, D high
+     - half of the second measured CLK edge, D low
    * - Q_N of dfxbp_1
      - CLK
-     - first measured CLK edge, D low
-     - second measured CLK edge, D high
+     - half of the first measured CLK edge, D low
+     - half of the second measured CLK edge, D high
    * - Q of dlxtp_1
      - D
      - D rises, GATE high
@@ -809,7 +823,7 @@ The end load is checked against the tables too. At the largest input slew and th
 Second simulations
 ------------------
 
-``igrc check`` holds figures that signoff compares only roughly, or not at all, to a second simulation at one point. It runs sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__dfrtp_4 and sky130_fd_sc_hd__dlclkp_2 at tt from the output of ``igrc kit``. The constraint checks read the tables that ``igrc characterise`` wrote to build/char/tt/ for dfrtp_4 and dlclkp_2, and the command stops before any deck when either file is missing or a table is absent, off the configured constraint slews or not finite. The error is the difference divided by the second simulation's figure.
+``igrc check`` holds figures that signoff compares only roughly, or not at all, to a second simulation at one point. It runs sky130_fd_sc_hd__clkbuf_8, sky130_fd_sc_hd__dfrtp_4, sky130_fd_sc_hd__dlclkp_2 and sky130_fd_sc_hd__dfxbp_1 at tt from the output of ``igrc kit``. The constraint checks read the tables that ``igrc characterise`` wrote to build/char/tt/ for dfrtp_4 and dlclkp_2, and the command stops before any deck when either file is missing or a table is absent, off the configured constraint slews or not finite. The error is the difference divided by the second simulation's figure.
 
 .. list-table::
    :header-rows: 1
@@ -835,10 +849,41 @@ Second simulations
      - the written table's value with both transitions at the middle constraint slew
      - the reference trial at the far end of the search range, and trials at the written value and at 1 ps (``constraint_resolution_ps``) below it (decks/constraint_check.sp)
      - the reference trial and the value pass and the trial below fails, except below a width written at its full-swing width, and below a clock gate table that holds the larger of two searches for the search that did not set it, where the trial is reported and not judged
+   * - energy a cycle of dfxbp_1 clocked every 10 ns with D toggling once a cycle, at the smallest slew and load of the grid (5 ps, 0.5 fF on each output)
+     - OpenSTA's report_power (sta/report_power.tcl) with lib/tt/sky130_fd_sc_hd__dfxbp_1.lib, times the period
+     - the VPWR and VPB energy of two cycles in ngspice (decks/toggling_energy.sp), halved
+     - 25% (``report_power_pct``)
 
-Both energies of the power check are taken with no leakage subtracted. The constraint check deck runs the reference trial before its two trials, and judges all three with the search's block, decks/constraint_judge.sp. It computes the low end of the search range as the search deck does, so that a pulse width is known to sit on its full-swing width when the written value lies within half a search step of it. The results go to checks.md, and the command exits with status 1 if any figure misses its bound or any constraint fails its check.
+Both energies of the energy check are taken with no leakage subtracted. The constraint check deck runs the reference trial before its two trials, and judges all three with the search's block, decks/constraint_judge.sp. It computes the low end of the search range as the search deck does, so that a pulse width is known to sit on its full-swing width when the written value lies within half a search step of it. The results go to checks.md, and the command exits with status 1 if any figure misses its bound or any constraint fails its check.
 
-The decks run in build/run/RUN/check/CORNER/CELL/DECK/. For clkbuf_8 they are pin_capacitance, check_capacitance, leakage, leakage_op, check_energy_coarse and check_energy_fine, and for dfrtp_4 and dlclkp_2 a check_NAME deck for every constraint table checked. In checks.md each constraint is named with its cell.
+The decks run in build/run/RUN/check/CORNER/CELL/DECK/. For clkbuf_8 they are pin_capacitance, check_capacitance, leakage, leakage_op, check_energy_coarse and check_energy_fine, for dfrtp_4 and dlclkp_2 a check_NAME deck for every constraint table checked, and for dfxbp_1 toggling_energy. In checks.md each constraint is named with its cell.
+
+Power of a toggling flop
+~~~~~~~~~~~~~~~~~~~~~~~~
+
+The report_power check holds the internal power of dfxbp_1 to the way OpenSTA adds every pin. Both of its figures are whole supply energies, leakage and the switching of the loads included. The toggling deck raises CLK at 1 ns and then once a period, for half of it, and toggles D three quarters of the way through each period while CLK is low. The first edge loads D's starting 0, so Q and Q_N switch at every later edge. The supply charge is integrated over two periods that start seven eighths of the way through the first, when D has settled and the next edge is far off. Q must lie within 10% of vdd of 0 at the start of that window and of vdd one period later, or the check fails. Every edge takes the slew of the point and every output its load.
+
+OpenSTA reads the Liberty and a netlist of one dfxbp_1 whose ports carry the pin names. The clock takes the period and the slew as its transition, D takes the slew as its input transition and each output the load. D and both outputs make one transition a period (``set_power_activity`` with an activity of 1). The total of report_power's JSON must be the sum of its internal, switching and leakage power, and any warning or error from OpenSTA fails the check. Its files go to report_power/ in the dfxbp_1 deck folder. The committed Liberty is judged because CI characterises no dfxbp_1.
+
+The bound is above the one overlap that the Liberty is known to hold, the clock's own part of an edge that switches Q (Internal power). It is far below the error of a Liberty in which Q and Q_N each carry the whole event.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Liberty
+     - ngspice
+     - OpenSTA
+     - error
+   * - lib/tt/sky130_fd_sc_hd__dfxbp_1.lib of run r17-energy-lib
+     - 49.30 fJ
+     - 55.57 fJ
+     - 12.7%
+   * - Q and Q_N each with the whole event (tests/cases/power/sky130_fd_sc_hd__dfxbp_1_tt_counted_twice.lib)
+     - 49.30 fJ
+     - 82.57 fJ
+     - 67.5%
+
+The figures come from the test dfxbp_1_report_power_agrees_with_ngspice, which runs both Liberty files against one ngspice run and requires the first to pass and the second to fail. CLK's rise_power at 5 ps is 6.82 fJ, and OpenSTA's figure less this part lies 1.1% below ngspice.
 
 Run folders and outputs
 -----------------------
@@ -1155,6 +1200,9 @@ The ``[check]`` table holds the bounds of ``igrc check``. Each is a percentage o
    * - energy_pct
      - 2
      - internal energy against the fine solver settings
+   * - report_power_pct
+     - 25
+     - energy a cycle of a toggling dfxbp_1 in OpenSTA's report_power against ngspice
 
 Source files
 ------------
@@ -1195,6 +1243,8 @@ Each step of the characterisation has a file of its own in src/characterise/. A 
      - ``igrc characterise``, which runs every cell and corner and writes the JSON and Liberty
    * - check.rs
      - ``igrc check``
+   * - toggling.rs
+     - the toggling flop's deck and OpenSTA session, and the power check
    * - second.rs
      - the record of one second simulation
    * - bench.rs
