@@ -38,7 +38,7 @@ cargo test --release
 | `igrc bench wire --cell CELL` | the wire check of the cell's driver pins at one corner, run by signoff with `--run-dir $SIGNOFF_DIR --jobs 1` and signoff's corner, model header and netlist. It reads build/wires/ and build/spef/, builds nothing, prints `name = value` lines and exits with status 1 on any failure |
 | `igrc wire-check` | the wire check of every driver pin at every corner, written to DIR/wire_check.md with its error histograms in DIR/wire_check/ (`--run NAME`, `--jobs N`, `--out DIR`, reports by default, `--cell`, `--corner`). It exits with status 1 when a run fails or a driver pin misses |
 | `igrc wire-study STUDY` | the solver, CPU, Elmore and settle studies of the wire decks (solver, cpu, earlier-solver, elmore, settle, every-driver), the solver and settle studies and every-driver on the training set (`--jobs N` for every-driver) |
-| `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of the constraint tables of dfrtp_4 and dlclkp_2 at the values that `igrc characterise` wrote to build/char/tt/, each at one point, written to DIR/checks.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
+| `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of the constraint tables of dfrtp_4 and dlclkp_2 at the values that `igrc characterise` wrote to build/char/tt/, each at one point, and OpenSTA's report_power of a toggling dfxbp_1 with the committed Liberty against ngspice, written to DIR/checks.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
 | `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
 | `igrc report --run NAME --characterise FILE` | writes the short reports of a CI run (kit median, CPU time per step, error between grid points) |
 
@@ -64,7 +64,7 @@ cargo test --release
 
 Nothing under build/ is committed. A set in build/wires/ or build/spef/ without its set record was left by a failed or interrupted run and is refused. An interrupted command prints one line that names the signal and what it left, and exits with 128 plus the signal number (130 for SIGINT).
 
-Each committed report names the run that made it. reports/between.md comes from the `igrc run` that wrote lib/, reports/wires.md and reports/reduction.md from one run of `igrc wires` and `igrc reduce` of both sets, reports/wire_check.md from one run of `igrc wire-check`, and the others from one run of .ci/run:
+Each committed report names the run that made it. reports/between.md comes from the runs that wrote lib/, named on each row, reports/wires.md and reports/reduction.md from one run of `igrc wires` and `igrc reduce` of both sets, reports/wire_check.md from one run of `igrc wire-check`, and the others from one run of .ci/run:
 
 | report | contents |
 | --- | --- |
@@ -82,7 +82,7 @@ The project's sign-off is `signoff run signoff/igrc.toml`, run from the project 
 
 In CI run ci-20261220T121850Z the sign-off ended with SIGNOFF PASS: rebuilt (3 of 3 items), liberty (111 of 111), reference, logic (36 of 36), spec (8 of 8 wire rows at tt, ss and ff), arcs (691 of 691 items, delays, transitions, constraints, capacitance, leakage and energy of all eleven cells at the three corners) and faults (3 of 3, each caught by value) passed, and lock and goals had nothing to judge. The kit median error of delays and transitions was 18.1% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 37.9 CPU-minutes of the 60 allowed, on an 8-core machine with nothing else running, of which the sign-off took 16.3 (reports/benchmark.md).
 
-The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
+The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md, except that dfxbp_1 at the three corners comes from `igrc characterise --pair` run r17-energy-lib, whose rows replace that cell's rows in reports/between.md. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
 
 ## CI
 
