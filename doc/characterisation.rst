@@ -728,7 +728,7 @@ An output pin's internal_power comes from the table decks of its arcs, with no n
 
 where *P*\ :sub:`leak` is cell_leakage_power, *t*\ :sub:`slot` is the slot length, and the last term applies only when the output rises. index_1 is input_transition_time, the arc's slews including any rows added between grid points, and index_2 is total_output_net_capacitance, the arc's loads.
 
-Q and Q_N of dfxbp_1 switch in the same event, whose energy the supplies give once. Each pin therefore writes half of the event's energy, so that a tool that adds the internal power of every pin, as OpenSTA's report_power does, counts the event once. The decks of both arcs load the other output with the same capacitance as the measured one. One of the two outputs rises in each window, so *C*\ :sub:`load` × vdd² is subtracted on both edges before the energy is halved. With unequal loads the sum of the two pins stays close to the event's energy, because the two output inverters are alike and each pin's share grows with the load as its own inverter's does.
+Q and Q_N of dfxbp_1 switch in the same event, whose energy the supplies give once. Each pin therefore writes half of the event's energy, so that a tool that adds the internal power of every pin, as OpenSTA's report_power does, counts the event once. The decks of both arcs load the other output with the same capacitance as the measured one. One of the two outputs rises in each window, so *C*\ :sub:`load` × vdd² is subtracted on both edges before the energy is halved. With unequal loads on Q and Q_N the two halves add up to the event's energy only approximately, and that case has not been simulated.
 
 Note that an output's energy includes that of the input edge which switches it, while the related pin's own table holds the energy of the same edge with the output holding. A tool that adds both therefore counts the input's own part twice on an edge that switches the output. This holds for every arc whose related pin has an input table (CLK, GATE and RESET_B).
 
