@@ -43,6 +43,7 @@ set residue1_values = ( {{residue1_values}} )
 set pole2_values = ( {{pole2_values}} )
 set residue2_values = ( {{residue2_values}} )
 foreach point {{points}}
+  echo "igrc_point $point"
   alterparam c_near=$c_near_values[$point]
   alterparam r_pi=$r_pi_values[$point]
   alterparam c_far=$c_far_values[$point]
@@ -51,7 +52,6 @@ foreach point {{points}}
   alterparam pole2=$pole2_values[$point]
   alterparam residue2=$residue2_values[$point]
   reset
-  echo "igrc_point $point"
   {{include wire_measures.sp}}
 end
 echo "igrc_done"

@@ -1,4 +1,5 @@
 * point numbers start at 1, as list indices do
+echo "igrc_point $point"
 alterparam near_via_ohm=$near_via_ohm_values[$point]
 alterparam far_via_ohm=$far_via_ohm_values[$point]
 alterparam near_farad=$near_farad_values[$point]
@@ -9,4 +10,3 @@ alterparam leg2_ohm=$leg2_ohm_values[$point]
 alterparam leg2_farad=$leg2_farad_values[$point]
 alterparam load=$load_values[$point]
 reset
-echo "igrc_point $point"

@@ -368,7 +368,11 @@ Both decks also give such a flop a ``.nodeset`` that holds its slave latch at th
 Settling
 ~~~~~~~~
 
-The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below). The first settle, its doubling and the three tries were not tuned on any figure. A point is measured only once its far end lies within 0.1% of vdd of its rail, whatever the settle, so these settings set the number of decks and their CPU time, and a reference point still off its rail after the last try fails its run rather than giving a figure. The settle study (``igrc wire-study settle``) runs both decks of dfxtp_1 Q, a weak driver, at ss on the 84 training points. 68 points settled in the first deck, 15 in the second and one in the third, met1 1600 um at 50 fF, whose far-end rise slew was 2.81 ns in the reference. The model deck took the same three decks, with no point left unsettled. The study took 41.4 CPU-seconds (model) and 73.3 (reference) at commit 93b5efa, and a run at a 50 ps step gave the same decks. In the CPU study (below), dfrtp_4 and sdlclkp_4 settled within the first deck on every unseen wire at every corner.
+The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the start of each measured edge and 1 ps before the end of the transient (``END_EARLY``), because ngspice's last time point can fall short of tstop by rounding and leave a measure at tstop out of its interval. The deck measures the three levels (``far_before_rise``, ``far_before_fall`` and ``far_at_end``). A level also catches an output that starts on the wrong rail. Points that miss the limit are run again in a deck of their own with twice the settle, up to three decks (5, 10 and 20 ns), and a reference point fails with its level after the third. A model point keeps the measures of its third deck and is counted as unsettled (Wire check, below), provided that both of its edges were measured there. The first settle, its doubling and the three tries were not tuned on any figure. A point is measured only once its far end lies within 0.1% of vdd of its rail, whatever the settle, so these settings set the number of decks and their CPU time, and a reference point still off its rail after the last try fails its run rather than giving a figure. The settle study (``igrc wire-study settle``) runs both decks of dfxtp_1 Q, a weak driver, at ss on the 84 training points. 68 points settled in the first deck, 15 in the second and one in the third, met1 1600 um at 50 fF, whose far-end rise slew was 2.81 ns in the reference. The model deck took the same three decks, with no point left unsettled. The study took 41.4 CPU-seconds (model) and 73.3 (reference) at commit 93b5efa, and a run at a 50 ps step gave the same decks. In the CPU study (below), dfrtp_4 and sdlclkp_4 settled within the first deck on every unseen wire at every corner.
+
+A far end that has not crossed a threshold by the end of the transient has no crossing for ngspice to measure. The failed measure would be an ngspice error and stop the whole deck before any point is checked for settling, so the deck measures an edge only when its far end has crossed every threshold of the edge. It also measures the highest level of the far end from the start of the rise to the end of the transient (``far_max_after_rise``) and the lowest from the start of the fall (``far_min_after_fall``). The rise is measured when ``far_before_rise`` lies below the lowest of its delay and slew thresholds and ``far_max_after_rise`` above the highest, and the fall when ``far_before_fall`` lies above the highest of its thresholds and ``far_min_after_fall`` below the lowest. The near end leads the far end, so its crossing exists too. The deck prints ``far_reached_rise`` and ``far_reached_fall``, 1 for an edge whose four times it measured and 0 for one whose four times it left out. A flag that disagrees with the times present fails the deck.
+
+A point with an edge left out is off its rail, so it runs again with the next settle like any unsettled point. A model point with an edge still left out in the third deck gives no figure, and the run fails with the point and the levels that kept the edge out. The test ladder tests/cases/wire_deck/dfrtp_4_Q_slow.json (1 kohm and 1.5 pF in all, at 0.5 pF of load) is below 80% of vdd at the end of the first rise slot from dfrtp_4 Q at tt. Its rise is left out of the first deck, and both decks measure and settle it in the third.
 
 Measures
 ~~~~~~~~
@@ -390,7 +394,9 @@ Every time is measured once for the rising and once for the falling output edge,
    * - far_slew
      - slew at ``far``
 
-A point fails when any time is missing or at or below zero. An ngspice error line fails the whole deck. This includes an ``alterparam`` of a parameter that the deck does not declare, which ngspice reports and then skips.
+A point fails when a time of an edge that the deck measured is missing or at or below zero. An ngspice error line fails the whole deck. This includes an ``alterparam`` of a parameter that the deck does not declare, which ngspice reports and then skips.
+
+The failure of a deck names the point that was running and, for a failed measure, its edge (``wire stopped at sky130_fd_sc_hd__dfrtp_4 Q at tt, wire dfrtp_4_Q_met1_s300 at 25 fF, rise``). A model point is named by its net, whose name holds the wire and the load. Each point echoes ``igrc_point N`` before its ``alterparam`` lines, and the point of a failure is the last one echoed before the first error line of the log, or the last one echoed in a log that ends without ``igrc_done``.
 
 Solver settings
 ~~~~~~~~~~~~~~~
@@ -561,7 +567,7 @@ Wire check
 
 ``check::figures`` compares the model deck with the reference deck point by point and edge by edge. The near-to-far delay and the far slew of the model are each held to the bound max(wire_pct/100 × reference, wire_ps), where wire_pct and wire_ps are read from ``[vars]`` of the specification (5 and 2 in signoff/igrc.limits.toml). The error of each is given as a share of its bound, and the worst share over every point and edge is kept with its point and edge. The check passes when both worst shares are at or below 1. The input-to-far delay error is reported in % and does not gate. A missing, zero, negative or non-finite time in either run fails the check with the point, as does a count of model results or reference results that differs from the count of points.
 
-A model point whose far end is still off its rail after the third settle keeps the measures of its last deck and is counted as unsettled, while a reference point that does not settle fails the run. An unsettled model is an error of the model, so it must show as a miss and never as a failed run (the kOhm fault below is such a model).
+A model point whose far end is still off its rail after the third settle keeps the measures of its last deck and is counted as unsettled, while a reference point that does not settle fails the run. An unsettled model is an error of the model, so it must show as a miss and never as a failed run (the kOhm fault below is such a model). A model point with an edge that no deck could measure (Settling, above) gives no figure to judge and fails the run with its name.
 
 Wire bench
 ~~~~~~~~~~
@@ -589,7 +595,7 @@ Wire bench
    * - ``--limits FILE``
      - specification whose ``[vars]`` give the wire bound (signoff/igrc.limits.toml)
 
-signoff lists the driver and clkbuf_8 as the bench's cells, so its netlist holds both, and its header holds the corner's model includes with ``.temp`` and ``.param vdd``. The deck sets ``.temp`` and vdd again after the header, to the same values. Every file is read before the first deck runs, and the bench exits with status 1 on a missing or garbled ladder, reduced net, header or netlist, on an ngspice error or failed measure, and on a reference that does not settle.
+signoff lists the driver and clkbuf_8 as the bench's cells, so its netlist holds both, and its header holds the corner's model includes with ``.temp`` and ``.param vdd``. The deck sets ``.temp`` and vdd again after the header, to the same values. Every file is read before the first deck runs, and the bench exits with status 1 on a missing or garbled ladder, reduced net, header or netlist, on an ngspice error or failed measure, on a reference that does not settle, and on a model point with an edge that no deck measured.
 
 .. list-table::
    :header-rows: 1
@@ -818,7 +824,7 @@ The ngspice tests use a kit written into a scratch build folder.
    * - parametric_deck_matches_a_written_out_ladder
      - the same wires written out element by element give near_to_far and far_slew of both edges within 0.1% of the deck. The L wire is the second point, so it runs on altered values only. At a 50 ps step this test failed: the straight wire's near_to_far_fall was 6.5223 ps in the deck and 6.5293 ps written out, 0.107% apart.
    * - the_bench_matches_a_hand_built_deck
-     - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails on its failed measure.
+     - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails after its third deck with the net and the levels that kept its edges out.
    * - the_bench_stops_on_a_missing_or_garbled_file_before_any_deck
      - a missing header, a netlist without clkbuf_8, a cell or pin that drives no wire, a missing reduced net, a garbled one (file and line) and a missing ladder each fail the bench, and no run folder is made
    * - the_bound_is_read_from_the_specification, subcircuit_ports_are_read_with_continuations, the_worst_over_pins_is_found_in_either_order, the_figures_print_as_name_and_value
@@ -835,10 +841,16 @@ The ngspice tests use a kit written into a scratch build folder.
      - the bound at 5% and at 2 ps, and the worst share found whichever point comes first
    * - the_far_end_must_settle_on_its_rail
      - a level just inside 0.1% of vdd passes, one just past it fails, and the level furthest off is named
+   * - a_far_end_slower_than_the_first_settle_is_measured_in_a_later_deck
+     - dfrtp_4 Q at tt into the test ladder dfrtp_4_Q_slow at 0.5 pF, in both decks. The first deck prints ``far_reached_rise = 0``, the point is measured in the third deck with every time, and no point is unsettled.
+   * - a_stop_names_the_point_and_the_edge
+     - a reference deck whose far-end measures are made unconditionally (tests/cases/wire_deck/unguarded_measures.sp) stops on far_slew_rise at its second point, the slow ladder, and the failure names the driver pin, corner, wire, load and rise. A model deck of the slow ladder with a first settle of 0.25 ns fails after its third deck with the net and the levels of both edges.
+   * - an_edge_left_out_carries_none_of_its_measures, a_stop_is_traced_to_its_point_and_edge
+     - an edge flagged 0 without its times passes and is returned, while a flag of 1 with a time missing, of 0 with the times present, or of 0.5, 2, NaN or none fails. The point and edge are found from logs with a failed measure, a timestep error, an error before the first point, a log cut short and a log without error.
    * - bare_ladder_delay_lies_within_its_elmore_bounds
      - the ladders alone, driven at ``near`` by a 1 fs step, give a near-to-far delay between ln 2 and 1 times the Elmore delay summed in the test
    * - rendered_deck_holds_the_ladder_of_every_point
-     - 20 sections per leg, a straight wire with a second leg of 10 mohm and no capacitance, the clock edges of dfrtp_4 and the ``td`` of every measure, and a failure for every missing or unknown template parameter
+     - 20 sections per leg, a straight wire with a second leg of 10 mohm and no capacitance, the clock edges of dfrtp_4 and the ``td`` of every measure, the far-end levels that decide whether each edge is measured, and a failure for every missing or unknown template parameter
    * - missing_drivers_pins_receivers_and_corners_fail_by_name
      - a driver outside the kit, a pin the cell lacks, a kit without clkbuf_8 and an unknown corner each fail with the name
    * - a_flop_without_reset_starts_at_the_level_of_its_first_clock_edge

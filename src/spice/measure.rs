@@ -34,6 +34,11 @@ fn value_of(line: &str, name: &str) -> Option<Option<f64>> {
 }
 
 pub fn parse_points(log: &str, deck: &str, names: &[&str], points: usize) -> Result<Vec<Point>> {
+    parse_points_with(log, deck, names, &[], points)
+}
+
+// The optional measures are read as strictly as the others but may be absent from a point.
+pub fn parse_points_with(log: &str, deck: &str, names: &[&str], optional: &[&str], points: usize) -> Result<Vec<Point>> {
     let mut found: Vec<Point> = Vec::new();
     let mut done = false;
     let lines: Vec<&str> = log.lines().collect();
@@ -58,7 +63,7 @@ pub fn parse_points(log: &str, deck: &str, names: &[&str], points: usize) -> Res
             done = true;
             continue;
         }
-        for name in names {
+        for name in names.iter().chain(optional) {
             let Some(value) = value_of(line, name) else { continue };
             let Some(point) = found.last_mut() else {
                 bail!("{deck}: log line {at}: measure {name} before the first point");
@@ -140,6 +145,17 @@ igrc_point 5e-12 2e-15\ncell_rise = 1.3e-10\nrise_transition = 2.5e-11 targ= 1 t
         let log = GOOD.replace("cell_rise = 1.3e-10", "cell_rise = 1.3x-10");
         let error = parse_points(&log, "d.sp", &["cell_rise", "rise_transition"], 2).unwrap_err();
         assert!(error.to_string().contains("garbled measure line"), "{error}");
+    }
+
+    #[test]
+    fn an_optional_measure_may_be_absent_but_not_garbled() {
+        let points = parse_points_with(GOOD, "d.sp", &["cell_rise"], &["rise_transition", "cell_fall"], 2).unwrap();
+        assert_eq!((points[0].get("rise_transition"), points[0].get("cell_fall")), (Some(&2.0e-11), None));
+        let garbled = GOOD.replace("rise_transition = 2.5e-11", "rise_transition = 2.5q-11");
+        let error = parse_points_with(&garbled, "d.sp", &["cell_rise"], &["rise_transition"], 2).unwrap_err();
+        assert!(error.to_string().contains("garbled measure line"), "{error}");
+        let twice = GOOD.replace("rise_transition = 2.5e-11", "rise_transition = 2.5e-11\nrise_transition = 2.6e-11");
+        assert!(parse_points_with(&twice, "d.sp", &["cell_rise"], &["rise_transition"], 2).is_err());
     }
 
     #[test]

@@ -538,7 +538,7 @@ pub(crate) mod tests {
             }
         }
 
-        // a slot too short for the edges of the 600+200 um wire leaves a measure failed
+        // a slot too short for the edges of the 600+200 um wire leaves them unmeasured in every deck
         bench.settle = 0.05e-9;
         let outcome = crate::wire::bench::run_pin(
             &bench,
@@ -549,8 +549,12 @@ pub(crate) mod tests {
             1,
             None,
         );
-        let error = format!("{:#}", outcome.err().expect("a failed measure must fail the bench"));
-        assert!(error.contains("wire_model.sp") && error.contains("failed!"), "{error}");
+        let error = format!("{:#}", outcome.err().expect("an edge never measured must fail the bench"));
+        assert!(
+            error.contains("wire_model: sky130_fd_sc_hd__dfrtp_4 Q at tt, net dfrtp_4_Q_met2_L600_200_c25: the far end still missed")
+                && error.contains("rise not measured (far_max_after_rise = "),
+            "{error}"
+        );
         let _ = std::fs::remove_dir_all(&prepared.build);
     }
 }

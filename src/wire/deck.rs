@@ -3,7 +3,7 @@ use crate::config::{Config, Grid};
 use crate::kit;
 use crate::model::{Corner, Header, KitCell};
 use crate::spef::ReducedNet;
-use crate::spice::measure::{parse_points, Point};
+use crate::spice::measure::{error_line, parse_points_with, Point};
 use crate::spice::runner::{run_deck, Usage};
 use crate::spice::template::{render_file, Deck, Params};
 use crate::wire::ladder::Ladder;
@@ -36,6 +36,9 @@ pub const TIMES: [&str; 8] = [
 
 pub const LEVELS: [&str; 3] = ["far_before_rise", "far_before_fall", "far_at_end"];
 
+// what decides whether an edge was measured
+pub const REACH: [&str; 4] = ["far_max_after_rise", "far_min_after_fall", "far_reached_rise", "far_reached_fall"];
+
 // element values that change from point to point, in the order of point_values
 pub const POINT_PARAMS: [&str; 9] =
     ["near_via_ohm", "far_via_ohm", "near_farad", "far_farad", "leg1_ohm", "leg1_farad", "leg2_ohm", "leg2_farad", "load"];
@@ -62,6 +65,7 @@ pub struct WireBench<'a> {
     pub waveforms: Option<PathBuf>,
 }
 
+#[derive(Debug)]
 pub struct Measured {
     pub points: Vec<Point>,
     pub usage: Usage,
@@ -147,6 +151,11 @@ impl<'a> WireBench<'a> {
         let (rise, fall) = (trigger(&stimulus.related, stimulus.output_rise, &params)?, trigger(&stimulus.related, stimulus.output_fall, &params)?);
         params.insert("rise_trigger".into(), rise);
         params.insert("fall_trigger".into(), fall);
+        for (rising, edge) in [(true, "rise"), (false, "fall")] {
+            let (low, high) = self.far_span(rising);
+            params.insert(format!("far_{edge}_low"), format!("{low:.6}"));
+            params.insert(format!("far_{edge}_high"), format!("{high:.6}"));
+        }
         params.insert("rise_start".into(), format!("{:.6e}", stimulus.output_rise.start));
         params.insert("fall_start".into(), format!("{:.6e}", stimulus.output_fall.start));
         params.insert("tstop".into(), format!("{:.6e}", stimulus.tstop));
@@ -162,6 +171,18 @@ impl<'a> WireBench<'a> {
         };
         params.insert("waveforms".into(), waveforms);
         Ok(params)
+    }
+
+    // lowest and highest of the thresholds that the far-end measures of one edge cross
+    fn far_span(&self, rising: bool) -> (f64, f64) {
+        let header = &self.header;
+        let percents = if rising {
+            [header.output_threshold_pct_rise, header.slew_lower_threshold_pct_rise, header.slew_upper_threshold_pct_rise]
+        } else {
+            [header.output_threshold_pct_fall, header.slew_lower_threshold_pct_fall, header.slew_upper_threshold_pct_fall]
+        };
+        let volts = |pct: f64| self.corner.vdd * pct / 100.0;
+        (volts(percents.iter().copied().fold(f64::INFINITY, f64::min)), volts(percents.iter().copied().fold(f64::NEG_INFINITY, f64::max)))
     }
 
     // A nodeset holds the slave latch of a flop without reset at the level that its first clock edge loads.
@@ -223,8 +244,13 @@ impl<'a> WireBench<'a> {
         render_file(&self.decks.join("wire_model.sp"), &self.model_params(nets, settle)?)
     }
 
+    fn point_name(&self, wire: &str) -> String {
+        format!("{} {} at {}, {wire}", self.cell.name, self.pin, self.corner.name)
+    }
+
     pub fn run_reference(&self, points: &[(Ladder, f64)], folder: &Path) -> Result<Measured> {
-        let names: Vec<String> = points.iter().map(|(ladder, load)| format!("{} at {load:e} F", ladder.name)).collect();
+        let names: Vec<String> =
+            points.iter().map(|(ladder, load)| self.point_name(&format!("wire {} at {} fF", ladder.name, femtofarads(*load)))).collect();
         self.run_settled("wire", folder, &names, false, |chosen, settle| {
             let picked: Vec<(Ladder, f64)> = chosen.iter().map(|&index| points[index].clone()).collect();
             self.reference_deck(&picked, settle)
@@ -232,16 +258,17 @@ impl<'a> WireBench<'a> {
     }
 
     pub fn run_model(&self, nets: &[ReducedNet], folder: &Path) -> Result<Measured> {
-        let names: Vec<String> = nets.iter().map(|net| format!("net {}", net.name)).collect();
+        let names: Vec<String> = nets.iter().map(|net| self.point_name(&format!("net {}", net.name))).collect();
         self.run_settled("wire_model", folder, &names, true, |chosen, settle| {
             let picked: Vec<ReducedNet> = chosen.iter().map(|&index| nets[index].clone()).collect();
             self.model_deck(&picked, settle)
         })
     }
 
-    // Points whose far end has not settled run again in a deck of their own with twice the settle. A
-    // reference that never settles fails, while a model that never settles keeps the measures of its
-    // last try and is named, because that is an error of the model for the check to judge.
+    // Points whose far end has not settled, or has not crossed the thresholds of an edge, run again in a
+    // deck of their own with twice the settle. A reference that never settles fails. A model that never
+    // settles keeps the measures of its last try and is named, because that is an error of the model for
+    // the check to judge, but one that never crosses gives no measure and fails.
     fn run_settled(
         &self,
         name: &str,
@@ -255,29 +282,47 @@ impl<'a> WireBench<'a> {
         let mut usage = Usage::default();
         let mut settle = self.settle;
         let mut last = Vec::new();
+        let required: Vec<&str> = LEVELS.iter().chain(&REACH).copied().collect();
         for attempt in 1..=SETTLE_TRIES {
             let deck = render(&pending, settle)?;
             let label = if attempt == 1 { name.to_string() } else { format!("{name}_settle{attempt}") };
-            let run = run_deck(&folder.join(&label), &label, &deck)?;
+            let run_folder = folder.join(&label);
+            let run = run_deck(&run_folder, &label, &deck).with_context(|| {
+                let log = std::fs::read_to_string(run_folder.join(format!("{label}.log"))).unwrap_or_default();
+                match stopped_at(&log) {
+                    Some((number, edge)) => {
+                        let point = pending.get(number - 1).map_or_else(|| format!("point {number}"), |&index| names[index].clone());
+                        format!("{label} stopped at {point}{}", edge.map(|edge| format!(", {edge}")).unwrap_or_default())
+                    }
+                    None => format!("{label} stopped before its first point"),
+                }
+            })?;
             usage.add(&run.usage);
             let shown = run.deck.display().to_string();
-            let measures: Vec<&str> = TIMES.iter().chain(&LEVELS).copied().collect();
-            let points = parse_points(&run.log, &shown, &measures, pending.len())?;
+            let points = parse_points_with(&run.log, &shown, &required, &TIMES, pending.len())?;
 
             let stimulus = self.stimulus(settle);
             last.clear();
             let mut unsettled = Vec::new();
             for (&index, point) in pending.iter().zip(points) {
-                check_times(&point).with_context(|| format!("{shown}: point {}", names[index]))?;
+                let unreached = check_times(&point).with_context(|| format!("{shown}: point {}", names[index]))?;
+                let shortfall: Vec<String> = unreached.iter().map(|edge| self.shortfall(&point, edge)).collect();
                 match unsettled_level(&point, &stimulus, self.corner.vdd) {
                     Some(level) => {
-                        last.push(format!("{}: {level}", names[index]));
+                        last.push([format!("{}: {level}", names[index])].into_iter().chain(shortfall.iter().cloned()).collect::<Vec<_>>().join(", "));
                         unsettled.push(index);
                         if attempt == SETTLE_TRIES && keep_unsettled {
+                            ensure!(
+                                shortfall.is_empty(),
+                                "{name}: {}: the far end still missed the thresholds of an edge after {SETTLE_TRIES} tries, the last with a settle of {settle:e} s: {}",
+                                names[index],
+                                shortfall.join(", ")
+                            );
                             found[index] = Some(point);
                         }
                     }
-                    None => found[index] = Some(point),
+                    None if shortfall.is_empty() => found[index] = Some(point),
+                    None => bail!("{shown}: point {}: the far end settled but missed its thresholds: {}", names[index], shortfall.join(", ")),
                 }
             }
             if unsettled.is_empty() || (attempt == SETTLE_TRIES && keep_unsettled) {
@@ -294,6 +339,64 @@ impl<'a> WireBench<'a> {
             last.join("; ")
         )
     }
+
+    // the far-end levels that kept an edge from being measured
+    fn shortfall(&self, point: &Point, edge: &str) -> String {
+        let (low, high) = self.far_span(edge == "rise");
+        let level = |name: &str| point.get(name).copied().unwrap_or(f64::NAN);
+        let checks = if edge == "rise" {
+            [
+                ("far_before_rise", "below", low, level("far_before_rise") < low),
+                ("far_max_after_rise", "above", high, level("far_max_after_rise") > high),
+            ]
+        } else {
+            [
+                ("far_before_fall", "above", high, level("far_before_fall") > high),
+                ("far_min_after_fall", "below", low, level("far_min_after_fall") < low),
+            ]
+        };
+        let failed: Vec<String> = checks
+            .iter()
+            .filter(|(_, _, _, held)| !held)
+            .map(|(name, side, threshold, _)| format!("{name} = {:.6} V is not {side} {threshold:.6} V", level(name)))
+            .collect();
+        format!("{edge} not measured ({})", failed.join(", "))
+    }
+}
+
+// load in fF as the net names give it
+fn femtofarads(load: f64) -> f64 {
+    (load * 1e21).round() / 1e6
+}
+
+// Number of the point that was running when ngspice reported its first error, and the edge of the failed
+// measure. A deck that ends without an error line but before its last point gives the point it stopped in.
+pub fn stopped_at(log: &str) -> Option<(usize, Option<&'static str>)> {
+    let lines: Vec<&str> = log.lines().collect();
+    let mut point = None;
+    for (index, line) in lines.iter().enumerate() {
+        if let Some(number) = line.trim().strip_prefix("igrc_point ") {
+            point = number.trim().parse::<usize>().ok().filter(|&number| number >= 1);
+            continue;
+        }
+        if error_line(line) {
+            let edge = lines[index..].iter().take(2).flat_map(|line| line.split_whitespace()).find_map(|word| {
+                let word = word.trim_end_matches(':');
+                if word.ends_with("_rise") {
+                    Some("rise")
+                } else if word.ends_with("_fall") {
+                    Some("fall")
+                } else {
+                    None
+                }
+            });
+            return point.map(|number| (number, edge));
+        }
+    }
+    if lines.iter().any(|line| line.trim() == "igrc_done") {
+        return None;
+    }
+    point.map(|number| (number, None))
 }
 
 fn absolute(path: &str) -> Result<String> {
@@ -411,15 +514,37 @@ pub fn model_params(nets: &[ReducedNet]) -> Result<Params> {
     Ok(params)
 }
 
-// every time is a delay or a slew, so one at or below zero comes from a wrong crossing
-fn check_times(point: &Point) -> Result<()> {
+// The deck measures an edge only when its far end crossed every threshold and flags the edge, so a flag
+// that disagrees with the measures present means a broken deck.
+fn far_reached(point: &Point, edge: &str) -> Result<bool> {
+    let flag = point.get(&format!("far_reached_{edge}")).copied().unwrap_or(f64::NAN);
+    let measured = TIMES.iter().filter(|name| name.ends_with(edge) && point.contains_key(**name)).count();
+    match (flag, measured) {
+        (1.0, 4) => Ok(true),
+        (0.0, 0) => Ok(false),
+        _ => bail!("far_reached_{edge} is {flag} with {measured} of the 4 measures of the edge"),
+    }
+}
+
+// Every time is a delay or a slew, so one at or below zero comes from a wrong crossing. Returns the edges
+// that were not measured.
+fn check_times(point: &Point) -> Result<Vec<&'static str>> {
+    let mut unreached = Vec::new();
+    for edge in crate::wire::check::EDGES {
+        if !far_reached(point, edge)? {
+            unreached.push(edge);
+        }
+    }
     for name in TIMES {
+        if unreached.iter().any(|edge| name.ends_with(edge)) {
+            continue;
+        }
         let value = point.get(name).copied().unwrap_or(f64::NAN);
         if value.is_nan() || value <= 0.0 {
             bail!("{name} is {value:e} s");
         }
     }
-    Ok(())
+    Ok(unreached)
 }
 
 // the far-end level furthest off the rail it must hold before each edge and at the end, if past SETTLED_SHARE
@@ -442,6 +567,7 @@ pub(crate) mod tests {
     use super::*;
     use crate::characterise::testing::needs_each;
     use crate::kit::header::parse_header;
+    use crate::spice::measure::parse_points;
     use crate::wire::ladder::Leg;
 
     pub(crate) const FLOP: &str = "sky130_fd_sc_hd__dfrtp_4";
@@ -569,6 +695,7 @@ pub(crate) mod tests {
             "models", "includes", "temp", "vdd", "slew", "ramp_rise", "ramp_fall", "receiver_load", "reltol", "sources", "driver", "receiver",
             "nodeset", "points", "tstep", "tstop", "end_at", "rise_trigger", "fall_trigger", "rise_start", "fall_start", "saved", "out_rise",
             "out_fall", "slew_lower_rise", "slew_upper_rise", "slew_lower_fall", "slew_upper_fall", "sections", "last_wire_node", "waveforms",
+            "far_rise_low", "far_rise_high", "far_fall_low", "far_fall_high",
         ]
         .into_iter()
         .map(String::from)
@@ -626,9 +753,13 @@ pub(crate) mod tests {
         );
         assert!(text.contains(&format!("  meas tran far_before_fall find v(far) at={fall_start}\n")), "{text}");
         assert!(text.contains("  save near far CLK\n"), "{text}");
-        for name in TIMES.iter().chain(&LEVELS) {
+        for name in TIMES.iter().chain(&LEVELS).chain(&REACH[..2]) {
             assert_eq!(text.matches(&format!("meas tran {name} ")).count(), 1, "{name}");
         }
+
+        // an edge is measured only once the far end has left its lowest threshold behind and passed its highest
+        assert!(text.contains("  if far_before_rise < 0.360000 & far_max_after_rise > 1.440000\n"), "{text}");
+        assert!(text.contains("  if far_before_fall > 1.440000 & far_min_after_fall < 0.360000\n"), "{text}");
 
         let unknown = render_file(&case("unknown_parameter.sp"), &params).unwrap_err();
         assert!(unknown.to_string().contains("unknown_parameter.sp:3: unknown template parameter leg3_ohm"), "{unknown}");
@@ -722,7 +853,9 @@ pub(crate) mod tests {
     }
 
     fn good_times() -> Point {
-        point(&TIMES.map(|name| (name, 1e-10)))
+        let mut found = point(&TIMES.map(|name| (name, 1e-10)));
+        found.extend(point(&[("far_reached_rise", 1.0), ("far_reached_fall", 1.0)]));
+        found
     }
 
     #[test]
@@ -739,7 +872,49 @@ pub(crate) mod tests {
         }
         let mut missing = good_times();
         missing.remove("far_slew_rise");
-        assert!(check_times(&missing).is_err());
+        assert!(check_times(&missing).unwrap_err().to_string().contains("far_reached_rise is 1 with 3 of the 4"));
+    }
+
+    #[test]
+    fn an_edge_left_out_carries_none_of_its_measures() {
+        let unreached = |edge: &str| {
+            let mut found = good_times();
+            found.retain(|name, _| !(TIMES.contains(&name.as_str()) && name.ends_with(edge)));
+            found.insert(format!("far_reached_{edge}"), 0.0);
+            found
+        };
+        assert_eq!(check_times(&good_times()).unwrap(), Vec::<&str>::new());
+        assert_eq!(check_times(&unreached("rise")).unwrap(), ["rise"]);
+        assert_eq!(check_times(&unreached("fall")).unwrap(), ["fall"]);
+
+        // the other edge is still held to every measure
+        let mut short = unreached("rise");
+        short.remove("input_to_near_fall");
+        assert!(check_times(&short).unwrap_err().to_string().contains("far_reached_fall is 1 with 3 of the 4"));
+
+        // a flag that disagrees with the measures, or is missing or garbled
+        let mut measured_anyway = good_times();
+        measured_anyway.insert("far_reached_fall".into(), 0.0);
+        assert!(check_times(&measured_anyway).unwrap_err().to_string().contains("far_reached_fall is 0 with 4 of the 4"));
+        for flag in [0.5, 2.0, f64::NAN] {
+            let mut odd = good_times();
+            odd.insert("far_reached_rise".into(), flag);
+            assert!(check_times(&odd).is_err(), "{flag}");
+        }
+        let mut unflagged = good_times();
+        unflagged.remove("far_reached_fall");
+        assert!(check_times(&unflagged).is_err());
+    }
+
+    #[test]
+    fn a_stop_is_traced_to_its_point_and_edge() {
+        let measure = "igrc_point 1\nnear_to_far_rise = 1e-11\nigrc_point 2\nError: measure  far_slew_fall  trig(TARG) : out of interval\n meas tran far_slew_fall trig v(far) failed!\nigrc_point 3\nigrc_done\n";
+        assert_eq!(stopped_at(measure), Some((2, Some("fall"))));
+        let timestep = "igrc_point 1\nigrc_point 2\nigrc_point 3\ndoAnalyses: TRAN:  Timestep too small; time = 5.8e-10\n";
+        assert_eq!(stopped_at(timestep), Some((3, None)));
+        assert_eq!(stopped_at("Circuit: wire\nError: unknown subckt\nigrc_point 1\n"), None);
+        assert_eq!(stopped_at("igrc_point 1\nigrc_point 2\n"), Some((2, None)));
+        assert_eq!(stopped_at("igrc_point 1\nigrc_point 2\nigrc_done\n"), None);
     }
 
     #[test]
@@ -863,6 +1038,71 @@ pub(crate) mod tests {
         let _ = std::fs::remove_dir_all(&folder);
     }
 
+    fn slow() -> Ladder {
+        let path = case("dfrtp_4_Q_slow.json");
+        serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap()
+    }
+
+    // 1 kohm and 1.5 pF in all. The far end is still below 80% of vdd when the first settle ends and lies
+    // within 0.1% of vdd only in the third deck.
+    #[test]
+    fn a_far_end_slower_than_the_first_settle_is_measured_in_a_later_deck() {
+        let build = scratch("slow");
+        let config = Config { build: build.display().to_string(), ..Config::default() };
+        kit::run(&config).unwrap();
+        let mut bench = WireBench::new(&config, FLOP, "Q", "tt").unwrap();
+        bench.decks = decks();
+        let points = vec![(slow(), 0.5e-12)];
+        let net = crate::wire::check::reduced_net(&points[0].0, 0.5e-12, crate::wire::check::tests::clkbuf_8_pin()).unwrap();
+        for (label, measured) in
+            [("wire", bench.run_reference(&points, &build.join("run/reference"))), ("wire_model", bench.run_model(&[net], &build.join("run/model")))]
+        {
+            let measured = measured.unwrap();
+            let first =
+                std::fs::read_to_string(build.join(format!("run/{}/{label}/{label}.log", if label == "wire" { "reference" } else { "model" })))
+                    .unwrap();
+            assert!(first.contains("far_reached_rise = 0"), "{label}: the first deck must leave the rise unmeasured");
+            assert!(measured.usage.processes == 3 && measured.unsettled.is_empty(), "{label}: {:?} {:?}", measured.usage, measured.unsettled);
+            check_times(&measured.points[0]).unwrap();
+            assert!(measured.points[0]["far_slew_rise"] > 4e-9, "{label}: {:?}", measured.points[0]);
+        }
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    // The far-end measures of tests/cases/wire_deck/unguarded_measures.sp are made whether or not the far end
+    // crossed, so the slow ladder stops the deck with a failed measure at its second point.
+    #[test]
+    fn a_stop_names_the_point_and_the_edge() {
+        let build = scratch("stop");
+        let config = Config { build: build.display().to_string(), ..Config::default() };
+        kit::run(&config).unwrap();
+        let unguarded = build.join("decks");
+        std::fs::create_dir_all(&unguarded).unwrap();
+        for entry in std::fs::read_dir(decks()).unwrap() {
+            let path = entry.unwrap().path();
+            std::fs::copy(&path, unguarded.join(path.file_name().unwrap())).unwrap();
+        }
+        std::fs::copy(case("unguarded_measures.sp"), unguarded.join("wire_measures.sp")).unwrap();
+        let mut bench = WireBench::new(&config, FLOP, "Q", "tt").unwrap();
+        bench.decks = unguarded;
+        let error = format!("{:#}", bench.run_reference(&[(straight(), 5e-15), (slow(), 0.5e-12)], &build.join("run/unguarded")).unwrap_err());
+        assert!(error.contains("wire stopped at sky130_fd_sc_hd__dfrtp_4 Q at tt, wire dfrtp_4_Q_slow at 500 fF, rise:"), "{error}");
+        assert!(error.contains("far_slew_rise"), "{error}");
+
+        // a model whose far end still crosses nothing in its last deck
+        bench.decks = decks();
+        bench.settle = 0.25e-9;
+        let net = crate::wire::check::reduced_net(&slow(), 0.5e-12, crate::wire::check::tests::clkbuf_8_pin()).unwrap();
+        let error = format!("{:#}", bench.run_model(&[net], &build.join("run/short")).unwrap_err());
+        assert!(
+            error.contains("wire_model: sky130_fd_sc_hd__dfrtp_4 Q at tt, net dfrtp_4_Q_slow_c500: the far end still missed the thresholds of an edge after 3 tries")
+                && error.contains("rise not measured (far_max_after_rise = ")
+                && error.contains("fall not measured (far_before_fall = "),
+            "{error}"
+        );
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
     #[test]
     fn wire_deck_runs_in_ngspice() {
         let build = scratch("smoke");
@@ -901,7 +1141,7 @@ pub(crate) mod tests {
             let ladder = met1(&short, &driver.cell, &driver.pin, &[100.0]);
             let measured = bench.run_reference(&[(ladder, 5e-15)], &build.join("run").join(&short)).unwrap();
             let point = &measured.points[0];
-            assert_eq!(point.len(), TIMES.len() + LEVELS.len(), "{short}: {point:?}");
+            assert_eq!(point.len(), TIMES.len() + LEVELS.len() + REACH.len(), "{short}: {point:?}");
             assert_eq!(measured.usage.processes, 1, "{short}: the far end of a short wire settles in the first slot");
             for edge in ["rise", "fall"] {
                 let wire = point[&format!("near_to_far_{edge}")];
