@@ -597,6 +597,8 @@ Wire bench
 
 signoff lists the driver and clkbuf_8 as the bench's cells, so its netlist holds both, and its header holds the corner's model includes with ``.temp`` and ``.param vdd``. The deck sets ``.temp`` and vdd again after the header, to the same values. Every file is read before the first deck runs, and the bench exits with status 1 on a missing or garbled ladder, reduced net, header or netlist, on an ngspice error or failed measure, on a reference that does not settle, and on a model point with an edge that no deck measured.
 
+The bench also exits with status 1 when a printed figure is past the bound of its spec row, as ``igrc wire-check`` does for a driver pin that misses. These are a delay or slew share above 1, one or more unsettled points and an Elmore margin below 0. The bench prints every line first, so that each figure is still read, and then names on stderr every figure past its bound. input_to_far_error_pct does not gate.
+
 .. list-table::
    :header-rows: 1
    :widths: 35 65
@@ -824,7 +826,7 @@ The ngspice tests use a kit written into a scratch build folder.
    * - parametric_deck_matches_a_written_out_ladder
      - the same wires written out element by element give near_to_far and far_slew of both edges within 0.1% of the deck. The L wire is the second point, so it runs on altered values only. At a 50 ps step this test failed: the straight wire's near_to_far_fall was 6.5223 ps in the deck and 6.5293 ps written out, 0.107% apart.
    * - the_bench_matches_a_hand_built_deck
-     - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails after its third deck with the net and the levels that kept its edges out.
+     - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails after its third deck with the net and the levels that kept its edges out. With the bench's figures, all six lines are printed and the bench passes, and with the slew share set to 1.0001 the six lines are still printed and the bench fails on wire_slew_share.
    * - the_bench_stops_on_a_missing_or_garbled_file_before_any_deck
      - a missing header, a netlist without clkbuf_8, a cell or pin that drives no wire, a missing reduced net, a garbled one (file and line) and a missing ladder each fail the bench, and no run folder is made
    * - the_bound_is_read_from_the_specification, subcircuit_ports_are_read_with_continuations, the_worst_over_pins_is_found_in_either_order, the_figures_print_as_name_and_value
@@ -847,6 +849,8 @@ The ngspice tests use a kit written into a scratch build folder.
      - a reference deck whose far-end measures are made unconditionally (tests/cases/wire_deck/unguarded_measures.sp) stops on far_slew_rise at its second point, the slow ladder, and the failure names the driver pin, corner, wire, load and rise. A model deck of the slow ladder with a first settle of 0.25 ns fails after its third deck with the net and the levels of both edges.
    * - an_edge_left_out_carries_none_of_its_measures, a_stop_is_traced_to_its_point_and_edge
      - an edge flagged 0 without its times passes and is returned, while a flag of 1 with a time missing, of 0 with the times present, or of 0.5, 2, NaN or none fails. The point and edge are found from logs with a failed measure, a timestep error, an error before the first point, a log cut short and a log without error.
+   * - a_figure_just_past_its_bound_is_a_miss_and_one_just_inside_is_not
+     - shares of exactly 1 with no unsettled point and a margin of 0 pass, and a share of 1.0001 (delay or slew), one unsettled point, a margin of -1e-18 s and NaN each fail with the figure's name
    * - bare_ladder_delay_lies_within_its_elmore_bounds
      - the ladders alone, driven at ``near`` by a 1 fs step, give a near-to-far delay between ln 2 and 1 times the Elmore delay summed in the test
    * - rendered_deck_holds_the_ladder_of_every_point

@@ -187,6 +187,23 @@ pub fn lines(figures: &Figures, elmore_margin: Option<f64>, unsettled: usize, cp
     text
 }
 
+// every printed figure past the bound of its spec row, with its point where it has one
+pub fn misses(figures: &Figures, elmore_margin: Option<f64>, unsettled: usize) -> Vec<String> {
+    let mut found = Vec::new();
+    for (name, worst) in [("wire_delay_share", &figures.delay), ("wire_slew_share", &figures.slew)] {
+        if !(worst.value <= 1.0) {
+            found.push(format!("{name} = {:.4} is above 1 ({} {})", worst.value, worst.point, worst.edge));
+        }
+    }
+    if unsettled > 0 {
+        found.push(format!("wire_unsettled_points = {unsettled} is above 0"));
+    }
+    if let Some(margin) = elmore_margin.filter(|margin| !(*margin >= 0.0)) {
+        found.push(format!("wire_elmore_margin_ps = {:.6} is below 0", margin * 1e12));
+    }
+    found
+}
+
 fn from_env(given: &Option<String>, key: &str, option: &str) -> Result<String> {
     match given {
         Some(value) => Ok(value.clone()),
@@ -296,10 +313,18 @@ pub fn measure(config: &Config, args: &Args) -> Result<Vec<PinRun>> {
 
 pub fn run(config: &Config, args: &Args) -> Result<()> {
     let runs = measure(config, args)?;
-    let (worst, margin) = worst_over(&runs)?;
+    finish(&runs, &mut std::io::stdout())
+}
+
+// Every line is printed before a miss fails the bench, so that signoff reads each figure.
+pub fn finish(runs: &[PinRun], out: &mut impl std::io::Write) -> Result<()> {
+    let (worst, margin) = worst_over(runs)?;
     let cpu: f64 = runs.iter().map(PinRun::cpu_seconds).sum();
     let unsettled: usize = runs.iter().map(|run| run.model.unsettled.len()).sum();
-    print!("{}", lines(&worst, margin, unsettled, cpu));
+    write!(out, "{}", lines(&worst, margin, unsettled, cpu))?;
+    out.flush()?;
+    let missed = misses(&worst, margin, unsettled);
+    ensure!(missed.is_empty(), "the wire bench missed: {}", missed.join("; "));
     Ok(())
 }
 
@@ -405,6 +430,22 @@ mod tests {
         assert!(error.contains("dfrtp_4_Q_met1_s70.json: cannot read the ladder"), "{error}");
         assert!(!args.run_dir.exists());
         let _ = std::fs::remove_dir_all(build);
+    }
+
+    #[test]
+    fn a_figure_just_past_its_bound_is_a_miss_and_one_just_inside_is_not() {
+        let inside = figures_of(1.0, 1.0, 40.0, "a");
+        assert!(misses(&inside, Some(0.0), 0).is_empty());
+        assert!(misses(&inside, None, 0).is_empty());
+
+        let past_delay = figures_of(1.0001, 0.5, 1.0, "a");
+        assert_eq!(misses(&past_delay, Some(1e-13), 0), ["wire_delay_share = 1.0001 is above 1 (a rise)"]);
+        let past_slew = figures_of(0.5, 1.0001, 1.0, "b");
+        assert_eq!(misses(&past_slew, Some(1e-13), 0), ["wire_slew_share = 1.0001 is above 1 (b rise)"]);
+        assert_eq!(misses(&figures_of(0.5, 0.5, 1.0, "a"), Some(1e-13), 1), ["wire_unsettled_points = 1 is above 0"]);
+        assert_eq!(misses(&figures_of(0.5, 0.5, 1.0, "a"), Some(-1e-18), 0), ["wire_elmore_margin_ps = -0.000001 is below 0"]);
+        assert_eq!(misses(&figures_of(f64::NAN, 0.5, 1.0, "a"), Some(f64::NAN), 0).len(), 2);
+        assert_eq!(misses(&figures_of(2.0, 3.0, 1.0, "a"), Some(-1e-12), 4).len(), 4);
     }
 
     #[test]
