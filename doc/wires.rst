@@ -372,7 +372,7 @@ The far end must lie within 0.1% of vdd of its rail (``SETTLED_SHARE``) at the s
 
 A far end that has not crossed a threshold by the end of the transient has no crossing for ngspice to measure. The failed measure would be an ngspice error and stop the whole deck before any point is checked for settling, so the deck measures an edge only when its far end has crossed every threshold of the edge. It also measures the highest level of the far end from the start of the rise to the end of the transient (``far_max_after_rise``) and the lowest from the start of the fall (``far_min_after_fall``). The rise is measured when ``far_before_rise`` lies below the lowest of its delay and slew thresholds and ``far_max_after_rise`` above the highest, and the fall when ``far_before_fall`` lies above the highest of its thresholds and ``far_min_after_fall`` below the lowest. The near end leads the far end, so its crossing exists too. The deck prints ``far_reached_rise`` and ``far_reached_fall``, 1 for an edge whose four times it measured and 0 for one whose four times it left out. A flag that disagrees with the times present fails the deck.
 
-A point with an edge left out is off its rail, so it runs again with the next settle like any unsettled point. A model point with an edge still left out in the third deck gives no figure, and the run fails with the point and the levels that kept the edge out. The test ladder tests/cases/wire_deck/dfrtp_4_Q_slow.json (1 kohm and 1.5 pF in all, at 0.5 pF of load) is below 80% of vdd at the end of the first rise slot from dfrtp_4 Q at tt. Its rise is left out of the first deck, and both decks measure and settle it in the third.
+A point with an edge left out is off its rail, so it runs again with the next settle like any unsettled point. A model point with an edge still left out in the third deck gives no figure, and the run fails with the point and the levels that kept the edge out. The test ladder tests/cases/wire_deck/dfrtp_4_Q_slow.json (1 kohm and 1.5 pF in all, at 0.5 pF of load) is below 80% of vdd at the end of the first rise slot from dfrtp_4 Q at tt. Its rise is left out of the first deck, and both decks measure and settle it in the third. ``igrc wire-check`` run r17-settle-issue-new, with a configuration whose unseen set held only a straight 3 mm met2 wire at 15 and 40 fF driven from dfxbp_1 Q_N, ran at ss. The rising far end had reached 1.25 V and 1.18 V of its 1.28 V threshold when the first settle ended, in both decks. Both points settled in the third deck and passed, with a worst delay share of 0.0796 and a worst slew share of 0.0692.
 
 Measures
 ~~~~~~~~
@@ -396,7 +396,7 @@ Every time is measured once for the rising and once for the falling output edge,
 
 A point fails when a time of an edge that the deck measured is missing or at or below zero. An ngspice error line fails the whole deck. This includes an ``alterparam`` of a parameter that the deck does not declare, which ngspice reports and then skips.
 
-The failure of a deck names the point that was running and, for a failed measure, its edge (``wire stopped at sky130_fd_sc_hd__dfrtp_4 Q at tt, wire dfrtp_4_Q_met1_s300 at 25 fF, rise``). A model point is named by its net, whose name holds the wire and the load. Each point echoes ``igrc_point N`` before its ``alterparam`` lines, and the point of a failure is the last one echoed before the first error line of the log, or the last one echoed in a log that ends without ``igrc_done``.
+The failure of a deck names the point that was running and, for a failed measure, its edge (``wire stopped at sky130_fd_sc_hd__dfrtp_4 Q at tt, wire dfrtp_4_Q_slow at 500 fF, rise``). A model point is named by its net, whose name holds the wire and the load. Each point echoes ``igrc_point N`` before its ``alterparam`` lines, and the point of a failure is the last one echoed before the first error line of the log, or the last one echoed in a log that ends without ``igrc_done``.
 
 Solver settings
 ~~~~~~~~~~~~~~~
