@@ -294,7 +294,7 @@ impl<'a> WireBench<'a> {
                         let point = pending.get(number - 1).map_or_else(|| format!("point {number}"), |&index| names[index].clone());
                         format!("{label} stopped at {point}{}", edge.map(|edge| format!(", {edge}")).unwrap_or_default())
                     }
-                    None => format!("{label} stopped before its first point"),
+                    None => format!("{label} failed before its first point or after its last"),
                 }
             })?;
             usage.add(&run.usage);
