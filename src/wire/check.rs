@@ -554,7 +554,7 @@ pub(crate) mod tests {
             }
         }
 
-        // a slot too short for the edges of the 600+200 um wire leaves a measure failed
+        // a slot too short for the edges of the 600+200 um wire leaves them unmeasured in every deck
         bench.settle = 0.05e-9;
         let outcome = crate::wire::bench::run_pin(
             &bench,
@@ -565,8 +565,25 @@ pub(crate) mod tests {
             1,
             None,
         );
-        let error = format!("{:#}", outcome.err().expect("a failed measure must fail the bench"));
-        assert!(error.contains("wire_model.sp") && error.contains("failed!"), "{error}");
+        let error = format!("{:#}", outcome.err().expect("an edge never measured must fail the bench"));
+        assert!(
+            error.contains("wire_model: sky130_fd_sc_hd__dfrtp_4 Q at tt, net dfrtp_4_Q_met2_L600_200_c25: the far end still missed")
+                && error.contains("rise not measured (far_max_after_rise = "),
+            "{error}"
+        );
+
+        // every line is printed, and a figure just past its bound then fails the bench
+        let mut runs = runs;
+        let mut printed = Vec::new();
+        crate::wire::bench::finish(&runs, &mut printed).unwrap();
+        let text = String::from_utf8(printed).unwrap();
+        assert!(text.lines().count() == 6 && text.contains("wire_unsettled_points = 0\n"), "{text}");
+        runs[0].figures.slew.value = 1.0001;
+        let mut printed = Vec::new();
+        let error = crate::wire::bench::finish(&runs, &mut printed).unwrap_err().to_string();
+        assert!(error.contains("wire_slew_share = 1.0001 is above 1"), "{error}");
+        let text = String::from_utf8(printed).unwrap();
+        assert!(text.lines().count() == 6 && text.contains("wire_slew_share = 1.0001\n"), "{text}");
         let _ = std::fs::remove_dir_all(&prepared.build);
     }
 }
