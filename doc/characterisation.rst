@@ -978,7 +978,7 @@ The configuration is checked as soon as it is loaded, ahead of every command and
      - folder of the per-cell Liberty, unless ``--out`` is given
    * - jobs
      - 0
-     - workers, 0 meaning one per core, overridden by ``--jobs``
+     - workers, 0 meaning one per core. ``--jobs N`` takes its place, and ``--jobs 0`` also means one per core, except in ``igrc bench wire``, whose ``--jobs`` must be 1 or more (Wires, Wire bench).
    * - corners
      - tt, ss, ff
      - list of corners, each with name, process, vdd (V) and temp (C)

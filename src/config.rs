@@ -8,6 +8,8 @@ use std::path::{Path, PathBuf};
 
 pub const DEFAULTS: &str = "built-in defaults";
 
+pub const JOBS_HELP: &str = "workers, 0 for one per core (jobs of the configuration when left out)";
+
 // no decade holds more than 9000 values of four significant digits, which bounds the grid built to test a count
 fn collapses(first: f64, last: f64, count: usize) -> bool {
     let decades = (last / first).log10().ceil() + 1.0;

@@ -52,14 +52,14 @@ enum Command {
         run: String,
         #[arg(long, default_value = "build/reports")]
         out: PathBuf,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
     },
     /// lay out the wires of the wire sets, extract them with Magic and write their ladders to build/wires
     Wires {
         #[arg(long, default_value = "local")]
         run: String,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
         /// training or unseen, once each (both when left out)
         #[arg(long = "set")]
@@ -71,7 +71,7 @@ enum Command {
     Reduce {
         #[arg(long, default_value = "local")]
         run: String,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
         /// training or unseen, once each; both when left out
         #[arg(long = "set")]
@@ -91,7 +91,7 @@ enum Command {
     WireCheck {
         #[arg(long, default_value = "local")]
         run: String,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
         /// driver cells to check, every driver when left out
         #[arg(long = "cell")]
@@ -107,7 +107,7 @@ enum Command {
     WireStudy {
         /// solver, cpu, earlier-solver, elmore, settle or every-driver
         study: String,
-        /// decks run side by side in every-driver
+        /// decks run side by side in every-driver, 0 for one per core
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -115,7 +115,7 @@ enum Command {
     Run {
         #[arg(long, default_value = "local")]
         run: String,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
     },
 }

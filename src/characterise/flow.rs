@@ -22,7 +22,7 @@ pub struct Args {
     pub merge: bool,
     #[arg(long, default_value = "local")]
     pub run: String,
-    #[arg(long)]
+    #[arg(long, help = crate::config::JOBS_HELP)]
     pub jobs: Option<usize>,
 }
 
