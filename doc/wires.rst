@@ -913,9 +913,11 @@ The wire keys sit under ``[wires]`` and are checked on load with the other keys.
      - 1 or more
    * - training, unseen
      - the sets above
-     - loads_ff not empty, each finite, 0 or more and given once. Each shape has layers from met1 to met4 and legs_um of one or two lengths of 10 um or more. No wire twice in a set, and no unseen wire that is a training wire.
+     - loads_ff not empty, each finite, 0 or more and given once. Each shape has layers from met1 to met4 and legs_um of one or two legs from 10 um to 100000 um, each on the 0.005 um grid. No wire twice in a set, and no unseen wire that is a training wire.
 
-A length must also lie on the 0.005 um grid, which is checked when the layout is planned.
+A leg must lie on the grid exactly as written, because the layout name prints the length as given. 70.0000000001 um is refused, where the layout would otherwise draw 70 um under the name s70.0000000001. Repeated wires and unseen wires that are training wires are found by comparing the legs in grid steps.
+
+The longest leg is set by Magic and not by the layout code. Magic 8.3.629 writes ``Warning:  At minimum scale!`` to stderr when the flattened layout no longer fits its null display, and the layout fails there. In ``igrc wires --set unseen`` runs on clkbuf_8 X at commit 800a39b, this began past a straight wire of 135704.215 um (run r17-config-bisect-s), past a first leg of 135707.815 um (run r17-config-bisect-x) and past a second leg of 128061.58 um (run r17-config-bisect-l), each with the other leg at 10 um. A leg of 5400000 um made Magic end on signal 11 (run r17-config-exp). The limit of 100000 um leaves room for the cells at both ends.
 
 Limits
 ------

@@ -1,6 +1,7 @@
 use crate::characterise::constraints::steps_for;
 use crate::characterise::grid::geometric;
 use crate::model::Corner;
+use crate::wire::layout::{leg_steps, GRID_UM, MAX_LEG_UM};
 use anyhow::{bail, Context, Result};
 use serde::{Deserialize, Serialize};
 use std::collections::BTreeMap;
@@ -298,25 +299,56 @@ impl Wires {
                     rules
                         .check(!(1..=2).contains(&legs.len()), || format!("{key} has {} legs, and a wire has one (straight) or two (L)", legs.len()));
                     for length in legs {
-                        rules.check(!(length.is_finite() && *length >= MIN_LEG_UM), || {
-                            format!("{key} holds {length} um, and a leg must be finite and {MIN_LEG_UM} um or more")
+                        let long_enough = length.is_finite() && *length >= MIN_LEG_UM;
+                        let drawable = long_enough && *length <= MAX_LEG_UM;
+                        rules.check(!long_enough, || format!("{key} holds {length} um, and a leg must be finite and {MIN_LEG_UM} um or more"));
+                        rules.check(long_enough && !drawable, || {
+                            format!("{key} holds {length} um, and a leg must be {MAX_LEG_UM} um or less for Magic to draw it")
+                        });
+                        rules.check(drawable && leg_steps(*length).is_none(), || {
+                            format!("{key} holds {length} um, which is not on the {GRID_UM} um layout grid")
                         });
                     }
                 }
             }
-            let wires = set.wires();
+            let wires = drawn(set);
             for (index, wire) in wires.iter().enumerate() {
-                let first = wires.iter().position(|other| other == wire);
-                rules.check(first != Some(index), || format!("{key} holds the {} wire {:?} um twice", wire.0, wire.1));
+                let first = wires.iter().position(|other| other.same(wire));
+                rules.check(first != Some(index), || format!("{key} holds the {} wire {:?} um twice", wire.layer, wire.legs_um));
             }
         }
 
         // the unseen set must stay unseen
-        let training = self.training.wires();
-        for wire in self.unseen.wires() {
-            rules.check(training.contains(&wire), || format!("wires.unseen holds the {} wire {:?} um of wires.training", wire.0, wire.1));
+        let training = drawn(&self.training);
+        for wire in drawn(&self.unseen) {
+            rules.check(training.iter().any(|other| other.same(&wire)), || {
+                format!("wires.unseen holds the {} wire {:?} um of wires.training", wire.layer, wire.legs_um)
+            });
         }
     }
+}
+
+struct Drawn {
+    layer: String,
+    legs_um: Vec<f64>,
+    steps: Vec<i64>,
+}
+
+impl Drawn {
+    fn same(&self, other: &Drawn) -> bool {
+        self.layer == other.layer && self.steps == other.steps
+    }
+}
+
+// the wires of a set whose legs are all on the layout grid, so that wires compare as they are drawn
+fn drawn(set: &WireSet) -> Vec<Drawn> {
+    let mut found = Vec::new();
+    for (layer, legs_um) in set.wires() {
+        if let Some(steps) = legs_um.iter().map(|length| leg_steps(*length)).collect() {
+            found.push(Drawn { layer, legs_um, steps });
+        }
+    }
+    found
 }
 
 // a leg must clear the cell it leaves
@@ -815,6 +847,45 @@ mod tests {
             "wires.unseen.loads_ff[1] = 25 fF repeats wires.unseen.loads_ff[0]",
         );
         wire_fails("load", &[("loads_ff = [5.0, 25.0]", "loads_ff = []")], "wires.unseen.loads_ff is empty");
+    }
+
+    #[test]
+    fn legs_off_the_layout_grid_or_past_the_longest_name_file_key_and_value() {
+        for (file, message) in [
+            ("twin_legs.toml", "wires.unseen.shapes[0].legs_um[1] holds 70.0000000001 um, which is not on the 0.005 um layout grid"),
+            ("long_leg.toml", "wires.unseen.shapes[1].legs_um[0] holds 1000000000 um, and a leg must be 100000 um or less for Magic to draw it"),
+        ] {
+            let path = case(file);
+            assert_eq!(refusal(&path), format!("{}: {message}", path.display()));
+        }
+
+        wire_passes("grid", &[(LONGEST, "legs_um = [[2400.005]]")]);
+        wire_passes("grid", &[(LONGEST, "legs_um = [[10.235, 99999.995]]")]);
+        wire_fails("grid", &[(LONGEST, "legs_um = [[2400.0025]]")], "wires.unseen.shapes[1].legs_um[0] holds 2400.0025 um, which is not on");
+        wire_fails(
+            "grid",
+            &[(LONGEST, "legs_um = [[2399.9999999999]]")],
+            "wires.unseen.shapes[1].legs_um[0] holds 2399.9999999999 um, which is not on",
+        );
+        wire_fails("grid", &[(LONGEST, "legs_um = [[100.0, 450.0000000001]]")], "wires.unseen.shapes[1].legs_um[0] holds 450.0000000001 um");
+
+        // an unseen wire a hair off a training wire is refused, not taken as unseen
+        wire_fails(
+            "seen",
+            &[(UNSEEN, "legs_um = [[70.0], [300.0], [1600.0000000001], [150.0, 450.0], [600.0, 200.0]]")],
+            "wires.unseen.shapes[0].legs_um[2] holds 1600.0000000001 um, which is not on the 0.005 um layout grid",
+        );
+
+        wire_passes("longest", &[(LONGEST, "legs_um = [[100000.0]]")]);
+        wire_passes("longest", &[(LONGEST, "legs_um = [[100000.0, 100000.0]]")]);
+        for (legs, value) in [("[[100000.005]]", "100000.005"), ("[[10.0, 100000.005]]", "100000.005"), ("[[1.0e9]]", "1000000000")] {
+            wire_fails(
+                "longest",
+                &[(LONGEST, &format!("legs_um = {legs}"))],
+                &format!("wires.unseen.shapes[1].legs_um[0] holds {value} um, and a leg must be 100000 um or less for Magic to draw it"),
+            );
+        }
+        wire_fails("longest", &[(LONGEST, "legs_um = [[inf]]")], "wires.unseen.shapes[1].legs_um[0] holds inf um, and a leg must be finite");
     }
 
     #[test]

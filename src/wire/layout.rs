@@ -4,6 +4,11 @@ use anyhow::{bail, Result};
 // Magic's internal grid under the kit's magicrc (scalegrid 1 2)
 pub const GRID_UM: f64 = 0.005;
 
+// Magic 8.3.629 prints "At minimum scale!" on stderr when it loads the flattened layout and the layout
+// no longer fits its null display. That began past a 135704.215 um straight wire and a 128061.58 um
+// second leg of an L (clkbuf_8 X into clkbuf_8), so every leg is held well below both.
+pub const MAX_LEG_UM: f64 = 100_000.0;
+
 pub const NET_LABEL: &str = "wire";
 pub const PIN_NEAR: &str = "pin_near";
 pub const WIRE_NEAR: &str = "wire_near";
@@ -121,6 +126,14 @@ pub fn to_grid(value_um: f64, what: &str) -> Result<i64> {
     Ok(steps.round() as i64)
 }
 
+// A leg is on the grid only when its decimal value is a whole number of steps, so that the layout
+// name, which prints the length, and the drawn wire agree.
+pub fn leg_steps(length_um: f64) -> Option<i64> {
+    let per_um = (1.0 / GRID_UM).round();
+    let steps = (length_um * per_um).round();
+    (length_um.is_finite() && steps / per_um == length_um).then_some(steps as i64)
+}
+
 pub fn um(value: i64) -> f64 {
     value as f64 * GRID_UM
 }
@@ -206,7 +219,11 @@ pub fn plan(driver: &CellLayout, pin: &str, receiver: &CellLayout, receiver_pin:
 
 fn plan_named(name: &str, driver: &CellLayout, pin: &str, receiver: &CellLayout, receiver_pin: &str, layer: &str, legs_um: &[f64]) -> Result<Layout> {
     let top = metal(layer)?;
-    let legs: Vec<i64> = legs_um.iter().map(|length| to_grid(*length, "leg")).collect::<Result<_>>()?;
+    let mut legs = Vec::new();
+    for length in legs_um {
+        let Some(steps) = leg_steps(*length) else { bail!("leg = {length} um is not on Magic's {GRID_UM} um grid") };
+        legs.push(steps);
+    }
     if legs.is_empty() || legs.len() > 2 || legs.iter().any(|length| *length <= 0) {
         bail!("a wire has one or two legs of positive length, not {legs_um:?} um");
     }
@@ -325,6 +342,20 @@ mod tests {
     }
 
     #[test]
+    fn legs_on_the_grid_as_written() {
+        assert_eq!(leg_steps(70.0), Some(14000));
+        assert_eq!(leg_steps(10.235), Some(2047));
+        assert_eq!(leg_steps(99999.995), Some(19999999));
+        assert_eq!(leg_steps(MAX_LEG_UM), Some(20000000));
+        for off in [70.0000000001, 69.9999999999, 70.0025, 10.2375, f64::NAN, f64::INFINITY] {
+            assert_eq!(leg_steps(off), None, "{off}");
+        }
+
+        // the layout grid takes a near miss that the leg rule refuses
+        assert_eq!(to_grid(70.0000000001, "x").unwrap(), 14000);
+    }
+
+    #[test]
     fn stack_pads_enclose_their_contacts() {
         assert_eq!(pad_sides(0), [58]);
         assert_eq!(pad_sides(1), [64, 64]);
@@ -425,7 +456,9 @@ mod tests {
         assert!(error.starts_with("dfrtp_4_Q_met1_s0.5: the receiver comes within 1 um of the driver"), "{error}");
         let error = format!("{:#}", plan(&flop(), "Q", &buffer(), "A", "met1", &[100.0, 100.0, 100.0]).unwrap_err());
         assert!(error.contains("one or two legs"), "{error}");
-        let error = format!("{:#}", plan(&flop(), "Q", &buffer(), "A", "met1", &[100.0021]).unwrap_err());
-        assert!(error.contains("not on Magic's 0.005 um grid"), "{error}");
+        for off in [100.0021, 100.0000000001] {
+            let error = format!("{:#}", plan(&flop(), "Q", &buffer(), "A", "met1", &[off]).unwrap_err());
+            assert!(error.contains(&format!("leg = {off} um is not on Magic's 0.005 um grid")), "{error}");
+        }
     }
 }
