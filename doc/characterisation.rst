@@ -888,6 +888,8 @@ The decks of a characterisation are named after their step and arc.
 
 Before it writes anything, a command takes an exclusive lock on build/run/RUN/lock with flock and holds it until the process ends. A second command with the same run name is refused at once with status 1, and the message names the process id of the holder. The lock belongs to the open file, so it is released however the holder ends, and a lock file left on disk never blocks a later run. Commands with different run names can run side by side. Once it holds the lock, a command removes its own folder (characterise or check) as an earlier run of the same name left it, so that no log of that run can be read as a new one. The other command's folder is kept, which means that ``igrc check --run NAME`` after ``igrc characterise --run NAME`` leaves the characterisation decks in place.
 
+Every ``--cell``, ``--corner``, ``--pair``, ``--pin`` and ``--set`` value is checked against the configuration before the lock is taken or any folder is made. An unknown name stops the command with status 1, and the message lists the names that the configuration has, for example ``unknown corner typ (the configuration has tt, ss, ff)``. For ``igrc reduce``, ``igrc wire-check`` and ``igrc bench wire``, ``--cell`` must be a wire driver.
+
 A cell and corner given more than once, by a repeated ``--pair`` or by a repeated ``--cell`` or ``--corner``, runs once, and a line on standard error says so.
 
 Cells and corners run in parallel on ``jobs`` workers (``--jobs N``). The decks of one cell and corner run in parallel too, except that the input power deck waits for the leakage, which it subtracts. Each worker runs one ngspice process at a time. ``igrc check`` takes ``--jobs`` as well and runs its decks on a pool of its own.

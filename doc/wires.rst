@@ -820,7 +820,7 @@ The ngspice tests use a kit written into a scratch build folder.
    * - the_bench_matches_a_hand_built_deck
      - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails on its failed measure.
    * - the_bench_stops_on_a_missing_or_garbled_file_before_any_deck
-     - a missing header, a netlist without clkbuf_8, a cell or pin that drives no wire, a missing reduced net, a garbled one (file and line) and a missing ladder each fail the bench, and no run folder is made
+     - a missing header, a netlist without clkbuf_8, a cell or pin that drives no wire, a corner that the configuration lacks, a missing reduced net, a garbled one (file and line) and a missing ladder each fail the bench, and no run folder is made
    * - the_bound_is_read_from_the_specification, subcircuit_ports_are_read_with_continuations, the_worst_over_pins_is_found_in_either_order, the_figures_print_as_name_and_value
      - the wire bound of signoff/igrc.limits.toml (5% and 2 ps) and a failure for each missing or unreadable value, the ports of a ``.subckt`` with ``+`` lines held to the kit's record, the worst share over two pins in both orders, and the bench's lines
    * - the_exact_response_matches_the_model_deck

@@ -493,8 +493,37 @@ impl Config {
     pub fn corner(&self, name: &str) -> Result<&Corner> {
         match self.corners.iter().find(|corner| corner.name == name) {
             Some(corner) => Ok(corner),
-            None => bail!("unknown corner {name}"),
+            None => {
+                let names: Vec<&str> = self.corners.iter().map(|corner| corner.name.as_str()).collect();
+                bail!("unknown corner {name} (the configuration has {})", names.join(", "))
+            }
         }
+    }
+
+    pub fn cell(&self, name: &str) -> Result<()> {
+        if !self.cells.iter().any(|cell| cell == name) {
+            bail!("unknown cell {name} (the configuration has {})", self.cells.join(", "));
+        }
+        Ok(())
+    }
+
+    // the cells of the wire drivers, each once
+    pub fn driver_cells(&self) -> Vec<&str> {
+        let mut cells: Vec<&str> = Vec::new();
+        for driver in &self.wires.drivers {
+            if !cells.contains(&driver.cell.as_str()) {
+                cells.push(&driver.cell);
+            }
+        }
+        cells
+    }
+
+    pub fn driver_cell(&self, name: &str) -> Result<()> {
+        let cells = self.driver_cells();
+        if !cells.contains(&name) {
+            bail!("--cell {name}: not a wire driver of the configuration ({})", cells.join(", "));
+        }
+        Ok(())
     }
 
     pub fn build_dir(&self) -> PathBuf {
@@ -773,6 +802,27 @@ mod tests {
         std::fs::write(&path, format!("corners = []\n{}{}", &text[..start], &text[end..])).unwrap();
         let error = refusal(&path);
         assert!(error.starts_with(&format!("{}: corners is empty", path.display())), "{error}");
+    }
+
+    #[test]
+    fn unknown_names_list_those_of_the_configuration() {
+        let config = Config::default();
+        assert_eq!(config.corner("typ").unwrap_err().to_string(), "unknown corner typ (the configuration has tt, ss, ff)");
+        assert_eq!(config.corner("ss").unwrap().vdd, 1.6);
+        let error = config.cell("sky130_fd_sc_hd__nokit_1").unwrap_err().to_string();
+        assert!(error.starts_with("unknown cell sky130_fd_sc_hd__nokit_1 (the configuration has sky130_fd_sc_hd__dlclkp_2, "), "{error}");
+        assert!(error.ends_with(", sky130_fd_sc_hd__clkbuf_16)"), "{error}");
+        config.cell("sky130_fd_sc_hd__clkbuf_1").unwrap();
+
+        // dfxbp_1 drives two pins and is listed once
+        assert_eq!(config.driver_cells().len(), 7);
+        let error = config.driver_cell("sky130_fd_sc_hd__clkbuf_1").unwrap_err().to_string();
+        assert!(
+            error.starts_with("--cell sky130_fd_sc_hd__clkbuf_1: not a wire driver of the configuration (sky130_fd_sc_hd__dlclkp_2, "),
+            "{error}"
+        );
+        assert_eq!(error.matches("dfxbp_1").count(), 1, "{error}");
+        config.driver_cell("sky130_fd_sc_hd__dfxbp_1").unwrap();
     }
 
     // the defaults file with pieces of text replaced, written where the error can name it

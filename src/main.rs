@@ -158,9 +158,10 @@ fn dispatch(cli: Cli) -> Result<()> {
             if let Some(jobs) = args.jobs {
                 config.jobs = jobs;
             }
+            let pairs = characterise::flow::pairs(&config, &args)?;
             let folder = claim(&config, &args.run)?;
             run::show_progress();
-            characterise::flow::characterise(&config, &args, &command_line, &folder)
+            characterise::flow::characterise(&config, &args, &pairs, &command_line, &folder)
         }
         Command::BenchReport { file } => {
             print!("{}", characterise::bench::report(&file)?);
@@ -207,21 +208,24 @@ fn dispatch(cli: Cli) -> Result<()> {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
+            let selection = wire::wire_check::select(&config, &cells, &corners)?;
             let folder = claim(&config, &run)?;
-            wire::wire_check::run(&config, &cells, &corners, &run, &folder, &out, &limits)
+            wire::wire_check::run(&config, &selection, &run, &folder, &out, &limits)
         }
         Command::Run { run, jobs } => {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
+            let args = characterise::flow::Args { cells: vec![], corners: vec![], pairs: vec![], out: None, merge: true, run: run.clone(), jobs };
+            let pairs = characterise::flow::pairs(&config, &args)?;
+            let selection = wire::wire_check::select(&config, &[], &[])?;
             let folder = claim(&config, &run)?;
             kit::run(&config)?;
             run::show_progress();
-            let args = characterise::flow::Args { cells: vec![], corners: vec![], pairs: vec![], out: None, merge: true, run: run.clone(), jobs };
-            characterise::flow::characterise(&config, &args, &command_line, &folder)?;
+            characterise::flow::characterise(&config, &args, &pairs, &command_line, &folder)?;
             wire::run(&config, &[], &run, &folder, Path::new("reports"))?;
             nets::run(&config, &[], &run, Path::new("reports"), reduce::bench::benchmark)?;
-            wire::wire_check::run(&config, &[], &[], &run, &folder, Path::new("reports"), Path::new(wire::bench::LIMITS))
+            wire::wire_check::run(&config, &selection, &run, &folder, Path::new("reports"), Path::new(wire::bench::LIMITS))
         }
     }
 }
@@ -235,9 +239,7 @@ fn wires(config: &Config, sets: &[String], run_name: &str, out: &Path) -> Result
 
 fn only_drivers(config: &mut Config, cells: &[String]) -> anyhow::Result<()> {
     for cell in cells {
-        if !config.wires.drivers.iter().any(|driver| &driver.cell == cell) {
-            anyhow::bail!("--cell {cell}: not a wire driver of the configuration");
-        }
+        config.driver_cell(cell)?;
     }
     if !cells.is_empty() {
         config.wires.drivers.retain(|driver| cells.contains(&driver.cell));

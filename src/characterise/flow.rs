@@ -26,16 +26,15 @@ pub struct Args {
     pub jobs: Option<usize>,
 }
 
-// pairs in the given order, each once
-fn pairs(config: &Config, args: &Args) -> Result<Vec<(String, String)>> {
+// Pairs in the given order, each once. Every name is checked here, before the run folder is claimed,
+// so a typo leaves no folder or lock behind.
+pub fn pairs(config: &Config, args: &Args) -> Result<Vec<(String, String)>> {
     let mut given = Vec::new();
     if args.pairs.is_empty() {
         let cells = if args.cells.is_empty() { config.cells.clone() } else { args.cells.clone() };
         let corners = if args.corners.is_empty() { config.corners.iter().map(|corner| corner.name.clone()).collect() } else { args.corners.clone() };
         for cell in &cells {
-            if !config.cells.contains(cell) {
-                bail!("unknown cell {cell}");
-            }
+            config.cell(cell)?;
         }
         for corner in &corners {
             config.corner(corner)?;
@@ -49,9 +48,7 @@ fn pairs(config: &Config, args: &Args) -> Result<Vec<(String, String)>> {
         }
         for pair in &args.pairs {
             let Some((cell, corner)) = pair.split_once('@') else { bail!("--pair {pair}: expected CELL@CORNER") };
-            if !config.cells.iter().any(|known| known == cell) {
-                bail!("unknown cell {cell}");
-            }
+            config.cell(cell)?;
             config.corner(corner)?;
             given.push((cell.to_string(), corner.to_string()));
         }
@@ -69,8 +66,7 @@ fn pairs(config: &Config, args: &Args) -> Result<Vec<(String, String)>> {
     Ok(pairs)
 }
 
-pub fn characterise(config: &Config, args: &Args, command_line: &str, folder: &RunFolder) -> Result<()> {
-    let pairs = pairs(config, args)?;
+pub fn characterise(config: &Config, args: &Args, pairs: &[(String, String)], command_line: &str, folder: &RunFolder) -> Result<()> {
     let out = args.out.clone().unwrap_or_else(|| PathBuf::from(&config.lib_out));
     let build = config.build_dir();
     let usage_path = build.join("bench").join(format!("characterise-{}.json", args.run));
@@ -99,10 +95,10 @@ pub fn characterise(config: &Config, args: &Args, command_line: &str, folder: &R
         }
     };
 
-    let (done, failed) = publish(config, &pairs, results, &out)?;
+    let (done, failed) = publish(config, pairs, results, &out)?;
     if args.merge {
         let mut corners: Vec<&String> = Vec::new();
-        for (_, corner) in &pairs {
+        for (_, corner) in pairs {
             if !corners.contains(&corner) {
                 corners.push(corner);
             }
@@ -208,24 +204,20 @@ mod tests {
     }
 
     #[test]
-    fn unknown_cell_and_corner_stop_before_any_run() {
-        let build = scratch("unknown");
-        let config = Config { build: build.display().to_string(), ..Config::default() };
-        let folder = claim(&config, "test").unwrap();
-        let error = characterise(&config, &args("sky130_fd_sc_hd__nokit_1", "tt"), "igrc", &folder).unwrap_err();
-        assert!(error.to_string().contains("unknown cell sky130_fd_sc_hd__nokit_1"), "{error}");
-        let error = characterise(&config, &args(CLKBUF, "nokit"), "igrc", &folder).unwrap_err();
-        assert!(error.to_string().contains("unknown corner nokit"), "{error}");
+    fn unknown_cell_and_corner_are_refused_with_the_names_of_the_configuration() {
+        let config = Config::default();
+        let error = pairs(&config, &args("sky130_fd_sc_hd__nokit_1", "tt")).unwrap_err().to_string();
+        assert!(error.starts_with("unknown cell sky130_fd_sc_hd__nokit_1 (the configuration has sky130_fd_sc_hd__dlclkp_2,"), "{error}");
+        let error = pairs(&config, &args(CLKBUF, "typ")).unwrap_err().to_string();
+        assert_eq!(error, "unknown corner typ (the configuration has tt, ss, ff)");
         for (pair, message) in [
-            ("sky130_fd_sc_hd__clkbuf_8@nokit", "unknown corner nokit"),
-            ("sky130_fd_sc_hd__nokit_1@tt", "unknown cell sky130_fd_sc_hd__nokit_1"),
+            ("sky130_fd_sc_hd__clkbuf_8@nokit", "unknown corner nokit (the configuration has tt, ss, ff)"),
+            ("sky130_fd_sc_hd__nokit_1@tt", "unknown cell sky130_fd_sc_hd__nokit_1 (the configuration has "),
             ("sky130_fd_sc_hd__clkbuf_8", "expected CELL@CORNER"),
         ] {
-            let error = characterise(&config, &paired(&[pair]), "igrc", &folder).unwrap_err();
-            assert!(error.to_string().contains(message), "{error}");
+            let error = pairs(&config, &paired(&[pair])).unwrap_err().to_string();
+            assert!(error.contains(message), "{error}");
         }
-        assert!(!build.join("run/test/characterise").exists());
-        let _ = std::fs::remove_dir_all(&build);
     }
 
     #[test]
@@ -263,7 +255,7 @@ mod tests {
         let mut failing = paired(&[&format!("{CLKBUF}@tt")]);
         failing.out = Some(out.clone());
         failing.merge = true;
-        let error = format!("{:#}", characterise(&config, &failing, "igrc", &folder).unwrap_err());
+        let error = format!("{:#}", characterise(&config, &failing, &pairs(&config, &failing).unwrap(), "igrc", &folder).unwrap_err());
         assert!(error.contains("1 of 1 cell and corner pairs failed") && error.contains(&format!("{CLKBUF} at tt")), "{error}");
         for gone in [&json, &liberty, &merged, &usage, &old_deck] {
             assert!(!gone.exists(), "{} is left", gone.display());
@@ -297,7 +289,7 @@ mod tests {
         mixed.out = Some(out.clone());
         mixed.merge = true;
         mixed.run = "mixed".into();
-        let error = format!("{:#}", characterise(&config, &mixed, "igrc", &folder).unwrap_err());
+        let error = format!("{:#}", characterise(&config, &mixed, &pairs(&config, &mixed).unwrap(), "igrc", &folder).unwrap_err());
         assert!(error.contains("1 of 2 cell and corner pairs failed") && error.contains(&format!("{CLKBUF} at tt")), "{error}");
 
         for gone in [char_json("tt"), liberty("tt"), merged("tt_025C_1v80")] {

@@ -240,22 +240,15 @@ fn netlist_holds(text: &str, shown: &str, cell: &crate::model::KitCell) -> Resul
 pub fn measure(config: &Config, args: &Args) -> Result<Vec<PinRun>> {
     let corner = from_env(&args.corner, "SIGNOFF_CORNER", "--corner")?;
     same_corner(config, &corner)?;
+    config.driver_cell(&args.cell)?;
+    let driver_pins: Vec<String> = config.wires.drivers.iter().filter(|driver| driver.cell == args.cell).map(|driver| driver.pin.clone()).collect();
+    let pins = if args.pins.is_empty() { driver_pins.clone() } else { args.pins.clone() };
+    for pin in &pins {
+        ensure!(driver_pins.contains(pin), "--pin {pin}: not a wire driver pin of {} in the configuration ({})", args.cell, driver_pins.join(", "));
+    }
+    ensure!(args.jobs >= 1, "--jobs must be 1 or more");
     let header = existing(&args.header, "SIGNOFF_HEADER", "--header")?;
     let netlist = existing(&args.netlist, "SIGNOFF_NETLIST", "--netlist")?;
-    ensure!(args.jobs >= 1, "--jobs must be 1 or more");
-    let pins: Vec<String> = if args.pins.is_empty() {
-        config.wires.drivers.iter().filter(|driver| driver.cell == args.cell).map(|driver| driver.pin.clone()).collect()
-    } else {
-        args.pins.clone()
-    };
-    ensure!(!pins.is_empty(), "{} drives no wire of the configuration", args.cell);
-    for pin in &pins {
-        ensure!(
-            config.wires.drivers.iter().any(|driver| driver.cell == args.cell && &driver.pin == pin),
-            "{} {pin} is not a wire driver of the configuration",
-            args.cell
-        );
-    }
     let bound = bound_from(&args.limits)?;
     crate::kit::verify(config)?;
     let elmore_pin = receiver_pin(config)?;
@@ -384,9 +377,11 @@ mod tests {
         let error = fails(&Args { netlist: Some(build.join("kit/cells/sky130_fd_sc_hd__dfrtp_4.sp")), ..args.clone() });
         assert!(error.contains("no .subckt sky130_fd_sc_hd__clkbuf_8"), "{error}");
         let error = fails(&Args { cell: "nokit".into(), ..args.clone() });
-        assert!(error.contains("nokit drives no wire"), "{error}");
+        assert!(error.starts_with("--cell nokit: not a wire driver of the configuration (sky130_fd_sc_hd__dlclkp_2, "), "{error}");
         let error = fails(&Args { pins: vec!["Q_N".into()], ..args.clone() });
-        assert!(error.contains("sky130_fd_sc_hd__dfrtp_4 Q_N is not a wire driver"), "{error}");
+        assert_eq!(error, "--pin Q_N: not a wire driver pin of sky130_fd_sc_hd__dfrtp_4 in the configuration (Q)");
+        let error = fails(&Args { corner: Some("typ".into()), ..args.clone() });
+        assert!(error.starts_with("unknown corner typ (the configuration has tt"), "{error}");
 
         let spef = build.join("spef/dfrtp_4_Q_met1_s70_c25.rnet.spef");
         let written = std::fs::read_to_string(&spef).unwrap();

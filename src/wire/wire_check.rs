@@ -59,8 +59,34 @@ fn write_histograms(classes: &[Class], layers: &[String], out: &Path) -> Result<
     Ok(())
 }
 
+// driver pins and corners to check, taken before the run folder is claimed so that a typo leaves no folder or lock behind
+pub struct Selection {
+    pub drivers: Vec<Driver>,
+    pub corners: Vec<String>,
+}
+
+pub fn select(config: &Config, cells: &[String], corners: &[String]) -> Result<Selection> {
+    for cell in cells {
+        config.driver_cell(cell)?;
+    }
+    for corner in corners {
+        config.corner(corner)?;
+    }
+    let drivers = config.wires.drivers.iter().filter(|driver| cells.is_empty() || cells.contains(&driver.cell)).cloned().collect();
+    let given = if corners.is_empty() { config.corners.iter().map(|corner| corner.name.clone()).collect() } else { corners.to_vec() };
+
+    // a corner given twice would put two workers in one folder
+    let mut corners: Vec<String> = Vec::new();
+    for corner in given {
+        if !corners.contains(&corner) {
+            corners.push(corner);
+        }
+    }
+    Ok(Selection { drivers, corners })
+}
+
 // The Elmore margin does not depend on the corner, so it runs with the first corner only.
-pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str, folder: &RunFolder, out: &Path, limits: &Path) -> Result<()> {
+pub fn run(config: &Config, selection: &Selection, run_name: &str, folder: &RunFolder, out: &Path, limits: &Path) -> Result<()> {
     let report_path = out.join("wire_check.md");
     let layers = layers(config);
     crate::run::remove(&report_path)?;
@@ -70,22 +96,12 @@ pub fn run(config: &Config, cells: &[String], corners: &[String], run_name: &str
     crate::kit::verify(config)?;
     let bound = bound_from(limits)?;
     let elmore_pin = receiver_pin(config)?;
-    let drivers: Vec<Driver> = config.wires.drivers.iter().filter(|driver| cells.is_empty() || cells.contains(&driver.cell)).cloned().collect();
-    for cell in cells {
-        if !drivers.iter().any(|driver| &driver.cell == cell) {
-            bail!("--cell {cell}: not a wire driver of the configuration");
-        }
-    }
-    let corners: Vec<String> = if corners.is_empty() { config.corners.iter().map(|corner| corner.name.clone()).collect() } else { corners.to_vec() };
-    for corner in &corners {
-        config.corner(corner)?;
-    }
     let spef = config.build_dir().join("spef");
     let root = folder.fresh("wire_check")?;
 
     let mut tasks = Vec::new();
-    for driver in &drivers {
-        for (index, corner) in corners.iter().enumerate() {
+    for driver in &selection.drivers {
+        for (index, corner) in selection.corners.iter().enumerate() {
             tasks.push((driver.clone(), corner.clone(), index == 0));
         }
     }
@@ -296,6 +312,22 @@ mod tests {
     use crate::wire::deck::tests::met1;
     use crate::wire::deck::Measured;
     use crate::wire::ladder::Ladder;
+
+    #[test]
+    fn cells_and_corners_are_checked_and_taken_once() {
+        let config = Config::default();
+        let names = |strings: &[&str]| strings.iter().map(|name| name.to_string()).collect::<Vec<_>>();
+        let all = select(&config, &[], &[]).unwrap();
+        assert_eq!((all.drivers.len(), all.corners.clone()), (8, names(&["tt", "ss", "ff"])));
+        let some = select(&config, &names(&["sky130_fd_sc_hd__dfxbp_1"]), &names(&["ff", "tt", "ff"])).unwrap();
+        let pins: Vec<&str> = some.drivers.iter().map(|driver| driver.pin.as_str()).collect();
+        assert_eq!((pins, some.corners), (vec!["Q", "Q_N"], names(&["ff", "tt"])));
+
+        let error = select(&config, &names(&["nokit"]), &[]).err().unwrap().to_string();
+        assert!(error.starts_with("--cell nokit: not a wire driver of the configuration (sky130_fd_sc_hd__dlclkp_2, "), "{error}");
+        let error = select(&config, &[], &names(&["tt", "typ"])).err().unwrap().to_string();
+        assert_eq!(error, "unknown corner typ (the configuration has tt, ss, ff)");
+    }
 
     fn measured(points: Vec<Point>) -> Measured {
         Measured { points, usage: Usage::default(), unsettled: Vec::new() }

@@ -42,6 +42,8 @@ cargo test --release
 | `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
 | `igrc report --run NAME --characterise FILE` | writes the short reports of a CI run (kit median, CPU time per step, error between grid points) |
 
+A `--cell`, `--corner`, `--pair`, `--pin` or `--set` value that the configuration does not have is refused before any run folder is made, and the message lists the names it has.
+
 `--config FILE` replaces the built-in defaults with a TOML file. The method, the defaults and the configuration keys are described in the reference manual (Characterisation, Wires for the layouts, the extraction, the ladders, the wire decks, the wire check and its bench, Reduction of an extracted net for the reduction and `igrc reduce`, and SPEF for the files and the OpenSTA sessions).
 
 ## Results
