@@ -700,7 +700,7 @@ In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm an
 ``igrc wire-check``
 ~~~~~~~~~~~~~~~~~~~
 
-``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed.
+``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. A corner given twice runs once. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed.
 
 The report names the command and run, the worst delay share, slew share and Elmore margin with their driver, corner and point, a line for every driver pin and corner, and then, for every driver pin, corner, wire and load, the near-to-far delay and the far slew of the reference and of the model and the error as a share of the bound, for the rising and the falling far end. The report ends its summary with the error histograms, one SVG file per layer of the unseen set in the folder wire_check/ beside the report (reports/wire_check/met1.svg to met4.svg), each linked from the report. A file holds four histograms, one per arc class: the near-to-far delay and the far slew, each for the rising and the falling far end. Each counts the points of its layer and arc class over every driver pin and corner that ran by their error as a share of the wire bound. The bins are 0.05 wide up to 1, and one more bin in red holds every share past 1, that is every miss. A share on a bin edge counts in the bin below, so a share of exactly 1 lands in the last bin that passes. A table in the report gives, for every layer and arc class, the points, those past the bound and the bin of the worst share, and a class without points is drawn empty and listed with none. A missing or non-finite result of a run that passed its figures, or a count of results that differs from its points, stops the command before the report is written. The histograms are drawn with plotters (src/wire/histogram.rs), and the four files of ``igrc wire-check`` run local-20261220T1157Z took 40 KB.
 
