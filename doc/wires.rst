@@ -728,7 +728,7 @@ In that run the fault benches took 179.9 CPU-seconds of ngspice for spef_kohm an
 ``igrc wire-check``
 ~~~~~~~~~~~~~~~~~~~
 
-``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed. Each driver pin and corner reads the SPEF of the unseen set under the same set record as the bench, and a refused record fails that job.
+``igrc wire-check`` runs the wire check of every driver pin of the configuration at every corner with the kit's models and netlists from build/kit/, and writes wire_check.md to ``--out`` (reports by default). It takes ``--run NAME`` and ``--jobs N``, and ``--cell`` and ``--corner``, each of which may be given more than once, narrow the set. A corner given twice runs once. Each driver pin and corner is one job, in build/run/RUN/wire_check/CORNER/CELL_PIN/, and the Elmore deck runs with the first corner only, because the margin does not depend on the corner. ``igrc run`` ends with it. The command writes its report and then exits with status 1 when a run failed or a driver pin missed. Each driver pin and corner reads the SPEF of the unseen set under the same set record as the bench, and a refused record fails that job.
 
 The report and the histograms are written together. The command first removes wire_check.md, the folder wire_check/ and any staging folder of an earlier run from ``--out``. At the end it writes both into a hidden staging folder in ``--out`` and moves them into place with SIGINT and SIGTERM held back until both moves are done. A run that fails or is interrupted before then leaves neither, and an interrupt prints ``igrc: interrupted (SIGINT); the wire check left neither its report nor its histograms in DIR``.
 
@@ -850,7 +850,7 @@ The ngspice tests use a kit written into a scratch build folder.
    * - the_bench_matches_a_hand_built_deck
      - ``igrc bench wire`` of dfrtp_4 at tt, with a model header and a netlist of both cells as signoff writes them, on the 70 um met1 and the L 600+200 um met2 wire of a real run at 5 and 25 fF, reduced and written as SPEF. Both decks run the four points in one process each, the check passes, the Elmore margin is above 0 and reference.json names the points. The model deck gives near_to_far, far_slew and input_to_far within 0.1% of a deck with the same elements written out with numbers, at the first point and at the last, which runs on altered values only. The same bench with a slot too short for the L wire fails after its third deck with the net and the levels that kept its edges out. With the bench's figures, all six lines are printed and the bench passes, and with the slew share set to 1.0001 the six lines are still printed and the bench fails on wire_slew_share.
    * - the_bench_stops_on_a_missing_or_garbled_file_before_any_deck
-     - a missing header, a netlist without clkbuf_8, a cell or pin that drives no wire, a missing reduced net, a garbled one (file and line) and a missing ladder each fail the bench, and no run folder is made
+     - a missing header, a netlist without clkbuf_8, a cell or pin that drives no wire, a corner that the configuration lacks, a missing reduced net, a garbled one (file and line) and a missing ladder each fail the bench, and no run folder is made
    * - the_bound_is_read_from_the_specification, subcircuit_ports_are_read_with_continuations, the_worst_over_pins_is_found_in_either_order, the_figures_print_as_name_and_value
      - the wire bound of signoff/igrc.limits.toml (5% and 2 ps) and a failure for each missing or unreadable value, the ports of a ``.subckt`` with ``+`` lines held to the kit's record, the worst share over two pins in both orders, and the bench's lines
    * - the_exact_response_matches_the_model_deck
@@ -974,9 +974,13 @@ The wire keys sit under ``[wires]`` and are checked on load with the other keys.
      - 1 or more
    * - training, unseen
      - the sets above
-     - loads_ff not empty, each finite, 0 or more and given once. Each shape has layers from met1 to met4 and legs_um of one or two lengths of 10 um or more. No wire twice in a set, and no unseen wire that is a training wire.
+     - loads_ff not empty, each finite, 0 or more and given once. Each shape has layers from met1 to met4 and legs_um of one or two legs from 10 um to 100000 um, each on the 0.005 um grid. No wire twice in a set, and no unseen wire that is a training wire.
 
-A length must also lie on the 0.005 um grid, which is checked when the layout is planned.
+A leg must lie on the grid exactly as written, because the layout name prints the length as given. 70.0000000001 um is refused, where the layout would otherwise draw 70 um under the name s70.0000000001. Repeated wires and unseen wires that are training wires are found by comparing the legs in grid steps.
+
+The longest leg is set by Magic and not by the layout code. Magic 8.3.629 writes ``Warning:  At minimum scale!`` to stderr when the flattened layout no longer fits its null display, and the layout fails there. In ``igrc wires --set unseen`` runs on clkbuf_8 X at commit 800a39b, this began past a straight wire of 135704.215 um (run r17-config-bisect-s), past a first leg of 135707.815 um (run r17-config-bisect-x) and past a second leg of 128061.58 um (run r17-config-bisect-l), each with the other leg at 10 um. A leg of 5400000 um made Magic end on signal 11 (run r17-config-exp). The limit of 100000 um leaves room for the cells at both ends.
+
+A long L is slow to extract, because Magic's time grows with the area that the L spans. Magic took 4.7, 17.4, 60.0 and 232.8 CPU-seconds for L wires of 2000+2000, 5000+5000, 10000+10000 and 20000+20000 um on met1 (clkbuf_8 X, runs r17-config-ell-2000.0 to r17-config-ell-20000.0), about four times as long for each doubling of the legs.
 
 Limits
 ------

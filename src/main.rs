@@ -52,14 +52,14 @@ enum Command {
         run: String,
         #[arg(long, default_value = "build/reports")]
         out: PathBuf,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
     },
     /// lay out the wires of the wire sets, extract them with Magic and write their ladders to build/wires
     Wires {
         #[arg(long, default_value = "local")]
         run: String,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
         /// training or unseen, once each (both when left out)
         #[arg(long = "set")]
@@ -71,7 +71,7 @@ enum Command {
     Reduce {
         #[arg(long, default_value = "local")]
         run: String,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
         /// training or unseen, once each; both when left out
         #[arg(long = "set")]
@@ -91,7 +91,7 @@ enum Command {
     WireCheck {
         #[arg(long, default_value = "local")]
         run: String,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
         /// driver cells to check, every driver when left out
         #[arg(long = "cell")]
@@ -107,7 +107,7 @@ enum Command {
     WireStudy {
         /// solver, cpu, earlier-solver, elmore, settle or every-driver
         study: String,
-        /// decks run side by side in every-driver
+        /// decks run side by side in every-driver, 0 for one per core
         #[arg(long)]
         jobs: Option<usize>,
     },
@@ -115,7 +115,7 @@ enum Command {
     Run {
         #[arg(long, default_value = "local")]
         run: String,
-        #[arg(long)]
+        #[arg(long, help = config::JOBS_HELP)]
         jobs: Option<usize>,
     },
 }
@@ -158,9 +158,10 @@ fn dispatch(cli: Cli) -> Result<()> {
             if let Some(jobs) = args.jobs {
                 config.jobs = jobs;
             }
+            let pairs = characterise::flow::pairs(&config, &args)?;
             let folder = claim(&config, &args.run)?;
             run::show_progress();
-            characterise::flow::characterise(&config, &args, &command_line, &folder)
+            characterise::flow::characterise(&config, &args, &pairs, &command_line, &folder)
         }
         Command::BenchReport { file } => {
             print!("{}", characterise::bench::report(&file)?);
@@ -207,21 +208,24 @@ fn dispatch(cli: Cli) -> Result<()> {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
+            let selection = wire::wire_check::select(&config, &cells, &corners)?;
             let folder = claim(&config, &run)?;
-            wire::wire_check::run(&config, &cells, &corners, &run, &folder, &out, &limits)
+            wire::wire_check::run(&config, &selection, &run, &folder, &out, &limits)
         }
         Command::Run { run, jobs } => {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
+            let args = characterise::flow::Args { cells: vec![], corners: vec![], pairs: vec![], out: None, merge: true, run: run.clone(), jobs };
+            let pairs = characterise::flow::pairs(&config, &args)?;
+            let selection = wire::wire_check::select(&config, &[], &[])?;
             let folder = claim(&config, &run)?;
             kit::run(&config)?;
             run::show_progress();
-            let args = characterise::flow::Args { cells: vec![], corners: vec![], pairs: vec![], out: None, merge: true, run: run.clone(), jobs };
-            characterise::flow::characterise(&config, &args, &command_line, &folder)?;
+            characterise::flow::characterise(&config, &args, &pairs, &command_line, &folder)?;
             wire::run(&config, &[], &run, &folder, Path::new("reports"))?;
             nets::run(&config, &[], &run, Path::new("reports"), reduce::bench::benchmark)?;
-            wire::wire_check::run(&config, &[], &[], &run, &folder, Path::new("reports"), Path::new(wire::bench::LIMITS))
+            wire::wire_check::run(&config, &selection, &run, &folder, Path::new("reports"), Path::new(wire::bench::LIMITS))
         }
     }
 }
@@ -235,9 +239,7 @@ fn wires(config: &Config, sets: &[String], run_name: &str, out: &Path) -> Result
 
 fn only_drivers(config: &mut Config, cells: &[String]) -> anyhow::Result<()> {
     for cell in cells {
-        if !config.wires.drivers.iter().any(|driver| &driver.cell == cell) {
-            anyhow::bail!("--cell {cell}: not a wire driver of the configuration");
-        }
+        config.driver_cell(cell)?;
     }
     if !cells.is_empty() {
         config.wires.drivers.retain(|driver| cells.contains(&driver.cell));
