@@ -1,4 +1,3 @@
-use crate::characterise::constraints::steps_for;
 use crate::characterise::grid::geometric;
 use crate::model::Corner;
 use crate::wire::layout::{leg_steps, GRID_UM, MAX_LEG_UM};
@@ -354,6 +353,21 @@ fn drawn(set: &WireSet) -> Vec<Drawn> {
 
 // a leg must clear the cell it leaves
 pub const MIN_LEG_UM: f64 = 10.0;
+
+// bisection steps of a constraint search over span at the given resolution
+pub fn steps_for(span: f64, resolution: f64) -> Result<u32> {
+    if !(span > 0.0 && resolution > 0.0 && span.is_finite()) {
+        bail!("a search over {span:e} s at a resolution of {resolution:e} s has no steps");
+    }
+    let mut steps = 0;
+    while span / (1u64 << steps) as f64 > resolution * (1.0 + 1e-9) {
+        steps += 1;
+        if steps > 40 {
+            bail!("a search over {span:e} s at a resolution of {resolution:e} s needs more than 40 steps");
+        }
+    }
+    Ok(steps)
+}
 
 impl Config {
     pub fn load(path: Option<&Path>) -> Result<Config> {

@@ -144,11 +144,6 @@ fn end_children_on_failure() -> Result<()> {
     run::end_children_on_signals()
 }
 
-// the one place that names a run's folder
-fn claim(config: &Config, run: &str) -> Result<run::RunFolder> {
-    run::RunFolder::claim(&run::run_root(&config.build_dir(), run)?)
-}
-
 fn dispatch(cli: Cli) -> Result<()> {
     let mut config = Config::load(cli.config.as_deref())?;
     let command_line = std::env::args().collect::<Vec<_>>().join(" ");
@@ -159,7 +154,7 @@ fn dispatch(cli: Cli) -> Result<()> {
                 config.jobs = jobs;
             }
             let pairs = characterise::flow::pairs(&config, &args)?;
-            let folder = claim(&config, &args.run)?;
+            let folder = run::claim(&config.build_dir(), &args.run)?;
             run::show_progress();
             characterise::flow::characterise(&config, &args, &pairs, &command_line, &folder)
         }
@@ -167,32 +162,25 @@ fn dispatch(cli: Cli) -> Result<()> {
             print!("{}", characterise::bench::report(&file)?);
             Ok(())
         }
-        Command::Report { run, signoff, steps, characterise, out } => {
-            run::write(&out.join("kit_median.md"), &report::kit_median(&signoff, &run, &["tt", "ff"])?)?;
-            let spec = signoff.parent().map_or_else(|| PathBuf::from("spec"), |folder| folder.join("spec"));
-            let text = format!("{}\n{}", report::benchmark(&steps, &characterise, &run)?, report::wire_benches(&spec)?);
-            run::write(&out.join("benchmark.md"), &text)?;
-            run::write(&out.join("between.md"), &report::between(&config.build_dir().join("char"))?)
-        }
+        Command::Report { run, signoff, steps, characterise, out } => report::ci(&config, &run, &signoff, &steps, &characterise, &out),
         Command::Check { run, out, jobs } => {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
-            let folder = claim(&config, &run)?;
+            let folder = run::claim(&config.build_dir(), &run)?;
             characterise::check::check(&config, &run, &out, &folder)
         }
         Command::Wires { run, jobs, sets, out } => {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
-            wires(&config, &sets, &run, &out)
+            wire::command(&config, &sets, &run, &out)
         }
         Command::Reduce { run, jobs, sets, cells, out } => {
             if let Some(jobs) = jobs {
                 config.jobs = jobs;
             }
-            only_drivers(&mut config, &cells)?;
-            reduce(&config, &sets, &run, &out)
+            nets::command(&mut config, &sets, &cells, &run, &out)
         }
         Command::Bench { study: Bench::Wire(args) } => {
             config.jobs = args.jobs;
@@ -209,7 +197,7 @@ fn dispatch(cli: Cli) -> Result<()> {
                 config.jobs = jobs;
             }
             let selection = wire::wire_check::select(&config, &cells, &corners)?;
-            let folder = claim(&config, &run)?;
+            let folder = run::claim(&config.build_dir(), &run)?;
             wire::wire_check::run(&config, &selection, &run, &folder, &out, &limits)
         }
         Command::Run { run, jobs } => {
@@ -219,7 +207,7 @@ fn dispatch(cli: Cli) -> Result<()> {
             let args = characterise::flow::Args { cells: vec![], corners: vec![], pairs: vec![], out: None, merge: true, run: run.clone(), jobs };
             let pairs = characterise::flow::pairs(&config, &args)?;
             let selection = wire::wire_check::select(&config, &[], &[])?;
-            let folder = claim(&config, &run)?;
+            let folder = run::claim(&config.build_dir(), &run)?;
             kit::run(&config)?;
             run::show_progress();
             characterise::flow::characterise(&config, &args, &pairs, &command_line, &folder)?;
@@ -228,29 +216,6 @@ fn dispatch(cli: Cli) -> Result<()> {
             wire::wire_check::run(&config, &selection, &run, &folder, Path::new("reports"), Path::new(wire::bench::LIMITS))
         }
     }
-}
-
-// the set names are checked before the run folder is claimed, so a typo leaves an earlier run whole
-fn wires(config: &Config, sets: &[String], run_name: &str, out: &Path) -> Result<()> {
-    wire::sets(sets)?;
-    let folder = claim(config, run_name)?;
-    wire::run(config, sets, run_name, &folder, out)
-}
-
-fn only_drivers(config: &mut Config, cells: &[String]) -> anyhow::Result<()> {
-    for cell in cells {
-        config.driver_cell(cell)?;
-    }
-    if !cells.is_empty() {
-        config.wires.drivers.retain(|driver| cells.contains(&driver.cell));
-    }
-    Ok(())
-}
-
-fn reduce(config: &Config, sets: &[String], run_name: &str, out: &Path) -> Result<()> {
-    wire::sets(sets)?;
-    let _folder = claim(config, run_name)?;
-    nets::run(config, sets, run_name, out, reduce::bench::benchmark)
 }
 
 #[cfg(test)]

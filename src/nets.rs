@@ -370,6 +370,19 @@ pub fn linkable(liberty: &Path, driver: &Driver) -> bool {
     liberty.join(format!("{}.lib", driver.cell)).is_file()
 }
 
+// `igrc reduce`, for some drivers only when cells are given
+pub fn command(config: &mut Config, given: &[String], cells: &[String], run_name: &str, out: &Path) -> Result<()> {
+    for cell in cells {
+        config.driver_cell(cell)?;
+    }
+    if !cells.is_empty() {
+        config.wires.drivers.retain(|driver| cells.contains(&driver.cell));
+    }
+    wire::sets(given)?;
+    let _folder = crate::run::claim(&config.build_dir(), run_name)?;
+    run(config, given, run_name, out, crate::reduce::bench::benchmark)
+}
+
 pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchmark: impl FnOnce() -> Result<Vec<Row>, ReduceError>) -> Result<()> {
     let sets = wire::sets(given)?;
     let build = config.build_dir();

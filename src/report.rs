@@ -2,7 +2,7 @@ use crate::characterise::bench;
 use crate::characterise::StepUsage;
 use anyhow::{bail, Context, Result};
 use std::fmt::Write;
-use std::path::Path;
+use std::path::{Path, PathBuf};
 
 pub fn kit_median(signoff_report: &Path, run: &str, corners: &[&str]) -> Result<String> {
     let text = std::fs::read_to_string(signoff_report).with_context(|| format!("{}: cannot read", signoff_report.display()))?;
@@ -201,6 +201,15 @@ pub fn figure(value: f64) -> String {
     }
     let digits = (3 - value.abs().log10().floor() as i32).max(0) as usize;
     format!("{value:.digits$}")
+}
+
+// the short reports of a CI run
+pub fn ci(config: &crate::config::Config, run: &str, signoff: &Path, steps: &Path, characterise: &Path, out: &Path) -> Result<()> {
+    crate::run::write(&out.join("kit_median.md"), &kit_median(signoff, run, &["tt", "ff"])?)?;
+    let spec = signoff.parent().map_or_else(|| PathBuf::from("spec"), |folder| folder.join("spec"));
+    let text = format!("{}\n{}", benchmark(steps, characterise, run)?, wire_benches(&spec)?);
+    crate::run::write(&out.join("benchmark.md"), &text)?;
+    crate::run::write(&out.join("between.md"), &between(&config.build_dir().join("char"))?)
 }
 
 #[cfg(test)]

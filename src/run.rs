@@ -19,6 +19,11 @@ pub fn run_root(build: &Path, run: &str) -> Result<PathBuf> {
     Ok(build.join("run").join(run))
 }
 
+// the one place that names a run's folder
+pub fn claim(build: &Path, run: &str) -> Result<RunFolder> {
+    RunFolder::claim(&run_root(build, run)?)
+}
+
 pub fn pair_folder(command_root: &Path, corner: &str, cell: &str) -> PathBuf {
     command_root.join(corner).join(cell)
 }

@@ -3,6 +3,7 @@ use super::grid;
 use super::job::{list, Job, START};
 use super::stimulus::{pwl, rail};
 use super::timing::keep_larger;
+use crate::config::steps_for;
 use crate::model::{Constraint, Table};
 use crate::spice::measure::{optional_values, parse_points, Point};
 use crate::spice::runner::Usage;
@@ -624,20 +625,6 @@ impl Bounds {
     pub fn value(&self, low: f64, index: u64) -> f64 {
         low + index as f64 * self.step
     }
-}
-
-pub fn steps_for(span: f64, resolution: f64) -> Result<u32> {
-    if !(span > 0.0 && resolution > 0.0 && span.is_finite()) {
-        bail!("a search over {span:e} s at a resolution of {resolution:e} s has no steps");
-    }
-    let mut steps = 0;
-    while span / (1u64 << steps) as f64 > resolution * (1.0 + 1e-9) {
-        steps += 1;
-        if steps > 40 {
-            bail!("a search over {span:e} s at a resolution of {resolution:e} s needs more than 40 steps");
-        }
-    }
-    Ok(steps)
 }
 
 #[derive(Clone, Copy, Debug, PartialEq)]

@@ -105,6 +105,13 @@ fn extract_one(setup: &Setup, job: &Job, driver: &CellLayout, receiver: &CellLay
     Ok(Extracted { set: job.set.to_string(), ladder, cpu_seconds: extraction.cpu_seconds, magic: extraction.version })
 }
 
+// the set names are checked before the run folder is claimed, so a typo leaves an earlier run whole
+pub fn command(config: &Config, given: &[String], run_name: &str, out: &Path) -> Result<()> {
+    sets(given)?;
+    let folder = crate::run::claim(&config.build_dir(), run_name)?;
+    run(config, given, run_name, &folder, out)
+}
+
 pub fn run(config: &Config, given: &[String], run_name: &str, folder: &RunFolder, out: &Path) -> Result<()> {
     let chosen = sets(given)?;
     let report_path = out.join("wires.md");

@@ -65,6 +65,7 @@ input_swing_pct = 10.0
 capacitance_pct = 25.0
 leakage_pct = 2.0
 energy_pct = 2.0
+report_power_pct = 25.0
 
 [wires]
 kit_mag = "{pdk}/libs.ref/sky130_fd_sc_hd/mag"
