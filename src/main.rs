@@ -1,5 +1,6 @@
 mod characterise;
 mod config;
+mod driver;
 mod kit;
 mod liberty;
 mod model;
