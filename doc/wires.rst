@@ -919,7 +919,7 @@ A leg must lie on the grid exactly as written, because the layout name prints th
 
 The longest leg is set by Magic and not by the layout code. Magic 8.3.629 writes ``Warning:  At minimum scale!`` to stderr when the flattened layout no longer fits its null display, and the layout fails there. In ``igrc wires --set unseen`` runs on clkbuf_8 X at commit 800a39b, this began past a straight wire of 135704.215 um (run r17-config-bisect-s), past a first leg of 135707.815 um (run r17-config-bisect-x) and past a second leg of 128061.58 um (run r17-config-bisect-l), each with the other leg at 10 um. A leg of 5400000 um made Magic end on signal 11 (run r17-config-exp). The limit of 100000 um leaves room for the cells at both ends.
 
-A long L is slow to extract, because Magic's time grows with the area that the L spans. Magic took 4.7, 17.4, 60.0 and 232.8 CPU-seconds for L wires of 2000+2000, 5000+5000, 10000+10000 and 20000+20000 um on met1 (clkbuf_8 X, runs r17-config-ell-2000.0 to r17-config-ell-20000.0), about four times as long for each doubling of the legs. An L of 100000+100000 um, with both legs at the limit, was extracted in 5763.4 CPU-seconds (run r17-config-ell-max), with the same 0.8929 ohm per um as the shorter ones.
+A long L is slow to extract, because Magic's time grows with the area that the L spans. Magic took 4.7, 17.4, 60.0 and 232.8 CPU-seconds for L wires of 2000+2000, 5000+5000, 10000+10000 and 20000+20000 um on met1 (clkbuf_8 X, runs r17-config-ell-2000.0 to r17-config-ell-20000.0), about four times as long for each doubling of the legs. An L of 100000+100000 um, with both legs at the limit, was extracted in 5763.4 CPU-seconds (run r17-config-ell-max), with 0.8929 ohm per um as on the 20000+20000 um L.
 
 Limits
 ------
