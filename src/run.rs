@@ -154,19 +154,31 @@ pub fn end_children() {
     end_groups(&CHILDREN);
 }
 
-// only atomics, kill and waitpid, as a signal handler calls it
+// Only atomics, kill and waitpid, as a signal handler calls it. Other threads go on starting
+// children while the handler runs, so it waits only for the groups it has killed. A child started
+// later dies with igrc through its parent-death signal.
 fn end_groups(slots: &[AtomicI32]) {
+    let mut killed = [0; SLOTS];
+    let count = kill_groups(slots, &mut killed);
+    reap(&killed[..count]);
+}
+
+fn kill_groups(slots: &[AtomicI32], killed: &mut [i32]) -> usize {
+    let mut count = 0;
     for slot in slots {
         let pid = slot.load(Ordering::SeqCst);
-        if pid > 0 {
+        if pid > 0 && count < killed.len() {
             unsafe { libc::kill(-pid, libc::SIGKILL) };
+            killed[count] = pid;
+            count += 1;
         }
     }
-    for slot in slots {
-        let pid = slot.load(Ordering::SeqCst);
-        if pid > 0 {
-            unsafe { libc::waitpid(pid, std::ptr::null_mut(), 0) };
-        }
+    count
+}
+
+fn reap(killed: &[i32]) {
+    for &pid in killed {
+        unsafe { libc::waitpid(pid, std::ptr::null_mut(), 0) };
     }
 }
 
@@ -316,6 +328,29 @@ pub fn finish(folder: &Path, passed: bool) {
 #[cfg(test)]
 mod tests {
     use super::*;
+
+    // a child registered between the kill and the wait is left to its parent-death signal
+    #[test]
+    fn the_handler_waits_only_for_the_children_it_killed() {
+        let slots: [AtomicI32; 4] = [const { AtomicI32::new(0) }; 4];
+        let start = || {
+            let mut command = Command::new("sleep");
+            command.arg("30").process_group(0);
+            command.spawn().unwrap().id() as i32
+        };
+        let first = start();
+        slots[0].store(first, Ordering::SeqCst);
+        let mut killed = [0; 4];
+        let count = kill_groups(&slots, &mut killed);
+        let late = start();
+        slots[1].store(late, Ordering::SeqCst);
+        reap(&killed[..count]);
+
+        assert_eq!(&killed[..count], &[first]);
+        assert_eq!(unsafe { libc::waitpid(late, std::ptr::null_mut(), libc::WNOHANG) }, 0, "the late child was waited for");
+        unsafe { libc::kill(-late, libc::SIGKILL) };
+        unsafe { libc::waitpid(late, std::ptr::null_mut(), 0) };
+    }
 
     fn scratch(name: &str) -> PathBuf {
         let path = std::env::temp_dir().join(format!("igrc-run-{}-{name}", std::process::id()));
