@@ -617,7 +617,7 @@ Wire bench
 
 signoff lists the driver and clkbuf_8 as the bench's cells, so its netlist holds both, and its header holds the corner's model includes with ``.temp`` and ``.param vdd``. The deck sets ``.temp`` and vdd again after the header, to the same values. Every file is read before the first deck runs, and the bench exits with status 1 on a missing or garbled ladder, reduced net, header or netlist, on an ngspice error or failed measure, on a reference that does not settle, and on a model point with an edge that no deck measured. Every reduced net that the bench reads must be listed with its sha256 in the SPEF set record build/spef/unseen.set.json, and its ladder with the sha256 of the ladder that was reduced (reference manual, SPEF, Set record). SPEF left by a failed or interrupted ``igrc reduce`` is therefore refused with the record's path before any deck runs.
 
-The bench also exits with status 1 when a printed figure is past the bound of its spec row, as ``igrc wire-check`` does for a driver pin that misses. These are a delay or slew share above 1, one or more unsettled points and an Elmore margin below 0. The bench prints every line first, so that each figure is still read, and then names on stderr every figure past its bound. input_to_far_error_pct does not gate.
+The bench also exits with status 1 when a printed figure is past the bound of its spec row, as ``igrc wire-check`` does for a driver pin that misses. These are a delay or slew share above 1, one or more unsettled points and an Elmore margin below 0. The bench prints every line first, so that each figure is still read, and then names on stderr every figure past its bound. input_to_far_error_pct does not gate. signoff reads no figure from a command that exits with a non-zero status, and in the sign-off of CI run ci-20261220T170450Z both wire faults were therefore not caught ("3 of 3 runs gave no value"). The entries of signoff/igrc.toml pass ``--figures-only``, with which a figure past its bound is still named on stderr but the status is 1 only when a run fails, so the spec rows judge every figure as printed.
 
 .. list-table::
    :header-rows: 1

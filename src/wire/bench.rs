@@ -35,6 +35,9 @@ pub struct Args {
     pub jobs: usize,
     #[arg(long, default_value = LIMITS)]
     pub limits: PathBuf,
+    /// print the figures and leave their verdict to signoff's spec rows, so that the status is 1 only when a run fails
+    #[arg(long)]
+    pub figures_only: bool,
 }
 
 // the wire bound of the specification's [vars], kept as strings or numbers
@@ -307,18 +310,22 @@ pub fn measure(config: &Config, args: &Args) -> Result<Vec<PinRun>> {
 
 pub fn run(config: &Config, args: &Args) -> Result<()> {
     let runs = measure(config, args)?;
-    finish(&runs, &mut std::io::stdout())
+    finish(&runs, !args.figures_only, &mut std::io::stdout())
 }
 
-// Every line is printed before a miss fails the bench, so that signoff reads each figure.
-pub fn finish(runs: &[PinRun], out: &mut impl std::io::Write) -> Result<()> {
+// Every line is printed before a miss fails the bench. signoff reads no figure from a command that
+// exits non-zero, so its entries pass --figures-only and its spec rows judge the figures.
+pub fn finish(runs: &[PinRun], judged: bool, out: &mut impl std::io::Write) -> Result<()> {
     let (worst, margin) = worst_over(runs)?;
     let cpu: f64 = runs.iter().map(PinRun::cpu_seconds).sum();
     let unsettled: usize = runs.iter().map(|run| run.model.unsettled.len()).sum();
     write!(out, "{}", lines(&worst, margin, unsettled, cpu))?;
     out.flush()?;
     let missed = misses(&worst, margin, unsettled);
-    ensure!(missed.is_empty(), "the wire bench missed: {}", missed.join("; "));
+    if !missed.is_empty() {
+        eprintln!("igrc: the wire bench missed: {}", missed.join("; "));
+    }
+    ensure!(!judged || missed.is_empty(), "the wire bench missed: {}", missed.join("; "));
     Ok(())
 }
 

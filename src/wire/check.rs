@@ -575,15 +575,20 @@ pub(crate) mod tests {
         // every line is printed, and a figure just past its bound then fails the bench
         let mut runs = runs;
         let mut printed = Vec::new();
-        crate::wire::bench::finish(&runs, &mut printed).unwrap();
+        crate::wire::bench::finish(&runs, true, &mut printed).unwrap();
         let text = String::from_utf8(printed).unwrap();
         assert!(text.lines().count() == 6 && text.contains("wire_unsettled_points = 0\n"), "{text}");
         runs[0].figures.slew.value = 1.0001;
         let mut printed = Vec::new();
-        let error = crate::wire::bench::finish(&runs, &mut printed).unwrap_err().to_string();
+        let error = crate::wire::bench::finish(&runs, true, &mut printed).unwrap_err().to_string();
         assert!(error.contains("wire_slew_share = 1.0001 is above 1"), "{error}");
         let text = String::from_utf8(printed).unwrap();
         assert!(text.lines().count() == 6 && text.contains("wire_slew_share = 1.0001\n"), "{text}");
+
+        // with --figures-only the same miss prints the same lines and leaves the verdict to signoff
+        let mut printed = Vec::new();
+        crate::wire::bench::finish(&runs, false, &mut printed).unwrap();
+        assert_eq!(String::from_utf8(printed).unwrap(), text);
         let _ = std::fs::remove_dir_all(&prepared.build);
     }
 }

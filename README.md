@@ -35,7 +35,7 @@ cargo test --release
 | `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner, `igrc wires` and `igrc reduce` of both sets and `igrc wire-check` (`--run NAME`, `--jobs N`) |
 | `igrc wires` | lays out, extracts with Magic and writes the ladder of every wire of the sets given with `--set training` or `--set unseen` (both by default) for every driver pin, and writes DIR/wires.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default) |
 | `igrc reduce` | reduces every ladder of the sets given with `--set` (both by default) with each load of its set, writes the SPEF and netlist of every net to build/spef/, reads them back, runs the OpenSTA read check on the nets of drivers with igrc's Liberty and writes DIR/reduction.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default, `--cell CELL` for some drivers only). It needs the ladders of `igrc wires` of the same sets |
-| `igrc bench wire --cell CELL` | the wire check of the cell's driver pins at one corner, run by signoff with `--run-dir $SIGNOFF_DIR --jobs 1` and signoff's corner, model header and netlist. It reads build/wires/ and build/spef/, builds nothing, prints `name = value` lines and exits with status 1 on any failure. It also exits with status 1, after printing every line, when a printed figure is past the bound of its spec row |
+| `igrc bench wire --cell CELL` | the wire check of the cell's driver pins at one corner, run by signoff with `--run-dir $SIGNOFF_DIR --jobs 1 --figures-only` and signoff's corner, model header and netlist. It reads build/wires/ and build/spef/, builds nothing, prints `name = value` lines and exits with status 1 on any failure. It also exits with status 1, after printing every line, when a printed figure is past the bound of its spec row, unless `--figures-only` leaves that verdict to signoff |
 | `igrc wire-check` | the wire check of every driver pin at every corner, written to DIR/wire_check.md with its error histograms in DIR/wire_check/ (`--run NAME`, `--jobs N`, `--out DIR`, reports by default, `--cell`, `--corner`). It exits with status 1 when a run fails or a driver pin misses |
 | `igrc wire-study STUDY` | the solver, CPU, Elmore and settle studies of the wire decks (solver, cpu, earlier-solver, elmore, settle, every-driver), the solver and settle studies and every-driver on the training set (`--jobs N` for every-driver) |
 | `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of the constraint tables of dfrtp_4 and dlclkp_2 at the values that `igrc characterise` wrote to build/char/tt/, each at one point, and OpenSTA's report_power of a toggling dfxbp_1 with the committed Liberty against ngspice, written to DIR/checks.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
