@@ -1,279 +1,17 @@
-use crate::model::{Corner, Header, Unit};
-use anyhow::{anyhow, bail, Context, Result};
-use nom::branch::alt;
-use nom::bytes::complete::{tag, take_till, take_until, take_while1};
-use nom::character::complete::{char, line_ending, multispace1, space0};
-use nom::combinator::{map, opt, value};
-use nom::multi::{many0, separated_list0};
-use nom::sequence::{delimited, tuple};
-use nom::IResult;
-use std::collections::HashMap;
+use crate::liberty::reader::{is_cell_start, library, statements, Attributes, Source};
+use crate::model::{Corner, Header};
+use anyhow::{bail, Context, Result};
 use std::fs::File;
 use std::io::{BufRead, BufReader};
 use std::path::{Path, PathBuf};
 
 const LIBRARY: &str = "sky130_fd_sc_hd";
 
-#[derive(Clone, Debug)]
-enum Value {
-    Text(String),
-    Word(String),
-}
-
-#[derive(Debug)]
-enum Body {
-    Simple(Value),
-    Complex(Vec<Value>),
-    Group(Vec<Value>, Vec<Statement>),
-}
-
-#[derive(Debug)]
-struct Statement {
-    name: String,
-    line: usize,
-    body: Body,
-}
-
-enum Head {
-    Simple(Value),
-    Complex(Vec<Value>),
-    Open(Vec<Value>),
-}
-
-// lexical pieces
-
-fn blank(input: &str) -> IResult<&str, ()> {
-    let comment = value((), delimited(tag("/*"), take_until("*/"), tag("*/")));
-    let continuation = value((), tuple((char('\\'), space0, line_ending)));
-    value((), many0(alt((value((), multispace1), comment, continuation))))(input)
-}
-
-fn identifier(input: &str) -> IResult<&str, &str> {
-    take_while1(|c: char| c.is_ascii_alphanumeric() || c == '_')(input)
-}
-
-fn quoted(input: &str) -> IResult<&str, Value> {
-    let body = take_till(|c| c == '"' || c == '\n');
-    map(delimited(char('"'), body, char('"')), |text: &str| Value::Text(text.to_string()))(input)
-}
-
-fn word(input: &str) -> IResult<&str, Value> {
-    let body = take_while1(|c: char| c.is_ascii_alphanumeric() || "_.+-".contains(c));
-    map(body, |text: &str| Value::Word(text.to_string()))(input)
-}
-
-fn item(input: &str) -> IResult<&str, Value> {
-    alt((quoted, word))(input)
-}
-
-fn arguments(input: &str) -> IResult<&str, Vec<Value>> {
-    let comma = tuple((blank, char(','), blank));
-    delimited(tuple((char('('), blank)), separated_list0(comma, item), tuple((blank, char(')'))))(input)
-}
-
-// one statement up to its `;` or opening brace
-
-fn head(input: &str) -> IResult<&str, (&str, Head)> {
-    let (input, name) = identifier(input)?;
-    let (input, _) = blank(input)?;
-    let simple = map(tuple((char(':'), blank, item, blank, char(';'))), |(_, _, item, _, _)| Head::Simple(item));
-    let bracketed = map(tuple((arguments, blank, opt(char('{')))), |(args, _, brace)| match brace {
-        Some(_) => Head::Open(args),
-        None => Head::Complex(args),
-    });
-    let (input, head) = alt((simple, bracketed))(input)?;
-    match head {
-        Head::Complex(args) => {
-            let (input, _) = tuple((blank, char(';')))(input)?;
-            Ok((input, (name, Head::Complex(args))))
-        }
-        other => Ok((input, (name, other))),
-    }
-}
-
-// statement lists, recursing into groups
-
-struct Source<'a> {
-    text: &'a str,
-    file: &'a str,
-}
-
-impl Source<'_> {
-    fn line(&self, rest: &str) -> usize {
-        let offset = self.text.len() - rest.len();
-        self.text[..offset].matches('\n').count() + 1
-    }
-}
-
-// the header is cut at the first cell, so only the library group (depth 1)
-// may run to the end of the text
-fn statements<'a>(source: &Source, mut input: &'a str, depth: usize, opened: usize) -> Result<(&'a str, Vec<Statement>)> {
-    let mut list = Vec::new();
-    loop {
-        input = blank(input).map(|(rest, _)| rest).unwrap_or(input);
-        let line = source.line(input);
-
-        if input.is_empty() {
-            if depth > 1 {
-                bail!("{}:{}: group not closed before the end of the header", source.file, opened);
-            }
-            return Ok((input, list));
-        }
-
-        if let Some(rest) = input.strip_prefix('}') {
-            if depth == 0 {
-                bail!("{}:{}: unmatched closing brace", source.file, line);
-            }
-            return Ok((rest, list));
-        }
-
-        let (rest, (name, head)) = head(input).map_err(|_| {
-            let text = input.lines().next().unwrap_or("").trim();
-            anyhow!("{}:{}: cannot parse `{}`", source.file, line, text)
-        })?;
-        let body = match head {
-            Head::Simple(item) => Body::Simple(item),
-            Head::Complex(args) => Body::Complex(args),
-            Head::Open(args) => {
-                let (after, children) = statements(source, rest, depth + 1, line)?;
-                input = after;
-                list.push(Statement { name: name.to_string(), line, body: Body::Group(args, children) });
-                continue;
-            }
-        };
-        list.push(Statement { name: name.to_string(), line, body });
-        input = rest;
-    }
-}
-
-// units
-
-fn prefix(text: &str) -> Option<f64> {
-    Some(match text {
-        "" => 1.0,
-        "f" => 1e-15,
-        "p" => 1e-12,
-        "n" => 1e-9,
-        "u" => 1e-6,
-        "m" => 1e-3,
-        "k" => 1e3,
-        "M" => 1e6,
-        _ => return None,
-    })
-}
-
-// base units are matched without case because "pf" and "pF" both occur,
-// while the prefix keeps its case so that m and M stay distinct
-fn scale(text: &str, base: &str) -> Option<f64> {
-    let split = text.len().checked_sub(base.len())?;
-    if !text.is_char_boundary(split) || !text[split..].eq_ignore_ascii_case(base) {
-        return None;
-    }
-    prefix(&text[..split])
-}
-
-fn unit(text: &str, base: &str) -> Option<f64> {
-    let split = text.find(|c: char| !(c.is_ascii_digit() || c == '.')).unwrap_or(text.len());
-    let number: f64 = text[..split].parse().ok()?;
-    if number <= 0.0 {
-        return None;
-    }
-    Some(number * scale(&text[split..], base)?)
-}
-
-fn capacitance_unit(number: f64, text: &str) -> Option<f64> {
-    if number <= 0.0 {
-        return None;
-    }
-    Some(number * scale(text, "f")?)
-}
-
-// attribute lookup
-
-struct Attributes<'a> {
-    file: &'a str,
-    found: HashMap<&'a str, Vec<&'a Statement>>,
-}
-
-impl<'a> Attributes<'a> {
-    fn new(file: &'a str, list: &'a [Statement]) -> Self {
-        let mut found: HashMap<&str, Vec<&Statement>> = HashMap::new();
-        for statement in list.iter().filter(|statement| !matches!(statement.body, Body::Group(..))) {
-            found.entry(&statement.name).or_default().push(statement);
-        }
-        Attributes { file, found }
-    }
-
-    // complex attributes such as define and voltage_map legitimately repeat, so
-    // a repeat is refused only for the keys that are read
-    fn get(&self, key: &str) -> Result<&'a Statement> {
-        match self.found.get(key).map(Vec::as_slice) {
-            Some([statement]) => Ok(statement),
-            Some([first, second, ..]) => bail!("{}:{}: {} repeats line {}", self.file, second.line, key, first.line),
-            _ => bail!("{}: missing {}", self.file, key),
-        }
-    }
-
-    fn number(&self, key: &str) -> Result<(f64, usize)> {
-        let statement = self.get(key)?;
-        if let Body::Simple(Value::Word(text)) = &statement.body {
-            if let Ok(number) = text.parse::<f64>() {
-                return Ok((number, statement.line));
-            }
-        }
-        bail!("{}:{}: {} is not a number", self.file, statement.line, key)
-    }
-
-    fn percent(&self, key: &str) -> Result<(f64, usize)> {
-        let (number, line) = self.number(key)?;
-        if !(0.0..=100.0).contains(&number) {
-            bail!("{}:{}: {} is {}, outside 0 to 100", self.file, line, key, number);
-        }
-        Ok((number, line))
-    }
-
-    fn unit(&self, key: &str, base: &str) -> Result<Unit> {
-        let statement = self.get(key)?;
-        let text = match &statement.body {
-            Body::Simple(Value::Text(text)) | Body::Simple(Value::Word(text)) => text,
-            _ => bail!("{}:{}: {} is not a unit string", self.file, statement.line, key),
-        };
-        match unit(text, base) {
-            Some(si) => Ok(Unit { text: text.clone(), si }),
-            None => bail!("{}:{}: {} \"{}\" is not a unit of {}", self.file, statement.line, key, text, base),
-        }
-    }
-
-    fn capacitance(&self) -> Result<Unit> {
-        let key = "capacitive_load_unit";
-        let statement = self.get(key)?;
-        if let Body::Complex(args) = &statement.body {
-            if let [Value::Word(number), Value::Text(text) | Value::Word(text)] = args.as_slice() {
-                let si = number.parse().ok().and_then(|number| capacitance_unit(number, text));
-                if let Some(si) = si {
-                    return Ok(Unit { text: text.clone(), si });
-                }
-            }
-        }
-        bail!("{}:{}: {} is not of the form (number, \"pf\")", self.file, statement.line, key)
-    }
-}
-
 // header
 
 pub fn parse_header(text: &str, file: &str) -> Result<Header> {
-    let source = Source { text, file };
-    let (_, top) = statements(&source, text, 0, 0)?;
-
-    let library = match top.as_slice() {
-        [Statement { name, line, body: Body::Group(args, children) }] if name == "library" => match args.as_slice() {
-            [Value::Text(name) | Value::Word(name)] => (name.clone(), children),
-            _ => bail!("{}:{}: library needs exactly one name", file, line),
-        },
-        [first, ..] => bail!("{}:{}: expected a single library group", file, first.line),
-        [] => bail!("{}: no library group", file),
-    };
-    let (name, children) = library;
+    let (_, top) = statements(&Source::new(text, file, "header", 1), text, 0, 0)?;
+    let (name, children) = library(&top, file)?;
     let attributes = Attributes::new(file, children);
 
     let number = |key: &str| attributes.number(key).map(|(number, _)| number);
@@ -316,10 +54,6 @@ pub fn parse_header(text: &str, file: &str) -> Result<Header> {
         leakage_power_unit: attributes.unit("leakage_power_unit", "W")?,
         capacitive_load_unit: attributes.capacitance()?,
     })
-}
-
-fn is_cell_start(line: &str) -> bool {
-    line.trim_start().strip_prefix("cell").is_some_and(|rest| rest.trim_start().starts_with('('))
 }
 
 // kit libraries run to tens of megabytes, so read lines only up to the first cell
@@ -380,6 +114,7 @@ pub fn find_corner_liberty(dir: &Path, corner: &Corner) -> Result<PathBuf> {
 #[cfg(test)]
 mod tests {
     use super::*;
+    use crate::liberty::reader::{capacitance_unit, unit};
 
     fn input(path: &str) -> PathBuf {
         Path::new(env!("CARGO_MANIFEST_DIR")).join("tests").join(path)

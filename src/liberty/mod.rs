@@ -1,2 +1,3 @@
+pub mod reader;
 pub mod table;
 pub mod writer;
