@@ -11,7 +11,8 @@ pub const BINS: usize = 20;
 pub const CLASSES: [(&str, &str); 4] = [("near_to_far", "rise"), ("near_to_far", "fall"), ("far_slew", "rise"), ("far_slew", "fall")];
 
 const WIDTH: u32 = 560;
-const HEIGHT: u32 = 360;
+const TITLE_HEIGHT: u32 = 40;
+const PANEL_HEIGHT: u32 = 160;
 
 #[derive(Clone, Debug, PartialEq)]
 pub struct Class {
@@ -88,28 +89,36 @@ pub fn svg(layer: &str, classes: &[&Class]) -> Result<String> {
         "{layer}: a histogram needs the {} arc classes of its layer",
         CLASSES.len()
     );
+    let panels: Vec<Panel> = classes.iter().map(|class| Panel { caption: title(class), counts: &class.counts }).collect();
+    let title = format!("{layer}: error as a share of the wire bound, past 1 in red");
+    figure(&title, &panels, (2, 2), &|share| format!("{share:.1}"))
+}
+
+// one histogram of a figure, whose last bin holds every share past the others
+pub struct Panel<'a> {
+    pub caption: String,
+    pub counts: &'a [usize; BINS + 1],
+}
+
+// Panels fill the grid row by row under one title. The x axis is in shares and `axis` labels it.
+pub fn figure(title: &str, panels: &[Panel], (rows, columns): (usize, usize), axis: &dyn Fn(&f64) -> String) -> Result<String> {
+    ensure!(panels.len() == rows * columns, "{title}: {} histograms for a grid of {rows} by {columns}", panels.len());
+    let height = TITLE_HEIGHT + PANEL_HEIGHT * rows as u32;
     let mut text = String::new();
     {
-        let root = SVGBackend::with_string(&mut text, (WIDTH, HEIGHT)).into_drawing_area();
+        let root = SVGBackend::with_string(&mut text, (WIDTH, height)).into_drawing_area();
         root.fill(&WHITE)?;
-        let root = root.margin(6, 0, 0, 0).titled(&format!("{layer}: error as a share of the wire bound, past 1 in red"), ("sans-serif", 15))?;
-        for (area, class) in root.split_evenly((2, 2)).iter().zip(classes) {
-            let tallest = class.counts.iter().copied().max().unwrap_or(0);
+        let root = root.margin(6, 0, 0, 0).titled(title, ("sans-serif", 15))?;
+        for (area, panel) in root.split_evenly((rows, columns)).iter().zip(panels) {
+            let tallest = panel.counts.iter().copied().max().unwrap_or(0);
             let mut chart = ChartBuilder::on(area)
-                .caption(title(class), ("sans-serif", 12))
+                .caption(&panel.caption, ("sans-serif", 12))
                 .margin(6)
                 .x_label_area_size(20)
                 .y_label_area_size(32)
                 .build_cartesian_2d(0.0..upper_edge(BINS), 0..tallest + tallest / 8 + 1)?;
-            chart
-                .configure_mesh()
-                .disable_mesh()
-                .x_labels(3)
-                .y_labels(3)
-                .x_label_formatter(&|share| format!("{share:.1}"))
-                .label_style(("sans-serif", 10))
-                .draw()?;
-            chart.draw_series(class.counts.iter().enumerate().filter(|(_, count)| **count > 0).map(|(bin, count)| {
+            chart.configure_mesh().disable_mesh().x_labels(3).y_labels(3).x_label_formatter(axis).label_style(("sans-serif", 10)).draw()?;
+            chart.draw_series(panel.counts.iter().enumerate().filter(|(_, count)| **count > 0).map(|(bin, count)| {
                 let colour = if bin == BINS { RED } else { BLUE };
                 Rectangle::new([(bin as f64 * BIN, 0), (upper_edge(bin), *count)], colour.mix(0.7).filled())
             }))?;
@@ -150,6 +159,17 @@ mod tests {
         assert_eq!(bin_of(1.0).unwrap(), BINS - 1);
         assert_eq!(bin_of(above(1.0)).unwrap(), BINS);
         assert_eq!(bin_of(1e9).unwrap(), BINS);
+    }
+
+    #[test]
+    fn a_figure_needs_a_histogram_for_every_place() {
+        let counts = [0; BINS + 1];
+        let panel = || Panel { caption: "rise".into(), counts: &counts };
+        let label = |share: &f64| format!("{share}");
+        assert!(figure("one", &[panel(), panel()], (1, 2), &label).unwrap().starts_with("<svg"));
+        let error = figure("short", &[panel()], (1, 2), &label).unwrap_err().to_string();
+        assert_eq!(error, "short: 1 histograms for a grid of 1 by 2");
+        assert!(figure("long", &[panel(), panel(), panel()], (1, 2), &label).is_err());
     }
 
     #[test]
