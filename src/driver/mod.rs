@@ -1,4 +1,5 @@
 pub mod gate;
+pub mod sweep;
 
 use crate::spice::runner::Usage;
 use serde::{Deserialize, Serialize};
