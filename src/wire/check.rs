@@ -508,6 +508,7 @@ pub(crate) mod tests {
             run_dir: prepared.build.join("run/bench"),
             jobs: 1,
             limits: Path::new(env!("CARGO_MANIFEST_DIR")).join(crate::wire::bench::LIMITS),
+            figures_only: false,
         }
     }
 
