@@ -470,7 +470,7 @@ pub fn run_sweep(job: &Job, ranges: &BTreeMap<String, (Vec<f64>, Vec<f64>)>, fol
 mod tests {
     use super::*;
     use crate::characterise::testing::{self, bare_job, kit_build, needs_each};
-    use crate::kit::header::read_header;
+    use crate::liberty::reader::read_cell;
     use crate::model::Table;
 
     fn arc(pin: &str, related: &str, timing_type: &str, edge: Edge) -> Arc {
@@ -505,80 +505,8 @@ mod tests {
         assert_eq!(arcs(&testing::scan_gate()), both("GCLK", "CLK", "combinational"));
     }
 
-    // Index-only stand-in for the Liberty reader: a cell's timing groups by pin, each table holding its
-    // indexes in s and F and no values.
     fn read_indexes(path: &Path, cell: &str) -> Vec<(String, Vec<Timing>)> {
-        let header = read_header(path).unwrap();
-        let (time, load) = (header.time_unit.si, header.capacitive_load_unit.si);
-        let text = std::fs::read_to_string(path).unwrap();
-        let start = text.find(&format!("cell (\"{cell}\")")).or_else(|| text.find(&format!("cell(\"{cell}\")"))).unwrap();
-        let mut groups: Vec<String> = Vec::new();
-        let mut pins: Vec<(String, Vec<Timing>)> = Vec::new();
-        for line in text[start..].lines() {
-            let trimmed = line.trim();
-            if let Some(head) = trimmed.strip_suffix('{') {
-                let head = head.trim().to_string();
-                if let Some(name) = head.strip_prefix("pin (\"").and_then(|rest| rest.strip_suffix("\")")) {
-                    pins.push((name.into(), Vec::new()));
-                }
-                if head == "timing ()" {
-                    pins.last_mut().unwrap().1.push(Timing {
-                        related_pin: String::new(),
-                        timing_type: "combinational".into(),
-                        timing_sense: String::new(),
-                        cell_rise: None,
-                        rise_transition: None,
-                        cell_fall: None,
-                        fall_transition: None,
-                    });
-                }
-                groups.push(head);
-                continue;
-            }
-            if trimmed == "}" {
-                groups.pop();
-                if groups.is_empty() {
-                    break;
-                }
-                continue;
-            }
-            let depth = groups.len();
-            let in_timing = depth >= 1 && groups[depth - 1] == "timing ()";
-            let in_table = depth >= 2 && groups[depth - 2] == "timing ()";
-            if !in_timing && !in_table {
-                continue;
-            }
-            let timing = pins.last_mut().unwrap().1.last_mut().unwrap();
-            let value = |name: &str| {
-                trimmed.strip_prefix(name).map(|rest| rest.trim_start_matches([' ', ':']).trim_end_matches(';').trim_matches('"').to_string())
-            };
-            if in_timing {
-                if let Some(related) = value("related_pin") {
-                    timing.related_pin = related;
-                }
-                if let Some(kind) = value("timing_type") {
-                    timing.timing_type = kind;
-                }
-                continue;
-            }
-            let table = match groups[depth - 1].split_whitespace().next().unwrap() {
-                "cell_rise" => &mut timing.cell_rise,
-                "rise_transition" => &mut timing.rise_transition,
-                "cell_fall" => &mut timing.cell_fall,
-                "fall_transition" => &mut timing.fall_transition,
-                _ => continue,
-            };
-            let table = table.get_or_insert_with(|| Table { index_1: Vec::new(), index_2: Vec::new(), values: Vec::new() });
-            let numbers = |rest: &str, scale: f64| -> Vec<f64> {
-                rest.trim_matches(|c| "(\");".contains(c)).split(',').map(|word| word.trim().parse::<f64>().unwrap() * scale).collect()
-            };
-            if let Some(rest) = trimmed.strip_prefix("index_1") {
-                table.index_1 = numbers(rest, time);
-            } else if let Some(rest) = trimmed.strip_prefix("index_2") {
-                table.index_2 = numbers(rest, load);
-            }
-        }
-        pins
+        read_cell(path, cell).unwrap().pins.into_iter().map(|pin| (pin.name, pin.timing)).collect()
     }
 
     fn pin_view(pins: &[(String, Vec<Timing>)]) -> Vec<(&str, &[Timing])> {
