@@ -2,6 +2,7 @@ mod characterise;
 mod config;
 mod driver;
 mod kit;
+mod limits;
 mod liberty;
 mod model;
 mod nets;

@@ -11,7 +11,7 @@ use serde::Serialize;
 use std::path::{Path, PathBuf};
 
 pub const SET: &str = "unseen";
-pub const LIMITS: &str = "signoff/igrc.limits.toml";
+pub use crate::limits::LIMITS;
 
 #[derive(clap::Args, Clone, Debug)]
 pub struct Args {
@@ -40,23 +40,10 @@ pub struct Args {
     pub figures_only: bool,
 }
 
-// the wire bound of the specification's [vars], kept as strings or numbers
+// the wire bound of the specification's [vars]
 pub fn bound_from(limits: &Path) -> Result<Bound> {
-    let shown = limits.display();
-    let text = std::fs::read_to_string(limits).with_context(|| format!("{shown}: cannot read the specification"))?;
-    let table: toml::Table = toml::from_str(&text).with_context(|| format!("{shown}: not TOML"))?;
-    let vars = table.get("vars").and_then(|vars| vars.as_table()).with_context(|| format!("{shown}: no [vars]"))?;
-    let number = |key: &str| -> Result<f64> {
-        let value = vars.get(key).with_context(|| format!("{shown}: [vars] has no {key}"))?;
-        let parsed = match value {
-            toml::Value::String(text) => text.trim().parse::<f64>().ok(),
-            toml::Value::Integer(whole) => Some(*whole as f64),
-            toml::Value::Float(float) => Some(*float),
-            _ => None,
-        };
-        parsed.with_context(|| format!("{shown}: [vars] {key} = {value} is not a number"))
-    };
-    Bound::new(number("wire_pct")?, number("wire_ps")? * 1e-12).with_context(|| shown.to_string())
+    let limits = crate::limits::Limits::read(limits)?;
+    Bound::new(limits.var("wire_pct")?, limits.var("wire_ps")? * 1e-12).with_context(|| limits.shown().to_string())
 }
 
 // the receiver pin that igrc reduce adds to every *R_NET
