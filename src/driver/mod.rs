@@ -1,3 +1,5 @@
+pub mod thevenin;
+
 use crate::spice::runner::Usage;
 use serde::{Deserialize, Serialize};
 
