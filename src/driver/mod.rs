@@ -1,3 +1,4 @@
+pub mod drive;
 pub mod thevenin;
 
 use crate::spice::runner::Usage;
