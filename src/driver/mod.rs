@@ -1,5 +1,7 @@
+pub mod drive;
 pub mod gate;
 pub mod sweep;
+pub mod thevenin;
 
 use crate::spice::runner::Usage;
 use serde::{Deserialize, Serialize};
