@@ -2,8 +2,8 @@ mod characterise;
 mod config;
 mod driver;
 mod kit;
-mod limits;
 mod liberty;
+mod limits;
 mod model;
 mod nets;
 mod reduce;
@@ -89,6 +89,8 @@ enum Command {
         #[command(subcommand)]
         study: Bench,
     },
+    /// sweep every arc into the driver pins, fit a Thevenin driver per arc and edge and judge it into lumped loads
+    Drivers(driver::models::Args),
     /// the wire check of every driver pin and corner on the unseen set, written to DIR/wire_check.md
     WireCheck {
         #[arg(long, default_value = "local")]
@@ -124,6 +126,8 @@ enum Command {
 
 #[derive(Subcommand)]
 enum Bench {
+    /// gate 1 of the driver models of one cell at signoff's corner, against the kit's tables
+    Driver(driver::bench::Args),
     /// the wire check of one driver cell at signoff's corner, with signoff's models and netlist
     Wire(wire::bench::Args),
 }
@@ -184,6 +188,8 @@ fn dispatch(cli: Cli) -> Result<()> {
             }
             nets::command(&mut config, &sets, &cells, &run, &out)
         }
+        Command::Bench { study: Bench::Driver(args) } => driver::bench::run(&config, &args),
+        Command::Drivers(args) => driver::models::command(&mut config, &args),
         Command::Bench { study: Bench::Wire(args) } => {
             config.jobs = args.jobs;
             wire::bench::run(&config, &args)

@@ -346,15 +346,6 @@ pub struct Summary {
     pub machine: Machine,
 }
 
-fn cpu_seconds(who: libc::c_int) -> Result<f64> {
-    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
-    if unsafe { libc::getrusage(who, &mut usage) } != 0 {
-        return Err(std::io::Error::last_os_error()).context("getrusage");
-    }
-    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
-    Ok(seconds(usage.ru_utime) + seconds(usage.ru_stime))
-}
-
 fn cpu_model() -> Result<String> {
     let text = std::fs::read_to_string("/proc/cpuinfo").context("/proc/cpuinfo: cannot read")?;
     let line = text.lines().find(|line| line.starts_with("model name")).context("/proc/cpuinfo: no model name")?;
@@ -412,7 +403,7 @@ pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchm
 
     // a net that fails keeps no files
     let count = nets.len();
-    let before = cpu_seconds(libc::RUSAGE_SELF)?;
+    let before = crate::run::cpu_seconds(libc::RUSAGE_SELF)?;
     let results: Vec<Result<(Entry, Reduction)>> = pool.install(|| {
         nets.into_par_iter()
             .map(|net| {
@@ -427,7 +418,7 @@ pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchm
             })
             .collect()
     });
-    let reduce_cpu = cpu_seconds(libc::RUSAGE_SELF)? - before;
+    let reduce_cpu = crate::run::cpu_seconds(libc::RUSAGE_SELF)? - before;
     let mut entries = Vec::new();
     let mut reductions = Vec::new();
     let mut failed = Vec::new();
@@ -451,7 +442,7 @@ pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchm
 
     // OpenSTA on the nets whose driver has igrc's Liberty
     let (checked, unchecked): (Vec<Driver>, Vec<Driver>) = config.wires.drivers.iter().cloned().partition(|driver| linkable(&liberty, driver));
-    let children = cpu_seconds(libc::RUSAGE_CHILDREN)?;
+    let children = crate::run::cpu_seconds(libc::RUSAGE_CHILDREN)?;
     let start = Instant::now();
     let timed: Vec<Option<Result<Timing>>> = pool.install(|| {
         entries
@@ -470,7 +461,7 @@ pub fn run(config: &Config, given: &[String], run_name: &str, out: &Path, benchm
             .collect()
     });
     let sta_wall = start.elapsed().as_secs_f64();
-    let sta_cpu = cpu_seconds(libc::RUSAGE_CHILDREN)? - children;
+    let sta_cpu = crate::run::cpu_seconds(libc::RUSAGE_CHILDREN)? - children;
     let mut timings = Vec::new();
     let mut failed = Vec::new();
     for outcome in timed {

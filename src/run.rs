@@ -112,6 +112,16 @@ pub fn remove(path: &Path) -> Result<()> {
     }
 }
 
+// cpu time of this process, its thread or its waited-for children
+pub fn cpu_seconds(who: libc::c_int) -> Result<f64> {
+    let mut usage: libc::rusage = unsafe { std::mem::zeroed() };
+    if unsafe { libc::getrusage(who, &mut usage) } != 0 {
+        return Err(std::io::Error::last_os_error()).context("getrusage");
+    }
+    let seconds = |time: libc::timeval| time.tv_sec as f64 + time.tv_usec as f64 * 1e-6;
+    Ok(seconds(usage.ru_utime) + seconds(usage.ru_stime))
+}
+
 // child processes
 
 const SLOTS: usize = 1024;

@@ -1,5 +1,9 @@
+pub mod bench;
 pub mod drive;
 pub mod gate;
+pub mod models;
+pub mod record;
+pub mod report;
 pub mod sweep;
 pub mod thevenin;
 

@@ -10,6 +10,7 @@ const RD_DECADES: usize = 6;
 const RD_STEPS_PER_DECADE: usize = 20;
 const RD_GOLDEN_STEPS: usize = 30;
 const RANGE_FACTOR: f64 = 1.1;
+const RANGE_STEPS: usize = 20;
 
 // per-point dt search
 const DT_STEPS: usize = 16;
@@ -192,19 +193,56 @@ pub fn least(values: &[f64]) -> Result<usize> {
     Ok(best)
 }
 
-// Least and greatest Rd of the scan whose rms residual is at most the factor times the least, widened
-// to take in the refined Rd, which may lie alone below every scan point's bound.
-pub fn range_within(scan: &[(f64, f64)], best: (f64, f64), factor: f64) -> Result<(f64, f64)> {
+// Rd on each side of the least until the rms residual passes the factor times the least. Each edge
+// is found by bisection in log Rd between the last scan point inside and the first outside, and a
+// side that stays inside to the end of the scan ends there.
+pub fn range_around(scan: &[(f64, f64)], best: (f64, f64), factor: f64, steps: usize, mut rms: impl FnMut(f64) -> Result<f64>) -> Result<(f64, f64)> {
     let (best_ohm, best_rms) = best;
-    ensure!(best_ohm.is_finite() && best_rms.is_finite(), "refined Rd {best_ohm} ohm with rms residual {best_rms} s");
-    let mut range = (best_ohm, best_ohm);
+    ensure!(best_ohm.is_finite() && best_ohm > 0.0 && best_rms.is_finite(), "refined Rd {best_ohm} ohm with rms residual {best_rms} s");
     for (ohm, rms) in scan {
-        ensure!(ohm.is_finite() && rms.is_finite(), "scan point Rd {ohm} ohm with rms residual {rms} s");
-        if *rms <= factor * best_rms {
-            range = (range.0.min(*ohm), range.1.max(*ohm));
-        }
+        ensure!(ohm.is_finite() && *ohm > 0.0 && rms.is_finite(), "scan point Rd {ohm} ohm with rms residual {rms} s");
     }
-    Ok(range)
+    let bound = factor * best_rms;
+    let mut sorted = scan.to_vec();
+    sorted.sort_by(|a, b| a.0.total_cmp(&b.0));
+
+    let mut edge = |side: &mut dyn Iterator<Item = &(f64, f64)>| -> Result<f64> {
+        let mut inside = best_ohm;
+        let mut outside = None;
+        for (ohm, value) in side {
+            if *value <= bound {
+                inside = *ohm;
+            } else {
+                outside = Some(*ohm);
+                break;
+            }
+        }
+        let Some(mut outside) = outside else { return Ok(inside) };
+        for _ in 0..steps {
+            let middle = ((inside.ln() + outside.ln()) / 2.0).exp();
+            let value = rms(middle)?;
+            ensure!(value.is_finite(), "rms residual {value} s at Rd {middle:e} ohm");
+            if value <= bound {
+                inside = middle;
+            } else {
+                outside = middle;
+            }
+        }
+        Ok(inside)
+    };
+    let low = edge(&mut sorted.iter().rev().filter(|(ohm, _)| *ohm < best_ohm))?;
+    let high = edge(&mut sorted.iter().filter(|(ohm, _)| *ohm > best_ohm))?;
+    Ok((low, high))
+}
+
+// a least at either end of the scan may lie beyond it
+pub fn inside_scan(scan: &[(f64, f64)], best: usize) -> Result<()> {
+    ensure!(
+        best > 0 && best + 1 < scan.len(),
+        "the least rms residual lies at the end of the Rd scan, {:e} ohm, so the sweep fits no Thevenin driver",
+        scan.get(best).map_or(f64::NAN, |point| point.0)
+    );
+    Ok(())
 }
 
 fn label(sweep: &ArcSweep) -> String {
@@ -302,6 +340,7 @@ pub fn fit(sweep: &ArcSweep) -> Result<Thevenin> {
     }
     let values: Vec<f64> = scan.iter().map(|(_, rms)| *rms).collect();
     let best = least(&values).with_context(|| format!("{arc}: Rd scan"))?;
+    inside_scan(&scan, best).with_context(|| arc.clone())?;
 
     // refine between the neighbours
     let low = exponent(best.saturating_sub(1) as f64);
@@ -313,7 +352,8 @@ pub fn fit(sweep: &ArcSweep) -> Result<Thevenin> {
         rms_best = scan[best].1;
     }
     let rd_ohm = 10f64.powf(exponent_best);
-    let rd_range_ohm = range_within(&scan, (rd_ohm, rms_best), RANGE_FACTOR)?;
+    let rd_range_ohm =
+        range_around(&scan, (rd_ohm, rms_best), RANGE_FACTOR, RANGE_STEPS, |ohm| fitting.rms(ohm)).with_context(|| format!("{arc}: Rd range"))?;
 
     let fits = fitting.points(rd_ohm)?;
     let table = |value: fn(&PointFit) -> f64| fits.iter().map(|row| row.iter().map(value).collect()).collect();
@@ -515,18 +555,31 @@ mod tests {
     }
 
     #[test]
-    fn range_within_ten_percent_in_both_orders() {
-        // 1.0999 is just inside 1.1 times the least of 1.0, 1.1001 just past it
-        let scan = [(10.0, 1.1001), (31.6, 1.0999), (100.0, 1.02), (316.0, 1.0), (1000.0, 1.05), (3160.0, 1.1001)];
-        let mut reversed = scan;
+    fn range_around_the_least_in_both_orders() {
+        // rms 1 + (log10(R / 316))^2 reaches 1.1 at 10^(+-sqrt(0.1)) of 316 ohm
+        let rms = |ohm: f64| Ok(1.0 + (ohm / 316.0).log10().powi(2));
+        let scan: Vec<(f64, f64)> = (0..=60).map(|step| 10f64.powf(1.0 + step as f64 / 20.0)).map(|ohm| (ohm, rms(ohm).unwrap())).collect();
+        let mut reversed = scan.clone();
         reversed.reverse();
-        assert_eq!(range_within(&scan, (250.0, 1.0), 1.1).unwrap(), (31.6, 1000.0));
-        assert_eq!(range_within(&reversed, (250.0, 1.0), 1.1).unwrap(), (31.6, 1000.0));
+        let expected = (316.0 * 10f64.powf(-0.1f64.sqrt()), 316.0 * 10f64.powf(0.1f64.sqrt()));
+        for order in [&scan, &reversed] {
+            let (low, high) = range_around(order, (316.0, 1.0), 1.1, 40, rms).unwrap();
+            close(low, expected.0, 1e-6);
+            close(high, expected.1, 1e-6);
+        }
 
-        // a refined Rd well below every scan point stands alone
-        assert_eq!(range_within(&scan, (400.0, 0.5), 1.1).unwrap(), (400.0, 400.0));
-        assert!(range_within(&[(10.0, f64::NAN)], (400.0, 0.5), 1.1).is_err());
-        assert!(range_within(&scan, (400.0, f64::NAN), 1.1).is_err());
+        // 1.0999 is just inside 1.1 times the least of 1.0, 1.1001 just past it, and a point inside
+        // beyond one outside is not taken in
+        let flat = |_: f64| Ok(1.1001);
+        let steps = [(10.0, 1.0999), (31.6, 1.1001), (100.0, 1.0999), (316.0, 1.0), (1000.0, 1.0999), (3160.0, 1.1001)];
+        assert_eq!(range_around(&steps, (250.0, 1.0), 1.1, 10, flat).unwrap(), (100.0, 1000.0));
+
+        // a side inside to the end of the scan ends there
+        assert_eq!(range_around(&steps[..5], (250.0, 1.0), 1.1, 10, flat).unwrap(), (100.0, 1000.0));
+        assert_eq!(range_around(&[(100.0, 1.05), (1000.0, 1.05)], (250.0, 1.0), 1.1, 10, flat).unwrap(), (100.0, 1000.0));
+        assert!(range_around(&[(10.0, f64::NAN)], (400.0, 0.5), 1.1, 10, flat).is_err());
+        assert!(range_around(&steps, (400.0, f64::NAN), 1.1, 10, flat).is_err());
+        assert!(range_around(&steps, (250.0, 1.0), 1.1, 10, |_| Ok(f64::NAN)).is_err());
     }
 
     #[test]
@@ -536,6 +589,18 @@ mod tests {
             assert_recovered(&model, known, 1e-6);
             assert!(model.rms_residual_s < 1e-16, "{:e}", model.rms_residual_s);
         }
+    }
+
+    #[test]
+    fn a_least_at_either_end_of_the_scan_fits_no_driver() {
+        let scan = [(1.0, 3.0), (10.0, 2.0), (100.0, 1.0), (1000.0, 2.0)];
+        for best in [0, 3] {
+            assert!(inside_scan(&scan, best).unwrap_err().to_string().contains("lies at the end of the Rd scan"));
+        }
+        for best in [1, 2] {
+            assert!(inside_scan(&scan, best).is_ok());
+        }
+        assert!(inside_scan(&scan, 4).is_err());
     }
 
     #[test]
