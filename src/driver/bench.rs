@@ -1,12 +1,12 @@
 use super::gate::{self, PointError};
 use super::record::{self, Manifest};
-use super::sweep;
+use super::{sweep, Arc};
 use crate::characterise::cells;
 use crate::config::Config;
-use crate::liberty::reader::read_cell;
+use crate::liberty::reader::{read_cell, CellTables};
 use crate::limits::{Limits, LIMITS};
 use anyhow::{ensure, Context, Result};
-use std::path::PathBuf;
+use std::path::{Path, PathBuf};
 
 #[derive(clap::Args, Clone, Debug)]
 pub struct Args {
@@ -22,6 +22,7 @@ pub struct Args {
     pub figures_only: bool,
 }
 
+#[derive(Debug)]
 pub struct Judged {
     pub written: usize,
     pub withheld: usize,
@@ -55,26 +56,29 @@ pub fn judge(config: &Config, cell: &str, corner: &str, limits: &Limits) -> Resu
     let build = config.build_dir();
     let kit_cell = crate::kit::load_cell(&build, cell)?;
     let arcs = sweep::arcs(&cells::kind_of(&kit_cell)?);
-    let manifest: Manifest = record::read_manifest(&build, corner, cell)?;
     let (_, kit_path) = sweep::liberty_files(config, cell, corner)?;
     let kit = read_cell(&kit_path, cell)?;
+    judge_models(&build, cell, corner, &arcs, &kit, bound_pct, compared)
+}
 
+pub fn judge_models(build: &Path, cell: &str, corner: &str, arcs: &[Arc], kit: &CellTables, bound_pct: f64, compared: bool) -> Result<Judged> {
+    let manifest: Manifest = record::read_manifest(build, corner, cell)?;
     let mut errors: Vec<PointError> = Vec::new();
     let mut worst: Option<(PointError, String)> = None;
     let (mut written, mut withheld) = (0, 0);
-    for arc in &arcs {
+    for arc in arcs {
         let entry = record::find(&manifest, arc)?;
         if !entry.written {
             withheld += 1;
             continue;
         }
         written += 1;
-        let record = record::read_record(&build, &manifest, &arc.pin)?;
+        let record = record::read_record(build, &manifest, &arc.pin)?;
         let key = arc.key(cell, corner);
         let model = record.models.iter().find(|model| &model.arc == arc).with_context(|| {
-            format!("{key}: written in the manifest but missing from {}", record::record_path(&build, corner, cell, &arc.pin).display())
+            format!("{key}: written in the manifest but missing from {}", record::record_path(build, corner, cell, &arc.pin).display())
         })?;
-        let found = gate::errors(&model.thevenin, arc, gate::reference_timing(&kit, arc)?, record.slew_derate).with_context(|| key.clone())?;
+        let found = gate::errors(&model.thevenin, arc, gate::reference_timing(kit, arc)?, record.slew_derate).with_context(|| key.clone())?;
         let largest = *gate::worst(&found)?;
         if worst.as_ref().is_none_or(|(held, _)| largest.error.abs() > held.error.abs()) {
             worst = Some((largest, key));
@@ -110,4 +114,159 @@ pub fn run(config: &Config, args: &Args) -> Result<()> {
     }
     ensure!(args.figures_only || !missed, "the driver bench missed gate 1 of {} at {corner}", args.cell);
     Ok(())
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::driver::drive::Drive;
+    use crate::driver::record::{ArcModel, Entry, Record};
+    use crate::driver::thevenin::Thevenin;
+    use crate::driver::Edge;
+    use crate::spice::runner::Usage;
+
+    const CELL: &str = "sky130_fd_sc_hd__dfrtp_4";
+
+    fn kit() -> CellTables {
+        let root = std::path::PathBuf::from(std::env::var("PDK_ROOT").expect("PDK_ROOT must point at the PDK install"));
+        read_cell(&root.join("sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib"), CELL).unwrap()
+    }
+
+    fn arcs() -> Vec<Arc> {
+        let arc = |related: &str, timing_type: &str, edge| Arc { pin: "Q".into(), related: related.into(), timing_type: timing_type.into(), edge };
+        vec![arc("CLK", "rising_edge", Edge::Rise), arc("CLK", "rising_edge", Edge::Fall), arc("RESET_B", "clear", Edge::Fall)]
+    }
+
+    // a ramp of 100 ps starting 200 ps after the input, behind 1 kohm, everywhere on a range past the kit's
+    fn model(t0: f64) -> Thevenin {
+        Thevenin {
+            rd_ohm: 1000.0,
+            rd_range_ohm: (900.0, 1100.0),
+            slews: vec![1e-12, 2e-9],
+            loads: vec![1e-16, 1e-12],
+            t0: vec![vec![t0; 2]; 2],
+            dt: vec![vec![1e-10; 2]; 2],
+            residual_s: vec![vec![0.0; 2]; 2],
+            rms_residual_s: 0.0,
+        }
+    }
+
+    fn entry(arc: &Arc, written: bool) -> Entry {
+        Entry { arc: arc.clone(), written, reason: None, rd_ohm: None, rd_range_ohm: None, rms_residual_s: None, kit: None, liberty: None }
+    }
+
+    fn build(name: &str, written: &[bool], t0: &[f64]) -> std::path::PathBuf {
+        let build = std::env::temp_dir().join(format!("igrc-driver-bench-{}-{name}", std::process::id()));
+        let _ = std::fs::remove_dir_all(&build);
+        let arcs = arcs();
+        let drive = Drive { slews: vec![1e-12, 2e-9], resistance_ohm: vec![1000.0; 2], intrinsic_s: vec![2e-10; 2] };
+        let models = arcs
+            .iter()
+            .zip(written)
+            .zip(t0)
+            .filter(|((_, written), _)| **written)
+            .map(|((arc, _), t0)| ArcModel { arc: arc.clone(), thevenin: model(*t0), drive: drive.clone() })
+            .collect();
+        let record = Record { cell: CELL.into(), pin: "Q".into(), corner: "tt".into(), run: "bench-a".into(), vdd: 1.8, slew_derate: 1.0, models };
+        let manifest = Manifest {
+            cell: CELL.into(),
+            corner: "tt".into(),
+            run: "bench-a".into(),
+            bound_pct: 25.0,
+            compared_with_kit: true,
+            usage: Usage::default(),
+            fit_cpu_seconds: 0.0,
+            entries: arcs.iter().zip(written).map(|(arc, written)| entry(arc, *written)).collect(),
+        };
+        record::write(&build, &[record], &manifest).unwrap();
+        build
+    }
+
+    fn judged(build: &Path) -> Result<Judged> {
+        judge_models(build, CELL, "tt", &arcs(), &kit(), 25.0, true)
+    }
+
+    #[test]
+    fn written_models_are_judged_and_withheld_ones_counted() {
+        let build = build("judged", &[true, true, false], &[2e-10, 2e-10, 2e-10]);
+        let found = judged(&build).unwrap();
+        assert_eq!((found.written, found.withheld), (2, 1));
+        assert!(found.median_pct > 0.0 && found.median_pct.is_finite());
+        let lines = found.lines();
+        assert!(lines.contains("driver_models_written = 2\n") && lines.contains("driver_median_share = "), "{lines}");
+
+        // the worst point is found whichever model holds it
+        let later = judged(&build_with_worst("later", 1)).unwrap();
+        let earlier = judged(&build_with_worst("earlier", 0)).unwrap();
+        assert!(
+            later.worst_model.ends_with("/CLK/fall/tt") && earlier.worst_model.ends_with("/CLK/rise/tt"),
+            "{} {}",
+            later.worst_model,
+            earlier.worst_model
+        );
+        for folder in [build, build_with_worst("later", 1), build_with_worst("earlier", 0)] {
+            let _ = std::fs::remove_dir_all(folder);
+        }
+    }
+
+    // one model's ramp starts 5 ns late, so every one of its delays is far off
+    fn build_with_worst(name: &str, late: usize) -> std::path::PathBuf {
+        let mut t0 = [2e-10, 2e-10, 2e-10];
+        t0[late] = 5e-9;
+        build(name, &[true, true, false], &t0)
+    }
+
+    #[test]
+    fn a_model_neither_written_nor_withheld_fails_by_name() {
+        let build = build("unlisted", &[true, true, true], &[2e-10; 3]);
+        let path = record::manifest_path(&build, "tt", CELL);
+        let mut manifest: Manifest = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        manifest.entries.pop();
+        std::fs::write(&path, serde_json::to_string(&manifest).unwrap()).unwrap();
+        let error = format!("{:#}", judged(&build).err().unwrap());
+        assert!(error.contains("sky130_fd_sc_hd__dfrtp_4/Q/RESET_B/fall/tt: neither written nor withheld"), "{error}");
+
+        // written in the manifest but absent from the record
+        let build = self::build("absent", &[true, true, true], &[2e-10; 3]);
+        let path = record::record_path(&build, "tt", CELL, "Q");
+        let mut record: Record = serde_json::from_str(&std::fs::read_to_string(&path).unwrap()).unwrap();
+        record.models.remove(0);
+        std::fs::write(&path, serde_json::to_string(&record).unwrap()).unwrap();
+        let error = format!("{:#}", judged(&build).err().unwrap());
+        assert!(error.contains("/Q/CLK/rise/tt: written in the manifest but missing from"), "{error}");
+        let _ = std::fs::remove_dir_all(&build);
+    }
+
+    #[test]
+    fn a_missing_garbled_or_mixed_file_fails_with_its_path() {
+        let build = build("files", &[true, true, true], &[2e-10; 3]);
+        let manifest = record::manifest_path(&build, "tt", CELL);
+        let record = record::record_path(&build, "tt", CELL, "Q");
+        let text = std::fs::read_to_string(&record).unwrap();
+
+        std::fs::write(&record, &text[..text.len() / 2]).unwrap();
+        let error = format!("{:#}", judged(&build).err().unwrap());
+        assert!(error.contains(&format!("{}: garbled driver record", record.display())), "{error}");
+
+        std::fs::write(&record, text.replace("\"run\": \"bench-a\"", "\"run\": \"bench-b\"")).unwrap();
+        let error = format!("{:#}", judged(&build).err().unwrap());
+        assert!(error.contains("from run bench-b, while its manifest"), "{error}");
+
+        std::fs::remove_file(&record).unwrap();
+        let error = format!("{:#}", judged(&build).err().unwrap());
+        assert!(error.contains(&format!("{}: missing driver record", record.display())), "{error}");
+
+        std::fs::write(&manifest, "{").unwrap();
+        let error = format!("{:#}", judged(&build).err().unwrap());
+        assert!(error.contains(&format!("{}: garbled driver manifest", manifest.display())), "{error}");
+        std::fs::remove_file(&manifest).unwrap();
+        let error = format!("{:#}", judged(&build).err().unwrap());
+        assert!(error.contains(&format!("{}: missing driver manifest", manifest.display())), "{error}");
+
+        // every model withheld leaves nothing to judge
+        let withheld = self::build("withheld", &[false, false, false], &[2e-10; 3]);
+        assert!(judged(&withheld).unwrap_err().to_string().contains("every model is withheld"));
+        let _ = std::fs::remove_dir_all(&build);
+        let _ = std::fs::remove_dir_all(&withheld);
+    }
 }
