@@ -125,3 +125,65 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - medium
      - One bench runs each reference once and prints both the wire-check figures and, later, the driver-plus-wire figures.
      - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. In run ci-20261220T100051Z, .ci/run on two cores with ``--jobs 2``, the six sample benches took 194.9 CPU-seconds of ngspice and the benches of the two wire faults 251.2, and the whole run 39.9 CPU-minutes with an incremental build. In CI run ci-20261220T121850Z, with a clean build and all eleven cells in lib/, the six benches took 165.3 CPU-seconds and the whole run 37.9 CPU-minutes (reports/benchmark.md). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The reduce step, with the OpenSTA read check of all 352 unseen nets, took 37.2 CPU-seconds in CI run ci-20261220T121850Z.
+
+Review of main at commit 800a39b
+--------------------------------
+
+A review of main at commit 800a39b tried igrc as a new user would, with bad input, interrupts, edited files and a wire set of its own. The cases below were handled wrongly or not at all, and each is now covered as given.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 35 30 30
+
+   * - case
+     - failing case
+     - fix
+     - covered by
+   * - 1
+     - Two legs 1e-10 um apart were laid out twice, and an unseen wire 1e-10 um off a training wire passed as unseen, because lengths were compared as floats.
+     - A leg must lie on the 0.005 um layout grid exactly as written, and wires are compared in grid steps when the configuration loads. The refusal names file, key and value.
+     - ``legs_off_the_layout_grid_or_past_the_longest_name_file_key_and_value`` in src/config.rs with tests/cases/config/twin_legs.toml, and ``legs_on_the_grid_as_written`` in src/wire/layout.rs (commit d55fe3c).
+   * - 2
+     - A leg of 1e9 um passed the configuration and Magic ended on signal 11.
+     - A leg is refused at load beyond 100000 um. Magic 8.3.629 stops drawing past 128061.58 to 135707.815 um, from bisection runs r17-config-bisect-s, -x and -l (reference manual, Wires, Configuration).
+     - The same test with tests/cases/config/long_leg.toml, 100000.005 um refused and 100000 um accepted.
+   * - 3
+     - ``igrc bench wire`` exited 0 while printing a slew share of 12.66.
+     - The bench prints every line and then exits with status 1 when a figure is past the bound of its spec row. signoff reads no figure from a command that exits non-zero, so in CI run ci-20261220T170450Z neither wire fault was caught. signoff's entries therefore pass ``--figures-only``, with which the spec rows judge the figures and the status reports a failed run alone.
+     - ``a_figure_just_past_its_bound_is_a_miss_and_one_just_inside_is_not`` in src/wire/bench.rs, and ``the_bench_matches_a_hand_built_deck`` in src/wire/check.rs, which holds a share of 1.0001 to a failure and to status 0 with ``--figures-only``. The faults check passed 3 of 3 in ``signoff run --only faults`` at commit 63665d3.
+   * - 4
+     - An interrupted ``igrc wires`` exited 130 with no message and left part of a set, which ``igrc reduce`` took together with older ladders.
+     - Each ladder records its run and the hash of Magic's netlist, a set record is written last, and ``igrc reduce`` refuses a set without its record or with ladders of another run. build/spef has a set record of its own, which ``igrc bench wire`` and ``igrc wire-check`` require. An interrupt names what it leaves. The handler now waits only for the children it killed, because a worker that started Magic after the kill had left it waiting.
+     - tests/sets.rs: ``an_interrupted_wires_run_says_so_and_its_set_is_refused``, ``a_mixed_wire_set_is_refused`` and ``spef_of_a_failed_or_interrupted_reduce_is_refused``. ``the_handler_waits_only_for_the_children_it_killed`` in src/run.rs.
+   * - 5
+     - An interrupted ``igrc wire-check`` removed its report and left the earlier run's histograms.
+     - Report and histograms are staged together and moved into place with interrupts held back, and an earlier run's are removed first.
+     - ``a_failed_wire_check_leaves_no_report_or_histograms`` in tests/sets.rs, and ``report_and_histograms_are_put_in_place_together_or_not_at_all`` in src/wire/wire_check.rs.
+   * - 6
+     - A truncated or replaced Magic netlist in build/wires went unnoticed, because ``igrc reduce`` reads only the ladders.
+     - The ladder keeps the sha256 of Magic's netlist, and a mismatch is refused with both paths.
+     - ``a_changed_magic_netlist_is_refused_with_both_paths`` in tests/sets.rs.
+   * - 7
+     - ``--corner typ`` named no corner of the configuration, and an unknown cell left build/run/local and its lock behind.
+     - Cells, corners, pins and sets are checked before any folder is made, and a refusal lists the configuration's names.
+     - ``unknown_names_are_refused_before_any_folder_or_lock`` in tests/arguments.rs and ``unknown_names_list_those_of_the_configuration`` in src/config.rs.
+   * - 8
+     - ``--jobs 0`` was described for the configuration key only.
+     - One help text serves every ``--jobs``.
+     - Commit 96f5215.
+   * - 9
+     - Magic gave 52.62108 and 52.62107 fF for one L wire in different runs.
+     - The Wires manual (Extraction) gives the precision of a rerun, 2e-7 of a ladder's capacitance, from runs repeat-1 to repeat-7. In run repeat-6 a layout failed on a kit cell's file lock, so the template turns Magic's locking off.
+     - Commit 0a4331e, with ``layouts_neither_take_nor_heed_the_kit_cells_locks`` in src/wire/mod.rs.
+   * - 10
+     - A far end that had not reached its slew threshold in the first settle stopped the deck on a failed measure, naming no point.
+     - An edge is measured only once the far end has crossed every threshold, so the point goes to the next settle, and a stop names driver, wire, load and edge.
+     - ``a_far_end_slower_than_the_first_settle_is_measured_in_a_later_deck`` and ``a_stop_names_the_point_and_the_edge`` in src/wire/deck.rs, and the case of the review (met2 3 mm at 15 and 40 fF from dfxbp_1 Q_N at ss), which settled in the third deck in run r17-settle-issue-new.
+   * - 11
+     - Q and Q_N of dfxbp_1 each carried the whole energy of a clock event, which OpenSTA's report_power adds twice.
+     - Each pin writes half of the event's energy, with both outputs loaded in the decks (reference manual, Characterisation, Internal power). lib/ holds dfxbp_1 of run r17-energy-lib. The energy of the input edge itself stands in the related pin's table and in the output's, which signoff/pending lists as power:input-edge-twice.
+     - ``paired_outputs_count_each_event_once`` in src/characterise/power.rs and ``dfxbp_1_report_power_agrees_with_ngspice`` in src/characterise/toggling.rs, where report_power lies 12.7% above ngspice with the new Liberty and 67.5% with the old.
+   * - 12
+     - src/main.rs held helpers of its commands, and src/config.rs imported ``steps_for`` from the constraint search.
+     - main.rs holds the command table and dispatch. Each helper lives with its command, and ``steps_for`` lives in src/config.rs.
+     - Commit adc836b.

@@ -34,9 +34,11 @@ pub struct Judged {
 }
 
 impl Judged {
+    // At a corner unlike the kit the reference is igrc's own Liberty, and the figures say so.
     pub fn lines(&self) -> String {
+        let against = if self.compared { "driver" } else { "driver_liberty" };
         format!(
-            "driver_models_written = {}\ndriver_models_withheld = {}\ndriver_median_pct = {:.4}\ndriver_median_share = {:.4}\ndriver_worst_pct = {:.4}\n",
+            "driver_models_written = {}\ndriver_models_withheld = {}\n{against}_median_pct = {:.4}\n{against}_median_share = {:.4}\n{against}_worst_pct = {:.4}\n",
             self.written,
             self.withheld,
             self.median_pct,
@@ -47,7 +49,8 @@ impl Judged {
 }
 
 // Every model of the cell that the configuration names must stand in the manifest, and every written
-// one is judged again against the kit's tables from its record.
+// one is judged again from its record against the kit's tables, or against igrc's own Liberty at a
+// corner unlike the kit.
 pub fn judge(config: &Config, cell: &str, corner: &str, limits: &Limits) -> Result<Judged> {
     config.cell(cell)?;
     config.corner(corner)?;
@@ -56,9 +59,9 @@ pub fn judge(config: &Config, cell: &str, corner: &str, limits: &Limits) -> Resu
     let build = config.build_dir();
     let kit_cell = crate::kit::load_cell(&build, cell)?;
     let arcs = sweep::arcs(&cells::kind_of(&kit_cell)?);
-    let (_, kit_path) = sweep::liberty_files(config, cell, corner)?;
-    let kit = read_cell(&kit_path, cell)?;
-    judge_models(&build, cell, corner, &arcs, &kit, bound_pct, compared)
+    let (ours, kit) = sweep::liberty_files(config, cell, corner)?;
+    let reference = read_cell(if compared { &kit } else { &ours }, cell)?;
+    judge_models(&build, cell, corner, &arcs, &reference, bound_pct, compared)
 }
 
 pub fn judge_models(build: &Path, cell: &str, corner: &str, arcs: &[Arc], kit: &CellTables, bound_pct: f64, compared: bool) -> Result<Judged> {

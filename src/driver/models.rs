@@ -131,7 +131,12 @@ fn one(config: &Config, cell: &str, corner: &str, run_name: &str, root: &Path, b
     let (ours_path, kit_path) = sweep::liberty_files(config, cell, corner)?;
     let ours = read_cell(&ours_path, cell)?;
     let kit = read_cell(&kit_path, cell)?;
-    let ranges = sweep::ranges(&arcs, &[(ours_path.as_path(), view(&ours)), (kit_path.as_path(), view(&kit))])?;
+    // a corner unlike the kit spans igrc's own index, as its kit tables are not compared
+    let mut liberties = vec![(ours_path.as_path(), view(&ours))];
+    if compared {
+        liberties.push((kit_path.as_path(), view(&kit)));
+    }
+    let ranges = sweep::ranges(&arcs, &liberties)?;
 
     let folder = job.folder.join("sweep");
     let swept = sweep::run_sweep(&job, &ranges, &folder, run_name)?;
@@ -211,8 +216,9 @@ fn judge(arc_sweep: &ArcSweep, swept: &Sweep, ours: &CellTables, kit: &CellTable
     entry.rd_range_ohm = Some(model.rd_range_ohm);
     entry.rms_residual_s = Some(model.rms_residual_s);
 
-    let gates = gate_of(&model, arc_sweep, kit, swept.slew_derate)
-        .context("against the kit's tables")
+    let gates = compared
+        .then(|| gate_of(&model, arc_sweep, kit, swept.slew_derate).context("against the kit's tables"))
+        .transpose()
         .and_then(|against_kit| Ok((against_kit, gate_of(&model, arc_sweep, ours, swept.slew_derate).context("against igrc's Liberty")?)));
     let (against_kit, against_ours) = match gates {
         Ok(gates) => gates,
@@ -221,12 +227,11 @@ fn judge(arc_sweep: &ArcSweep, swept: &Sweep, ours: &CellTables, kit: &CellTable
             return (entry, None);
         }
     };
-    let missed = compared && !(against_kit.median_pct <= bound_pct);
-    if missed {
-        entry.reason =
-            Some(format!("gate 1: median error {:.1}% against the kit's tables, above the specification's {bound_pct}%", against_kit.median_pct));
+    let missed = against_kit.as_ref().is_some_and(|gate| !(gate.median_pct <= bound_pct));
+    if let (true, Some(gate)) = (missed, &against_kit) {
+        entry.reason = Some(format!("gate 1: median error {:.1}% against the kit's tables, above the specification's {bound_pct}%", gate.median_pct));
     }
-    entry.kit = Some(against_kit);
+    entry.kit = against_kit;
     entry.liberty = Some(against_ours);
     entry.written = !missed;
     let model = (!missed).then(|| ArcModel { arc: arc_sweep.arc.clone(), thevenin: model, drive });
