@@ -201,12 +201,22 @@ fn judge(arc_sweep: &ArcSweep, swept: &Sweep, ours: &CellTables, kit: &CellTable
         rd_ohm: None,
         rd_range_ohm: None,
         rms_residual_s: None,
+        drive: None,
         kit: None,
         liberty: None,
     };
-    let fitted = thevenin::fit(arc_sweep).and_then(|model| Ok((drive::fit(arc_sweep)?, model)));
-    let (drive, model) = match fitted {
-        Ok(fitted) => fitted,
+
+    // the drive figures stand apart from the Thevenin model, so a withheld model keeps them
+    let drive = match drive::fit(arc_sweep) {
+        Ok(drive) => drive,
+        Err(error) => {
+            entry.reason = Some(format!("no drive resistance: {error:#}"));
+            return (entry, None);
+        }
+    };
+    entry.drive = Some(drive.clone());
+    let model = match thevenin::fit(arc_sweep) {
+        Ok(model) => model,
         Err(error) => {
             entry.reason = Some(format!("no fit: {error:#}"));
             return (entry, None);

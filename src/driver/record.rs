@@ -44,6 +44,7 @@ pub struct Entry {
     pub rd_ohm: Option<f64>,
     pub rd_range_ohm: Option<(f64, f64)>,
     pub rms_residual_s: Option<f64>,
+    pub drive: Option<Drive>,
     pub kit: Option<Gate>,
     pub liberty: Option<Gate>,
 }

@@ -30,11 +30,10 @@ fn median_pct(errors: &[&PointError]) -> String {
 }
 
 // the drive figures at the middle slew of the sweep
-fn drive_at_middle(outcome: &Outcome, entry: &Entry) -> Option<(f64, f64, f64)> {
-    let record = outcome.records.iter().find(|record| record.pin == entry.arc.pin)?;
-    let model = record.models.iter().find(|model| model.arc == entry.arc)?;
-    let middle = model.drive.slews.len() / 2;
-    Some((model.drive.slews[middle], model.drive.resistance_ohm[middle], model.drive.intrinsic_s[middle]))
+fn drive_at_middle(entry: &Entry) -> Option<(f64, f64, f64)> {
+    let drive = entry.drive.as_ref()?;
+    let middle = drive.slews.len() / 2;
+    Some((drive.slews[middle], drive.resistance_ohm[middle], drive.intrinsic_s[middle]))
 }
 
 pub fn pending_row(cell: &str, corner: &str, entry: &Entry, run: &str) -> String {
@@ -110,7 +109,7 @@ pub fn text(outcomes: &[Outcome], command: &str) -> String {
     text.push_str("| --- | --- | --- | --- | --- | ---: | --- | ---: | ---: | ---: | ---: | ---: | ---: | ---: | --- |\n");
     for (outcome, entry) in &entries {
         let manifest = &outcome.manifest;
-        let drive = drive_at_middle(outcome, entry);
+        let drive = drive_at_middle(entry);
         let cell_of = |value: Option<f64>, scale: f64| value.map_or_else(|| "none".into(), |value| figure(value * scale));
         let gate_of = |gate: &Option<super::record::Gate>, worst: bool| {
             gate.as_ref().map_or_else(|| "none".into(), |gate| format!("{:.1}%", if worst { gate.worst_pct } else { gate.median_pct }))

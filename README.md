@@ -1,8 +1,8 @@
 # igrc
 
-igrc characterises the sky130_fd_sc_hd flops, latch, clock gates and clock buffers in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. Driver models for the output pins are planned to follow. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read only for its header.
+igrc characterises the sky130_fd_sc_hd flops, latch, clock gates and clock buffers in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. `igrc drivers` fits a Thevenin driver model to every arc and edge of each output pin and holds it to the kit's tables into lumped loads. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read for its header and as the reference that the driver models are held to, never copied.
 
-The characterisation of all eleven cells of the specification at the tt, ss and ff corners is built: the flops dfrtp_4, dfxtp_1 and dfxbp_1 (with Q_N), the latch dlxtp_1, the clock gates dlclkp_2 and sdlclkp_4, and clkbuf_1, _2, _4, _8 and _16. Each has delays, transitions, pin capacitance, leakage and internal power, and each storage cell its setup, hold, recovery, removal and pulse width constraints. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The wire check runs each unseen net in ngspice twice from the driver's transistor netlist, once into the reduced model read back from its SPEF and once into the full ladder and clkbuf_8, and holds the model to the specification's wire bound. signoff runs it as `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK, and `igrc wire-check` runs it for all eight driver pins. The driver models are not built yet.
+The characterisation of all eleven cells of the specification at the tt, ss and ff corners is built: the flops dfrtp_4, dfxtp_1 and dfxbp_1 (with Q_N), the latch dlxtp_1, the clock gates dlclkp_2 and sdlclkp_4, and clkbuf_1, _2, _4, _8 and _16. Each has delays, transitions, pin capacitance, leakage and internal power, and each storage cell its setup, hold, recovery, removal and pulse width constraints. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The wire check runs each unseen net in ngspice twice from the driver's transistor netlist, once into the reduced model read back from its SPEF and once into the full ladder and clkbuf_8, and holds the model to the specification's wire bound. signoff runs it as `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK, and `igrc wire-check` runs it for all eight driver pins. `igrc drivers` sweeps every arc into every output pin in one ngspice deck per cell and corner, fits a Thevenin driver (a ramp behind a resistance) per arc and edge, and writes the models that pass gate 1, the median error against the kit's tables into lumped loads. signoff runs that gate again as `igrc bench driver` for dfrtp_4 Q and sdlclkp_4 GCLK. The driver models into the reduced nets and the alpha-power model are not built yet.
 
 ## Requirements
 
@@ -37,6 +37,8 @@ cargo test --release
 | `igrc reduce` | reduces every ladder of the sets given with `--set` (both by default) with each load of its set, writes the SPEF and netlist of every net to build/spef/, reads them back, runs the OpenSTA read check on the nets of drivers with igrc's Liberty and writes DIR/reduction.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default, `--cell CELL` for some drivers only). It needs the ladders of `igrc wires` of the same sets |
 | `igrc bench wire --cell CELL` | the wire check of the cell's driver pins at one corner, run by signoff with `--run-dir $SIGNOFF_DIR --jobs 1 --figures-only` and signoff's corner, model header and netlist. It reads build/wires/ and build/spef/, builds nothing, prints `name = value` lines and exits with status 1 on any failure. It also exits with status 1, after printing every line, when a printed figure is past the bound of its spec row, unless `--figures-only` leaves that verdict to signoff |
 | `igrc wire-check` | the wire check of every driver pin at every corner, written to DIR/wire_check.md with its error histograms in DIR/wire_check/ (`--run NAME`, `--jobs N`, `--out DIR`, reports by default, `--cell`, `--corner`). It exits with status 1 when a run fails or a driver pin misses |
+| `igrc drivers` | sweeps every arc into every output pin of each cell at each corner in one ngspice deck (decks/driver_sweep.sp), fits a Thevenin driver and the drive resistance per arc and edge, judges each model against the kit's tables and igrc's Liberty into lumped loads, and writes build/drivers/CORNER/CELL.PIN.json, CELL.manifest.json and DIR/drivers.md with its histograms (`--cell`, `--corner`, `--run NAME`, `--jobs N`, `--out DIR`, build/reports by default, `--spice DIR` for the playback subcircuits) |
+| `igrc bench driver --cell CELL` | gate 1 of the cell's written driver models at signoff's corner, judged again from the records against the kit's tables, printed as `name = value` lines. signoff runs it with `--figures-only` |
 | `igrc wire-study STUDY` | the solver, CPU, Elmore and settle studies of the wire decks (solver, cpu, earlier-solver, elmore, settle, every-driver), the solver and settle studies and every-driver on the training set (`--jobs N` for every-driver) |
 | `igrc check` | second simulations at tt of clkbuf_8's pin capacitance, leakage and internal energy and of the constraint tables of dfrtp_4 and dlclkp_2 at the values that `igrc characterise` wrote to build/char/tt/, each at one point, and OpenSTA's report_power of a toggling dfxbp_1 with the committed Liberty against ngspice, written to DIR/checks.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default). It exits with status 1 if any disagrees |
 | `igrc bench-report FILE` | prints ngspice processes, simulations and CPU time per step of one characterise run |
@@ -56,6 +58,7 @@ A `--cell`, `--corner`, `--pair`, `--pin` or `--set` value that the configuratio
 | build/bench/ | characterise-RUN.json (ngspice usage per step, written only when a cell and corner succeeded) and CI's CPU time per step |
 | build/wires/ | NAME.json, the ladder of each layout with its run and the hash of NAME.spice, Magic's extracted netlist beside it, and SET.set.json, the set record that `igrc wires` writes last and `igrc reduce` requires |
 | build/spef/ | NAME.rnet.spef, NAME.dnet.spef and NAME.v of each net, the OpenSTA sessions and logs of the nets that were read, and SET.set.json, the set record that `igrc reduce` writes last and `igrc bench wire` and `igrc wire-check` require |
+| build/drivers/ | CORNER/CELL.PIN.json, the written driver models of one pin, and CORNER/CELL.manifest.json, every model of the cell and corner, written or withheld with its reason, written last |
 | build/merged/ | one library per corner, igrc_sky130_fd_sc_hd_tt_025C_1v80.lib for example |
 | build/lib/ | the Liberty that CI rebuilds |
 | build/reports/ | the reports of `igrc check`, `igrc wires`, `igrc reduce` and `igrc report` in CI |
@@ -76,6 +79,7 @@ Each committed report names the run that made it. reports/between.md comes from 
 | reports/checks.md | second simulations: each figure against its second method and bound, and each constraint of dfrtp_4 and dlclkp_2 at its written value and 1 ps below it |
 | reports/wires.md | Magic's resistance and capacitance of every layer and wire shape of both sets over the driver pins, per um too, and Magic's CPU time (from `igrc wires`) |
 | reports/reduction.md | Elmore delay, poles and pi against the uniform line for every layer and wire shape, the refused nets, the read-back, the OpenSTA read check with its CPU time, and the benchmark of the reduction (from `igrc reduce`) |
+| reports/drivers.md | Rd with its range, the fit residual, the drive resistance and intrinsic delay and gate 1 against the kit and against igrc's Liberty for every arc, edge and corner of every cell, the withheld models, and the gate-1 histograms per arc class and edge (reports/drivers/CORNER/) (from `igrc drivers`) |
 | reports/wire_check.md | the worst case, a line per driver pin and corner, the error histograms per layer and arc class (reports/wire_check/met1.svg to met4.svg, put in place together with the report), and the near-to-far delay and far slew of the model and the reference with their errors for every driver pin, corner, wire and load (from `igrc wire-check`) |
 
 ## Sign-off
