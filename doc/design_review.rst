@@ -187,3 +187,43 @@ A review of main at commit 800a39b tried igrc as a new user would, with bad inpu
      - src/main.rs held helpers of its commands, and src/config.rs imported ``steps_for`` from the constraint search.
      - main.rs holds the command table and dispatch. Each helper lives with its command, and ``steps_for`` lives in src/config.rs.
      - Commit adc836b.
+
+Review of the use case 2 to 5 work items
+----------------------------------------
+
+These findings come from the design review of the driver models, the extraction check, repeater planning, the inductance screen and the timed paths. Part 1 of use case 2 (the sweep, the Thevenin fit and gate 1) is built, and D2 and D4 are covered. D1, D3 and D5 belong to parts that are not built yet, and each names the issue that builds it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 7 30 28
+
+   * - id
+     - failing case
+     - severity
+     - fix
+     - covered by
+   * - D1
+     - The alpha-power stage took the devices with a drain on the output net, which misses the fingers that the kit writes with the output as the source, and its current had no cut-off region.
+     - high
+     - Every device with one diffusion on the output and the other on a rail, turned so that the output is the drain, and a smooth max(V_GS - VT0, 0) as overdrive.
+     - Not built yet. The alpha-power model (use case 2, part 3).
+   * - D2
+     - The kit's loads reach past igrc's end load on eight pins, so gate 1 would need points outside the fitted range.
+     - high
+     - The sweep's slews and loads span both igrc's index and the kit's, and a point outside is refused by name.
+     - ``the_sweep_covers_the_kit_index_of_every_pin_at_tt_and_ff`` in src/driver/sweep.rs, on all eleven cells, where dfxtp_1 Q at tt ends at the kit's 0.162 pF. ``a_slew_or_load_just_past_the_fitted_range_is_refused`` in src/driver/thevenin.rs. In run local-20261220T1827Z every kit point of every model at tt and ff was evaluated (reports/drivers.md).
+   * - D3
+     - The resistance-swap fault could not fail dfrtp_4's row by value.
+     - high
+     - The bench renders each playback subcircuit from its record on every run, and the fault's build is ``cargo build`` alone.
+     - Not built yet. The driver-plus-wire check (use case 2, part 2). The bench already reads each model from its record and fails on one neither written nor withheld (``a_model_neither_written_nor_withheld_fails_by_name`` in src/driver/bench.rs).
+   * - D4
+     - The Thevenin Rd is no drive resistance, and a fit of it can be nearly flat.
+     - medium
+     - The drive resistance and intrinsic delay are the slope over ln 2 and the intercept of the 50% delay against load, per input slew, and the fit reports the range of Rd within 10% of the least residual.
+     - src/driver/drive.rs with ``a_straight_delay_gives_back_its_resistance_and_intercept``, and ``range_around_the_least_in_both_orders`` in src/driver/thevenin.rs. reports/drivers.md of run local-20261220T1827Z gives both figures and the Rd range of every model.
+   * - D5
+     - The benches of the later studies read models that CI did not build.
+     - high
+     - CI builds exactly the models that the benches name, and each bench lists its inputs.
+     - The CI step drivers builds dfrtp_4 and sdlclkp_4 at every corner, the cells of the driver benches. The repeater, screen and timed-path benches are not built yet.

@@ -156,3 +156,25 @@ pub fn write(outcomes: &[Outcome], command: &str, out: &Path) -> Result<()> {
     }
     crate::run::write(&out.join(REPORT), &text(outcomes, command))
 }
+
+#[cfg(test)]
+mod tests {
+    use std::path::Path;
+
+    fn rows(text: &str) -> Vec<String> {
+        let mut rows: Vec<String> = text.lines().filter(|line| line.starts_with("driver:")).map(String::from).collect();
+        rows.sort();
+        rows
+    }
+
+    // the committed report and the pending list name the same withheld models, each with its error
+    #[test]
+    fn every_withheld_driver_model_stands_on_signoff_pending() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let report = std::fs::read_to_string(root.join("reports").join(super::REPORT)).unwrap();
+        let pending = std::fs::read_to_string(root.join("signoff/pending")).unwrap();
+        let withheld = rows(&report);
+        assert!(!withheld.is_empty() || report.contains("## Withheld models\n\nNone."), "{report}");
+        assert_eq!(withheld, rows(&pending));
+    }
+}

@@ -46,7 +46,7 @@ cargo test --release
 
 A `--cell`, `--corner`, `--pair`, `--pin` or `--set` value that the configuration does not have is refused before any run folder is made, and the message lists the names it has.
 
-`--config FILE` replaces the built-in defaults with a TOML file. The method, the defaults and the configuration keys are described in the reference manual (Characterisation, Wires for the layouts, the extraction, the ladders, the wire decks, the wire check and its bench, Reduction of an extracted net for the reduction and `igrc reduce`, and SPEF for the files and the OpenSTA sessions).
+`--config FILE` replaces the built-in defaults with a TOML file. The method, the defaults and the configuration keys are described in the reference manual (Characterisation, Wires for the layouts, the extraction, the ladders, the wire decks, the wire check and its bench, Reduction of an extracted net for the reduction and `igrc reduce`, SPEF for the files and the OpenSTA sessions, and Driver models for the sweep, the Thevenin fit, gate 1 and `igrc bench driver`).
 
 ## Results
 
@@ -84,15 +84,15 @@ Each committed report names the run that made it. reports/between.md comes from 
 
 ## Sign-off
 
-The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Its `[[bench]]` entries run `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK at every corner, whose `[[spec]]` rows hold the wire delay and slew errors to at most 1 of the wire bound, the unsettled model points to 0 and the Elmore margin to at least 0. Its `[[fault]]` entries double the length of dlclkp_2's GCLK pull-down devices, which must fail the CLK to GCLK fall arc, and plant the SPEF resistance unit read as kOhm and the pi's capacitances swapped, each of which must fail a wire row by value. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
+The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Its `[[bench]]` entries run `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK at every corner, whose `[[spec]]` rows hold the wire delay and slew errors to at most 1 of the wire bound, the unsettled model points to 0 and the Elmore margin to at least 0. Its `igrc bench driver` entries judge gate 1 of the driver models of dfrtp_4 Q and sdlclkp_4 GCLK, whose rows hold the median error against the kit's tables to at most 1 of driver_median_pct at tt and ff. Its `[[fault]]` entries double the length of dlclkp_2's GCLK pull-down devices, which must fail the CLK to GCLK fall arc, and plant the SPEF resistance unit read as kOhm and the pi's capacitances swapped, each of which must fail a wire row by value. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
 In CI run ci-20261220T121850Z the sign-off ended with SIGNOFF PASS: rebuilt (3 of 3 items), liberty (111 of 111), reference, logic (36 of 36), spec (8 of 8 wire rows at tt, ss and ff), arcs (691 of 691 items, delays, transitions, constraints, capacitance, leakage and energy of all eleven cells at the three corners) and faults (3 of 3, each caught by value) passed, and lock and goals had nothing to judge. The kit median error of delays and transitions was 18.1% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 37.9 CPU-minutes of the 60 allowed, on an 8-core machine with nothing else running, of which the sign-off took 16.3 (reports/benchmark.md).
 
-The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md, except that dfxbp_1 at the three corners comes from `igrc characterise --pair` run r17-energy-lib, whose rows replace that cell's rows in reports/between.md. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
+The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md, except that dfxbp_1 at the three corners comes from `igrc characterise --pair` run r17-energy-lib, whose rows replace that cell's rows in reports/between.md. reports/drivers.md and its histograms come from `igrc drivers` run local-20261220T1827Z, in which 71 of the 81 models of the eleven cells at three corners passed gate 1 and the other ten stand on signoff/pending. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
 
 ## CI
 
-CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests and runs `igrc kit`. It then rebuilds a fixed sample of the Liberty (dfrtp_4 and dlclkp_2 at tt and clkbuf_8 at ff) in full with `igrc characterise --pair` into build/lib, and signoff's rebuilt check holds the three committed files to it. The other committed Liberty is judged as committed. CI then runs `igrc check`, `igrc wires` and `igrc reduce` on the unseen set of every driver pin (the wire benches of the sign-off read those ladders and SPEF files, design review U2) and the sign-off, which runs the wire benches of dfrtp_4 Q and sdlclkp_4 GCLK at tt, ss and ff and plants the three faults (the GCLK pull-down of dlclkp_2, the SPEF resistance unit read as kOhm and the pi's capacitances swapped), and prints signoff/pending, the reports and the CPU time of every step. The CPU and wall time of each step are written to build/bench/ci-steps.tsv, also for a step that fails, and a failed step other than the sign-off stops CI with that step's exit status. CI fails when a second simulation disagrees, when OpenSTA warns or disagrees on a net, on `SIGNOFF FAIL` or `SIGNOFF ERROR`, where the message gives the sign-off's exit status, and when an accuracy row stands on signoff/pending.
+CI is `.ci/run`. It installs the tools that Debian packages where they are missing, builds, runs the tests and runs `igrc kit`. It then rebuilds a fixed sample of the Liberty (dfrtp_4 and dlclkp_2 at tt and clkbuf_8 at ff) in full with `igrc characterise --pair` into build/lib, and signoff's rebuilt check holds the three committed files to it. The other committed Liberty is judged as committed. CI then runs `igrc check`, `igrc wires` and `igrc reduce` on the unseen set of every driver pin (the wire benches of the sign-off read those ladders and SPEF files, design review U2), `igrc drivers` for dfrtp_4 and sdlclkp_4 at every corner (the models that the driver benches judge, design review D5) and the sign-off, which runs the wire benches of dfrtp_4 Q and sdlclkp_4 GCLK at tt, ss and ff and plants the three faults (the GCLK pull-down of dlclkp_2, the SPEF resistance unit read as kOhm and the pi's capacitances swapped), and prints signoff/pending, the reports and the CPU time of every step. The CPU and wall time of each step are written to build/bench/ci-steps.tsv, also for a step that fails, and a failed step other than the sign-off stops CI with that step's exit status. CI fails when a second simulation disagrees, when OpenSTA warns or disagrees on a net, on `SIGNOFF FAIL` or `SIGNOFF ERROR`, where the message gives the sign-off's exit status, and when an accuracy row stands on signoff/pending.
 
 ## Packages
 
