@@ -5,7 +5,7 @@ use crate::characterise::cells;
 use crate::config::Config;
 use crate::liberty::reader::{read_cell, CellTables};
 use crate::limits::{Limits, LIMITS};
-use anyhow::{ensure, Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use std::path::{Path, PathBuf};
 
 #[derive(clap::Args, Clone, Debug)]
@@ -15,6 +15,9 @@ pub struct Args {
     /// $SIGNOFF_CORNER when left out
     #[arg(long)]
     pub corner: Option<String>,
+    /// netlist of the cell, $SIGNOFF_NETLIST when left out
+    #[arg(long)]
+    pub netlist: Option<PathBuf>,
     #[arg(long, default_value = LIMITS)]
     pub limits: PathBuf,
     /// print the figures and leave their verdict to signoff's spec rows, so that the status is 1 only when the bench cannot judge
@@ -51,17 +54,61 @@ impl Judged {
 // Every model of the cell that the configuration names must stand in the manifest, and every written
 // one is judged again from its record against the kit's tables, or against igrc's own Liberty at a
 // corner unlike the kit.
-pub fn judge(config: &Config, cell: &str, corner: &str, limits: &Limits) -> Result<Judged> {
+pub fn judge(config: &Config, cell: &str, corner: &str, netlist: &Path, limits: &Limits) -> Result<Judged> {
     config.cell(cell)?;
     config.corner(corner)?;
     let bound_pct = limits.var("driver_median_pct")?;
     let compared = !limits.unlike_kit(corner)?;
     let build = config.build_dir();
     let kit_cell = crate::kit::load_cell(&build, cell)?;
+    let swept = std::fs::read_to_string(&kit_cell.netlist).with_context(|| format!("{}: cannot read the netlist of the sweep", kit_cell.netlist))?;
+    let given = std::fs::read_to_string(netlist).with_context(|| format!("{}: cannot read", netlist.display()))?;
+    same_circuit(&given, &netlist.display().to_string(), &swept, &kit_cell.netlist, cell)?;
     let arcs = sweep::arcs(&cells::kind_of(&kit_cell)?);
     let (ours, kit) = sweep::liberty_files(config, cell, corner)?;
     let reference = read_cell(if compared { &kit } else { &ours }, cell)?;
     judge_models(&build, cell, corner, &arcs, &reference, bound_pct, compared)
+}
+
+// the cell's devices, one a line with their words as written, continuations joined and comments dropped
+fn devices(text: &str, cell: &str) -> Option<Vec<String>> {
+    let mut joined: Vec<String> = Vec::new();
+    for line in text.lines() {
+        let line = line.trim();
+        if line.is_empty() || line.starts_with('*') {
+            continue;
+        }
+        match (line.strip_prefix('+'), joined.last_mut()) {
+            (Some(rest), Some(last)) => {
+                last.push(' ');
+                last.push_str(rest);
+            }
+            _ => joined.push(line.to_string()),
+        }
+    }
+    let words = |line: &str| line.split_whitespace().collect::<Vec<_>>().join(" ");
+    let start = joined.iter().position(|line| {
+        let found: Vec<&str> = line.split_whitespace().collect();
+        found.len() >= 2 && found[0].eq_ignore_ascii_case(".subckt") && found[1] == cell
+    })?;
+    let end = joined[start..].iter().position(|line| line.split_whitespace().next().is_some_and(|word| word.eq_ignore_ascii_case(".ends")))?;
+    Some(joined[start..start + end].iter().map(|line| words(line)).collect())
+}
+
+// The models were fitted on the kit netlist that igrc kit wrote, so the circuit that signoff gives must be
+// that same one, device for device.
+pub fn same_circuit(given: &str, given_shown: &str, swept: &str, swept_shown: &str, cell: &str) -> Result<()> {
+    let ours = devices(swept, cell).with_context(|| format!("{swept_shown}: no .subckt {cell} with its .ends"))?;
+    let theirs = devices(given, cell).with_context(|| format!("{given_shown}: no .subckt {cell} with its .ends"))?;
+    if let Some(index) = (0..ours.len().max(theirs.len())).find(|&index| ours.get(index) != theirs.get(index)) {
+        bail!(
+            "{given_shown}: .subckt {cell} differs from the netlist the driver models were fitted on, {swept_shown}, at its line {}: {:?} against {:?}",
+            index + 1,
+            theirs.get(index).map_or("", String::as_str),
+            ours.get(index).map_or("", String::as_str)
+        );
+    }
+    Ok(())
 }
 
 pub fn judge_models(build: &Path, cell: &str, corner: &str, arcs: &[Arc], kit: &CellTables, bound_pct: f64, compared: bool) -> Result<Judged> {
@@ -100,8 +147,14 @@ pub fn run(config: &Config, args: &Args) -> Result<()> {
             std::env::var("SIGNOFF_CORNER").ok().filter(|corner| !corner.is_empty()).context("no --corner given and $SIGNOFF_CORNER is not set")?
         }
     };
+    let netlist = match &args.netlist {
+        Some(netlist) => netlist.clone(),
+        None => PathBuf::from(
+            std::env::var("SIGNOFF_NETLIST").ok().filter(|path| !path.is_empty()).context("no --netlist given and $SIGNOFF_NETLIST is not set")?,
+        ),
+    };
     let limits = Limits::read(&args.limits)?;
-    let judged = judge(config, &args.cell, &corner, &limits)?;
+    let judged = judge(config, &args.cell, &corner, &netlist, &limits)?;
     print!("{}", judged.lines());
     eprintln!(
         "igrc: worst point {:.2}% ({:?} at slew {:e} s and load {:e} F) in {}",
@@ -189,6 +242,7 @@ mod tests {
             compared_with_kit: true,
             usage: Usage::default(),
             fit_cpu_seconds: 0.0,
+            kit_median_pct: None,
             entries: arcs.iter().zip(written).map(|(arc, written)| entry(arc, *written)).collect(),
         };
         record::write(&build, &[record], &manifest).unwrap();
@@ -197,6 +251,27 @@ mod tests {
 
     fn judged(build: &Path) -> Result<Judged> {
         judge_models(build, CELL, "tt", &arcs(), &kit(), 25.0, true)
+    }
+
+    #[test]
+    fn the_circuit_must_be_the_one_the_models_were_fitted_on() {
+        let swept = ".subckt cell A Y VPWR VGND\nX0 Y A VGND VGND nfet w=1u\nX1 Y A VPWR VPWR pfet w=2u\n.ends cell\n";
+        let laid_out = "* a comment\n.subckt cell A Y VPWR VGND\nX0 Y A VGND VGND   nfet\n+ w=1u\n\nX1 Y A VPWR VPWR pfet w=2u\n.ends cell\n";
+        same_circuit(laid_out, "signoff.spice", swept, "kit.sp", "cell").unwrap();
+        let wider = laid_out.replace("w=2u", "w=4u");
+        let error = same_circuit(&wider, "signoff.spice", swept, "kit.sp", "cell").unwrap_err().to_string();
+        assert!(
+            error.contains("signoff.spice: .subckt cell differs from the netlist the driver models were fitted on, kit.sp, at its line 3"),
+            "{error}"
+        );
+        let shorter = laid_out.replace("X1 Y A VPWR VPWR pfet w=2u\n", "");
+        assert!(same_circuit(&shorter, "signoff.spice", swept, "kit.sp", "cell").is_err());
+        assert!(same_circuit(laid_out, "signoff.spice", swept, "kit.sp", "nokit").unwrap_err().to_string().contains("kit.sp: no .subckt nokit"));
+        let unended = laid_out.replace(".ends cell\n", "");
+        assert!(same_circuit(&unended, "signoff.spice", swept, "kit.sp", "cell")
+            .unwrap_err()
+            .to_string()
+            .contains("signoff.spice: no .subckt cell with its .ends"));
     }
 
     #[test]

@@ -1,4 +1,4 @@
-use super::gate::{self, CrossingModel};
+use super::gate::{self, CrossingModel, PointError};
 use super::record::{self, ArcModel, Entry, Gate, Manifest, Record};
 use super::thevenin::{self, Thevenin};
 use super::{drive, sweep, ArcSweep, Crossings, Sweep};
@@ -145,11 +145,12 @@ fn one(config: &Config, cell: &str, corner: &str, run_name: &str, root: &Path, b
     let mut entries = Vec::new();
     let mut models = Vec::new();
     for arc_sweep in &swept.arcs {
-        let (entry, model) = judge(arc_sweep, &swept, &ours, &kit, bound_pct, compared);
+        let (entry, model) = judge(arc_sweep, &swept, &ours, &kit, compared);
         entries.push(entry);
         models.extend(model);
     }
     let fit_cpu_seconds = crate::run::cpu_seconds(libc::RUSAGE_THREAD)? - fitting;
+    let kit_median_pct = pooled_gate(&mut entries, &mut models, bound_pct)?;
 
     let mut records: Vec<Record> = Vec::new();
     for model in models {
@@ -179,6 +180,7 @@ fn one(config: &Config, cell: &str, corner: &str, run_name: &str, root: &Path, b
         compared_with_kit: compared,
         usage: swept.usage.clone(),
         fit_cpu_seconds,
+        kit_median_pct,
         entries,
     };
     record::write(&build, &records, &manifest)?;
@@ -191,9 +193,8 @@ fn gate_of(model: &Thevenin, sweep: &ArcSweep, tables: &CellTables, derate: f64)
     Ok(Gate { median_pct: 100.0 * gate::median_abs(&errors)?, worst_pct: 100.0 * gate::worst(&errors)?.error.abs(), errors })
 }
 
-// A model that cannot be fitted or judged, or that misses gate 1 at a corner compared with the kit,
-// is withheld with its reason.
-fn judge(arc_sweep: &ArcSweep, swept: &Sweep, ours: &CellTables, kit: &CellTables, bound_pct: f64, compared: bool) -> (Entry, Option<ArcModel>) {
+// A model that cannot be fitted or judged is withheld with its reason, and gate 1 follows for the cell.
+fn judge(arc_sweep: &ArcSweep, swept: &Sweep, ours: &CellTables, kit: &CellTables, compared: bool) -> (Entry, Option<ArcModel>) {
     let mut entry = Entry {
         arc: arc_sweep.arc.clone(),
         written: false,
@@ -237,15 +238,32 @@ fn judge(arc_sweep: &ArcSweep, swept: &Sweep, ours: &CellTables, kit: &CellTable
             return (entry, None);
         }
     };
-    let missed = against_kit.as_ref().is_some_and(|gate| !(gate.median_pct <= bound_pct));
-    if let (true, Some(gate)) = (missed, &against_kit) {
-        entry.reason = Some(format!("gate 1: median error {:.1}% against the kit's tables, above the specification's {bound_pct}%", gate.median_pct));
-    }
     entry.kit = against_kit;
     entry.liberty = Some(against_ours);
-    entry.written = !missed;
-    let model = (!missed).then(|| ArcModel { arc: arc_sweep.arc.clone(), thevenin: model, drive });
-    (entry, model)
+    entry.written = true;
+    (entry, Some(ArcModel { arc: arc_sweep.arc.clone(), thevenin: model, drive }))
+}
+
+// Gate 1 pools the delays and slews of every fitted model of the cell at the corner, as the bench and
+// its spec rows do, and a cell that misses withholds all of them.
+fn pooled_gate(entries: &mut [Entry], models: &mut Vec<ArcModel>, bound_pct: f64) -> Result<Option<f64>> {
+    let errors: Vec<PointError> =
+        entries.iter().filter(|entry| entry.written).filter_map(|entry| entry.kit.as_ref()).flat_map(|gate| gate.errors.clone()).collect();
+    if errors.is_empty() {
+        return Ok(None);
+    }
+    let median_pct = 100.0 * gate::median_abs(&errors)?;
+    if !(median_pct <= bound_pct) {
+        for entry in entries.iter_mut().filter(|entry| entry.written) {
+            let own = entry.kit.as_ref().map_or(f64::NAN, |gate| gate.median_pct);
+            entry.written = false;
+            entry.reason = Some(format!(
+                "gate 1: the cell's median error {median_pct:.1}% against the kit's tables is above the specification's {bound_pct}% (this model's own {own:.1}%)"
+            ));
+        }
+        models.clear();
+    }
+    Ok(Some(median_pct))
 }
 
 // subcircuit names follow the model's key
@@ -260,4 +278,62 @@ fn write_spice(folder: &Path, record: &Record) -> Result<()> {
         text.push_str(&thevenin::subcircuit(&subcircuit_name(&record.cell, model), &model.thevenin, model.arc.edge, record.vdd));
     }
     crate::run::write(&folder.join(&record.corner).join(format!("{}.{}.sp", record.cell, record.pin)), &text)
+}
+
+#[cfg(test)]
+mod tests {
+    use super::*;
+    use crate::driver::gate::Quantity;
+    use crate::driver::{Arc, Edge};
+
+    fn entry(edge: Edge, errors: &[f64]) -> Entry {
+        let errors: Vec<PointError> = errors
+            .iter()
+            .map(|error| PointError {
+                quantity: Quantity::Delay,
+                slew: 1e-10,
+                load: 1e-14,
+                reference: 1e-10,
+                model: 1e-10 * (1.0 + error),
+                error: *error,
+            })
+            .collect();
+        Entry {
+            arc: Arc { pin: "Q".into(), related: "CLK".into(), timing_type: "rising_edge".into(), edge },
+            written: true,
+            reason: None,
+            rd_ohm: None,
+            rd_range_ohm: None,
+            rms_residual_s: None,
+            drive: None,
+            kit: Some(Gate { median_pct: 100.0 * errors[errors.len() / 2].error.abs(), worst_pct: 0.0, errors }),
+            liberty: None,
+        }
+    }
+
+    // the rise alone would miss and the fall alone pass, and the pool decides for both
+    #[test]
+    fn gate_one_pools_the_cell_and_withholds_all_or_none() {
+        let rise = [0.30, -0.31];
+        for (fall, expected, passes) in [([0.10, -0.2499, 0.05], 24.99, true), ([0.10, -0.2501, 0.05], 25.01, false)] {
+            for order in [[Edge::Rise, Edge::Fall], [Edge::Fall, Edge::Rise]] {
+                let mut entries: Vec<Entry> = order.iter().map(|edge| entry(*edge, if *edge == Edge::Rise { &rise } else { &fall })).collect();
+                let mut models = vec![];
+                let median = pooled_gate(&mut entries, &mut models, 25.0).unwrap().unwrap();
+                assert!((median - expected).abs() < 1e-9, "{median}");
+                assert!(entries.iter().all(|entry| entry.written == passes), "{entries:?}");
+                if !passes {
+                    let reason = entries[0].reason.as_deref().unwrap();
+                    assert!(reason.contains("the cell's median error 25.0% against the kit's tables is above the specification's 25%"), "{reason}");
+                }
+            }
+        }
+
+        // a model withheld for its own reason stays out of the pool, and no pool is none
+        let mut entries = vec![entry(Edge::Rise, &[0.9]), entry(Edge::Fall, &[0.1])];
+        entries[0].written = false;
+        assert_eq!(pooled_gate(&mut entries, &mut vec![], 25.0).unwrap(), Some(10.0));
+        entries[1].written = false;
+        assert_eq!(pooled_gate(&mut entries, &mut vec![], 25.0).unwrap(), None);
+    }
 }

@@ -60,6 +60,8 @@ pub struct Manifest {
     pub compared_with_kit: bool,
     pub usage: Usage,
     pub fit_cpu_seconds: f64,
+    // gate 1 of the cell, none at a corner unlike the kit
+    pub kit_median_pct: Option<f64>,
     pub entries: Vec<Entry>,
 }
 
