@@ -211,7 +211,7 @@ These findings come from the design review of the driver models, the extraction 
      - The kit's loads reach past igrc's end load on eight pins, so gate 1 would need points outside the fitted range.
      - high
      - The sweep's slews and loads span both igrc's index and the kit's, and a point outside is refused by name.
-     - ``the_sweep_covers_the_kit_index_of_every_pin_at_tt_and_ff`` in src/driver/sweep.rs, on all eleven cells, where dfxtp_1 Q at tt ends at the kit's 0.162 pF. ``a_slew_or_load_just_past_the_fitted_range_is_refused`` in src/driver/thevenin.rs. In run local-20261220T1827Z every kit point of every model at tt and ff was evaluated (reports/drivers.md).
+     - ``the_sweep_covers_the_kit_index_of_every_pin_at_tt_and_ff`` in src/driver/sweep.rs, on all eleven cells, where dfxtp_1 Q at tt ends at the kit's 0.162 pF. ``a_slew_or_load_just_past_the_fitted_range_is_refused`` in src/driver/thevenin.rs. In run local-20261220T1902Z every kit point of every model at tt and ff was evaluated (reports/drivers.md).
    * - D3
      - The resistance-swap fault could not fail dfrtp_4's row by value.
      - high
@@ -221,7 +221,7 @@ These findings come from the design review of the driver models, the extraction 
      - The Thevenin Rd is no drive resistance, and a fit of it can be nearly flat.
      - medium
      - The drive resistance and intrinsic delay are the slope over ln 2 and the intercept of the 50% delay against load, per input slew, and the fit reports the range of Rd within 10% of the least residual.
-     - src/driver/drive.rs with ``a_straight_delay_gives_back_its_resistance_and_intercept``, and ``range_around_the_least_in_both_orders`` in src/driver/thevenin.rs. reports/drivers.md of run local-20261220T1827Z gives both figures and the Rd range of every model.
+     - src/driver/drive.rs with ``a_straight_delay_gives_back_its_resistance_and_intercept``, and ``range_around_the_least_in_both_orders`` in src/driver/thevenin.rs. reports/drivers.md of run local-20261220T1902Z gives both figures and the Rd range of every model.
    * - D5
      - The benches of the later studies read models that CI did not build.
      - high

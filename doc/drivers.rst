@@ -65,7 +65,7 @@ For a given Rd, each point of the sweep gets the dt (0 or more) and t0 that fit 
 
 The model's crossings at a slew and a load interpolate t0 and dt bilinearly and solve the closed form above with Rd and the load. A slew or load outside the fitted axes is refused with its value and the range, and never extrapolated. A relative 1e-9 at either end is taken as the end, for the rounding of a value written and read back.
 
-Design review D4 found, in a probe of dfrtp_4 fall at tt, that 50 ohm fitted almost as well as 593 ohm. In this fit each point keeps three crossings for its two free values, and the range is narrow. It spans under 5% of Rd on every model of run local-20261220T1827Z, and most widely 4.4% on dfrtp_4 RESET_B fall at tt (reports/drivers.md).
+Design review D4 found, in a probe of dfrtp_4 fall at tt, that 50 ohm fitted almost as well as 593 ohm. In this fit each point keeps three crossings for its two free values, and the range is narrow. It spans under 5% of Rd on every model of run local-20261220T1902Z, and most widely 4.4% on dfrtp_4 RESET_B fall at tt (reports/drivers.md).
 
 Drive resistance
 ----------------
@@ -95,7 +95,7 @@ The playback subcircuit is rendered from the record whenever it is used. It is a
 Gate 1
 ------
 
-At every point of the kit's table of the arc and edge (cell_rise and rise_transition for a rising output, cell_fall and fall_transition for a falling one), the model's delay is its 50% crossing and its slew the 20 to 80% time times slew_derate_from_library. The error is the model's value less the table's over the table's. A model's figure is the median absolute error over its delays and slews. A model is withheld when that median is above the specification's driver_median_pct (25%) at a corner that the specification compares with the kit. At ss, which is unlike_kit, gate 1 is reported against igrc's own Liberty and withholds nothing, and the models are held to ngspice there by the driver-plus-wire check. The same figures against igrc's Liberty are reported at every corner, and they show how closely the model follows the transistor cell that it was fitted to, apart from the offset between the plain netlists and the kit's tables.
+At every point of the kit's table of the arc and edge (cell_rise and rise_transition for a rising output, cell_fall and fall_transition for a falling one), the model's delay is its 50% crossing and its slew the 20 to 80% time times slew_derate_from_library. The error is the model's value less the table's over the table's. Gate 1 pools the delays and slews of every fitted model of a cell at a corner, as the bench and its spec rows do, and takes the median absolute error. When that median is above the specification's driver_median_pct (25%) at a corner that the specification compares with the kit, every model of the cell at that corner is withheld, each with the cell's median and its own. Each model's own median is reported beside it. In run local-20261220T1902Z the pool withheld dfxtp_1 at tt (25.3%) and ff (25.8%) and clkbuf_16 at tt (28.1%), and it wrote dfrtp_4's CLK to Q rise at tt, whose own median is 27.5%, because dfrtp_4 pools to 20.6% there. At ss, which is unlike_kit, gate 1 is reported against igrc's own Liberty and withholds nothing, and the models are held to ngspice there by the driver-plus-wire check. The same figures against igrc's Liberty are reported at every corner, and they show how closely the model follows the transistor cell that it was fitted to, apart from the offset between the plain netlists and the kit's tables.
 
 Every withheld model stands on signoff/pending by its key with its error, as ``igrc drivers`` lists it in drivers.md.
 
@@ -126,7 +126,7 @@ Report
 
 ``igrc drivers`` writes DIR/drivers.md (``--out``, build/reports by default) with the medians of each corner, the withheld models as signoff/pending rows and a line per model with Rd and its range, the rms residual, the drive resistance and intrinsic delay at the middle slew of the sweep, and gate 1 against the kit and igrc's Liberty. The histograms, one SVG file per corner and arc class in DIR/drivers/CORNER/ (clock to output, clear, latch data to output, clock gate, buffer), count the absolute errors of every model against the kit in 5% bins with everything past 100% in the last, for the rising and falling output apart. A class without points is drawn empty.
 
-Run local-20261220T1827Z wrote reports/drivers.md for all eleven cells at tt, ss and ff.
+Run local-20261220T1902Z wrote reports/drivers.md for all eleven cells at tt, ss and ff.
 
 Tests
 -----

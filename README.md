@@ -88,7 +88,7 @@ The project's sign-off is `signoff run signoff/igrc.toml`, run from the project 
 
 In CI run ci-20261220T121850Z the sign-off ended with SIGNOFF PASS: rebuilt (3 of 3 items), liberty (111 of 111), reference, logic (36 of 36), spec (8 of 8 wire rows at tt, ss and ff), arcs (691 of 691 items, delays, transitions, constraints, capacitance, leakage and energy of all eleven cells at the three corners) and faults (3 of 3, each caught by value) passed, and lock and goals had nothing to judge. The kit median error of delays and transitions was 18.1% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 37.9 CPU-minutes of the 60 allowed, on an 8-core machine with nothing else running, of which the sign-off took 16.3 (reports/benchmark.md).
 
-The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md, except that dfxbp_1 at the three corners comes from `igrc characterise --pair` run r17-energy-lib, whose rows replace that cell's rows in reports/between.md. reports/drivers.md and its histograms come from `igrc drivers` run local-20261220T1827Z, in which 71 of the 81 models of the eleven cells at three corners passed gate 1 and the other ten stand on signoff/pending. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
+The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md, except that dfxbp_1 at the three corners comes from `igrc characterise --pair` run r17-energy-lib, whose rows replace that cell's rows in reports/between.md. reports/drivers.md and its histograms come from `igrc drivers` run local-20261220T1902Z, in which 75 of the 81 models of the eleven cells at three corners passed gate 1 and the other six, of dfxtp_1 at tt and ff and clkbuf_16 at tt, stand on signoff/pending. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
 
 ## CI
 
