@@ -115,7 +115,7 @@ enum Command {
         #[arg(long)]
         jobs: Option<usize>,
     },
-    /// the whole flow on the built-in defaults (or --config): kit, characterise, wires, reduce and the wire check
+    /// the whole flow on the built-in defaults (or --config): kit, characterise, wires, reduce, drivers and the wire check
     Run {
         #[arg(long, default_value = "local")]
         run: String,
@@ -215,12 +215,14 @@ fn dispatch(cli: Cli) -> Result<()> {
             let args = characterise::flow::Args { cells: vec![], corners: vec![], pairs: vec![], out: None, merge: true, run: run.clone(), jobs };
             let pairs = characterise::flow::pairs(&config, &args)?;
             let selection = wire::wire_check::select(&config, &[], &[])?;
+            let limits = limits::Limits::read(Path::new(limits::LIMITS))?;
             let folder = run::claim(&config.build_dir(), &run)?;
             kit::run(&config)?;
             run::show_progress();
             characterise::flow::characterise(&config, &args, &pairs, &command_line, &folder)?;
             wire::run(&config, &[], &run, &folder, Path::new("reports"))?;
             nets::run(&config, &[], &run, Path::new("reports"), reduce::bench::benchmark)?;
+            driver::models::run(&config, &pairs, &run, &folder, &limits, Path::new("reports"), None)?;
             wire::wire_check::run(&config, &selection, &run, &folder, Path::new("reports"), Path::new(wire::bench::LIMITS))
         }
     }
@@ -232,10 +234,11 @@ mod tests {
 
     #[test]
     fn every_command_that_runs_ngspice_takes_jobs_and_run() {
-        for command in ["characterise", "check", "run", "wires", "reduce", "wire-check"] {
+        for command in ["characterise", "check", "run", "wires", "reduce", "wire-check", "drivers"] {
             let cli = Cli::try_parse_from(["igrc", command, "--jobs", "2", "--run", "local"]).unwrap();
             let jobs = match cli.command {
                 Command::Characterise(args) => args.jobs,
+                Command::Drivers(args) => args.jobs,
                 Command::Check { jobs, .. }
                 | Command::Run { jobs, .. }
                 | Command::Wires { jobs, .. }

@@ -26,13 +26,13 @@ cargo run --release -- run
 cargo test --release
 ```
 
-`igrc run` is the main job. On its built-in defaults it runs `igrc kit`, then `igrc characterise` of the eleven cells at tt, ss and ff, then `igrc wires` and `igrc reduce` of both wire sets and `igrc wire-check`. It writes one library per cell and corner as lib/CORNER/CELL.lib, one merged library per corner in build/merged/, the ladders in build/wires/, the SPEF of every net in build/spef/, and reports/wires.md, reports/reduction.md and reports/wire_check.md. `cargo test --release` runs the tests.
+`igrc run` is the main job. On its built-in defaults it runs `igrc kit`, then `igrc characterise` of the eleven cells at tt, ss and ff, then `igrc wires` and `igrc reduce` of both wire sets, `igrc drivers` of the eleven cells at tt, ss and ff and `igrc wire-check`. It writes one library per cell and corner as lib/CORNER/CELL.lib, one merged library per corner in build/merged/, the ladders in build/wires/, the SPEF of every net in build/spef/, the driver models in build/drivers/, and reports/wires.md, reports/reduction.md, reports/drivers.md and reports/wire_check.md. `cargo test --release` runs the tests.
 
 | command | purpose |
 | --- | --- |
 | `igrc kit` | reads the shipped Liberty headers, the model sections and the cell netlists into build/kit/ |
 | `igrc characterise` | characterises cells at corners (`--cell`, `--corner`, `--out DIR`, `--merge`, `--run NAME`, `--jobs N`), or single pairs with `--pair CELL@CORNER` in place of `--cell` and `--corner`. A pair given twice runs once, and a run name whose folder another igrc holds is refused |
-| `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner, `igrc wires` and `igrc reduce` of both sets and `igrc wire-check` (`--run NAME`, `--jobs N`) |
+| `igrc run` | `igrc kit`, then `igrc characterise --merge` of every default cell and corner, `igrc wires` and `igrc reduce` of both sets, `igrc drivers` and `igrc wire-check` (`--run NAME`, `--jobs N`) |
 | `igrc wires` | lays out, extracts with Magic and writes the ladder of every wire of the sets given with `--set training` or `--set unseen` (both by default) for every driver pin, and writes DIR/wires.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default) |
 | `igrc reduce` | reduces every ladder of the sets given with `--set` (both by default) with each load of its set, writes the SPEF and netlist of every net to build/spef/, reads them back, runs the OpenSTA read check on the nets of drivers with igrc's Liberty and writes DIR/reduction.md (`--run NAME`, `--jobs N`, `--out DIR`, build/reports by default, `--cell CELL` for some drivers only). It needs the ladders of `igrc wires` of the same sets |
 | `igrc bench wire --cell CELL` | the wire check of the cell's driver pins at one corner, run by signoff with `--run-dir $SIGNOFF_DIR --jobs 1 --figures-only` and signoff's corner, model header and netlist. It reads build/wires/ and build/spef/, builds nothing, prints `name = value` lines and exits with status 1 on any failure. It also exits with status 1, after printing every line, when a printed figure is past the bound of its spec row, unless `--figures-only` leaves that verdict to signoff |
