@@ -6,7 +6,7 @@ use crate::config::Config;
 use crate::kit::header::find_corner_liberty;
 use crate::model::Timing;
 use crate::spice::measure::{error_line, parse_points, Point};
-use crate::spice::runner::run_deck;
+use crate::spice::runner::{failed_measure, run_deck};
 use crate::spice::template::{render_file, Deck, Params};
 use anyhow::{bail, ensure, Context, Result};
 use std::collections::BTreeMap;
@@ -370,14 +370,7 @@ fn stopped_at(log: &str) -> Option<((usize, usize), Option<String>)> {
             continue;
         }
         if error_line(line) {
-            let measure = lines[index..].iter().take(3).find_map(|line| {
-                let words: Vec<&str> = line.split_whitespace().collect();
-                match words.as_slice() {
-                    ["Error:", "measure", name, ..] => Some(name.trim_end_matches(':').to_string()),
-                    [command, _, name, ..] if command.eq_ignore_ascii_case("meas") => Some(name.to_string()),
-                    _ => None,
-                }
-            });
+            let measure = failed_measure(&lines[index..]);
             return point.map(|point| (point, measure));
         }
     }

@@ -77,19 +77,24 @@ pub fn run_deck(folder: &Path, name: &str, rendered: &Deck) -> Result<Run> {
     Ok(Run { deck, log, usage: Usage { processes: 1, simulations, cpu_seconds, load_seconds } })
 }
 
-// first error and its cause, traced to the template
-pub fn first_error(log: &str, rendered: &Deck, deck: &Path) -> Option<String> {
-    let lines: Vec<&str> = log.lines().collect();
-    let index = lines.iter().position(|line| error_line(line))?;
-    let shown: Vec<&str> = lines[index..].iter().take(2).map(|line| line.trim()).filter(|line| !line.is_empty()).collect();
-    let measure = lines[index..].iter().take(3).find_map(|line| {
+// the measure that an error line and the two after it name
+pub fn failed_measure(lines: &[&str]) -> Option<String> {
+    lines.iter().take(3).find_map(|line| {
         let words: Vec<&str> = line.split_whitespace().collect();
         match words.as_slice() {
             ["Error:", "measure", name, ..] => Some(name.trim_end_matches(':').to_string()),
             [command, _, name, ..] if command.eq_ignore_ascii_case("meas") => Some(name.to_string()),
             _ => None,
         }
-    });
+    })
+}
+
+// first error and its cause, traced to the template
+pub fn first_error(log: &str, rendered: &Deck, deck: &Path) -> Option<String> {
+    let lines: Vec<&str> = log.lines().collect();
+    let index = lines.iter().position(|line| error_line(line))?;
+    let shown: Vec<&str> = lines[index..].iter().take(2).map(|line| line.trim()).filter(|line| !line.is_empty()).collect();
+    let measure = failed_measure(&lines[index..]);
     let place = match measure.as_deref().and_then(|name| rendered.measure_origin(name)) {
         Some((deck_line, origin)) => format!("{}:{} (generated as {}:{deck_line})", origin.file, origin.line, deck.display()),
         None => deck.display().to_string(),
