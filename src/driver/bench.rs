@@ -208,17 +208,7 @@ mod tests {
     }
 
     fn entry(arc: &Arc, written: bool) -> Entry {
-        Entry {
-            arc: arc.clone(),
-            written,
-            reason: None,
-            rd_ohm: None,
-            rd_range_ohm: None,
-            rms_residual_s: None,
-            drive: None,
-            kit: None,
-            liberty: None,
-        }
+        Entry { written, ..Entry::new(arc) }
     }
 
     fn build(name: &str, written: &[bool], t0: &[f64]) -> std::path::PathBuf {

@@ -195,17 +195,7 @@ fn gate_of(model: &Thevenin, sweep: &ArcSweep, tables: &CellTables, derate: f64)
 
 // A model that cannot be fitted or judged is withheld with its reason, and gate 1 follows for the cell.
 fn judge(arc_sweep: &ArcSweep, swept: &Sweep, ours: &CellTables, kit: &CellTables, compared: bool) -> (Entry, Option<ArcModel>) {
-    let mut entry = Entry {
-        arc: arc_sweep.arc.clone(),
-        written: false,
-        reason: None,
-        rd_ohm: None,
-        rd_range_ohm: None,
-        rms_residual_s: None,
-        drive: None,
-        kit: None,
-        liberty: None,
-    };
+    let mut entry = Entry::new(&arc_sweep.arc);
 
     // the drive figures stand apart from the Thevenin model, so a withheld model keeps them
     let drive = match drive::fit(arc_sweep) {

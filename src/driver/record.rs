@@ -49,6 +49,23 @@ pub struct Entry {
     pub liberty: Option<Gate>,
 }
 
+impl Entry {
+    // not yet written, with nothing fitted or judged
+    pub fn new(arc: &Arc) -> Entry {
+        Entry {
+            arc: arc.clone(),
+            written: false,
+            reason: None,
+            rd_ohm: None,
+            rd_range_ohm: None,
+            rms_residual_s: None,
+            drive: None,
+            kit: None,
+            liberty: None,
+        }
+    }
+}
+
 // build/drivers/CORNER/CELL.manifest.json, written after the records: every model of the cell and
 // corner, written or withheld
 #[derive(Clone, Debug, PartialEq, Serialize, Deserialize)]
