@@ -1,9 +1,11 @@
 pub mod bench;
+pub mod ceff;
 pub mod drive;
 pub mod gate;
 pub mod models;
 pub mod record;
 pub mod report;
+pub mod second;
 pub mod sweep;
 pub mod thevenin;
 
