@@ -212,12 +212,17 @@ mod tests {
     fn unit_sections_far_faster_than_the_pi_leave_the_near_end() {
         let poles = [-1e17, -3e17];
         let residues = [1e17, 0.0];
-        for dt in [0.0, 50e-12] {
-            let times = far_crossings(1500.0, 0.0, dt, &PI, poles, residues, &SHARES).unwrap();
+        let bare = Pi { c_near: 0.0, ..PI };
+        for (pi, dt) in [(PI, 0.0), (PI, 50e-12), (bare, 50e-12)] {
+            let times = far_crossings(1500.0, 0.0, dt, &pi, poles, residues, &SHARES).unwrap();
             for (time, share) in times.iter().zip(SHARES) {
-                close(near(1500.0, 0.0, dt, &PI, *time), share, 1e-5);
+                close(near(1500.0, 0.0, dt, &pi, *time), share, 1e-5);
             }
         }
+
+        // a step into a pi without c_near jumps at once to r / (Rd + r) = 0.21 of the swing
+        let times = far_crossings(1500.0, 0.0, 0.0, &bare, poles, residues, &SHARES).unwrap();
+        assert!(times[0] < 1e-16 && times[1] < 1e-16 && times[2] > 1e-12, "{times:?}");
     }
 
     #[test]
