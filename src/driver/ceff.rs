@@ -53,7 +53,7 @@ pub(crate) fn phi(z: f64) -> f64 {
 }
 
 // The step response of (n0 + n1 s) / (1 + b s + a s^2) from rest is gain + sum of weight exp(pole x).
-// A numerator of the same degree as the denominator shows as gain + sum of weights above 0 at x = 0.
+// Where a is 0 and n1 is not (a pi without c_near), it starts above 0, at gain plus the weights.
 #[derive(Clone, Debug, PartialEq)]
 pub(crate) struct Modes {
     pub gain: f64,
