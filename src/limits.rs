@@ -60,13 +60,18 @@ mod tests {
     }
 
     #[test]
-    fn the_specification_gives_its_vars_and_the_corners_unlike_the_kit() {
+    fn the_specification_gives_its_vars_and_compares_every_corner_with_the_kit() {
         let limits = Limits::read(&Path::new(env!("CARGO_MANIFEST_DIR")).join(LIMITS)).unwrap();
         assert_eq!(limits.var("driver_median_pct").unwrap(), 25.0);
         assert_eq!(limits.var("wire_ps").unwrap(), 2.0);
-        assert_eq!([limits.unlike_kit("tt").unwrap(), limits.unlike_kit("ss").unwrap(), limits.unlike_kit("ff").unwrap()], [false, true, false]);
+        assert_eq!([limits.unlike_kit("tt").unwrap(), limits.unlike_kit("ss").unwrap(), limits.unlike_kit("ff").unwrap()], [false, false, false]);
         assert!(limits.unlike_kit("typ").unwrap_err().to_string().contains("no [[corner]] named typ"));
         assert!(limits.var("nokit_pct").unwrap_err().to_string().contains("[vars] has no nokit_pct"));
+
+        // a corner that a specification marks
+        let marked = "[[corner]]\nname = \"tt\"\n\n[[corner]]\nname = \"ss\"\nunlike_kit = \"shifted\"\n";
+        let marked = Limits::read(&written("marked.toml", marked)).unwrap();
+        assert_eq!([marked.unlike_kit("tt").unwrap(), marked.unlike_kit("ss").unwrap()], [false, true]);
     }
 
     #[test]

@@ -108,8 +108,12 @@ impl<'a> Job<'a> {
 
     // one slot length for every deck of an arc, so that its energy windows agree
     pub fn timed_plans(&self) -> Vec<ArcPlan> {
-        let settle = self.config.grid.settle_ns * 1e-9;
-        cells::arcs(&self.kind, START, self.slot(self.config.grid.slew_max_ns * 1e-9, settle))
+        self.plans_for(self.config.grid.slew_max_ns * 1e-9)
+    }
+
+    // plans whose slots hold an input ramp of this slew
+    pub fn plans_for(&self, slew: f64) -> Vec<ArcPlan> {
+        cells::arcs(&self.kind, START, self.slot(slew, self.config.grid.settle_ns * 1e-9))
     }
 
     pub fn simulate(&self, name: &str, deck: &Deck) -> Result<Run> {

@@ -218,13 +218,11 @@ impl Layout {
         }
         let slews = slews.with_context(|| format!("{cell}: no output pin"))?.clone();
 
-        // every input ramp must fit the slot that the characterisation sized for its greatest slew
-        let slew_max = job.config.grid.slew_max_ns * 1e-9;
-        let greatest = slews[slews.len() - 1];
-        ensure!(greatest <= slew_max * (1.0 + 1e-9), "{cell}: slew {greatest:e} s is past the grid's slew_max_ns, {slew_max:e} s");
-
+        // The kit's slews reach 5 ns at ss, past the grid's slew_max_ns, so the slots are sized for the
+        // greater of the two.
+        let slew_max = slews[slews.len() - 1].max(job.config.grid.slew_max_ns * 1e-9);
         let slot = job.slot(slew_max, job.config.grid.settle_ns * 1e-9);
-        let instances = job.timed_plans().into_iter().map(Instance::new).collect::<Result<Vec<_>>>()?;
+        let instances = job.plans_for(slew_max).into_iter().map(Instance::new).collect::<Result<Vec<_>>>()?;
         let slots = instances.iter().map(|instance| instance.plan.slots).fold(0.0, f64::max);
         Ok(Layout { instances, slews, loads, tstop: START + slots * slot })
     }
@@ -802,10 +800,16 @@ mod tests {
         assert!(error(&|ranges| ranges.get_mut("Q_N").unwrap().1[1] = f64::NAN).contains("loads of Q_N"));
         assert!(error(&|ranges| ranges.values_mut().for_each(|range| range.0.clear())).contains("slews of Q"));
 
-        // the greatest slew fills the slot that the characterisation sized for slew_max_ns
-        assert_eq!(error(&|ranges| ranges.values_mut().for_each(|range| range.0[1] = 1.5e-9)), "");
-        let past = error(&|ranges| ranges.values_mut().for_each(|range| range.0[1] = 1.5e-9 * (1.0 + 1e-6)));
-        assert!(past.contains("past the grid's slew_max_ns"), "{past}");
+        // a slew past slew_max_ns widens every slot, and one within it keeps the characterisation's
+        let tstop = |greatest: f64| {
+            let mut ranges = good.clone();
+            ranges.values_mut().for_each(|range| range.0[1] = greatest);
+            Layout::new(&job, &ranges).unwrap().tstop
+        };
+        assert_eq!(tstop(1e-9), tstop(1.5e-9));
+        let (within, past) = (tstop(1.5e-9), tstop(5e-9));
+        let slots = (within - START) / job.slot(1.5e-9, config.grid.settle_ns * 1e-9);
+        assert!((past - START - slots * job.slot(5e-9, config.grid.settle_ns * 1e-9)).abs() < 1e-15, "{past:e} {within:e}");
     }
 
     #[test]
