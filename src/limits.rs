@@ -1,4 +1,4 @@
-use anyhow::{Context, Result};
+use anyhow::{bail, ensure, Context, Result};
 use std::path::Path;
 
 pub const LIMITS: &str = "signoff/igrc.limits.toml";
@@ -45,6 +45,37 @@ impl Limits {
     pub fn shown(&self) -> &str {
         &self.shown
     }
+
+    fn corner_names(&self) -> Result<Vec<String>> {
+        let shown = &self.shown;
+        let corners = self.table.get("corner").and_then(|corners| corners.as_array()).with_context(|| format!("{shown}: no [[corner]]"))?;
+        corners
+            .iter()
+            .map(|entry| entry.get("name").and_then(|name| name.as_str()).map(String::from).with_context(|| format!("{shown}: a [[corner]] without a name")))
+            .collect()
+    }
+}
+
+pub const CONFIGURATION: &str = "signoff/igrc.toml";
+
+// Corners of the specification whose Liberty the sign-off configuration leaves out. signoff only notes
+// such a corner, so the pending list must name each one as NAME:liberty:CORNER/present.
+pub fn corners_left_out(limits: &Limits, configuration: &Path) -> Result<Vec<String>> {
+    let shown = configuration.display();
+    let text = std::fs::read_to_string(configuration).with_context(|| format!("{shown}: cannot read the sign-off configuration"))?;
+    let table: toml::Table = toml::from_str(&text).with_context(|| format!("{shown}: not TOML"))?;
+    let mut given = Vec::new();
+    for entry in table.get("corner").and_then(|corners| corners.as_array()).map_or(&[][..], |corners| corners.as_slice()) {
+        let name = entry.get("name").and_then(|name| name.as_str()).with_context(|| format!("{shown}: a [[corner]] without a name"))?;
+        let globs = entry.get("lib").and_then(|lib| lib.as_array()).with_context(|| format!("{shown}: corner {name} has no lib list"))?;
+        ensure!(!globs.is_empty(), "{shown}: corner {name} has an empty lib list");
+        given.push(name.to_string());
+    }
+    let names = limits.corner_names()?;
+    if let Some(unknown) = given.iter().find(|name| !names.contains(name)) {
+        bail!("{shown}: corner {unknown} is not in {}", limits.shown);
+    }
+    Ok(names.into_iter().filter(|name| !given.contains(name)).collect())
 }
 
 #[cfg(test)]
@@ -72,6 +103,47 @@ mod tests {
         let marked = "[[corner]]\nname = \"tt\"\n\n[[corner]]\nname = \"ss\"\nunlike_kit = \"shifted\"\n";
         let marked = Limits::read(&written("marked.toml", marked)).unwrap();
         assert_eq!([marked.unlike_kit("tt").unwrap(), marked.unlike_kit("ss").unwrap()], [false, true]);
+    }
+
+    // the own check that stands in for signoff's, which fails no item for a corner without lib
+    #[test]
+    fn every_corner_left_out_stands_on_signoff_pending() {
+        let root = Path::new(env!("CARGO_MANIFEST_DIR"));
+        let limits = Limits::read(&root.join(LIMITS)).unwrap();
+        let left_out = corners_left_out(&limits, &root.join(CONFIGURATION)).unwrap();
+        let pending = std::fs::read_to_string(root.join("signoff/pending")).unwrap();
+        let mut listed: Vec<String> = pending
+            .lines()
+            .filter_map(|line| line.split_whitespace().next())
+            .filter_map(|key| key.strip_prefix("igrc:liberty:").and_then(|item| item.strip_suffix("/present")))
+            .filter(|item| !item.contains('/'))
+            .map(String::from)
+            .collect();
+        listed.sort();
+        let mut expected = left_out.clone();
+        expected.sort();
+        assert_eq!(listed, expected);
+        assert_eq!(left_out, ["ss"]);
+    }
+
+    #[test]
+    fn corners_left_out_of_a_configuration() {
+        let limits = "[[corner]]\nname = \"tt\"\n\n[[corner]]\nname = \"ss\"\n\n[[corner]]\nname = \"ff\"\n";
+        let limits = Limits::read(&written("three.toml", limits)).unwrap();
+        let corner = |name: &str| format!("[[corner]]\nname = \"{name}\"\nlib = [\"lib/{name}/*.lib\"]\n\n");
+        let left = |text: &str| corners_left_out(&limits, &written("configuration.toml", text));
+        assert_eq!(left(&[corner("tt"), corner("ss"), corner("ff")].concat()).unwrap(), Vec::<String>::new());
+        assert_eq!(left(&[corner("ff"), corner("tt")].concat()).unwrap(), ["ss"]);
+        assert_eq!(left(&[corner("ss"), corner("tt")].concat()).unwrap(), ["ff"]);
+        assert_eq!(left("include = \"x\"\n").unwrap(), ["tt", "ss", "ff"]);
+
+        // a corner the specification lacks, a corner without lib and a garbled or missing file fail
+        assert!(left(&corner("typ")).unwrap_err().to_string().contains("corner typ is not in"));
+        assert!(left("[[corner]]\nname = \"tt\"\n").unwrap_err().to_string().contains("corner tt has no lib list"));
+        assert!(left("[[corner]]\nname = \"tt\"\nlib = []\n").unwrap_err().to_string().contains("corner tt has an empty lib list"));
+        assert!(left("[[corner]\n").unwrap_err().to_string().contains("configuration.toml: not TOML"));
+        let missing = corners_left_out(&limits, Path::new("tests/cases/no_such_configuration.toml")).unwrap_err();
+        assert!(missing.to_string().contains("cannot read the sign-off configuration"), "{missing}");
     }
 
     #[test]

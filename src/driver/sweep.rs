@@ -624,10 +624,10 @@ mod tests {
 
     // design review D2: dfxtp_1 Q at tt reaches 0.162 pF in the kit against 0.142 pF in igrc's Liberty
     #[test]
-    fn the_sweep_covers_the_kit_index_of_every_pin_at_tt_and_ff() {
+    fn the_sweep_covers_the_kit_index_of_every_pin_at_every_corner() {
         let mut config = Config::default();
         config.lib_out = root().join("lib").display().to_string();
-        for corner in ["tt", "ff"] {
+        for corner in ["tt", "ss", "ff"] {
             let kit_path = liberty_files(&config, &config.cells[0], corner).unwrap().1;
             for cell in &config.cells {
                 let (ours_path, found_kit) = liberty_files(&config, cell, corner).unwrap();
@@ -649,6 +649,10 @@ mod tests {
                             assert!(inside(slews, &table.index_1) && inside(loads, &table.index_2), "{cell} {pin} at {corner}: {source} {table:?}");
                         }
                     }
+                }
+                // the kit's ss slews reach 5 ns, past igrc's 1.5 ns
+                if corner == "ss" {
+                    assert!(found.values().all(|(slews, _)| slews[SLEWS - 1] == 5e-9), "{cell}: {found:?}");
                 }
                 if cell.ends_with("dfxtp_1") && corner == "tt" {
                     let last = |pins: &[(String, Vec<Timing>)]| {
