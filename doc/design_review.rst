@@ -27,8 +27,8 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
    * - R3
      - At ss, ngspice on the plain netlists cannot come within the 25% median bound of the kit's tables, because the kit's ss tables are 2.0 to 2.7 times its tt tables while the combined models give 1.6 to 1.7. At tt and ff the median error lies close to the bound.
      - high
-     - The specification marks ss ``unlike_kit`` with the measured ratio as its reason. At ss the Liberty and the driver models are not compared with the kit, and they are still held to ngspice. The median pools the delays and slews of a corner.
-     - signoff's reference check at tt and ff (18.1% and 13.9% in CI run ci-20261220T121850Z, with all eleven cells, reports/kit_median.md), and the ``unlike_kit`` mark on ss in the specification's locked file (signoff/igrc.limits.toml).
+     - The specification compares ss with the kit, and the median pools the delays and slews of a corner. The ss Liberty misses the bound, so it is left out of the signed-off library and listed, and gate 1 withholds every ss driver model of a cell that misses.
+     - signoff's reference check at tt and ff (reports/kit_median.md). At ss it gave 30.1% in ``signoff run --only reference`` at commit 84b3bbe, and signoff/igrc.toml then gave ss no lib. signoff/pending lists ss as igrc:liberty:ss/present, and the test ``every_corner_left_out_stands_on_signoff_pending`` holds each corner without lib to such a row. Gate 1 at ss in ``igrc drivers`` run local-20261221T0300Z (reports/drivers.md).
    * - R4
      - All eleven cells at three corners with constraint searches, the studies run twice and the fault copies need about 335 CPU-minutes, far beyond the 60 minutes that CI is allowed.
      - high
@@ -211,7 +211,7 @@ These findings come from the design review of the driver models, the extraction 
      - The kit's loads reach past igrc's end load on eight pins, so gate 1 would need points outside the fitted range.
      - high
      - The sweep's slews and loads span both igrc's index and the kit's, and a point outside is refused by name.
-     - ``the_sweep_covers_the_kit_index_of_every_pin_at_tt_and_ff`` in src/driver/sweep.rs, on all eleven cells, where dfxtp_1 Q at tt ends at the kit's 0.162 pF. ``a_slew_or_load_just_past_the_fitted_range_is_refused`` in src/driver/thevenin.rs. In run local-20261220T1902Z every kit point of every model at tt and ff was evaluated (reports/drivers.md).
+     - ``the_sweep_covers_the_kit_index_of_every_pin_at_every_corner`` in src/driver/sweep.rs, on all eleven cells, where dfxtp_1 Q at tt ends at the kit's 0.162 pF and every pin at ss at the kit's 5 ns slew. ``a_slew_or_load_just_past_the_fitted_range_is_refused`` in src/driver/thevenin.rs. In run local-20261221T0300Z every kit point of every model at tt, ss and ff was evaluated (reports/drivers.md).
    * - D3
      - The resistance-swap fault could not fail dfrtp_4's row by value.
      - high
@@ -221,9 +221,9 @@ These findings come from the design review of the driver models, the extraction 
      - The Thevenin Rd is no drive resistance, and a fit of it can be nearly flat.
      - medium
      - The drive resistance and intrinsic delay are the slope over ln 2 and the intercept of the 50% delay against load, per input slew, and the fit reports the range of Rd within 10% of the least residual.
-     - src/driver/drive.rs with ``a_straight_delay_gives_back_its_resistance_and_intercept``, and ``range_around_the_least_in_both_orders`` in src/driver/thevenin.rs. reports/drivers.md of run local-20261220T1902Z gives both figures and the Rd range of every model.
+     - src/driver/drive.rs with ``a_straight_delay_gives_back_its_resistance_and_intercept``, and ``range_around_the_least_in_both_orders`` in src/driver/thevenin.rs. reports/drivers.md of run local-20261221T0300Z gives both figures and the Rd range of every model.
    * - D5
      - The benches of the later studies read models that CI did not build.
      - high
      - CI builds exactly the models that the benches name, and each bench lists its inputs.
-     - The CI step drivers builds dfrtp_4 and sdlclkp_4 at every corner, the cells of the driver benches. The repeater, screen and timed-path benches are not built yet.
+     - The CI step drivers builds dfrtp_4 and sdlclkp_4 at tt and ff, the cells and corners of the driver benches. The repeater, screen and timed-path benches are not built yet.

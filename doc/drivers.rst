@@ -46,9 +46,9 @@ A model is named by its key, CELL/PIN/FROM/EDGE/CORNER, for example sky130_fd_sc
 Sweep
 -----
 
-One deck per cell and corner, decks/driver_sweep.sp, runs in one ngspice process. Each arc is an instance of the cell of its own, with the stimulus of the characterisation's deck of that arc (Characterisation, Cell kinds), its inputs that the stimulus leaves alone tied low and a load capacitor on its output pin. The other output of dfxbp_1 is left unloaded, as a wire would leave it. The input ramps, the slot and the solver settings are those of the table decks, so the driver sees the waveforms that its Liberty describes. ``alterparam`` and ``reset`` step the input slew and the loads of every pin together over the grid below, and each point measures, for every arc and output edge, the input's 50% crossing and the times at which the output has covered 10, 20, 50, 80 and 90% of its swing. A falling output covers 20% of its swing at 80% of vdd. Crossings are kept relative to the input's 50% crossing. The clear arc of dfrtp_4 measures its four side states, and each point keeps the state with the largest 50% delay, which is the Liberty's rule for that arc. A failed measure or an ngspice error stops the deck with the model's key, the slew and the load of the point, and crossings that are not in order stop it the same way.
+One deck per cell and corner, decks/driver_sweep.sp, runs in one ngspice process. Each arc is an instance of the cell of its own, with the stimulus of the characterisation's deck of that arc (Characterisation, Cell kinds), its inputs that the stimulus leaves alone tied low and a load capacitor on its output pin. The other output of dfxbp_1 is left unloaded, as a wire would leave it. The input ramps and the solver settings are those of the table decks, so the driver sees the waveforms that its Liberty describes. The slot is that of the table decks, sized for the grid's slew_max_ns (1.5 ns), unless the sweep's greatest slew is larger, and then it is sized for that slew. ``alterparam`` and ``reset`` step the input slew and the loads of every pin together over the grid below, and each point measures, for every arc and output edge, the input's 50% crossing and the times at which the output has covered 10, 20, 50, 80 and 90% of its swing. A falling output covers 20% of its swing at 80% of vdd. Crossings are kept relative to the input's 50% crossing. The clear arc of dfrtp_4 measures its four side states, and each point keeps the state with the largest 50% delay, which is the Liberty's rule for that arc. A failed measure or an ngspice error stops the deck with the model's key, the slew and the load of the point, and crossings that are not in order stop it the same way.
 
-Each pin has 5 slews and 6 loads, spaced geometrically from the least to the greatest index value of the pin's tables in igrc's Liberty (lib/CORNER/CELL.lib) and in the kit's Liberty of the corner. The ends are the union's ends, so every point of the kit's tables lies inside the fitted range (design review D2: the kit's loads of dfxtp_1 Q at tt reach 0.162 pF against 0.142 pF in igrc's Liberty). At a corner that the specification marks unlike_kit (ss) only igrc's index is spanned, because the kit's tables are not compared there and the kit's ss slews reach 5 ns, beyond the slot of the table decks.
+Each pin has 5 slews and 6 loads, spaced geometrically from the least to the greatest index value of the pin's tables in igrc's Liberty (lib/CORNER/CELL.lib) and in the kit's Liberty of the corner. The ends are the union's ends, so every point of the kit's tables lies inside the fitted range (design review D2: the kit's loads of dfxtp_1 Q at tt reach 0.162 pF against 0.142 pF in igrc's Liberty). At ss the kit's slews reach 5 ns against igrc's 1.5 ns, so the ss sweep spans 5 ps to 5 ns and its slots are longer. A corner that a specification marks unlike_kit is not compared with the kit, and there only igrc's index is spanned.
 
 Thevenin fit
 ------------
@@ -65,7 +65,7 @@ For a given Rd, each point of the sweep gets the dt (0 or more) and t0 that fit 
 
 The model's crossings at a slew and a load interpolate t0 and dt bilinearly and solve the closed form above with Rd and the load. A slew or load outside the fitted axes is refused with its value and the range, and never extrapolated. A relative 1e-9 at either end is taken as the end, for the rounding of a value written and read back.
 
-Design review D4 found, in a probe of dfrtp_4 fall at tt, that 50 ohm fitted almost as well as 593 ohm. In this fit each point keeps three crossings for its two free values, and the range is narrow. It spans under 5% of Rd on every model of run local-20261220T1902Z, and most widely 4.4% on dfrtp_4 RESET_B fall at tt (reports/drivers.md).
+Design review D4 found, in a probe of dfrtp_4 fall at tt, that 50 ohm fitted almost as well as 593 ohm. In this fit each point keeps three crossings for its two free values, and the range is narrow. It spans under 5% of Rd on every model of run local-20261221T0300Z, and most widely 4.4% on dfrtp_4 RESET_B fall at tt (reports/drivers.md).
 
 Drive resistance
 ----------------
@@ -95,7 +95,7 @@ The playback subcircuit is rendered from the record whenever it is used. It is a
 Gate 1
 ------
 
-At every point of the kit's table of the arc and edge (cell_rise and rise_transition for a rising output, cell_fall and fall_transition for a falling one), the model's delay is its 50% crossing and its slew the 20 to 80% time times slew_derate_from_library. The error is the model's value less the table's over the table's. Gate 1 pools the delays and slews of every fitted model of a cell at a corner, as the bench and its spec rows do, and takes the median absolute error. When that median is above the specification's driver_median_pct (25%) at a corner that the specification compares with the kit, every model of the cell at that corner is withheld, each with the cell's median and its own. Each model's own median is reported beside it. In run local-20261220T1902Z the pool withheld dfxtp_1 at tt (25.3%) and ff (25.8%) and clkbuf_16 at tt (28.1%), and it wrote dfrtp_4's CLK to Q rise at tt, whose own median is 27.5%, because dfrtp_4 pools to 20.6% there. At ss, which is unlike_kit, gate 1 is reported against igrc's own Liberty and withholds nothing, and the models are held to ngspice there by the driver-plus-wire check. The same figures against igrc's Liberty are reported at every corner, and they show how closely the model follows the transistor cell that it was fitted to, apart from the offset between the plain netlists and the kit's tables.
+At every point of the kit's table of the arc and edge (cell_rise and rise_transition for a rising output, cell_fall and fall_transition for a falling one), the model's delay is its 50% crossing and its slew the 20 to 80% time times slew_derate_from_library. The error is the model's value less the table's over the table's. Gate 1 pools the delays and slews of every fitted model of a cell at a corner, as the bench and its spec rows do, and takes the median absolute error. When that median is above the specification's driver_median_pct (25%) at a corner that the specification compares with the kit, every model of the cell at that corner is withheld, each with the cell's median and its own. Each model's own median is reported beside it. The specification compares every corner with the kit, ss included. In run local-20261221T0300Z the pool withheld dfxtp_1 at tt (25.3%) and ff (25.8%), clkbuf_16 at tt (28.1%), and every cell at ss but clkbuf_1 (21.9%), clkbuf_2 (18.2%) and clkbuf_4 (21.6%), from dlclkp_2 at 25.2% to dfxbp_1 at 37.2%. It wrote dfrtp_4's CLK to Q rise at tt, whose own median is 27.5%, because dfrtp_4 pools to 20.6% there. The same figures against igrc's Liberty are reported at every corner, and they show how closely the model follows the transistor cell that it was fitted to, apart from the offset between the plain netlists and the kit's tables.
 
 Every withheld model stands on signoff/pending by its key with its error, as ``igrc drivers`` lists it in drivers.md.
 
@@ -119,14 +119,14 @@ Bench
    * - driver_worst_pct
      - the largest absolute error, whose point and model go to stderr
 
-At a corner unlike the kit the three last figures are named driver_liberty_* and are taken against igrc's Liberty. The bench fails when every model is withheld. It exits with status 1 when driver_median_share is above 1 at a compared corner, unless ``--figures-only`` leaves that verdict to signoff, as signoff/igrc.toml does. The spec rows driver_median_dfrtp_4 and driver_median_sdlclkp_4 bound driver_median_share to 1 at tt and ff.
+At a corner that a specification marks unlike_kit the three last figures are named driver_liberty_* and are taken against igrc's Liberty. The bench fails when every model is withheld. It exits with status 1 when driver_median_share is above 1 at a compared corner, unless ``--figures-only`` leaves that verdict to signoff, as signoff/igrc.toml does. The spec rows driver_median_dfrtp_4 and driver_median_sdlclkp_4 bound driver_median_share to 1 at tt and ff. They do not bind ss, where gate 1 withholds every model of both cells, so signoff runs these benches at tt and ff alone.
 
 Report
 ------
 
 ``igrc drivers`` writes DIR/drivers.md (``--out``, build/reports by default) with the medians of each corner, the withheld models as signoff/pending rows and a line per model with Rd and its range, the rms residual, the drive resistance and intrinsic delay at the middle slew of the sweep, and gate 1 against the kit and igrc's Liberty. The histograms, one SVG file per corner and arc class in DIR/drivers/CORNER/ (clock to output, clear, latch data to output, clock gate, buffer), count the absolute errors of every model against the kit in 5% bins with everything past 100% in the last, for the rising and falling output apart. A class without points is drawn empty.
 
-Run local-20261220T1902Z wrote reports/drivers.md for all eleven cells at tt, ss and ff.
+Run local-20261221T0300Z wrote reports/drivers.md for all eleven cells at tt, ss and ff. The sweeps took 1138 CPU-seconds, of which the ss sweeps of dfrtp_4 and sdlclkp_4 took 184.
 
 Tests
 -----
@@ -147,8 +147,8 @@ Tests
      - a 3 by 3 table whose corners all differ, off the grid in both axes and in the last interval, against hand values
    * - least_of_unequal_values_in_both_orders, range_around_the_least_in_both_orders, a_least_at_either_end_of_the_scan_fits_no_driver
      - the least Rd and the edges of its range on unequal values in both orders, 1.0999 and 1.1001 times the least on either side of the bound, and a least at either end of the scan
-   * - the_sweep_covers_the_kit_index_of_every_pin_at_tt_and_ff
-     - the range of every pin of the eleven cells holds every index of igrc's and the kit's tables, and dfxtp_1 Q at tt ends at the kit's 0.162 pF
+   * - the_sweep_covers_the_kit_index_of_every_pin_at_every_corner
+     - the range of every pin of the eleven cells holds every index of igrc's and the kit's tables at tt, ss and ff, every range at ss ends at the kit's 5 ns slew, and dfxtp_1 Q at tt ends at the kit's 0.162 pF
    * - clkbuf_1_crossings_ascend_and_agree_with_the_table_deck, dfrtp_4_clear_arc_keeps_the_slowest_side_state_at_each_point, a_load_the_output_cannot_cross_stops_the_sweep_at_its_point
      - the sweep against the Liberty's table deck within 0.1%, the clear arc's side-state rule, and a stop named by its point
    * - errors_against_a_small_library, median_of_unequal_errors_in_both_orders, worst_of_unequal_errors_in_both_orders
