@@ -1,7 +1,7 @@
 Characterisation
 ================
 
-igrc characterises each cell at each corner from the kit's transistor netlist and the combined sky130 device models. The index grids, the stimulus and every table value are igrc's own. The shipped Liberty of a corner gives only its header, that is the thresholds, units and slew derate, and these are written back unchanged into the Liberty that igrc produces.
+igrc characterises each cell at each corner from the kit's transistor netlist and the combined sky130 device models. The index grids, the stimulus and every table value are igrc's own. The shipped Liberty of a corner gives only its header, that is the thresholds, units and slew derate, and these are written back unchanged into the Liberty that igrc produces. The kit's SPICE netlists hold no layout parasitics, so igrc's delays, pin capacitances and setup, recovery and removal times are those of the schematic cell, shorter than the laid-out cell's and than the kit's shipped tables.
 
 The characterisation is run with the commands below. The wire commands are described in their own manuals.
 

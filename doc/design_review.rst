@@ -22,7 +22,7 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
    * - R2
      - With the reduced and the detailed form of a net in one SPEF file, OpenSTA 3.1 keeps only the form read last and gives no warning. A net could then be timed on its pin capacitance alone, or the written pi could never reach timing.
      - high
-     - Each net is written to two files (NAME.rnet.spef and NAME.dnet.spef), and each is timed in its own OpenSTA session. The ``*R_NET`` session confirms with report_dcalc that the written pi is used, gates rising arcs only and lists the falling arcs as not timed by OpenSTA 3.1.
+     - Each net is written to two files (NAME.rnet.spef and NAME.dnet.spef), and each is timed in its own OpenSTA session. The ``*R_NET`` session confirms with report_dcalc that the written pi is used, and gates rising arcs only, because OpenSTA 3.1 times a falling output into an ``*R_NET`` on the receiver pin alone. Paths are timed in OpenSTA from the ``*D_NET``.
      - ``igrc reduce`` writes the two files of every net and reads each in its own session (reference manual, SPEF, Check). The test ``opensta_reads_both_forms_of_the_example_lines`` in src/spef/sta.rs times both forms of two example lines, and ``a_run_writes_checks_and_reports_every_net_and_a_failed_one_writes_no_report`` in src/nets/tests.rs runs the command on six real nets with two sessions each. The CI step ``reduce`` runs the same check on the 352 unseen nets of all eight driver pins, each with igrc's Liberty. The falling wire delay of every ``*R_NET`` is listed as 0 ps in the reduction report (Reduction, section OpenSTA read check).
    * - R3
      - At ss, ngspice on the plain netlists cannot come within the 25% median bound of the kit's tables, because the kit's ss tables are 2.0 to 2.7 times its tt tables while the combined models give 1.6 to 1.7. At tt and ff the median error lies close to the bound.

@@ -1,7 +1,7 @@
 Driver models
 =============
 
-A driver model stands in for the output stage of a cell when it drives a wire. igrc fits a Thevenin model (Dartu, Menezes and Pileggi, "Performance computation for precharacterized CMOS gates with RC loads") to every arc and output edge of each driver pin, at each corner, from one ngspice sweep of the cell into lumped loads. The model is a saturated ramp behind a resistance Rd, and its ramp start t0 and duration dt are tabulated over input slew and load. The same sweep gives the drive resistance and intrinsic delay of each arc, which later studies use in place of Rd. Models are fitted on lumped loads only, so every wire of the unseen set is a point they never saw. The code is in src/driver/.
+A driver model stands in for the output stage of a cell when it drives a wire. igrc fits a Thevenin model (Dartu, Menezes and Pileggi, "Performance computation for precharacterized CMOS gates with RC loads") to every arc and output edge of each driver pin, at each corner, from one ngspice sweep of the cell into lumped loads. The model is a saturated ramp behind a resistance Rd, and its ramp start t0 and duration dt are tabulated over input slew and load. The same sweep gives the drive resistance and intrinsic delay of each arc, which later studies use in place of Rd. Models are fitted on lumped loads only, so every wire of the unseen set is a point they never saw. The Thevenin models are written. Played back against the transistor cell into lumped loads between the fitted slews, several miss the specification's 5% or 2 ps in the last slew interval, with the delay short. The driver-plus-wire check and the alpha-power model are not built yet. The code is in src/driver/.
 
 Arcs
 ----
@@ -96,6 +96,8 @@ Gate 1
 ------
 
 At every point of the kit's table of the arc and edge (cell_rise and rise_transition for a rising output, cell_fall and fall_transition for a falling one), the model's delay is its 50% crossing and its slew the 20 to 80% time times slew_derate_from_library. The error is the model's value less the table's over the table's. Gate 1 pools the delays and slews of every fitted model of a cell at a corner, as the bench and its spec rows do, and takes the median absolute error. When that median is above the specification's driver_median_pct (25%) at a corner that the specification compares with the kit, every model of the cell at that corner is withheld, each with the cell's median and its own. Each model's own median is reported beside it. The specification compares every corner with the kit, ss included. In run local-20261221T0300Z the pool withheld dfxtp_1 at tt (25.3%) and ff (25.8%), clkbuf_16 at tt (28.1%), and every cell at ss but clkbuf_1 (21.9%), clkbuf_2 (18.2%) and clkbuf_4 (21.6%), from dlclkp_2 at 25.2% to dfxbp_1 at 37.2%. It wrote dfrtp_4's CLK to Q rise at tt, whose own median is 27.5%, because dfrtp_4 pools to 20.6% there. The same figures against igrc's Liberty are reported at every corner, and they show how closely the model follows the transistor cell that it was fitted to, apart from the offset between the plain netlists and the kit's tables.
+
+Gate 1 is the only gate that ``igrc drivers`` applies. The Thevenin models are written. Played back against the transistor cell into lumped loads between the fitted slews, several miss the specification's 5% or 2 ps in the last slew interval, with the delay short. The driver-plus-wire check and the alpha-power model are not built yet.
 
 Every withheld model stands on signoff/pending by its key with its error, as ``igrc drivers`` lists it in drivers.md.
 

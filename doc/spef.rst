@@ -217,7 +217,7 @@ OpenSTA 3.1
    * - case
      - what OpenSTA 3.1 does
    * - ``*R_NET`` pi
-     - kept for rising transitions only. A falling output sees the receiver pin alone and no wire delay.
+     - kept for rising transitions only. A falling output sees the receiver pin alone and no wire delay. OpenSTA 3.1 times a falling output into an ``*R_NET`` on the receiver pin alone, so a path through it is early by the net's load and wire delay and misses the specification's 10% path bound. Time paths in OpenSTA from the ``*D_NET``.
    * - ``*R_NET`` ``*RC``
      - kept as the Elmore delay of the load, scaled by ``*T_UNIT``
    * - ``*R_NET`` ``*Q`` and ``*K``
@@ -371,4 +371,4 @@ The test ``opensta_reports_the_load_written_in_each_form_of_a_real_net`` in src/
 Limitations
 -----------
 
-The falling arcs of an ``*R_NET`` are not timed by OpenSTA 3.1 and are only reported. The poles and residues are written for other readers and for igrc's own checks, and no OpenSTA calculator uses them. The wire delay rule of the ``*R_NET`` bounds the delay between ln 2 and 1 times ``*RC`` and does not test it more closely. The ``*D_NET`` check covers the capacitance of the network and a non-zero wire delay, and it does not hold the network's resistance to a reference. Each net is timed alone, with one driver and one clkbuf_8 receiver, and only the nets of drivers with igrc's Liberty are timed at all.
+OpenSTA 3.1 times a falling output into an ``*R_NET`` on the receiver pin alone, so a path through it is early by the net's load and wire delay and misses the specification's 10% path bound. Time paths in OpenSTA from the ``*D_NET``. The poles and residues are written for other readers and for igrc's own checks, and no OpenSTA calculator uses them. The wire delay rule of the ``*R_NET`` bounds the delay between ln 2 and 1 times ``*RC`` and does not test it more closely. The ``*D_NET`` check covers the capacitance of the network and a non-zero wire delay, and it does not hold the network's resistance to a reference. Each net is timed alone, with one driver and one clkbuf_8 receiver, and only the nets of drivers with igrc's Liberty are timed at all.

@@ -1,8 +1,8 @@
 # igrc
 
-igrc characterises the sky130_fd_sc_hd flops, latch, clock gates and clock buffers in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. `igrc drivers` fits a Thevenin driver model to every arc and edge of each output pin and holds it to the kit's tables into lumped loads. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read for its header and as the reference that the driver models are held to, never copied.
+igrc characterises the sky130_fd_sc_hd flops, latch, clock gates and clock buffers in ngspice and writes their Liberty, lays out and extracts the wires that their output pins drive, and reduces each wire to SPEF that OpenSTA reads. OpenSTA 3.1 times a falling output into an `*R_NET` on the receiver pin alone, so a path through it is early by the net's load and wire delay and misses the specification's 10% path bound. Time paths in OpenSTA from the `*D_NET`. `igrc drivers` fits a Thevenin driver model to every arc and edge of each output pin and holds it to the kit's tables into lumped loads. It serves a library team that ships these cells and must show how their outputs drive real wires. Every table comes from igrc's own ngspice runs on the kit's transistor netlists, and the kit's shipped Liberty is read for its header and as the reference that the driver models are held to, never copied. The kit's SPICE netlists hold no layout parasitics, so igrc's delays, pin capacitances and setup, recovery and removal times are those of the schematic cell, shorter than the laid-out cell's and than the kit's shipped tables.
 
-The characterisation of all eleven cells of the specification at the tt, ss and ff corners is built: the flops dfrtp_4, dfxtp_1 and dfxbp_1 (with Q_N), the latch dlxtp_1, the clock gates dlclkp_2 and sdlclkp_4, and clkbuf_1, _2, _4, _8 and _16. Each has delays, transitions, pin capacitance, leakage and internal power, and each storage cell its setup, hold, recovery, removal and pulse width constraints. At ss the median error of the delays and slews against the kit's ss_100C_1v60 tables is 30.1% (signoff's reference check at commit 84b3bbe), above the specification's 25% for plain netlists, so the ss Liberty is left out of the signed-off library (Sign-off, below). `igrc characterise` still writes it to lib/ss/, where the driver sweep at ss reads its index. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The wire check runs each unseen net in ngspice twice from the driver's transistor netlist, once into the reduced model read back from its SPEF and once into the full ladder and clkbuf_8, and holds the model to the specification's wire bound. signoff runs it as `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK, and `igrc wire-check` runs it for all eight driver pins. `igrc drivers` sweeps every arc into every output pin in one ngspice deck per cell and corner, fits a Thevenin driver (a ramp behind a resistance) per arc and edge, and writes the models that pass gate 1, the median error against the kit's tables into lumped loads. At ss gate 1 withholds every model of eight of the eleven cells, among them dfrtp_4 and sdlclkp_4. signoff runs that gate again as `igrc bench driver` for dfrtp_4 Q and sdlclkp_4 GCLK. The driver models into the reduced nets and the alpha-power model are not built yet.
+The characterisation of all eleven cells of the specification at the tt, ss and ff corners is built: the flops dfrtp_4, dfxtp_1 and dfxbp_1 (with Q_N), the latch dlxtp_1, the clock gates dlclkp_2 and sdlclkp_4, and clkbuf_1, _2, _4, _8 and _16. Each has delays, transitions, pin capacitance, leakage and internal power, and each storage cell its setup, hold, recovery, removal and pulse width constraints. At ss the median error of the delays and slews against the kit's ss_100C_1v60 tables is 30.1% (signoff's reference check at commit 84b3bbe), above the specification's 25% for plain netlists, so the ss Liberty is left out of the signed-off library (Sign-off, below). `igrc characterise` still writes it to lib/ss/, where the driver sweep at ss reads its index. `igrc wires` lays out every wire of the training and unseen sets for every driver pin of the plan on met1 to met4, extracts it with Magic and writes its RC ladder, and decks/wire.sp simulates a driver cell through a ladder into clkbuf_8. `igrc reduce` reduces every ladder with each load of its set (moments, Elmore delay, two-pole response and pi model), writes each net as a reduced and a detailed SPEF file, reads both back and has OpenSTA read both forms of every net whose driver has igrc's Liberty. The wire check runs each unseen net in ngspice twice from the driver's transistor netlist, once into the reduced model read back from its SPEF and once into the full ladder and clkbuf_8, and holds the model to the specification's wire bound. signoff runs it as `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK, and `igrc wire-check` runs it for all eight driver pins. `igrc drivers` sweeps every arc into every output pin in one ngspice deck per cell and corner, fits a Thevenin driver (a ramp behind a resistance) per arc and edge, and writes the models that pass gate 1, the median error against the kit's tables into lumped loads. At ss gate 1 withholds every model of eight of the eleven cells, among them dfrtp_4 and sdlclkp_4. signoff runs that gate again as `igrc bench driver` for dfrtp_4 Q and sdlclkp_4 GCLK. The Thevenin models are written. Played back against the transistor cell into lumped loads between the fitted slews, several miss the specification's 5% or 2 ps in the last slew interval, with the delay short. The driver-plus-wire check and the alpha-power model are not built yet.
 
 ## Requirements
 
