@@ -33,7 +33,7 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
      - All eleven cells at three corners with constraint searches, the studies run twice and the fault copies need about 335 CPU-minutes, far beyond the 60 minutes that CI is allowed.
      - high
      - CI rebuilds a fixed sample of the Liberty, and signoff's rebuilt check holds the committed Liberty to it. The studies run only as signoff's benches, each table or search table is one deck, and the budget is 60 CPU-minutes, recorded per step.
-     - The benchmark in reports/benchmark.md: 37.9 CPU-minutes for the whole of CI run ci-20261220T121850Z on an 8-core machine with nothing else running, of which the characterisation of the sample took 9.3 and the sign-off, with the six wire benches and the three faults, 16.3. An earlier CI run of the same code, ci-20261220T120353Z, took 49.6 CPU-minutes while other simulations ran beside it. CI rebuilds the fixed sample (dfrtp_4 and dlclkp_2 at tt, clkbuf_8 at ff), and signoff's rebuilt check holds the three committed files to it (3 of 3 in that run). The whole library, all eleven cells at three corners, is characterised by ``igrc run`` outside CI (run local-20261220T1036Z).
+     - The benchmark in reports/benchmark.md: 88.0 CPU-minutes for the whole of CI run ci-20261221T031115Z on an 8-core machine with nothing else running, of which the characterisation of the sample took 18.9 and the sign-off, with the six wire benches and the three faults, 34.8. That is above the budget, and it stands on signoff/pending as perf:ci-budget. CI run ci-20261220T121850Z had taken 37.9 CPU-minutes on another machine, on which the same characterisation took 9.3, so the figure depends about twofold on the machine. CI rebuilds the fixed sample (dfrtp_4 and dlclkp_2 at tt, clkbuf_8 at ff), and signoff's rebuilt check holds the three committed files to it (3 of 3 in that run). The whole library, all eleven cells at three corners, is characterised by ``igrc run`` outside CI (run local-20261220T1036Z).
    * - R5
      - The wire check measured delay from the cell's input. The 5% bound on a flop's clock-to-Q delay is larger than the whole delay of a short wire, so a reduction that lost the wire would still pass.
      - high
@@ -124,7 +124,7 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - The CPU budget comes to about 47 CPU-minutes after use case 1, and 66 once use case 2 reruns the same references.
      - medium
      - One bench runs each reference once and prints both the wire-check figures and, later, the driver-plus-wire figures.
-     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. In run ci-20261220T100051Z, .ci/run on two cores with ``--jobs 2``, the six sample benches took 194.9 CPU-seconds of ngspice and the benches of the two wire faults 251.2, and the whole run 39.9 CPU-minutes with an incremental build. In CI run ci-20261220T121850Z, with a clean build and all eleven cells in lib/, the six benches took 165.3 CPU-seconds and the whole run 37.9 CPU-minutes (reports/benchmark.md). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The reduce step, with the OpenSTA read check of all 352 unseen nets, took 37.2 CPU-seconds in CI run ci-20261220T121850Z.
+     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. In run ci-20261220T100051Z, .ci/run on two cores with ``--jobs 2``, the six sample benches took 194.9 CPU-seconds of ngspice and the benches of the two wire faults 251.2, and the whole run 39.9 CPU-minutes with an incremental build. In CI run ci-20261220T121850Z, with a clean build and all eleven cells in lib/, the six benches took 165.3 CPU-seconds and the whole run 37.9 CPU-minutes. In CI run ci-20261221T031115Z, on a machine that takes about twice the CPU time for the same characterisation, they took 389.0 CPU-seconds and the whole run 88.0 CPU-minutes (reports/benchmark.md). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The reduce step, with the OpenSTA read check of all 352 unseen nets, took 37.2 CPU-seconds in CI run ci-20261220T121850Z.
 
 Review of main at commit 800a39b
 --------------------------------

@@ -86,7 +86,7 @@ Each committed report names the run that made it. reports/between.md comes from 
 
 The project's sign-off is `signoff run signoff/igrc.toml`, run from the project root. It reads the committed Liberty of tt and ff in lib/ and the specification in signoff/igrc.limits.toml, which is locked and must not be edited. Its `[[bench]]` entries run `igrc bench wire` for dfrtp_4 Q and sdlclkp_4 GCLK at every corner, whose `[[spec]]` rows hold the wire delay and slew errors to at most 1 of the wire bound, the unsettled model points to 0 and the Elmore margin to at least 0. Its `igrc bench driver` entries judge gate 1 of the driver models of dfrtp_4 Q and sdlclkp_4 GCLK, whose rows hold the median error against the kit's tables to at most 1 of driver_median_pct at tt and ff. The configuration gives ss no lib, so signoff's logic, liberty, arcs and reference checks do not judge ss, and the driver rows do not bind ss, where gate 1 withholds every model of both cells. The wire benches run at all three corners. signoff 1.6c only notes a corner without lib, so the row igrc:liberty:ss/present on signoff/pending has a reason that starts with 'tool:', and the test every_corner_left_out_stands_on_signoff_pending holds the corners without lib to such rows. Its `[[fault]]` entries double the length of dlclkp_2's GCLK pull-down devices, which must fail the CLK to GCLK fall arc, and plant the SPEF resistance unit read as kOhm and the pi's capacitances swapped, each of which must fail a wire row by value. Only a last line of `SIGNOFF PASS` means signed off. `SIGNOFF OPEN` means that everything that failed is listed on signoff/pending.
 
-In CI run ci-20261220T121850Z the sign-off ended with SIGNOFF PASS: rebuilt (3 of 3 items), liberty (111 of 111), reference, logic (36 of 36), spec (8 of 8 wire rows at tt, ss and ff), arcs (691 of 691 items, delays, transitions, constraints, capacitance, leakage and energy of all eleven cells at the three corners) and faults (3 of 3, each caught by value) passed, and lock and goals had nothing to judge. The kit median error of delays and transitions was 18.1% at tt and 13.9% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 37.9 CPU-minutes of the 60 allowed, on an 8-core machine with nothing else running, of which the sign-off took 16.3 (reports/benchmark.md).
+In CI run ci-20261221T031115Z, on a clean clone at commit ce0c975, the sign-off ended with SIGNOFF PASS: rebuilt (3 of 3 items), liberty (74 of 74), reference (tt and ff), logic (24 of 24), spec (10 of 10, the wire rows at tt, ss and ff and the driver rows at tt and ff), arcs (460 of 460 items, delays, transitions, constraints, capacitance, leakage and energy of all eleven cells at tt and ff) and faults (3 of 3, each caught by value) passed. lock had no ../shared/lock to compare in that clone, and goals had nothing to judge. The PASS covers tt and ff alone, since ss has no lib. The kit median error of delays and transitions was 18.2% at tt and 14.0% at ff against the specification's bound of 25% (reports/kit_median.md). Every second simulation of `igrc check` agreed (reports/checks.md). The run took 88.0 CPU-minutes, above the 60 allowed, on an 8-core machine with nothing else running, of which the sign-off took 34.8 (reports/benchmark.md). The characterise step alone took 1138 CPU-seconds at `--jobs 2` on the same machine, against 560 in CI run ci-20261220T121850Z on another machine, where the whole of CI took 37.9 CPU-minutes, so the two machines differ about twofold in CPU time for the same work. The budget stands on signoff/pending as perf:ci-budget.
 
 The Liberty in lib/ of all eleven cells at tt, ss and ff comes from `igrc run` run local-20261220T1036Z, which also wrote reports/between.md, reports/wires.md and reports/reduction.md, except that dfxbp_1 at the three corners comes from `igrc characterise --pair` run r17-energy-lib, whose rows replace that cell's rows in reports/between.md. reports/drivers.md and its histograms come from `igrc drivers` run local-20261221T0300Z, in which 54 of the 81 models of the eleven cells at three corners passed gate 1. The other 27, of dfxtp_1 at tt and ff, clkbuf_16 at tt and every cell at ss but clkbuf_1, clkbuf_2 and clkbuf_4, stand on signoff/pending. reports/wire_check.md comes from `igrc wire-check` run local-20261220T1157Z, in which all 24 driver pins and corners passed with a worst delay share of 0.4769 and a worst slew share of 0.7330 of the wire bound.
 
