@@ -22,18 +22,18 @@ R1, R2, R3, R4, R5, R7, R8, R9, R10 and R11 are covered now. R6 belongs to a par
    * - R2
      - With the reduced and the detailed form of a net in one SPEF file, OpenSTA 3.1 keeps only the form read last and gives no warning. A net could then be timed on its pin capacitance alone, or the written pi could never reach timing.
      - high
-     - Each net is written to two files (NAME.rnet.spef and NAME.dnet.spef), and each is timed in its own OpenSTA session. The ``*R_NET`` session confirms with report_dcalc that the written pi is used, gates rising arcs only and lists the falling arcs as not timed by OpenSTA 3.1.
+     - Each net is written to two files (NAME.rnet.spef and NAME.dnet.spef), and each is timed in its own OpenSTA session. The ``*R_NET`` session confirms with report_dcalc that the written pi is used, and gates rising arcs only, because OpenSTA 3.1 times a falling output into an ``*R_NET`` on the receiver pin alone. Paths are timed in OpenSTA from the ``*D_NET``.
      - ``igrc reduce`` writes the two files of every net and reads each in its own session (reference manual, SPEF, Check). The test ``opensta_reads_both_forms_of_the_example_lines`` in src/spef/sta.rs times both forms of two example lines, and ``a_run_writes_checks_and_reports_every_net_and_a_failed_one_writes_no_report`` in src/nets/tests.rs runs the command on six real nets with two sessions each. The CI step ``reduce`` runs the same check on the 352 unseen nets of all eight driver pins, each with igrc's Liberty. The falling wire delay of every ``*R_NET`` is listed as 0 ps in the reduction report (Reduction, section OpenSTA read check).
    * - R3
      - At ss, ngspice on the plain netlists cannot come within the 25% median bound of the kit's tables, because the kit's ss tables are 2.0 to 2.7 times its tt tables while the combined models give 1.6 to 1.7. At tt and ff the median error lies close to the bound.
      - high
-     - The specification marks ss ``unlike_kit`` with the measured ratio as its reason. At ss the Liberty and the driver models are not compared with the kit, and they are still held to ngspice. The median pools the delays and slews of a corner.
-     - signoff's reference check at tt and ff (18.1% and 13.9% in CI run ci-20261220T121850Z, with all eleven cells, reports/kit_median.md), and the ``unlike_kit`` mark on ss in the specification's locked file (signoff/igrc.limits.toml).
+     - The specification compares ss with the kit, and the median pools the delays and slews of a corner. The ss Liberty misses the bound, so it is left out of the signed-off library and listed, and gate 1 withholds every ss driver model of a cell that misses.
+     - signoff's reference check at tt and ff (reports/kit_median.md). At ss it gave 30.1% in ``signoff run --only reference`` at commit 84b3bbe, and signoff/igrc.toml then gave ss no lib. signoff/pending lists ss as igrc:liberty:ss/present, and the test ``every_corner_left_out_stands_on_signoff_pending`` holds each corner without lib to such a row. Gate 1 at ss in ``igrc drivers`` run local-20261221T0300Z (reports/drivers.md).
    * - R4
      - All eleven cells at three corners with constraint searches, the studies run twice and the fault copies need about 335 CPU-minutes, far beyond the 60 minutes that CI is allowed.
      - high
      - CI rebuilds a fixed sample of the Liberty, and signoff's rebuilt check holds the committed Liberty to it. The studies run only as signoff's benches, each table or search table is one deck, and the budget is 60 CPU-minutes, recorded per step.
-     - The benchmark in reports/benchmark.md: 37.9 CPU-minutes for the whole of CI run ci-20261220T121850Z on an 8-core machine with nothing else running, of which the characterisation of the sample took 9.3 and the sign-off, with the six wire benches and the three faults, 16.3. An earlier CI run of the same code, ci-20261220T120353Z, took 49.6 CPU-minutes while other simulations ran beside it. CI rebuilds the fixed sample (dfrtp_4 and dlclkp_2 at tt, clkbuf_8 at ff), and signoff's rebuilt check holds the three committed files to it (3 of 3 in that run). The whole library, all eleven cells at three corners, is characterised by ``igrc run`` outside CI (run local-20261220T1036Z).
+     - The benchmark in reports/benchmark.md: 88.0 CPU-minutes for the whole of CI run ci-20261221T031115Z on an 8-core machine with nothing else running, of which the characterisation of the sample took 18.9 and the sign-off, with the six wire benches and the three faults, 34.8. That is above the budget, and it stands on signoff/pending as perf:ci-budget. CI run ci-20261220T121850Z had taken 37.9 CPU-minutes on another machine, on which the same characterisation took 9.3, so the figure depends about twofold on the machine. CI rebuilds the fixed sample (dfrtp_4 and dlclkp_2 at tt, clkbuf_8 at ff), and signoff's rebuilt check holds the three committed files to it (3 of 3 in that run). The whole library, all eleven cells at three corners, is characterised by ``igrc run`` outside CI (run local-20261220T1036Z).
    * - R5
      - The wire check measured delay from the cell's input. The 5% bound on a flop's clock-to-Q delay is larger than the whole delay of a short wire, so a reduction that lost the wire would still pass.
      - high
@@ -124,7 +124,7 @@ These findings come from the design review of use case 1. ``igrc wires`` (part 1
      - The CPU budget comes to about 47 CPU-minutes after use case 1, and 66 once use case 2 reruns the same references.
      - medium
      - One bench runs each reference once and prints both the wire-check figures and, later, the driver-plus-wire figures.
-     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. In run ci-20261220T100051Z, .ci/run on two cores with ``--jobs 2``, the six sample benches took 194.9 CPU-seconds of ngspice and the benches of the two wire faults 251.2, and the whole run 39.9 CPU-minutes with an incremental build. In CI run ci-20261220T121850Z, with a clean build and all eleven cells in lib/, the six benches took 165.3 CPU-seconds and the whole run 37.9 CPU-minutes (reports/benchmark.md). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The reduce step, with the OpenSTA read check of all 352 unseen nets, took 37.2 CPU-seconds in CI run ci-20261220T121850Z.
+     - Each bench keeps its reference run, with the decks, the logs and reference.json, in its run folder for the driver models to reuse (reference manual, Wires, Wire bench). The CI driver sample is dfrtp_4 Q and sdlclkp_4 GCLK, because the faults need them and the six other driver pins at three corners took 20.4 CPU-minutes in ``igrc wire-check`` run local-20261220T094231Z, which would not fit beside a CI of about 40 to 50. Those pins run in ``igrc wire-check``, which ``igrc run`` ends with, and no bound is eased for them. In run ci-20261220T100051Z, .ci/run on two cores with ``--jobs 2``, the six sample benches took 194.9 CPU-seconds of ngspice and the benches of the two wire faults 251.2, and the whole run 39.9 CPU-minutes with an incremental build. In CI run ci-20261220T121850Z, with a clean build and all eleven cells in lib/, the six benches took 165.3 CPU-seconds and the whole run 37.9 CPU-minutes. In CI run ci-20261221T031115Z, on a machine that takes about twice the CPU time for the same characterisation, they took 389.0 CPU-seconds and the whole run 88.0 CPU-minutes (reports/benchmark.md). The extraction took 5.70 CPU-minutes for all 400 layouts in run local-20261220T024753Z (the wires report), about 0.85 CPU-seconds a layout, so the 176 unseen layouts of CI need about 2.5 CPU-minutes. The reduce step, with the OpenSTA read check of all 352 unseen nets, took 37.2 CPU-seconds in CI run ci-20261220T121850Z.
 
 Review of main at commit 800a39b
 --------------------------------
@@ -211,7 +211,7 @@ These findings come from the design review of the driver models, the extraction 
      - The kit's loads reach past igrc's end load on eight pins, so gate 1 would need points outside the fitted range.
      - high
      - The sweep's slews and loads span both igrc's index and the kit's, and a point outside is refused by name.
-     - ``the_sweep_covers_the_kit_index_of_every_pin_at_tt_and_ff`` in src/driver/sweep.rs, on all eleven cells, where dfxtp_1 Q at tt ends at the kit's 0.162 pF. ``a_slew_or_load_just_past_the_fitted_range_is_refused`` in src/driver/thevenin.rs. In run local-20261220T1902Z every kit point of every model at tt and ff was evaluated (reports/drivers.md).
+     - ``the_sweep_covers_the_kit_index_of_every_pin_at_every_corner`` in src/driver/sweep.rs, on all eleven cells, where dfxtp_1 Q at tt ends at the kit's 0.162 pF and every pin at ss at the kit's 5 ns slew. ``a_slew_or_load_just_past_the_fitted_range_is_refused`` in src/driver/thevenin.rs. In run local-20261221T0300Z every kit point of every model at tt, ss and ff was evaluated (reports/drivers.md).
    * - D3
      - The resistance-swap fault could not fail dfrtp_4's row by value.
      - high
@@ -221,9 +221,9 @@ These findings come from the design review of the driver models, the extraction 
      - The Thevenin Rd is no drive resistance, and a fit of it can be nearly flat.
      - medium
      - The drive resistance and intrinsic delay are the slope over ln 2 and the intercept of the 50% delay against load, per input slew, and the fit reports the range of Rd within 10% of the least residual.
-     - src/driver/drive.rs with ``a_straight_delay_gives_back_its_resistance_and_intercept``, and ``range_around_the_least_in_both_orders`` in src/driver/thevenin.rs. reports/drivers.md of run local-20261220T1902Z gives both figures and the Rd range of every model.
+     - src/driver/drive.rs with ``a_straight_delay_gives_back_its_resistance_and_intercept``, and ``range_around_the_least_in_both_orders`` in src/driver/thevenin.rs. reports/drivers.md of run local-20261221T0300Z gives both figures and the Rd range of every model.
    * - D5
      - The benches of the later studies read models that CI did not build.
      - high
      - CI builds exactly the models that the benches name, and each bench lists its inputs.
-     - The CI step drivers builds dfrtp_4 and sdlclkp_4 at every corner, the cells of the driver benches. The repeater, screen and timed-path benches are not built yet.
+     - The CI step drivers builds dfrtp_4 and sdlclkp_4 at tt and ff, the cells and corners of the driver benches. The repeater, screen and timed-path benches are not built yet.

@@ -218,13 +218,11 @@ impl Layout {
         }
         let slews = slews.with_context(|| format!("{cell}: no output pin"))?.clone();
 
-        // every input ramp must fit the slot that the characterisation sized for its greatest slew
-        let slew_max = job.config.grid.slew_max_ns * 1e-9;
-        let greatest = slews[slews.len() - 1];
-        ensure!(greatest <= slew_max * (1.0 + 1e-9), "{cell}: slew {greatest:e} s is past the grid's slew_max_ns, {slew_max:e} s");
-
+        // The kit's slews reach 5 ns at ss, past the grid's slew_max_ns, so the slots are sized for the
+        // greater of the two.
+        let slew_max = slews[slews.len() - 1].max(job.config.grid.slew_max_ns * 1e-9);
         let slot = job.slot(slew_max, job.config.grid.settle_ns * 1e-9);
-        let instances = job.timed_plans().into_iter().map(Instance::new).collect::<Result<Vec<_>>>()?;
+        let instances = job.plans_for(slew_max).into_iter().map(Instance::new).collect::<Result<Vec<_>>>()?;
         let slots = instances.iter().map(|instance| instance.plan.slots).fold(0.0, f64::max);
         Ok(Layout { instances, slews, loads, tstop: START + slots * slot })
     }
@@ -626,10 +624,10 @@ mod tests {
 
     // design review D2: dfxtp_1 Q at tt reaches 0.162 pF in the kit against 0.142 pF in igrc's Liberty
     #[test]
-    fn the_sweep_covers_the_kit_index_of_every_pin_at_tt_and_ff() {
+    fn the_sweep_covers_the_kit_index_of_every_pin_at_every_corner() {
         let mut config = Config::default();
         config.lib_out = root().join("lib").display().to_string();
-        for corner in ["tt", "ff"] {
+        for corner in ["tt", "ss", "ff"] {
             let kit_path = liberty_files(&config, &config.cells[0], corner).unwrap().1;
             for cell in &config.cells {
                 let (ours_path, found_kit) = liberty_files(&config, cell, corner).unwrap();
@@ -651,6 +649,10 @@ mod tests {
                             assert!(inside(slews, &table.index_1) && inside(loads, &table.index_2), "{cell} {pin} at {corner}: {source} {table:?}");
                         }
                     }
+                }
+                // the kit's ss slews reach 5 ns, past igrc's 1.5 ns
+                if corner == "ss" {
+                    assert!(found.values().all(|(slews, _)| slews[SLEWS - 1] == 5e-9), "{cell}: {found:?}");
                 }
                 if cell.ends_with("dfxtp_1") && corner == "tt" {
                     let last = |pins: &[(String, Vec<Timing>)]| {
@@ -802,10 +804,16 @@ mod tests {
         assert!(error(&|ranges| ranges.get_mut("Q_N").unwrap().1[1] = f64::NAN).contains("loads of Q_N"));
         assert!(error(&|ranges| ranges.values_mut().for_each(|range| range.0.clear())).contains("slews of Q"));
 
-        // the greatest slew fills the slot that the characterisation sized for slew_max_ns
-        assert_eq!(error(&|ranges| ranges.values_mut().for_each(|range| range.0[1] = 1.5e-9)), "");
-        let past = error(&|ranges| ranges.values_mut().for_each(|range| range.0[1] = 1.5e-9 * (1.0 + 1e-6)));
-        assert!(past.contains("past the grid's slew_max_ns"), "{past}");
+        // a slew past slew_max_ns widens every slot, and one within it keeps the characterisation's
+        let tstop = |greatest: f64| {
+            let mut ranges = good.clone();
+            ranges.values_mut().for_each(|range| range.0[1] = greatest);
+            Layout::new(&job, &ranges).unwrap().tstop
+        };
+        assert_eq!(tstop(1e-9), tstop(1.5e-9));
+        let (within, past) = (tstop(1.5e-9), tstop(5e-9));
+        let slots = (within - START) / job.slot(1.5e-9, config.grid.settle_ns * 1e-9);
+        assert!((past - START - slots * job.slot(5e-9, config.grid.settle_ns * 1e-9)).abs() < 1e-15, "{past:e} {within:e}");
     }
 
     #[test]
