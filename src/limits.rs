@@ -34,8 +34,8 @@ impl Limits {
     // a corner marked unlike_kit is not compared with the kit's tables
     pub fn unlike_kit(&self, corner: &str) -> Result<bool> {
         let shown = &self.shown;
-        let corners = self.table.get("corner").and_then(|corners| corners.as_array()).with_context(|| format!("{shown}: no [[corner]]"))?;
-        let found = corners
+        let found = self
+            .corners()?
             .iter()
             .find(|entry| entry.get("name").and_then(|name| name.as_str()) == Some(corner))
             .with_context(|| format!("{shown}: no [[corner]] named {corner}"))?;
@@ -46,10 +46,13 @@ impl Limits {
         &self.shown
     }
 
+    fn corners(&self) -> Result<&Vec<toml::Value>> {
+        self.table.get("corner").and_then(|corners| corners.as_array()).with_context(|| format!("{}: no [[corner]]", self.shown))
+    }
+
     fn corner_names(&self) -> Result<Vec<String>> {
         let shown = &self.shown;
-        let corners = self.table.get("corner").and_then(|corners| corners.as_array()).with_context(|| format!("{shown}: no [[corner]]"))?;
-        corners
+        self.corners()?
             .iter()
             .map(|entry| entry.get("name").and_then(|name| name.as_str()).map(String::from).with_context(|| format!("{shown}: a [[corner]] without a name")))
             .collect()
